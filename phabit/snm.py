@@ -2,14 +2,11 @@
 # snm.py   read butterfly and static noise margin
 # ---------------------------------------------------------------------------
 import math
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from phabit import kit
+from phabit import kit, spicerun
 from phabit.gatesplit import noise_cell
 from phabit.netlist import environment
 
@@ -24,9 +21,9 @@ class SnmError(Exception):
 
 
 # ---------------------------------------------------------------------------
-# butterfly reader
+# wrdata readers
 # ---------------------------------------------------------------------------
-def read_butterfly(path):
+def read_columns(path, count=3):
     try:
         with open(path) as f:
             lines = f.read().splitlines()
@@ -38,8 +35,8 @@ def read_butterfly(path):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 3:
-            raise SnmError(f"{path}:{number}: expected 3 fields, found {len(fields)}")
+        if len(fields) != count:
+            raise SnmError(f"{path}:{number}: expected {count} fields, found {len(fields)}")
         try:
             row = [float(x) for x in fields]
         except ValueError:
@@ -47,9 +44,13 @@ def read_butterfly(path):
         if not all(math.isfinite(x) for x in row):
             raise SnmError(f"{path}:{number}: value is not finite")
         rows.append(row)
-
     if not rows:
         raise SnmError(f"{path}: file is empty")
+    return rows
+
+
+def read_butterfly(path):
+    rows = read_columns(path)
     if len(rows) < 10:
         raise SnmError(f"{path}: only {len(rows)} sweep points, need at least 10")
     s, fa, fb = np.array(rows).T
@@ -141,26 +142,7 @@ def flip_point(vn, q, qb, start):
 
 
 def read_noise_sweep(path):
-    try:
-        with open(path) as f:
-            lines = f.read().splitlines()
-    except OSError as e:
-        raise SnmError(f"{path}: cannot read ({e.strerror})") from None
-
-    rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 3:
-            raise SnmError(f"{path}:{number}: expected 3 fields, found {len(fields)}")
-        try:
-            rows.append([float(x) for x in fields])
-        except ValueError:
-            raise SnmError(f"{path}:{number}: field is not a number") from None
-    if not rows:
-        raise SnmError(f"{path}: file is empty")
-    return tuple(np.array(rows).T)
+    return tuple(np.array(read_columns(path)).T)
 
 
 def noise_snm(extracted, workdir, process="tt", vdd=0.9, temp=27):
@@ -174,30 +156,17 @@ def noise_snm(extracted, workdir, process="tt", vdd=0.9, temp=27):
     except ValueError as e:
         raise SnmError(f"{extracted}: {e}") from None
 
-    # deck and kit setup
     work.mkdir(parents=True, exist_ok=True)
     (work / "bitcell_noise.spice").write_text(cell)
-    outputs = {"low": work / "noise_low.txt", "high": work / "noise_high.txt"}
+    outputs = {"low": "noise_low.txt", "high": "noise_high.txt"}
     deck = environment(NOISE_DECK.parent).get_template(NOISE_DECK.name).render(
         corner_lib=kit.corner_lib(), process=process, temp=temp, vdd=vdd,
         cell_file="bitcell_noise.spice", cell="bitcell_noise",
         stop=vdd / 2, step=NOISE_STEP,
-        low_file=outputs["low"].name, high_file=outputs["high"].name)
-    (work / "snm_noise.sp").write_text(deck)
-    shutil.copyfile(kit.spiceinit(), work / ".spiceinit")
-
-    # Old results are removed first, so that a run that writes nothing
-    # cannot be read as a pass.
-    for path in outputs.values():
-        path.unlink(missing_ok=True)
-    env = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
-    log = work / "run.log"
+        low_file=outputs["low"], high_file=outputs["high"])
     try:
-        with open(log, "w") as out:
-            result = subprocess.run(["ngspice", "-b", "snm_noise.sp"], cwd=work, env=env,
-                                    stdout=out, stderr=subprocess.STDOUT, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as e:
-        raise SnmError(f"ngspice did not run ({e})") from None
-    if result.returncode != 0:
-        raise SnmError(f"ngspice failed with code {result.returncode}, see {log}")
-    return tuple(flip_point(*read_noise_sweep(path), start) for start, path in outputs.items())
+        spicerun.run(deck, work, "snm_noise", outputs.values())
+    except spicerun.SpiceError as e:
+        raise SnmError(str(e)) from None
+    return tuple(flip_point(*read_noise_sweep(work / path), start)
+                 for start, path in outputs.items())

@@ -277,7 +277,7 @@ def test_runner_ignores_old_results(tmp_path, fake_kit, monkeypatch):
     fake_ngspice(monkeypatch)
     noise_snm(CASE, work)
     fake_ngspice(monkeypatch, write=False)
-    with pytest.raises(SnmError, match=r"noise_low\.txt: cannot read"):
+    with pytest.raises(SnmError, match=r"wrote no noise_low\.txt"):
         noise_snm(CASE, work)
 
 

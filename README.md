@@ -35,21 +35,35 @@ The Makefile exports PDK=ihp-sg13g2 for every recipe, because the machine's defa
 
 ## 4. Cells
 
-The cells built so far are listed below, with the figures of the signoff run of 2026-12-24 on this machine.
+The cells built so far are listed below. The bitcell array is a 3-row by 2-column tile that is signed off in DRC, LVS and extraction to prove that the bitcell abuts in x and mirrors about both its VDD and its VSS edge.
 
-| Cell | Devices (W/L in um) | Area | Read SNM, worst corner |
-|---|---|---|---|
-| bitcell | pull-down 0.40/0.13, access 0.40/0.20, pull-up 0.30/0.13 | 2.86 um x 3.64 um (10.50 um2) | 133.7 mV at ff_hot |
+| Cell | Devices (W/L in um) | Pitch |
+|---|---|---|
+| bitcell | pull-down 0.40/0.13, access 0.40/0.20, pull-up 0.30/0.13 | 2.86 um x 3.66 um |
+| bitcell_array | 6 bitcells, 3 rows by 2 columns | 5.72 um x 10.98 um |
 
-The bitcell is drawn to be mirrored in y and abutted in x. The VSS and VDD rails on Metal1, with their substrate and well taps, sit on the bottom and top edges. The bitlines run vertically on Metal2 and the word line horizontally on Metal3, which leaves Metal4 for the global pair of the column.
+The bitcell is drawn to be mirrored in y and abutted in x. The VSS and VDD rails on Metal1, with their substrate and well taps, sit on the bottom and top edges. The bitlines run vertically on Metal2 and the word line horizontally on Metal3, which leaves Metal4 for the global pair of the column. Its Q and QB nodes are ports on Metal1, so that the SNM bench can force them.
+
+The extracted bitcell gave the following figures in the signoff run of 2026-12-24 on this machine. The read SNM is the locked row read_snm (at least 80 mV). The other figures are printed rows with no limit.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Read SNM (mV) | 153.6 | 169.9 | 156.5 | 151.9 | 133.7 |
+| Write trip, BL level that flips the cell (mV) | 346.6 | 307.6 | 339.6 | 351.6 | 371.6 |
+| Read current into a bitline at VDD (uA) | 30.3 | 20.4 | 22.5 | 39.5 | 39.5 |
+| Low storage node during a read (mV) | 143.4 | 125.8 | 134.3 | 154.2 | 160.8 |
+
+Three figures are compared with a second simulation after every signoff run (tests/crosscheck). At tt in the same run, Seevinck's series noise sources on the extracted cell gave 153.3 mV against the butterfly's 153.6 mV, a write held BL 20 mV below the trip level flipped the cell while 20 mV above it did not, and the fall rate of a 1 pF bitline gave 30.2 uA against the DC read current of 30.3 uA.
 
 ## 5. Bench costs
 
-Each bench is built to a measured cost. The table gives the CPU time of one ngspice run on one thread, measured on this machine (8 cores) in the signoff run of 2026-12-24.
+Each bench is built to a measured cost. The table gives the CPU time of one ngspice run on one thread, measured on this machine on the decks of the signoff run of 2026-12-24.
 
 | Bench | Runs in a signoff run | CPU seconds a run | Budget a run |
 |---|---|---|---|
-| snm | 5 | 0.45 | 5 |
-| reseed | 5 | under 0.3 | none set |
+| snm | 5 | 0.53 | 5 |
+| write_trip | 5 | 0.49 | none set |
+| read_current | 5 | 0.29 | none set |
+| reseed | 5 | 0.35 | none set |
 
-The whole signoff run (DRC, LVS and extraction of the bitcell, and both benches) took 5.8 s of wall time and 16.8 s of CPU time on 8 cores. CI prints both figures after each signoff run.
+The whole signoff run (DRC, LVS and extraction of both cells, and all four benches) took 6.8 s of wall time and 24.3 s of CPU time on 8 cores. CI prints both figures after each signoff run. The cross-checks add about 7 s.
