@@ -1,4 +1,4 @@
-* snm   read butterfly of the bitcell, both bitlines and WL at VDD
+* snm.sp   read butterfly of the bitcell, both bitlines and WL at VDD
 * ---------------------------------------------------------------------------
 * Copy A has Q forced by the sweep and gives QB = fa(Q); copy B has QB
 * forced and gives Q = fb(QB). Forcing one node of an intact cell overrides

@@ -44,11 +44,12 @@ The cells built so far are listed below. The bitcell array is a 3-row by 2-colum
 
 The bitcell is drawn to be mirrored in y and abutted in x. The VSS and VDD rails on Metal1, with their substrate and well taps, sit on the bottom and top edges. The bitlines run vertically on Metal2 and the word line horizontally on Metal3, which leaves Metal4 for the global pair of the column. Its Q and QB nodes are ports on Metal1, so that the SNM bench can force them.
 
-The extracted bitcell gave the following figures in the signoff run of 2026-12-24 on this machine. The read SNM is the locked row read_snm (at least 80 mV). The other figures are printed rows with no limit.
+The extracted bitcell gave the following figures in the signoff run of 2026-12-24 on this machine. The read SNM is the locked row read_snm (at least 80 mV). The other figures are printed rows with no limit. Over 40 mismatch samples at tt the read SNM had a sigma of 7.5 mV and a least value of 126.6 mV.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Read SNM (mV) | 153.6 | 169.9 | 156.5 | 151.9 | 133.7 |
+| Hold SNM, word line off (mV) | 382.8 | 407.5 | 384.7 | 383.0 | 349.2 |
 | Write trip, BL level that flips the cell (mV) | 346.6 | 307.6 | 339.6 | 351.6 | 371.6 |
 | Read current into a bitline at VDD (uA) | 30.3 | 20.4 | 22.5 | 39.5 | 39.5 |
 | Low storage node during a read (mV) | 143.4 | 125.8 | 134.3 | 154.2 | 160.8 |
@@ -61,9 +62,10 @@ Each bench is built to a measured cost. The table gives the CPU time of one ngsp
 
 | Bench | Runs in a signoff run | CPU seconds a run | Budget a run |
 |---|---|---|---|
-| snm | 5 | 0.53 | 5 |
+| snm | 45 (5 corners, 40 mismatch samples at tt) | 0.53 | 5 |
+| hold_snm | 5 | 0.39 | none set |
 | write_trip | 5 | 0.49 | none set |
 | read_current | 5 | 0.29 | none set |
 | reseed | 5 | 0.35 | none set |
 
-The whole signoff run (DRC, LVS and extraction of both cells, and all four benches) took 6.8 s of wall time and 24.3 s of CPU time on 8 cores. CI prints both figures after each signoff run. The cross-checks add about 7 s.
+The whole signoff run (DRC, LVS and extraction of both cells, and all five benches) took 6.4 s of wall time and 40 s of CPU time on 8 cores. CI prints both figures after each signoff run. The cross-checks add about 7 s.

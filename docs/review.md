@@ -9,7 +9,7 @@ Each finding of the design review of the charge-share read column is listed belo
 | R1 | An NMOS transfer gate makes the swing follow its threshold | step 2: the CMOS transfer gate, and the segment bench run once with an NMOS-only gate at ss_cold and ff_hot. Not built yet. |
 | R2 | The offset sigma row cannot see a half-width input device | step 4: the locked row sa_offset_3sigma and the fault sa_input_half_width. Not built yet. |
 | R3 | Sizing needs results that CI does not have | The equations are in phabit/chargeshare.py, with tests/test_chargeshare.py against hand calculations. The mismatch coefficients are read from the kit's sg13g2_moslv_mismatch.lib at run time (tests/test_kit.py). sizing.py and the characterisation record come in step 2. |
-| R4 | CI does not fit 60 minutes on two cores | The README records each bench's measured CPU seconds a run, and `make signoff` prints the wall and CPU time of every signoff run. The signoff run of 2026-12-24 took 6.8 s of wall time and 24 s of CPU time. |
+| R4 | CI does not fit 60 minutes on two cores | The README records each bench's measured CPU seconds a run, and `make signoff` prints the wall and CPU time of every signoff run. The signoff run of 2026-12-24 took 6.4 s of wall time and 40 s of CPU time. |
 | R5 | The offset ramp is slow and can miss a faulty sample's trip point | step 4: the coarse and fine ramp, and the test of a sample that never trips. Not built yet. |
 | R6 | The read bench covers two of four transfer-gate paths | step 6: four reads in every sample, and the fault tg_contact_swing on segment 1's GBLX gate in step 7. Not built yet. |
 | R7 | The margin is arithmetic and the sense amplifier's decision is never checked | step 6: the locked row read_errors. Not built yet. |
