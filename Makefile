@@ -64,7 +64,13 @@ unit: kitcheck
 crosscheck: kitcheck
 	$(PY) -m pytest -q tests/crosscheck
 
-test: unit all crosscheck pending
+# The cross-checks read the figures of the signoff run just made, so the
+# stages run in order even under -j.
+test:
+	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory all
+	$(MAKE) --no-print-directory crosscheck
+	$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build

@@ -45,8 +45,8 @@ def layout(cell=DEFAULT):
     c = r.CONT_SIZE
     enc = r.ACTIV_OVER_CONT
 
-    # x positions along the strips
-    edge = r.ACTIV_SPACE / 2 + 0.035
+    # x positions along the strips, Activ 0.14 in from each side
+    edge = 0.14
     x = {}
     x["bl"] = edge + enc
     x["pg1"] = x["bl"] + c + r.CONT_TO_GATE
@@ -74,9 +74,10 @@ def layout(cell=DEFAULT):
     y_qb = y_qa + c + r.POLY_OVER_CONT * 2 + r.POLY_SPACE
     y_p0 = y_qb + c + r.POLYCONT_TO_ACTIV
     y_p1 = y_p0 + cell.pull_up_width
-    y_ntap = max(y_p1 + r.PFET_TO_TAP, y_p1 + 0.34)
+    y_ntap = y_p1 + r.PFET_TO_TAP + 0.01
     height = y_ntap + rail + r.NWELL_OVER_NTAP
     y_nwell = y_n1 + r.NWELL_TO_NACTIV + 0.15
+    assert y_nwell <= y_p0 - r.NWELL_OVER_PACTIV
 
     def contact_row(kind, x0, y_mid):
         d.paint(kind, x0, y_mid - c / 2, x0 + c, y_mid + c / 2)
@@ -112,14 +113,19 @@ def layout(cell=DEFAULT):
 
     # word line: poly bar, contact, stack to Metal3
     d.paint("poly", x["pg1"], y_wl, x["pg2"] + cell.access_length, y_wl + wl_pad)
+    # The stack sits between the BL column and the VSS stub, and the Metal2
+    # pad runs toward the middle to reach its least area clear of BL.
     x_wl = x["q"] + 0.04
+    inset = (wl_pad - r.VIA1_SIZE) / 2
     d.paint("pc", x_wl, y_wl + r.POLY_OVER_CONT, x_wl + c, y_wl + r.POLY_OVER_CONT + c)
-    m1_pad = (x_wl - r.POLY_OVER_CONT, y_wl, x_wl + c + r.POLY_OVER_CONT, y_wl + wl_pad)
-    d.paint("m1", *m1_pad)
-    d.paint("via1", m1_pad[0] + 0.05, y_wl + 0.05, m1_pad[0] + 0.05 + r.VIA1_SIZE, y_wl + 0.25)
-    m2_x0 = m1_pad[0] - 0.05
-    d.paint("m2", m2_x0, y_wl, m2_x0 + 0.55, y_wl + wl_pad)
-    d.paint("via2", m2_x0 + 0.32, y_wl + 0.05, m2_x0 + 0.32 + r.VIA2_SIZE, y_wl + 0.25)
+    m1_x0 = x_wl - r.POLY_OVER_CONT
+    d.paint("m1", m1_x0, y_wl, x_wl + c + r.POLY_OVER_CONT, y_wl + wl_pad)
+    d.paint("via1", m1_x0 + inset, y_wl + inset, m1_x0 + inset + r.VIA1_SIZE, y_wl + inset + r.VIA1_SIZE)
+    m2_x0 = m1_x0 - inset
+    m2_x1 = m2_x0 + r.M2_AREA / wl_pad + 0.07
+    d.paint("m2", m2_x0, y_wl, m2_x1, y_wl + wl_pad)
+    via2_x0 = m2_x1 - 0.03 - r.VIA2_SIZE
+    d.paint("via2", via2_x0, y_wl + inset, via2_x0 + r.VIA2_SIZE, y_wl + inset + r.VIA2_SIZE)
     d.paint("m3", 0, y_wl, width, y_wl + wl_pad)
     d.port("WL", "m3", 0, y_wl, width, y_wl + wl_pad, direction="input")
 
