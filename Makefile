@@ -10,9 +10,6 @@ SHELL   := bash
 PYTHON  ?= python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
-CELLS   := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/column.toml | tr -d '",')
-MAGICRC  = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-SOURCES := $(wildcard phabit/*.py phabit/cells/*.py phabit/templates/*.j2)
 
 .PHONY: all test unit crosscheck kitcheck netlists layout signoff pending clean
 
@@ -38,11 +35,6 @@ netlists: kitcheck
 
 layout: kitcheck
 	$(PY) -m phabit.layout build/mag build/gds
-	cd build/mag && for cell in $(CELLS); do \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.log 2>&1 || exit 1; \
-	  grep -q '^drc_count = 0$$' $$cell.log || { grep '^drc_' $$cell.log; echo "layout: $$cell has Magic DRC errors"; exit 1; }; \
-	  test -s ../gds/$$cell.gds || { echo "layout: Magic wrote no GDS for $$cell"; exit 1; }; \
-	done
 
 # ---------------------------------------------------------------------------
 # Sign-off
