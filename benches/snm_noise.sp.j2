@@ -12,12 +12,12 @@ vsupply  vdd  0  {{ vdd }}
 
 * Q held low
 vnoise_low   vn_low   0  0
-xlow   vdd vdd vdd q_low  qb_low  vdd 0 vn_low  {{ cell }}
+xlow   vdd vdd {{ wl_node }} q_low  qb_low  vdd 0 vn_low  {{ cell }}
 
 * Q held high
 vnoise_high  vn_high  0  0
 einvert      vn_high_negative 0 vn_high 0 -1
-xhigh  vdd vdd vdd q_high qb_high vdd 0 vn_high_negative {{ cell }}
+xhigh  vdd vdd {{ wl_node }} q_high qb_high vdd 0 vn_high_negative {{ cell }}
 
 * The nodesets choose the held state at vn = 0, since the bare operating
 * point of a symmetric cell may settle on the metastable point.

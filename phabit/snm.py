@@ -145,7 +145,7 @@ def read_noise_sweep(path):
     return tuple(np.array(read_columns(path)).T)
 
 
-def noise_snm(extracted, workdir, process="tt", vdd=0.9, temp=27):
+def noise_snm(extracted, workdir, process="tt", vdd=0.9, temp=27, hold=False):
     extracted, work = Path(extracted), Path(workdir)
     try:
         text = extracted.read_text()
@@ -161,7 +161,7 @@ def noise_snm(extracted, workdir, process="tt", vdd=0.9, temp=27):
     outputs = {"low": "noise_low.txt", "high": "noise_high.txt"}
     deck = environment(NOISE_DECK.parent).get_template(NOISE_DECK.name).render(
         corner_lib=kit.corner_lib(), process=process, temp=temp, vdd=vdd,
-        cell_file="bitcell_noise.spice", cell="bitcell_noise",
+        wl_node="0" if hold else "vdd", cell_file="bitcell_noise.spice", cell="bitcell_noise",
         stop=vdd / 2, step=NOISE_STEP,
         low_file=outputs["low"], high_file=outputs["high"])
     try:

@@ -48,6 +48,8 @@ def figures(text, names):
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match and match[1] in names:
+            if match[1] in found:
+                raise SpiceError(f"figure {match[1]} is printed more than once")
             try:
                 value = float(match[2])
             except ValueError:

@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_layout.py   Magic runs and their DRC verdict
 # ---------------------------------------------------------------------------
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from phabit.layout import LayoutError, check_log, draw
@@ -48,3 +51,24 @@ def test_magic_fails_spacing_just_below_the_rule(tmp_path):
     gds = tmp_path / "probe.gds"
     with pytest.raises(LayoutError, match=r"Magic DRC errors: .*M1\.b"):
         draw("probe", strip(0.175).tcl(gds), tmp_path, gds)
+
+
+def fake_magic(monkeypatch, code=0, stdout="drc_count = 0\n", write_gds=True):
+    def fake(args, cwd, **options):
+        if write_gds:
+            (Path(cwd) / "probe.gds").write_bytes(b"\0" * 16)
+        return subprocess.CompletedProcess(args, code, stdout=stdout, stderr="")
+    monkeypatch.setattr(subprocess, "run", fake)
+
+
+def test_magic_exit_code_fails(tmp_path, monkeypatch):
+    fake_magic(monkeypatch, code=1)
+    with pytest.raises(LayoutError, match="exited with code 1"):
+        draw("probe", "quit\n", tmp_path, tmp_path / "probe.gds")
+
+
+def test_missing_gds_fails(tmp_path, monkeypatch):
+    (tmp_path / "probe.gds").write_bytes(b"old")
+    fake_magic(monkeypatch, write_gds=False)
+    with pytest.raises(LayoutError, match="wrote no GDS"):
+        draw("probe", "quit\n", tmp_path, tmp_path / "probe.gds")

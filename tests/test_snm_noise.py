@@ -291,3 +291,11 @@ def test_runner_refuses_a_garbled_netlist(tmp_path):
     path.write_text("* bitcell, extracted by Magic\nX0 VDD QB\n")
     with pytest.raises(SnmError, match="no .subckt bitcell"):
         noise_snm(path, tmp_path / "work")
+
+
+def test_runner_word_line_for_read_and_hold(tmp_path, fake_kit, monkeypatch):
+    fake_ngspice(monkeypatch)
+    noise_snm(CASE, tmp_path / "read")
+    noise_snm(CASE, tmp_path / "hold", hold=True)
+    assert "xlow   vdd vdd vdd q_low" in (tmp_path / "read" / "snm_noise.sp").read_text()
+    assert "xlow   vdd vdd 0 q_low" in (tmp_path / "hold" / "snm_noise.sp").read_text()

@@ -77,7 +77,8 @@ def layout(cell=DEFAULT):
     y_ntap = y_p1 + r.PFET_TO_TAP + 0.01
     height = y_ntap + rail + r.NWELL_OVER_NTAP
     y_nwell = y_n1 + r.NWELL_TO_NACTIV + 0.15
-    assert y_nwell <= y_p0 - r.NWELL_OVER_PACTIV
+    if y_nwell > y_p0 - r.NWELL_OVER_PACTIV:
+        raise ValueError("bitcell: the NWell edge leaves too little room for the PMOS strip")
 
     def contact_row(kind, x0, y_mid):
         d.paint(kind, x0, y_mid - c / 2, x0 + c, y_mid + c / 2)

@@ -54,7 +54,7 @@ The extracted bitcell gave the following figures in the signoff run of 2026-12-2
 | Read current into a bitline at VDD (uA) | 30.3 | 20.4 | 22.5 | 39.5 | 39.5 |
 | Low storage node during a read (mV) | 143.4 | 125.8 | 134.3 | 154.2 | 160.8 |
 
-Three figures are compared with a second simulation after every signoff run (tests/crosscheck). At tt in the same run, Seevinck's series noise sources on the extracted cell gave 153.3 mV against the butterfly's 153.6 mV, a write held BL 20 mV below the trip level flipped the cell while 20 mV above it did not, and the fall rate of a 1 pF bitline gave 30.2 uA against the DC read current of 30.3 uA.
+Four figures are compared with a second simulation after every signoff run (tests/crosscheck). At tt in the same run, Seevinck's series noise sources on the extracted cell gave 153.3 mV against the read butterfly's 153.6 mV and 382.5 mV against the hold butterfly's 382.8 mV, a write held BL 20 mV below the trip level flipped the cell while 20 mV above it did not, and the fall rate of a 1 pF bitline gave 30.2 uA against the DC read current of 30.3 uA.
 
 ## 5. Bench costs
 

@@ -23,7 +23,7 @@ Each finding of the design review of the charge-share read column is listed belo
 
 ## 2. Bitcell
 
-The bitcell's read SNM is signed off at all five corners on the extracted cell by the snm bench and the row read_snm. The SNM code (phabit/snm.py) is tested on a synthetic butterfly of known square, on lobes of unequal size in both orders, and against a second method, a direct search of inscribed squares, on a committed ngspice butterfly (tests/test_snm.py). After the signoff run, tests/crosscheck compares the signed-off SNM at tt with Seevinck's series-source method on the extracted cell, within 5 mV. It also holds the printed write trip and read current against transient runs of the extracted cell. The bitcell_array cell proves the abutment of the bitcell in x and its mirroring about both supply edges, after a first tiling probe found a pSD spacing fault between neighbouring substrate taps and a contact spacing fault across the VSS edge, both mended in the bitcell.
+The bitcell's read SNM is signed off at all five corners on the extracted cell by the snm bench and the row read_snm. The SNM code (phabit/snm.py) is tested on a synthetic butterfly of known square, on lobes of unequal size in both orders, and against a second method, a direct search of inscribed squares, on a committed ngspice butterfly (tests/test_snm.py). After the signoff run, tests/crosscheck compares the signed-off read and hold SNM at tt with Seevinck's series-source method on the extracted cell, within 5 mV. It also holds the printed write trip and read current against transient runs of the extracted cell. The bitcell_array cell proves the abutment of the bitcell in x and its mirroring about both supply edges, after a first tiling probe found a pSD spacing fault between neighbouring substrate taps and a contact spacing fault across the VSS edge, both mended in the bitcell.
 
 ## 3. Second review of the plan
 
