@@ -1,0 +1,210 @@
+Design review of the charge-share read column
+=============================================
+
+1. Findings
+-----------
+
+Each finding of the design review of the charge-share read column (R1 to
+R14) and each case of the second review (S1 to S3) has one row in the table
+below. The severity is high where a row could pass on a failing design or a
+block would not work, medium where a figure would be wrong or a budget
+missed, and low for clarity or cost. Where the part is not built yet, the
+last column names the step of the order of work that will cover it and the
+row of signoff/pending that stands for it meanwhile.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With an NMOS pass device the shared level sits near mid-rail, where
+       the device stops conducting at VDD minus its threshold. A lumped
+       segment gave 245 mV of swing at ss -40 C and 357 mV at ff 85 C, so
+       the swing follows the threshold over corners and mismatch.
+     - high
+     - The transfer gate is CMOS, sized so that the share settles to within
+       2% of the equation at the slowest corner found.
+     - Step 2: the CMOS transfer gate, and the segment bench run once with
+       an NMOS-only gate at ss_cold and ff_hot. Not built yet
+       (cells:transfer_gate, study:sizing).
+   * - R2
+     - Halving one input device moves the mean offset by tens of millivolts
+       while sigma grows by about a fifth, so sa_offset_sigma still passes
+       and the planted fault is not caught.
+     - high
+     - The locked row sa_offset_3sigma holds the offset within plus and
+       minus 45 mV about the mean, and the fault names that row.
+     - Step 4: the row sa_offset_3sigma and the fault sa_input_half_width.
+       Not built yet (column:spec:sa_offset_3sigma,
+       faults:sa_input_half_width).
+   * - R3
+     - On a clean checkout sizing.py needs discharge times and extracted
+       capacitances that exist only after studies outside CI or after the
+       signoff run, so it crashes or sizes from estimates.
+     - high
+     - A committed characterisation record, written by make resize, names
+       the run behind each value. sizing.py does arithmetic only and fails
+       on a missing record, other sizes or a sample that never crossed.
+     - The equations are in phabit/chargeshare.py with
+       tests/test_chargeshare.py against hand calculations, and the
+       mismatch coefficients are read from the kit at run time
+       (tests/test_kit.py). sizing.py and the record come in step 2
+       (study:sizing).
+   * - R4
+     - The first budget came to about 14,000 CPU seconds, about 117 minutes
+       on 2 cores before DRC, LVS and extraction, over the 60-minute limit
+       of CI.
+     - medium
+     - Every bench has a costed line, fault repeats included (about 8,400
+       CPU seconds), and the cost a run is the lever, since samples and
+       corners are locked.
+     - The README records each bench's measured CPU seconds a run, and
+       make signoff prints the wall and CPU time of every signoff run.
+   * - R5
+     - A ramp of 0.5 mV a cycle over the span of a half-width device takes
+       hundreds of latch cycles, and a ramp sized for the clean design never
+       trips on the faulty one, so the run is void and the fault is not
+       caught.
+     - high
+     - A coarse ramp of 4 mV a cycle over plus and minus 250 mV, then a
+       fine ramp of 0.25 mV a cycle about the coarse trip in both
+       directions. A sample that never trips prints 250 mV with its sign.
+     - Step 4: the offset bench and the test of a sample that never trips.
+       Not built yet (column:spec:sa_offset_sigma).
+   * - R6
+     - Reading a 0 in segment 0 and a 1 in segment 1 never passes a
+       discharged line through segment 0's GBLX gate or segment 1's GBL
+       gate, so an open in either leaves gbl_swing_min passing.
+     - high
+     - A 1 and a 0 are read in each segment in every sample, and the fault
+       tg_contact_swing opens segment 1's GBLX gate.
+     - Steps 6 and 7: the read bench and the fault. Not built yet
+       (column:spec:gbl_swing_min, faults:tg_contact_swing).
+   * - R7
+     - The offset was to be found with GBL and GBLX held by bench sources,
+       which absorb kickback. A sample that latches the wrong way would
+       still print a positive margin, and its access time would be the edge
+       of the wrong output.
+     - high
+     - The locked row read_errors compares DOUT with the written data.
+       Access time runs to the expected output, and the offset search lets
+       the pair float before SAE at the read's common mode.
+     - Step 6: the read bench. Not built yet (column:spec:read_errors).
+   * - R8
+     - When the word line falls, its coupling pulls a fully discharged LBL a
+       few millivolts below VSS, so a residual with a lone maximum is met
+       only by being negative, which signoff fails on a healthy column.
+     - medium
+     - The locked row lbl_discharged holds 100 * (VDD - V_LBL) / VDD with a
+       minimum of 95.
+     - Step 6: the read bench. Not built yet (column:spec:lbl_discharged).
+   * - R9
+     - The word-line pulse was taken from ss at -40 C alone, while ss at
+       85 C may be slower at 0.9 V. A discharge measured under the pulse it
+       sets lets the slowest samples fail to cross, and a maximum that skips
+       them hides them.
+     - high
+     - The discharge study holds the word line open until every sample
+       crosses, at every corner and crossing, and each timing rule takes the
+       slowest corner found.
+     - Step 2 for the discharge study at the five corners and step 9 for
+       the crossings. Not built yet (study:discharge, study:crossings).
+   * - R10
+     - A write leaves a line at VSS. A precharge sized from a read's partial
+       drop can leave GBL or LBLX tens of millivolts low at the next read,
+       and the write is weakest at sf, which no bench ran.
+     - high
+     - Every read follows a write of the opposite data in its segment, both
+       precharges are sized from the post-write state, and a write-then-read
+       runs at the sf and fs crossings.
+     - Steps 2 and 6, and step 9 for the crossings. Not built yet
+       (cells:precharge, study:sizing, study:crossings).
+   * - R11
+     - A miss:* row, or column:faults kept until the column lands, would
+       excuse any failing test or a fault that is not caught.
+     - high
+     - Miss rows are exact and name a strict expected failure, a miss row
+       that names no test fails, and rows under column: name exact items.
+     - tests/test_pending.py, and the collection hook of tests/conftest.py,
+       which make unit switches on. signoff/pending holds no wildcard row.
+   * - R12
+     - pytest ran ahead of the signoff run, so every comparison with a
+       signed-off figure had no input.
+     - medium
+     - make test runs the unit tests, then the build and the signoff run,
+       then the cross-checks on that run's values.csv, which fail when an
+       input is missing.
+     - The test target of the Makefile, and tests/crosscheck, whose reader
+       (phabit/values.py) is tested in tests/test_values.py.
+   * - R13
+     - The column step held the layout, extraction, five rows over Monte
+       Carlo and four faults, and the study step held 5,000 runs, far over
+       three hours each.
+     - low
+     - Eleven steps, with the column split into layout, read rows and
+       faults, and mc500 run in the background across steps.
+     - The order of work. Nothing to test.
+   * - R14
+     - The discharge row over Monte Carlo (about 200 more column runs) and a
+       vddmin search of several reads a step were not priced.
+     - medium
+     - The discharge figures come from the read bench's own transient at no
+       extra runs, and vddmin is a five-step bisection with its own budget
+       line.
+     - Step 6 for the discharge figures and step 9 for vddmin. Not built
+       yet (column:spec:lbl_discharged, study:mc500).
+   * - S1
+     - If reset expanded the netlist with a fresh draw, each of the ten
+       strobes of the offset bisection would test a different amplifier,
+       and a sample with a 65 mV offset against a 100 mV swing would print
+       about 90 mV of margin.
+     - high
+     - None needed for benches run by signoff, which seeds each run and
+       keeps one draw across alterparam and reset. A deck run outside
+       signoff has no such guarantee, so the read bench runs only through
+       signoff.
+     - The project rows reseed_drift (at most 10 uV within a run) and
+       reseed_spread (at least 5 mV between samples) with benches/reseed.sp
+       in every signoff run. In the signoff run of 2026-12-24 the level
+       moved by at most 0.42 uV within a run, with 98 mV of sigma between
+       5 samples at tt.
+   * - S2
+     - A bench source that ramps a 50 fF control load up and down returns
+       its charge, so a read that costs 160 fJ prints about 120 fJ and
+       passes the 150 fJ row.
+     - high
+     - Each control input is charged VDD times the charge delivered on its
+       rising edges with no credit for falling ones, on top of the integral
+       of V * I of the VDD supply.
+     - Step 6: the read bench. Not built yet (column:spec:read_energy_tt,
+       whose reason states the rule).
+   * - S3
+     - With a swing of 100 mV and a trip point of -65 mV, a read of a 0 has
+       35 mV of margin, but swing plus the offset gives 165 mV and passes.
+     - high
+     - margin = d * (V(GBL) - V(GBLX) - Vt), with d = +1 for a stored 1
+       and -1 for a stored 0, tested with offsets of both signs.
+     - Step 6: the read bench and its post-processing tests. Not built yet
+       (column:spec:swing_margin_min, whose reason states the rule).
+
+2. Bitcell
+----------
+
+The bitcell's read SNM is signed off at all five corners on the extracted
+cell by the snm bench and the row read_snm. The SNM code (phabit/snm.py) is
+tested on a synthetic butterfly of known square, on lobes of unequal size in
+both orders, and against a direct search of inscribed squares on a committed
+ngspice butterfly (tests/test_snm.py). After the signoff run, tests/crosscheck
+compares the signed-off read and hold SNM at tt with Seevinck's series-source
+method on the extracted cell, within 5 mV, and holds the printed write trip
+and read current against transient runs of the extracted cell.
+
+The bitcell_array cell proves the abutment of the bitcell in x and its
+mirroring about both supply edges. A first tiling probe found a pSD spacing
+fault between neighbouring substrate taps and a contact spacing fault across
+the VSS edge, and both were mended in the bitcell.
