@@ -11,7 +11,7 @@ PYTHON  ?= python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
 
-.PHONY: all test unit crosscheck kitcheck netlists layout signoff pending clean
+.PHONY: all test unit crosscheck kitcheck netlists layout benches signoff resize pending clean
 
 all: signoff
 
@@ -36,12 +36,24 @@ netlists: kitcheck
 layout: kitcheck
 	$(PY) -m phabit.layout build/mag build/gds
 
+benches: kitcheck
+	$(PY) -m phabit.benchdecks build/sizing.json build/benches
+
 # ---------------------------------------------------------------------------
 # Sign-off
 # ---------------------------------------------------------------------------
 signoff: netlists layout
 	@TIMEFORMAT='signoff run: %R s wall, %U s user and %S s system CPU'; \
 	time signoff run signoff/column.toml
+
+# ---------------------------------------------------------------------------
+# Characterisation, outside CI
+# ---------------------------------------------------------------------------
+# The studies run one after another, each on two cores, and take tens of
+# minutes, so CI does not run them.
+resize:
+	$(MAKE) --no-print-directory netlists layout benches
+	$(PY) benches/resize.py
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,0 +1,242 @@
+# ---------------------------------------------------------------------------
+# benchdecks.py   bench templates rendered from build/sizing.json
+# ---------------------------------------------------------------------------
+import json
+import sys
+from pathlib import Path
+
+from phabit.netlist import ROOT, environment
+
+BENCHES = ROOT / "benches"
+
+# Control edges and the pause between dependent edges, in ns
+EDGE = 0.05
+GAP  = 0.05
+
+# Phase length of the settle study, and the discharge study's window and precharge
+STUDY_PHASE_NS         = 5.0
+DISCHARGE_WINDOW_NS    = 10.0
+DISCHARGE_PRECHARGE_NS = 2.0
+
+# Initial data of the segment's rows, chosen so that every write flips its cell
+SEGMENT_DATA = (0, 1, 0, 1, 0, 1, 0, 1)
+
+ROWS = 8
+
+
+class BenchError(Exception):
+    pass
+
+
+class Timeline:
+    """Piecewise-linear control levels, 0 or 1 of VDD, and named instants."""
+
+    def __init__(self, levels):
+        self.now = 0.0
+        self.levels = dict(levels)
+        self.points = {name: [(0.0, level)] for name, level in levels.items()}
+        self.marks = {}
+
+    def set(self, name, level):
+        if self.levels[name] != level:
+            self.points[name].append((self.now, self.levels[name]))
+            self.points[name].append((self.now + EDGE, level))
+            self.levels[name] = level
+
+    def wait(self, ns):
+        self.now += ns
+
+    def mark(self, name):
+        if name in self.marks:
+            raise BenchError(f"instant {name} is marked twice")
+        self.marks[name] = self.now
+
+    def edge_mark(self, name):
+        # 50% of an edge that starts now
+        self.mark(name)
+        self.marks[name] += EDGE / 2
+
+    def pwl(self, name):
+        parts = []
+        for time, level in self.points[name]:
+            parts.append(f"{time:.4f}n {'{vdd}' if level else '0'}")
+        return "pwl(" + " ".join(parts) + ")"
+
+
+def lookup(sizing, *keys):
+    value = sizing
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            raise BenchError(f"sizing has no {'.'.join(keys[:depth + 1])}")
+        value = value[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise BenchError(f"sizing {'.'.join(keys)} is not a number: {value!r}")
+    if value <= 0:
+        raise BenchError(f"sizing {'.'.join(keys)} is not positive: {value}")
+    return float(value)
+
+
+def segment_timing(sizing, study):
+    timing = {key: lookup(sizing, "timing", key)
+              for key in ("precharge_ns", "write_ns", "wl_pulse_ns", "gwl_window_ns", "sae_delay_ns")}
+    if study:
+        for key in ("precharge_ns", "write_ns", "wl_pulse_ns", "gwl_window_ns"):
+            timing[key] = STUDY_PHASE_NS
+    if timing["sae_delay_ns"] >= timing["gwl_window_ns"] - EDGE:
+        raise BenchError(f"sense instant {timing['sae_delay_ns']} ns lies outside the GWL window "
+                         f"of {timing['gwl_window_ns']} ns")
+    return timing
+
+
+# ---------------------------------------------------------------------------
+# Segment bench
+# ---------------------------------------------------------------------------
+
+# Precharges that follow a write, with the local and global line that the write left at VSS
+AFTER_WRITE = ((0, "lblx", "gblx"), (1, "lbl", "gbl"), (2, "lblx", "gblx"))
+
+
+def segment_sequence(timing):
+    rows = [f"wl{r}" for r in range(3)]
+    line = Timeline({"preb": 0, "preb_g": 0, "gwl": 0, "we": 0, "din": 0, **{w: 0 for w in rows}})
+
+    def write(row, data):
+        wl = f"wl{row}"
+        line.set("preb", 1)
+        line.set("preb_g", 1)
+        line.set("din", data)
+        line.wait(EDGE + GAP)
+        line.set("gwl", 1)
+        line.set("we", 1)
+        line.wait(EDGE + GAP)
+        line.edge_mark(f"write{row}")
+        line.set(wl, 1)
+        line.wait(EDGE + timing["write_ns"])
+        line.mark(f"write{row}_end")
+        line.set(wl, 0)
+        line.wait(EDGE + GAP)
+        line.set("we", 0)
+        line.set("gwl", 0)
+        line.wait(EDGE + GAP)
+
+    def precharge(k):
+        line.edge_mark(f"precharge{k}")
+        line.set("preb", 0)
+        line.set("preb_g", 0)
+        line.wait(EDGE + timing["precharge_ns"])
+        line.mark(f"precharge{k}_end")
+        line.set("preb", 1)
+        line.wait(EDGE + GAP)
+
+    def read(row):
+        wl = f"wl{row}"
+        line.edge_mark(f"read{row}_wl")
+        line.set(wl, 1)
+        line.wait(EDGE + timing["wl_pulse_ns"])
+        line.edge_mark(f"read{row}_wl_close")
+        line.set(wl, 0)
+        line.wait(EDGE + GAP)
+        line.set("preb_g", 1)
+        line.wait(EDGE + GAP)
+        line.edge_mark(f"read{row}_gwl")
+        line.marks[f"read{row}_sense"] = line.marks[f"read{row}_gwl"] + timing["sae_delay_ns"]
+        line.set("gwl", 1)
+        line.wait(EDGE + timing["gwl_window_ns"])
+        line.mark(f"read{row}_share_end")
+        line.set("gwl", 0)
+        line.wait(EDGE + GAP)
+
+    # Every write and read starts from a full precharge, because the write
+    # driver only pulls one line low and leaves the other to the precharge.
+    precharge("start")
+    write(0, 1)
+    precharge(0)
+    write(1, 0)
+    precharge(1)
+    read(0)
+    precharge("between")
+    write(2, 1)
+    precharge(2)
+    read(1)
+    line.wait(GAP)
+    return line
+
+
+def render_segment(sizing, study=False):
+    timing = segment_timing(sizing, study)
+    line = segment_sequence(timing)
+    return environment(BENCHES).get_template("segment.sp.j2").render(
+        study=study,
+        c_gbl_ff=lookup(sizing, "capacitance", "c_gbl_bench_ff"),
+        data=SEGMENT_DATA, rows=ROWS, line=line, marks=line.marks, stop=line.now,
+        after_write=AFTER_WRITE,
+    )
+
+
+# ---------------------------------------------------------------------------
+# Discharge study
+# ---------------------------------------------------------------------------
+
+def discharge_sequence():
+    line = Timeline({"preb": 0, "wl0": 0, "wl1": 0})
+    for row in (0, 1):
+        line.wait(DISCHARGE_PRECHARGE_NS)
+        line.set("preb", 1)
+        line.wait(EDGE + GAP)
+        line.edge_mark(f"wl{row}")
+        line.set(f"wl{row}", 1)
+        line.wait(EDGE + DISCHARGE_WINDOW_NS)
+        line.mark(f"wl{row}_end")
+        line.set(f"wl{row}", 0)
+        line.wait(EDGE + GAP)
+        line.set("preb", 0)
+        line.wait(EDGE)
+    return line
+
+
+def render_discharge(sizing):
+    # The study times the cells as drawn, so no sizing value enters this deck.
+    line = discharge_sequence()
+    return environment(BENCHES).get_template("discharge.sp.j2").render(
+        rows=ROWS, line=line, marks=line.marks, stop=line.now, window=DISCHARGE_WINDOW_NS,
+    )
+
+
+# ---------------------------------------------------------------------------
+# Capacitance bench
+# ---------------------------------------------------------------------------
+
+def render_capacitance(sizing):
+    # The cells are measured as drawn, so no sizing value enters this deck.
+    return environment(BENCHES).get_template("capacitance.sp.j2").render(rows=ROWS)
+
+
+DECKS = {
+    "segment":       lambda sizing: render_segment(sizing),
+    "segment_study": lambda sizing: render_segment(sizing, study=True),
+    "discharge":     render_discharge,
+    "capacitance":   render_capacitance,
+}
+
+
+def render_all(sizing):
+    return {name: render(sizing) for name, render in DECKS.items()}
+
+
+def main(sizing_file, out_dir):
+    path = Path(sizing_file)
+    if not path.is_file():
+        raise SystemExit(f"{path} does not exist; it is written by phabit.sizing")
+    try:
+        sizing = json.loads(path.read_text())
+        decks = render_all(sizing)
+    except (json.JSONDecodeError, BenchError) as error:
+        raise SystemExit(f"{path}: {error}") from None
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, deck in decks.items():
+        (out / f"{name}.sp").write_text(deck)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -1,0 +1,163 @@
+# ---------------------------------------------------------------------------
+# test_benchdecks.py   bench templates rendered from a sizing dict
+# ---------------------------------------------------------------------------
+import copy
+import json
+import re
+
+import pytest
+
+from phabit import benchdecks
+from phabit.benchdecks import EDGE, BenchError
+
+SIZING = {
+    "status": "estimate",
+    "capacitance": {"c_lbl_ff": 9.0, "c_gbl_ff": 17.4, "c_gbl_bench_ff": 9.2},
+    "timing": {"precharge_ns": 1.0, "write_ns": 1.0, "wl_pulse_ns": 1.0,
+               "gwl_window_ns": 1.5, "sae_delay_ns": 1.0},
+}
+
+SEGMENT_FIGURES = ["swing_one_mv", "swing_zero_mv", "lbl_discharged_pct",
+                   "lbl_precharged_pct", "gbl_precharged_pct"]
+STUDY_FIGURES = ["share_ns", "lbl_precharge_ns", "gbl_precharge_ns", "write_ns"]
+
+
+def printed(deck):
+    return re.findall(r'^echo "(\w+) = ', deck, re.M)
+
+
+def without(*keys):
+    sizing = copy.deepcopy(SIZING)
+    del sizing[keys[0]][keys[1]]
+    return sizing
+
+
+# Rendering
+
+def test_segment_prints_its_figures_once():
+    deck = benchdecks.render_segment(SIZING)
+    assert printed(deck) == SEGMENT_FIGURES
+    assert "cgbl     gbl   0  9.2f" in deck
+    assert ".tran 1p" in deck and " 0 5p" in deck
+
+
+def test_study_adds_settle_figures():
+    deck = benchdecks.render_segment(SIZING, study=True)
+    assert printed(deck) == SEGMENT_FIGURES + STUDY_FIGURES
+
+
+def test_every_deck_renders_and_ends():
+    decks = benchdecks.render_all(SIZING)
+    assert set(decks) == {"segment", "segment_study", "discharge", "capacitance"}
+    for deck in decks.values():
+        assert deck.splitlines()[0].startswith("* ")
+        assert deck.rstrip().endswith(".end")
+        assert "{{" not in deck and ".lib" not in deck and "seed" not in deck
+
+
+def test_discharge_and_capacitance_figures():
+    decks = benchdecks.render_all(SIZING)
+    assert printed(decks["discharge"]) == ["discharge_ns", "crossed"]
+    assert printed(decks["capacitance"]) == ["c_lbl_ff", "c_lblx_ff", "c_gbl_segment_ff",
+                                             "c_gbl_precharge_ff", "c_gbl_driver_ff", "cal_ff"]
+
+
+# Sequence
+
+def test_phases_follow_sizing():
+    line = benchdecks.segment_sequence(benchdecks.segment_timing(SIZING, study=False))
+    marks = line.marks
+    assert marks["read0_sense"] - marks["read0_gwl"] == pytest.approx(1.0)
+    assert marks["read1_share_end"] - marks["read1_gwl"] == pytest.approx(1.5 + EDGE / 2)
+    assert marks["precharge1_end"] - marks["precharge1"] == pytest.approx(1.0 + EDGE / 2)
+    order = ["write0", "precharge0", "write1", "precharge1", "read0_wl", "read0_gwl", "read0_sense",
+             "write2", "precharge2", "read1_wl", "read1_gwl", "read1_sense"]
+    assert [marks[m] for m in order] == sorted(marks[m] for m in order)
+    assert max(marks.values()) < line.now
+
+
+def test_study_phases_are_long():
+    timing = benchdecks.segment_timing(SIZING, study=True)
+    assert timing["write_ns"] == timing["precharge_ns"] == benchdecks.STUDY_PHASE_NS
+    assert timing["sae_delay_ns"] == 1.0
+
+
+def test_each_read_follows_a_write_of_opposite_data():
+    line = benchdecks.segment_sequence(benchdecks.segment_timing(SIZING, study=False))
+    data = {0: 1, 1: 0, 2: 1}
+    for read, last_write in ((0, 1), (1, 2)):
+        assert line.marks[f"write{last_write}"] < line.marks[f"read{read}_wl"]
+        assert data[read] != data[last_write]
+
+
+def test_pwl_levels_use_supply():
+    line = benchdecks.Timeline({"a": 0})
+    line.wait(1.0)
+    line.set("a", 1)
+    assert line.pwl("a") == "pwl(0.0000n 0 1.0000n 0 1.0500n {vdd})"
+
+
+def test_mark_twice_fails():
+    line = benchdecks.Timeline({"a": 0})
+    line.mark("x")
+    with pytest.raises(BenchError, match="marked twice"):
+        line.mark("x")
+
+
+# Missing and wrong sizing
+
+@pytest.mark.parametrize("keys", [("capacitance", "c_gbl_bench_ff"), ("timing", "wl_pulse_ns"),
+                                  ("timing", "sae_delay_ns"), ("timing", "precharge_ns")])
+def test_missing_key_fails(keys):
+    with pytest.raises(BenchError, match=f"sizing has no {'.'.join(keys)}"):
+        benchdecks.render_all(without(*keys))
+
+
+def test_missing_section_fails():
+    sizing = copy.deepcopy(SIZING)
+    del sizing["timing"]
+    with pytest.raises(BenchError, match="sizing has no timing"):
+        benchdecks.render_segment(sizing)
+
+
+@pytest.mark.parametrize("value", ["1.0", None, True, 0, -1.0])
+def test_garbled_value_fails(value):
+    sizing = copy.deepcopy(SIZING)
+    sizing["timing"]["write_ns"] = value
+    with pytest.raises(BenchError, match="write_ns"):
+        benchdecks.render_segment(sizing)
+
+
+def test_sense_instant_just_inside_window_passes():
+    sizing = copy.deepcopy(SIZING)
+    sizing["timing"]["sae_delay_ns"] = 1.5 - EDGE - 0.001
+    benchdecks.render_segment(sizing)
+
+
+def test_sense_instant_just_past_window_fails():
+    sizing = copy.deepcopy(SIZING)
+    sizing["timing"]["sae_delay_ns"] = 1.5 - EDGE
+    with pytest.raises(BenchError, match="outside the GWL window"):
+        benchdecks.render_segment(sizing)
+
+
+# Command line
+
+def test_main_writes_every_deck(tmp_path):
+    source = tmp_path / "sizing.json"
+    source.write_text(json.dumps(SIZING))
+    benchdecks.main(source, tmp_path / "benches")
+    assert sorted(p.name for p in (tmp_path / "benches").iterdir()) == \
+        ["capacitance.sp", "discharge.sp", "segment.sp", "segment_study.sp"]
+
+
+def test_main_without_sizing_fails(tmp_path):
+    with pytest.raises(SystemExit, match="does not exist"):
+        benchdecks.main(tmp_path / "sizing.json", tmp_path / "benches")
+
+
+def test_main_with_garbled_sizing_fails(tmp_path):
+    source = tmp_path / "sizing.json"
+    source.write_text('{"timing": ')
+    with pytest.raises(SystemExit, match="sizing.json"):
+        benchdecks.main(source, tmp_path / "benches")

@@ -1,0 +1,168 @@
+# ---------------------------------------------------------------------------
+# test_resize.py   collection of the characterisation studies
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import resize  # noqa: E402
+from resize import StudyError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "resize"
+
+
+def write_log(folder, **values):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["Circuit: * run at tt, 0.9 v, 27 c"] + [f"{k} = {v}" for k, v in values.items()]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+CAPACITANCE = {"c_lbl_ff": 4.9, "c_lblx_ff": 4.9, "c_gbl_segment_ff": 1.04,
+               "c_gbl_precharge_ff": 0.84, "c_gbl_driver_ff": 1.06, "cal_ff": 10.0}
+SETTLE = {"share_ns": 0.27, "lbl_precharge_ns": 0.20, "gbl_precharge_ns": 0.49, "write_ns": 0.28}
+
+
+# Figures of one run
+
+def test_settle_figures_read():
+    found = resize.settle(CASES / "settle", "tt")
+    assert found == {"share_ns": 0.27267, "lbl_precharge_ns": 0.20229,
+                     "gbl_precharge_ns": 0.4854, "write_ns": 0.27725}
+
+
+def test_run_without_figure_fails():
+    with pytest.raises(StudyError, match="printed no share_ns"):
+        resize.settle(CASES / "no_figure", "tt")
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(StudyError, match="lbl_precharge_ns is not a number"):
+        resize.settle(CASES / "garbled", "tt")
+
+
+def test_missing_run_folder_fails():
+    with pytest.raises(StudyError, match="no run.log for ss_cold"):
+        resize.settle(CASES / "settle", "ss_cold")
+
+
+def test_zero_settle_time_fails(tmp_path):
+    write_log(tmp_path / "tt", **dict(SETTLE, share_ns=0))
+    with pytest.raises(StudyError, match="share_ns is 0"):
+        resize.settle(tmp_path, "tt")
+
+
+# Discharge over samples
+
+@pytest.mark.parametrize("case", ["discharge_rising", "discharge_falling"])
+def test_worst_crossed_sample_in_either_order(case):
+    found = resize.discharge(CASES / case, "tt", 3)
+    assert found == {"samples": 3, "crossed": 2, "worst_ns": 0.62}
+
+
+def test_missing_sample_fails():
+    with pytest.raises(StudyError, match="no run.log for tt_sample_4"):
+        resize.discharge(CASES / "discharge_rising", "tt", 4)
+
+
+def test_no_sample_crossed_fails(tmp_path):
+    for i in (1, 2):
+        write_log(tmp_path / f"tt_sample_{i}", discharge_ns=10, crossed=0)
+    with pytest.raises(StudyError, match="no sample of tt crossed"):
+        resize.discharge(tmp_path, "tt", 2)
+
+
+def test_crossed_other_than_flag_fails(tmp_path):
+    write_log(tmp_path / "tt_sample_1", discharge_ns=0.5, crossed=0.5)
+    with pytest.raises(StudyError, match="crossed is 0.5"):
+        resize.discharge(tmp_path, "tt", 1)
+
+
+def test_one_sample_never_crossed_is_counted(tmp_path):
+    write_log(tmp_path / "tt_sample_1", discharge_ns=0.7, crossed=1)
+    write_log(tmp_path / "tt_sample_2", discharge_ns=10, crossed=0)
+    assert resize.discharge(tmp_path, "tt", 2) == {"samples": 2, "crossed": 1, "worst_ns": 0.7}
+
+
+# Capacitance and its bench capacitor
+
+def test_capacitance_read():
+    found = resize.capacitance(CASES / "capacitance")
+    assert found == {"c_lbl_ff": 4.8999, "c_gbl_segment_ff": 1.0403,
+                     "c_gbl_precharge_ff": 0.83713, "c_gbl_driver_ff": 1.0634}
+
+
+@pytest.mark.parametrize("cal", [9.89, 10.11])
+def test_bench_capacitor_past_tolerance_fails(tmp_path, cal):
+    write_log(tmp_path / "tt", **dict(CAPACITANCE, cal_ff=cal))
+    with pytest.raises(StudyError, match="bench capacitor"):
+        resize.capacitance(tmp_path)
+
+
+@pytest.mark.parametrize("cal", [9.91, 10.09])
+def test_bench_capacitor_inside_tolerance_passes(tmp_path, cal):
+    write_log(tmp_path / "tt", **dict(CAPACITANCE, cal_ff=cal))
+    assert resize.capacitance(tmp_path)["c_lbl_ff"] == 4.9
+
+
+@pytest.mark.parametrize("lbl, lblx", [(4.9, 5.15), (5.15, 4.9)])
+def test_unequal_local_lines_fail(tmp_path, lbl, lblx):
+    write_log(tmp_path / "tt", **dict(CAPACITANCE, c_lbl_ff=lbl, c_lblx_ff=lblx))
+    with pytest.raises(StudyError, match="differ by more than 5%"):
+        resize.capacitance(tmp_path)
+
+
+@pytest.mark.parametrize("lbl, lblx", [(4.9, 5.14), (5.14, 4.9)])
+def test_local_lines_inside_match_pass(tmp_path, lbl, lblx):
+    write_log(tmp_path / "tt", **dict(CAPACITANCE, c_lbl_ff=lbl, c_lblx_ff=lblx))
+    assert resize.capacitance(tmp_path)["c_lbl_ff"] == lbl
+
+
+# Whole collection with the runs stood in
+
+def fake_sims(tmp_path, skip=()):
+    calls = []
+
+    def simulate(bench, corner, samples=None, schematic=False):
+        calls.append((bench, corner, samples))
+        folder = resize.bench_dir(bench, tmp_path)
+        if (bench, corner) in skip:
+            return "skipped"
+        if bench == "capacitance":
+            write_log(folder / corner, **CAPACITANCE)
+        elif bench == "discharge":
+            for i in range(1, samples + 1):
+                write_log(folder / f"{corner}_sample_{i}", discharge_ns=0.3 + 0.01 * i, crossed=1)
+        else:
+            write_log(folder / corner, **SETTLE)
+        return " ".join(resize.command(bench, corner, samples, schematic))
+
+    return simulate, calls
+
+
+def test_collect_runs_every_study(tmp_path):
+    simulate, calls = fake_sims(tmp_path)
+    record = resize.collect(simulate, tmp_path, samples=4)
+    assert ("discharge", "ss_cold", 4) in calls
+    assert ("segment_study", "sf_hot", None) in calls
+    assert set(record["discharge"]) == set(resize.CORNERS)
+    assert set(record["write"]) == set(resize.CORNERS + resize.CROSSINGS)
+    assert record["discharge"]["ff_hot"]["worst_ns"] == pytest.approx(0.34)
+    assert record["discharge"]["tt"]["run"] == \
+        "signoff sim signoff/studies.toml discharge --corner tt --samples 4"
+    assert record["capacitance"]["c_gbl_rest_ff"] == resize.C_GBL_REST_FF
+
+
+def test_collect_fails_on_a_run_that_left_nothing(tmp_path):
+    simulate, _ = fake_sims(tmp_path, skip={("segment_study", "fs_cold")})
+    with pytest.raises(StudyError, match="no run.log for fs_cold"):
+        resize.collect(simulate, tmp_path, samples=2)
+
+
+def test_schematic_runs_say_they_are_estimates(tmp_path):
+    simulate, _ = fake_sims(tmp_path)
+    record = resize.collect(simulate, tmp_path, schematic=True, samples=2)
+    assert record["settle"]["tt"]["run"].endswith("--schematic (estimate on the schematics, without wiring)")
