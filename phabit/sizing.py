@@ -1,0 +1,523 @@
+# ---------------------------------------------------------------------------
+# sizing.py   sizing rules applied to the characterisation record
+# ---------------------------------------------------------------------------
+import dataclasses
+import datetime
+import json
+import math
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from phabit.cells import bitcell, precharge, precharge_gbl, transfer_gate, write_driver
+from phabit.chargeshare import gbl_drop
+
+VDD = 0.9
+
+# Budgets
+PRECHARGE_NS  = 1.0
+GWL_WINDOW_NS = 1.0
+WRITE_NS      = 2.0
+WL_MARGIN     = 1.25
+
+# Rounding and tolerances
+TIME_STEP_NS   = 0.001
+SAE_STEP_NS    = 0.01
+WIDTH_STEP     = 0.001
+SIZE_TOLERANCE = 1e-9
+LEAST_SAMPLES  = 100
+
+STATUSES      = ("measured", "estimate")
+CORNERS       = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+CROSSINGS     = ("sf_cold", "sf_hot", "fs_cold", "fs_hot")
+WRITE_CORNERS = ("ss_cold", "sf_cold", "sf_hot")
+
+CELLS = {
+    "bitcell":       bitcell,
+    "precharge":     precharge,
+    "precharge_gbl": precharge_gbl,
+    "transfer_gate": transfer_gate,
+    "write_driver":  write_driver,
+}
+
+# Record layout
+RECORD_KEYS      = ("command", "date", "status")
+CAPACITANCE_KEYS = ("c_lbl_ff", "c_gbl_segment_ff", "c_gbl_precharge_ff", "c_gbl_driver_ff",
+                    "c_gbl_rest_ff")
+CAPACITANCE_TEXT = ("run", "rest")
+STUDIES = {
+    "discharge": (CORNERS, ("worst_ns",)),
+    "settle":    (CORNERS, ("share_ns", "lbl_precharge_ns", "gbl_precharge_ns")),
+    "write":     (WRITE_CORNERS, ("write_ns",)),
+}
+TABLES = ("record", "sizes", "capacitance", "discharge", "settle", "write")
+NESTED = ("sizes", "discharge", "settle", "write")
+
+# sizing.json layout
+REQUIRED_FIELDS = {
+    "precharge":     ("width",),
+    "precharge_gbl": ("width",),
+    "transfer_gate": ("n_width", "p_width"),
+    "write_driver":  ("width",),
+}
+SIZING_FIELDS = {
+    "capacitance": ("c_lbl_ff", "c_gbl_ff", "c_gbl_bench_ff"),
+    "timing":      ("precharge_ns", "write_ns", "wl_pulse_ns", "gwl_window_ns", "sae_delay_ns"),
+}
+SLOWEST_FIELDS = ("discharge", "share", "lbl_precharge", "gbl_precharge", "write")
+
+
+class SizingError(Exception):
+    pass
+
+
+def cell_sizes(cell):
+    sizes = dataclasses.asdict(cell)
+    sizes.pop("name", None)
+    return sizes
+
+
+def drawn_sizes():
+    return {name: cell_sizes(module.DEFAULT) for name, module in CELLS.items()}
+
+
+def round_up(value, step):
+    # The quotient is rounded first so that 0.7125 / 0.001 does not land
+    # a hair above 712.5 and take the next step.
+    return round(math.ceil(round(value / step, 6)) * step, 6)
+
+
+# ---------------------------------------------------------------------------
+# Field checks
+# ---------------------------------------------------------------------------
+
+def _table(data, key, label):
+    if key not in data:
+        raise SizingError(f"lacks [{label}]")
+    value = data[key]
+    if not isinstance(value, dict):
+        raise SizingError(f"[{label}] is not a table")
+    return value
+
+
+def _number(table, key, where):
+    if key not in table:
+        raise SizingError(f"{where} lacks {key}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"{where} {key} = {value!r} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{where} {key} = {value!r} is not a positive finite number")
+    return value
+
+
+def _count(table, key, where):
+    value = _number(table, key, where)
+    if not isinstance(value, int):
+        raise SizingError(f"{where} {key} = {value!r} is not a whole number")
+    return value
+
+
+def _text(table, key, where):
+    if key not in table:
+        raise SizingError(f"{where} lacks {key}")
+    value = table[key]
+    if not isinstance(value, str) or not value.strip():
+        raise SizingError(f"{where} {key} = {value!r} is not a non-empty string")
+    return value
+
+
+# ---------------------------------------------------------------------------
+# Record
+# ---------------------------------------------------------------------------
+
+def check_record(record):
+    header = _table(record, "record", "record")
+    for key in RECORD_KEYS:
+        _text(header, key, "[record]")
+    try:
+        datetime.date.fromisoformat(header["date"])
+    except ValueError:
+        raise SizingError(f"[record] date = {header['date']!r} is not a YYYY-MM-DD date") from None
+    if header["status"] not in STATUSES:
+        raise SizingError(f"[record] status = {header['status']!r} is neither "
+                          f"{STATUSES[0]!r} nor {STATUSES[1]!r}")
+
+    # sizes
+    sizes = _table(record, "sizes", "sizes")
+    for name, module in CELLS.items():
+        table = _table(sizes, name, f"sizes.{name}")
+        for field in cell_sizes(module.DEFAULT):
+            _number(table, field, f"[sizes.{name}]")
+
+    # capacitance
+    capacitance = _table(record, "capacitance", "capacitance")
+    for key in CAPACITANCE_KEYS:
+        _number(capacitance, key, "[capacitance]")
+    for key in CAPACITANCE_TEXT:
+        _text(capacitance, key, "[capacitance]")
+
+    # corner tables
+    for study, (needed, keys) in STUDIES.items():
+        tables = _table(record, study, study)
+        missing = [corner for corner in needed if corner not in tables]
+        if missing:
+            raise SizingError(f"[{study}] lacks the corner(s) {', '.join(missing)}")
+        for corner in tables:
+            if corner not in CORNERS + CROSSINGS:
+                raise SizingError(f"[{study}.{corner}] is not a known corner "
+                                  f"({', '.join(CORNERS + CROSSINGS)})")
+            where = f"[{study}.{corner}]"
+            table = _table(tables, corner, f"{study}.{corner}")
+            for key in keys:
+                _number(table, key, where)
+            _text(table, "run", where)
+            if study == "discharge":
+                _check_crossings(table, corner, where)
+
+
+def _check_crossings(table, corner, where):
+    samples = _count(table, "samples", where)
+    crossed = _count(table, "crossed", where)
+    if samples < LEAST_SAMPLES:
+        raise SizingError(f"{where} holds {samples} samples, "
+                          f"fewer than the {LEAST_SAMPLES} required")
+    if crossed > samples:
+        raise SizingError(f"{where} has {crossed} samples crossed of {samples} run")
+    if crossed < samples:
+        raise SizingError(f"{where} {samples - crossed} of {samples} samples never crossed at "
+                          f"{corner}, so its worst_ns is not the worst; rerun the discharge study "
+                          "with the word line held open longer")
+
+
+def check_sizes(record, drawn=None):
+    drawn = drawn_sizes() if drawn is None else drawn
+    for name, fields in drawn.items():
+        recorded = record["sizes"][name]
+        for field in sorted(set(fields) | set(recorded)):
+            if field not in fields:
+                raise SizingError(f"[sizes.{name}] holds {field}, which the {name} cell does not "
+                                  "have; remake the record with make resize")
+            if abs(recorded[field] - fields[field]) > SIZE_TOLERANCE:
+                raise SizingError(f"[sizes.{name}] {field} = {recorded[field]} but the drawn "
+                                  f"{name} has {fields[field]}; the record was measured with "
+                                  "other sizes, remake it with make resize")
+
+
+def read_record(path, drawn=None):
+    path = Path(path)
+    try:
+        with open(path, "rb") as f:
+            record = tomllib.load(f)
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such record, write it with make resize") from None
+    except OSError as e:
+        raise SizingError(f"{path}: cannot read ({e.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+        raise SizingError(f"{path}: not valid TOML ({e})") from None
+    try:
+        check_record(record)
+        check_sizes(record, drawn)
+    except SizingError as e:
+        raise SizingError(f"{path}: {e}") from None
+    return record
+
+
+# ---------------------------------------------------------------------------
+# Rules
+# ---------------------------------------------------------------------------
+
+def slowest(tables, key):
+    corner = max(tables, key=lambda name: tables[name][key])
+    return corner, tables[corner][key]
+
+
+def required_width(recorded_width, slowest_ns, budget_ns):
+    # The on-resistance falls as 1/W, so the settle time scales with it.
+    # The device's own junction load, which also grows with W, is neglected.
+    return recorded_width * slowest_ns / budget_ns
+
+
+def check_width(cell, field, drawn, required, reason):
+    if drawn < required - SIZE_TOLERANCE:
+        raise SizingError(f"{cell} {field} is drawn at {drawn:.6g} um but {required:.6g} um is "
+                          f"required ({reason}); widen the device and run make resize")
+
+
+def width_rule(cell, fields, recorded, drawn, tables, key, budget_ns, what):
+    corner, time_ns = slowest(tables, key)
+    required = {}
+    for field in fields:
+        required[field] = required_width(recorded[field], time_ns, budget_ns)
+        reason = f"{what} takes {time_ns} ns at {corner} against {budget_ns} ns"
+        check_width(cell, field, drawn[field], required[field], reason)
+    return {field: round_up(width, WIDTH_STEP) for field, width in required.items()}, corner
+
+
+def transfer_gate_rule(record, drawn):
+    return width_rule("transfer_gate", ("n_width", "p_width"), record["sizes"]["transfer_gate"],
+                      drawn["transfer_gate"], record["settle"], "share_ns", GWL_WINDOW_NS,
+                      "the share")
+
+
+def lbl_precharge_rule(record, drawn):
+    return width_rule("precharge", ("width",), record["sizes"]["precharge"], drawn["precharge"],
+                      record["settle"], "lbl_precharge_ns", PRECHARGE_NS, "the LBL precharge")
+
+
+def gbl_precharge_rule(record, drawn):
+    return width_rule("precharge_gbl", ("width",), record["sizes"]["precharge_gbl"],
+                      drawn["precharge_gbl"], record["settle"], "gbl_precharge_ns", PRECHARGE_NS,
+                      "the GBL precharge")
+
+
+def write_driver_rule(record, drawn):
+    return width_rule("write_driver", ("width",), record["sizes"]["write_driver"],
+                      drawn["write_driver"], record["write"], "write_ns", WRITE_NS, "the write")
+
+
+def wl_pulse_rule(record):
+    corner, worst_ns = slowest(record["discharge"], "worst_ns")
+    return round_up(WL_MARGIN * worst_ns, TIME_STEP_NS), corner
+
+
+def sae_delay_rule(record):
+    corner, share_ns = slowest(record["settle"], "share_ns")
+    return round_up(share_ns, SAE_STEP_NS), corner
+
+
+def capacitance_rule(record):
+    c = record["capacitance"]
+    beside = c["c_gbl_segment_ff"] + c["c_gbl_precharge_ff"] + c["c_gbl_driver_ff"]
+    c_gbl = c["c_gbl_segment_ff"] + beside + c["c_gbl_rest_ff"]
+    return {
+        "c_lbl_ff":       c["c_lbl_ff"],
+        "c_gbl_ff":       round(c_gbl, 6),
+        "c_gbl_bench_ff": round(c_gbl - beside, 6),
+    }
+
+
+def swing_rule(capacitance):
+    return round(1000 * gbl_drop(VDD, capacitance["c_lbl_ff"], capacitance["c_gbl_ff"]), 2)
+
+
+def size(record, drawn=None):
+    drawn = drawn_sizes() if drawn is None else drawn
+    required = {}
+    slow = {}
+    required["transfer_gate"], slow["share"] = transfer_gate_rule(record, drawn)
+    required["precharge"], slow["lbl_precharge"] = lbl_precharge_rule(record, drawn)
+    required["precharge_gbl"], slow["gbl_precharge"] = gbl_precharge_rule(record, drawn)
+    required["write_driver"], slow["write"] = write_driver_rule(record, drawn)
+    wl_pulse_ns, slow["discharge"] = wl_pulse_rule(record)
+    sae_delay_ns, _ = sae_delay_rule(record)
+    capacitance = capacitance_rule(record)
+    return {
+        "status":   record["record"]["status"],
+        "cells":    drawn,
+        "required": {name: required[name] for name in REQUIRED_FIELDS},
+        "capacitance": capacitance,
+        "timing": {
+            "precharge_ns":  PRECHARGE_NS,
+            "write_ns":      WRITE_NS,
+            "wl_pulse_ns":   wl_pulse_ns,
+            "gwl_window_ns": GWL_WINDOW_NS,
+            "sae_delay_ns":  sae_delay_ns,
+        },
+        "predicted": {
+            "swing_mv": swing_rule(capacitance),
+            "slowest":  {name: slow[name] for name in SLOWEST_FIELDS},
+        },
+    }
+
+
+def summary(record, sizing):
+    cells, required = sizing["cells"], sizing["required"]
+    slow, timing = sizing["predicted"]["slowest"], sizing["timing"]
+    settle, write, discharge = record["settle"], record["write"], record["discharge"]
+    c = sizing["capacitance"]
+
+    def widths(cell):
+        return ", ".join(f"{field} {cells[cell][field]:.3f} um drawn, {width:.3f} um required"
+                         for field, width in required[cell].items())
+
+    return [
+        f"status         {sizing['status']}",
+        f"transfer gate  {widths('transfer_gate')} "
+        f"(share {settle[slow['share']]['share_ns']} ns at {slow['share']})",
+        f"LBL precharge  {widths('precharge')} "
+        f"({settle[slow['lbl_precharge']]['lbl_precharge_ns']} ns at {slow['lbl_precharge']})",
+        f"GBL precharge  {widths('precharge_gbl')} "
+        f"({settle[slow['gbl_precharge']]['gbl_precharge_ns']} ns at {slow['gbl_precharge']})",
+        f"write driver   {widths('write_driver')} "
+        f"(write {write[slow['write']]['write_ns']} ns at {slow['write']})",
+        f"WL pulse       {timing['wl_pulse_ns']} ns "
+        f"({WL_MARGIN} x {discharge[slow['discharge']]['worst_ns']} ns at {slow['discharge']})",
+        f"SAE delay      {timing['sae_delay_ns']} ns after GWL "
+        f"(share {settle[slow['share']]['share_ns']} ns at {slow['share']})",
+        f"swing          {sizing['predicted']['swing_mv']} mV "
+        f"(C_LBL {c['c_lbl_ff']} fF, C_GBL {c['c_gbl_ff']} fF, bench {c['c_gbl_bench_ff']} fF)",
+    ]
+
+
+# ---------------------------------------------------------------------------
+# sizing.json
+# ---------------------------------------------------------------------------
+
+def check_sizing(data, drawn=None):
+    if not isinstance(data, dict):
+        raise SizingError("is not a JSON object")
+    if data.get("status") not in STATUSES:
+        raise SizingError(f"status = {data.get('status')!r} is neither "
+                          f"{STATUSES[0]!r} nor {STATUSES[1]!r}")
+    cells = _table(data, "cells", "cells")
+    for name, module in CELLS.items():
+        table = _table(cells, name, f"cells.{name}")
+        for field in cell_sizes(module.DEFAULT):
+            _number(table, field, f"cells.{name}")
+    required = _table(data, "required", "required")
+    for name, fields in REQUIRED_FIELDS.items():
+        table = _table(required, name, f"required.{name}")
+        for field in fields:
+            _number(table, field, f"required.{name}")
+    for group, fields in SIZING_FIELDS.items():
+        table = _table(data, group, group)
+        for field in fields:
+            _number(table, field, group)
+    predicted = _table(data, "predicted", "predicted")
+    _number(predicted, "swing_mv", "predicted")
+    slow = _table(predicted, "slowest", "predicted.slowest")
+    for field in SLOWEST_FIELDS:
+        if slow.get(field) not in CORNERS + CROSSINGS:
+            raise SizingError(f"predicted.slowest.{field} = {slow.get(field)!r} is not a corner")
+
+    # A sizing.json older than the cells would draw stale sizes.
+    drawn = drawn_sizes() if drawn is None else drawn
+    for name, fields in drawn.items():
+        if cells[name] != fields:
+            raise SizingError(f"cells.{name} differs from the drawn {name}; "
+                              "remake it from the record")
+
+
+def load(path, drawn=None):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such file, write it with "
+                          f"python -m phabit.sizing phabit/characterisation.toml {path}") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise SizingError(f"{path}: cannot read ({e})") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as e:
+        raise SizingError(f"{path}: not valid JSON ({e})") from None
+    try:
+        check_sizing(data, drawn)
+    except SizingError as e:
+        raise SizingError(f"{path}: {e}") from None
+    return data
+
+
+# ---------------------------------------------------------------------------
+# Record writer
+# ---------------------------------------------------------------------------
+
+def _toml_value(value, where):
+    if isinstance(value, str):
+        if any(ord(char) < 0x20 or ord(char) == 0x7F for char in value):
+            raise SizingError(f"{where} holds a control character")
+        return json.dumps(value, ensure_ascii=False)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"{where} = {value!r} cannot be written")
+    if not math.isfinite(value):
+        raise SizingError(f"{where} = {value!r} is not finite")
+    return repr(value)
+
+
+def _toml_table(header, table):
+    if not isinstance(table, dict):
+        raise SizingError(f"[{header}] is not a table")
+    lines = [f"[{header}]"]
+    width = max((len(key) for key in table), default=0)
+    for key, value in table.items():
+        lines.append(f"{key:<{width}} = {_toml_value(value, f'[{header}] {key}')}")
+    return lines + [""]
+
+
+LABELS = {
+    "record":      "Record",
+    "sizes":       "Device sizes the runs were made with (um)",
+    "capacitance": "Capacitance (fF)",
+    "discharge":   "LBL full discharge, word line held open",
+    "settle":      "Share and precharge settling after a write",
+    "write":       "Write",
+}
+
+
+def render_record(name, data):
+    unknown = [key for key in data if key not in TABLES]
+    if unknown:
+        raise SizingError(f"record data holds unknown table(s) {', '.join(unknown)}")
+    rule = "# " + "-" * 75
+    lines = [
+        rule,
+        f"# {name}   characterisation record read by the sizing rules",
+        rule,
+        "# Generated by `make resize` from the runs that each table names. It is",
+        "# not to be edited but remade.",
+    ]
+    if data.get("record", {}).get("status") == "estimate":
+        lines.append("# This version holds estimates, and each run string says what it rests on.")
+    lines.append("")
+    for key in TABLES:
+        if key not in data:
+            continue
+        lines.append(f"# {LABELS[key]}")
+        if key in NESTED:
+            if not isinstance(data[key], dict):
+                raise SizingError(f"[{key}] is not a table")
+            for sub, table in data[key].items():
+                lines += _toml_table(f"{key}.{sub}", table)
+        else:
+            lines += _toml_table(key, data[key])
+    return "\n".join(lines[:-1]) + "\n"
+
+
+def write_record(path, data):
+    path = Path(path)
+    text = render_record(path.name, data)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return text
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python -m phabit.sizing RECORD OUT_JSON", file=sys.stderr)
+        return 2
+    out = Path(argv[1])
+    try:
+        record = read_record(argv[0])
+        sizing = size(record)
+    except SizingError as e:
+        # A failed run leaves no sizing.json, so no generator reads an old one.
+        out.unlink(missing_ok=True)
+        print(f"sizing: {e}", file=sys.stderr)
+        return 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_name(out.name + ".partial")
+    partial.write_text(json.dumps(sizing, indent=2) + "\n")
+    os.replace(partial, out)
+    for line in summary(record, sizing):
+        print(f"sizing: {line}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,532 @@
+# ---------------------------------------------------------------------------
+# test_sizing.py   sizing rules, record reader and writer, sizing.json
+# ---------------------------------------------------------------------------
+import copy
+import json
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from phabit import sizing
+from phabit.sizing import SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "phabit" / "characterisation.toml"
+
+
+def corner_run(study, corner):
+    return f"signoff sim signoff/studies.toml {study} --corner {corner}"
+
+
+def good_record():
+    discharge = {"tt": 0.62, "ss_cold": 0.83, "ss_hot": 0.70, "ff_cold": 0.40, "ff_hot": 0.45}
+    share = {"tt": 0.41, "ss_cold": 0.874, "ss_hot": 0.62, "ff_cold": 0.30, "ff_hot": 0.32}
+    lbl = {"tt": 0.30, "ss_cold": 0.52, "ss_hot": 0.47, "ff_cold": 0.20, "ff_hot": 0.22}
+    gbl = {"tt": 0.45, "ss_cold": 0.71, "ss_hot": 0.66, "ff_cold": 0.31, "ff_hot": 0.33}
+    write = {"ss_cold": 0.8, "sf_cold": 1.3, "sf_hot": 1.1}
+    return {
+        "record": {"command": "make resize", "date": "2026-12-24", "status": "measured"},
+        "sizes": sizing.drawn_sizes(),
+        "capacitance": {
+            "c_lbl_ff": 9.1, "c_gbl_segment_ff": 6.2, "c_gbl_precharge_ff": 1.1,
+            "c_gbl_driver_ff": 0.9, "c_gbl_rest_ff": 3.0,
+            "run": "signoff sim signoff/studies.toml capacitance --corner tt",
+            "rest": "sense-amp input gates and foot wiring",
+        },
+        "discharge": {corner: {"samples": 100, "crossed": 100, "worst_ns": worst,
+                               "run": corner_run("discharge", corner) + " --samples 100"}
+                      for corner, worst in discharge.items()},
+        "settle": {corner: {"share_ns": share[corner], "lbl_precharge_ns": lbl[corner],
+                            "gbl_precharge_ns": gbl[corner],
+                            "run": corner_run("segment_study", corner)}
+                   for corner in share},
+        "write": {corner: {"write_ns": time, "run": corner_run("write_study", corner)}
+                  for corner, time in write.items()},
+    }
+
+
+def written(tmp_path, record):
+    path = tmp_path / "characterisation.toml"
+    sizing.write_record(path, record)
+    return path
+
+
+def sized(tmp_path, record):
+    return sizing.size(sizing.read_record(written(tmp_path, record)))
+
+
+# ---------------------------------------------------------------------------
+# Rules at one point
+# ---------------------------------------------------------------------------
+
+def test_transfer_gate_hand_point(tmp_path):
+    # 0.6 um * 0.874 ns (ss_cold) / 1.0 ns = 0.5244 um, 0.525 rounded up
+    result = sized(tmp_path, good_record())
+    assert result["required"]["transfer_gate"] == {"n_width": 0.525, "p_width": 0.525}
+    assert result["predicted"]["slowest"]["share"] == "ss_cold"
+
+
+def test_precharge_hand_points(tmp_path):
+    # local 0.5 um * 0.52 ns / 1.0 ns = 0.26 um, global 1.0 um * 0.71 ns / 1.0 ns = 0.71 um
+    result = sized(tmp_path, good_record())
+    assert result["required"]["precharge"] == {"width": 0.26}
+    assert result["required"]["precharge_gbl"] == {"width": 0.71}
+
+
+def test_write_driver_hand_point(tmp_path):
+    # 1.0 um * 1.3 ns (sf_cold) / 2.0 ns = 0.65 um
+    result = sized(tmp_path, good_record())
+    assert result["required"]["write_driver"] == {"width": 0.65}
+    assert result["predicted"]["slowest"]["write"] == "sf_cold"
+
+
+def test_wl_pulse_hand_point(tmp_path):
+    # 1.25 * 0.83 ns = 1.0375 ns, rounded up to 1.038 ns
+    result = sized(tmp_path, good_record())
+    assert result["timing"]["wl_pulse_ns"] == 1.038
+    assert result["predicted"]["slowest"]["discharge"] == "ss_cold"
+
+
+def test_sae_delay_hand_point(tmp_path):
+    # 0.874 ns rounded up to 10 ps is 0.88 ns
+    assert sized(tmp_path, good_record())["timing"]["sae_delay_ns"] == 0.88
+
+
+def test_timing_budgets(tmp_path):
+    timing = sized(tmp_path, good_record())["timing"]
+    assert timing["precharge_ns"] == 1.0
+    assert timing["gwl_window_ns"] == 1.0
+    assert timing["write_ns"] == 2.0
+
+
+def test_capacitance_and_swing_hand_point(tmp_path):
+    # C_GBL = 2 * 6.2 + 1.1 + 0.9 + 3.0 = 17.4 fF
+    # bench = 17.4 - (6.2 + 1.1 + 0.9) = 9.2 fF
+    # swing = 900 mV * 9.1 / (9.1 + 17.4) = 309.06 mV
+    result = sized(tmp_path, good_record())
+    assert result["capacitance"] == {"c_lbl_ff": 9.1, "c_gbl_ff": 17.4, "c_gbl_bench_ff": 9.2}
+    assert result["predicted"]["swing_mv"] == 309.06
+
+
+def test_cells_and_status(tmp_path):
+    result = sized(tmp_path, good_record())
+    assert result["status"] == "measured"
+    assert result["cells"]["precharge_gbl"] == {"width": 1.0, "eq_width": 0.5, "length": 0.13}
+    assert set(result["cells"]) == set(sizing.CELLS)
+
+
+def test_round_up_never_down():
+    assert sizing.round_up(0.7125, 0.001) == 0.713
+    assert sizing.round_up(0.712, 0.001) == 0.712
+    assert sizing.round_up(0.871, 0.01) == 0.88
+    assert sizing.round_up(0.87, 0.01) == 0.87
+
+
+# ---------------------------------------------------------------------------
+# Slowest corner in both orders
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("study, key, slowest, slow_corner, fast_corner", [
+    ("discharge", "worst_ns", "discharge", "ss_hot", "ss_cold"),
+    ("discharge", "worst_ns", "discharge", "ss_cold", "ss_hot"),
+    ("settle", "share_ns", "share", "ss_hot", "ss_cold"),
+    ("settle", "share_ns", "share", "ss_cold", "ss_hot"),
+    ("settle", "lbl_precharge_ns", "lbl_precharge", "ss_hot", "ss_cold"),
+    ("settle", "lbl_precharge_ns", "lbl_precharge", "ss_cold", "ss_hot"),
+    ("settle", "gbl_precharge_ns", "gbl_precharge", "ss_hot", "ss_cold"),
+    ("settle", "gbl_precharge_ns", "gbl_precharge", "ss_cold", "ss_hot"),
+    ("write", "write_ns", "write", "sf_hot", "ss_cold"),
+    ("write", "write_ns", "write", "ss_cold", "sf_hot"),
+])
+def test_slowest_corner_sets_rule(tmp_path, study, key, slowest, slow_corner, fast_corner):
+    record = good_record()
+    for corner in record[study]:
+        record[study][corner][key] = 0.1
+    record[study][slow_corner][key] = 0.95
+    record[study][fast_corner][key] = 0.9
+    result = sized(tmp_path, record)
+    assert result["predicted"]["slowest"][slowest] == slow_corner
+    if slowest == "discharge":
+        # 1.25 * 0.95 ns = 1.1875 ns, rounded up to 1.188 ns
+        assert result["timing"]["wl_pulse_ns"] == 1.188
+    elif slowest == "share":
+        # 0.6 um * 0.95 ns / 1.0 ns = 0.57 um, SAE 0.95 ns
+        assert result["required"]["transfer_gate"]["n_width"] == 0.57
+        assert result["timing"]["sae_delay_ns"] == 0.95
+    elif slowest == "lbl_precharge":
+        # 0.5 um * 0.95 ns / 1.0 ns = 0.475 um
+        assert result["required"]["precharge"]["width"] == 0.475
+    elif slowest == "gbl_precharge":
+        # 1.0 um * 0.95 ns / 1.0 ns = 0.95 um
+        assert result["required"]["precharge_gbl"]["width"] == 0.95
+    else:
+        # 1.0 um * 0.95 ns / 2.0 ns = 0.475 um
+        assert result["required"]["write_driver"]["width"] == 0.475
+
+
+# ---------------------------------------------------------------------------
+# Width limits
+# ---------------------------------------------------------------------------
+
+# Each budget met exactly at one corner, so required equals drawn.
+TIME_CASES = [
+    ("transfer_gate", "n_width", "settle", "ss_cold", "share_ns", 1.0),
+    ("precharge", "width", "settle", "ss_hot", "lbl_precharge_ns", 1.0),
+    ("precharge_gbl", "width", "settle", "ff_hot", "gbl_precharge_ns", 1.0),
+    ("write_driver", "width", "write", "sf_hot", "write_ns", 2.0),
+]
+TIME_IDS = [cell for cell, *_ in TIME_CASES]
+
+
+@pytest.mark.parametrize("cell, field, study, corner, key, budget", TIME_CASES, ids=TIME_IDS)
+def test_time_just_past_budget_fails(tmp_path, cell, field, study, corner, key, budget):
+    record = good_record()
+    record[study][corner][key] = budget * (1 + 1e-6)
+    message = rf"{cell} {field} is drawn at .* um but .* um is required .*{corner}"
+    with pytest.raises(SizingError, match=message + ".*widen the device and run make resize"):
+        sized(tmp_path, record)
+
+
+@pytest.mark.parametrize("cell, field, study, corner, key, budget", TIME_CASES, ids=TIME_IDS)
+def test_time_just_inside_budget_passes(tmp_path, cell, field, study, corner, key, budget):
+    record = good_record()
+    record[study][corner][key] = budget * (1 - 1e-6)
+    result = sized(tmp_path, record)
+    assert result["required"][cell][field] <= record["sizes"][cell][field]
+
+
+# Required widths of good_record(), from the hand points above
+REQUIRED = [
+    ("transfer_gate", "n_width", 0.5244),
+    ("transfer_gate", "p_width", 0.5244),
+    ("precharge", "width", 0.26),
+    ("precharge_gbl", "width", 0.71),
+    ("write_driver", "width", 0.65),
+]
+REQUIRED_IDS = [f"{cell}.{field}" for cell, field, _ in REQUIRED]
+
+
+@pytest.mark.parametrize("cell, field, required", REQUIRED, ids=REQUIRED_IDS)
+def test_drawn_width_just_below_required_fails(cell, field, required):
+    drawn = sizing.drawn_sizes()
+    drawn[cell][field] = required - 1e-6
+    with pytest.raises(SizingError, match=rf"{cell} {field} is drawn at {required - 1e-6:.6g} um "
+                                          rf"but {required:.6g} um is required .*make resize"):
+        sizing.size(good_record(), drawn)
+
+
+@pytest.mark.parametrize("cell, field, required", REQUIRED, ids=REQUIRED_IDS)
+def test_drawn_width_just_above_required_passes(cell, field, required):
+    drawn = sizing.drawn_sizes()
+    drawn[cell][field] = required + 1e-6
+    result = sizing.size(good_record(), drawn)
+    assert result["cells"][cell][field] == required + 1e-6
+
+
+def test_required_width_scales_with_time():
+    assert sizing.required_width(0.6, 1.2, 1.0) == pytest.approx(0.72)
+    assert sizing.required_width(0.6, 0.5, 1.0) == pytest.approx(0.3)
+
+
+# ---------------------------------------------------------------------------
+# Records that fail
+# ---------------------------------------------------------------------------
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(SizingError, match="no such record"):
+        sizing.read_record(tmp_path / "characterisation.toml")
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
+def test_sample_that_never_crossed_fails(tmp_path, corner):
+    record = good_record()
+    record["discharge"][corner]["crossed"] = 99
+    message = rf"\[discharge.{corner}\] 1 of 100 samples never crossed at {corner}"
+    with pytest.raises(SizingError, match=message):
+        sizing.read_record(written(tmp_path, record))
+
+
+def test_too_few_samples_fail(tmp_path):
+    record = good_record()
+    record["discharge"]["tt"].update(samples=99, crossed=99)
+    with pytest.raises(SizingError, match="99 samples, fewer than the 100 required"):
+        sizing.read_record(written(tmp_path, record))
+
+
+def test_more_crossed_than_run_fails(tmp_path):
+    record = good_record()
+    record["discharge"]["tt"]["crossed"] = 101
+    with pytest.raises(SizingError, match="101 samples crossed of 100 run"):
+        sizing.read_record(written(tmp_path, record))
+
+
+@pytest.mark.parametrize("cell, field, value", [
+    ("transfer_gate", "n_width", 0.7),
+    ("bitcell", "access_length", 0.13),
+    ("precharge_gbl", "width", 1.0 - 2e-9),
+    ("write_driver", "length", 0.15),
+])
+def test_other_sizes_fail(tmp_path, cell, field, value):
+    record = good_record()
+    record["sizes"][cell][field] = value
+    message = rf"\[sizes.{cell}\] {field} = .* but the drawn {cell} has"
+    with pytest.raises(SizingError, match=message):
+        sizing.read_record(written(tmp_path, record))
+
+
+def test_sizes_within_tolerance_pass(tmp_path):
+    record = good_record()
+    record["sizes"]["precharge_gbl"]["width"] = 1.0 + 5e-10
+    sizing.read_record(written(tmp_path, record))
+
+
+def test_extra_size_field_fails(tmp_path):
+    record = good_record()
+    record["sizes"]["precharge"]["fingers"] = 2
+    with pytest.raises(SizingError, match="holds fingers, which the precharge cell does not have"):
+        sizing.read_record(written(tmp_path, record))
+
+
+def test_bad_toml_fails(tmp_path):
+    path = written(tmp_path, good_record())
+    path.write_text(path.read_text().replace("c_lbl_ff           = 9.1", "c_lbl_ff = = 9.1"))
+    with pytest.raises(SizingError, match="not valid TOML"):
+        sizing.read_record(path)
+
+
+def test_non_numeric_text_fails(tmp_path):
+    path = written(tmp_path, good_record())
+    path.write_text(path.read_text().replace("c_lbl_ff           = 9.1", 'c_lbl_ff = "9.1"'))
+    with pytest.raises(SizingError, match=r"\[capacitance\] c_lbl_ff = '9.1' is not a number"):
+        sizing.read_record(path)
+
+
+@pytest.mark.parametrize("table, key, value, message", [
+    ("capacitance", "c_lbl_ff", -9.1, "not a positive finite number"),
+    ("capacitance", "c_gbl_rest_ff", 0.0, "not a positive finite number"),
+    ("capacitance", "c_gbl_segment_ff", math.inf, "not finite"),
+    ("capacitance", "c_gbl_driver_ff", True, "cannot be written"),
+    ("capacitance", "run", 3, "is not a non-empty string"),
+], ids=["negative", "zero", "infinite", "bool", "run_number"])
+def test_bad_values_fail(tmp_path, table, key, value, message):
+    record = good_record()
+    record[table][key] = value
+    with pytest.raises(SizingError, match=message):
+        sizing.read_record(written(tmp_path, record))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("c_gbl_segment_ff = nan", "not a positive finite number"),
+    ("c_gbl_segment_ff = inf", "not a positive finite number"),
+    ("c_gbl_segment_ff = true", "is not a number"),
+], ids=["nan", "inf", "bool"])
+def test_bad_values_in_text_fail(tmp_path, text, message):
+    path = written(tmp_path, good_record())
+    path.write_text(path.read_text().replace("c_gbl_segment_ff   = 6.2", text))
+    with pytest.raises(SizingError, match=message):
+        sizing.read_record(path)
+
+
+@pytest.mark.parametrize("remove, message", [
+    (("capacitance", "c_lbl_ff"), r"\[capacitance\] lacks c_lbl_ff"),
+    (("capacitance", "rest"), r"\[capacitance\] lacks rest"),
+    (("record", "status"), r"\[record\] lacks status"),
+    (("settle",), r"lacks \[settle\]"),
+    (("sizes", "write_driver"), r"lacks \[sizes.write_driver\]"),
+    (("sizes", "bitcell", "pull_up_width"), r"\[sizes.bitcell\] lacks pull_up_width"),
+    (("discharge", "tt", "worst_ns"), r"\[discharge.tt\] lacks worst_ns"),
+    (("discharge", "ss_cold", "samples"), r"\[discharge.ss_cold\] lacks samples"),
+    (("settle", "ff_hot", "gbl_precharge_ns"), r"\[settle.ff_hot\] lacks gbl_precharge_ns"),
+    (("write", "sf_hot", "run"), r"\[write.sf_hot\] lacks run"),
+], ids=lambda value: ".".join(value) if isinstance(value, tuple) else None)
+def test_missing_key_fails(tmp_path, remove, message):
+    record = good_record()
+    table = record
+    for key in remove[:-1]:
+        table = table[key]
+    del table[remove[-1]]
+    with pytest.raises(SizingError, match=message):
+        sizing.read_record(written(tmp_path, record))
+
+
+def test_fractional_sample_count_fails(tmp_path):
+    record = good_record()
+    record["discharge"]["tt"].update(samples=100.0, crossed=100.0)
+    with pytest.raises(SizingError, match="samples = 100.0 is not a whole number"):
+        sizing.read_record(written(tmp_path, record))
+
+
+@pytest.mark.parametrize("status", ["draft", "Measured"])
+def test_unknown_status_fails(tmp_path, status):
+    record = good_record()
+    record["record"]["status"] = status
+    with pytest.raises(SizingError, match="is neither 'measured' nor 'estimate'"):
+        sizing.read_record(written(tmp_path, record))
+
+
+def test_bad_date_fails(tmp_path):
+    record = good_record()
+    record["record"]["date"] = "24.12.2026"
+    with pytest.raises(SizingError, match="not a YYYY-MM-DD date"):
+        sizing.read_record(written(tmp_path, record))
+
+
+@pytest.mark.parametrize("study, corner", [
+    ("discharge", "ff_hot"), ("discharge", "tt"), ("settle", "ss_hot"), ("settle", "ff_cold"),
+    ("write", "ss_cold"), ("write", "sf_cold"), ("write", "sf_hot"),
+])
+def test_missing_corner_fails(tmp_path, study, corner):
+    record = good_record()
+    del record[study][corner]
+    with pytest.raises(SizingError, match=rf"\[{study}\] lacks the corner\(s\) {corner}"):
+        sizing.read_record(written(tmp_path, record))
+
+
+def test_unknown_corner_fails(tmp_path):
+    record = good_record()
+    record["settle"]["ss_cld"] = dict(record["settle"]["ss_cold"])
+    with pytest.raises(SizingError, match=r"\[settle.ss_cld\] is not a known corner"):
+        sizing.read_record(written(tmp_path, record))
+
+
+def test_optional_crossing_counts(tmp_path):
+    # an fs_hot discharge of 0.9 ns sets the pulse, 1.25 * 0.9 ns = 1.125 ns
+    record = good_record()
+    record["discharge"]["fs_hot"] = dict(record["discharge"]["tt"], worst_ns=0.9)
+    result = sized(tmp_path, record)
+    assert result["predicted"]["slowest"]["discharge"] == "fs_hot"
+    assert result["timing"]["wl_pulse_ns"] == 1.125
+
+
+# ---------------------------------------------------------------------------
+# sizing.json
+# ---------------------------------------------------------------------------
+
+def test_command_line_writes_sizing(tmp_path, capsys):
+    record = written(tmp_path, good_record())
+    out = tmp_path / "build" / "sizing.json"
+    assert sizing.main([str(record), str(out)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert len(printed) == 8
+    assert any(line.startswith("sizing: WL pulse       1.038 ns") for line in printed)
+    assert sizing.load(out) == sizing.size(sizing.read_record(record))
+
+
+def test_command_line_failure(tmp_path, capsys):
+    record = good_record()
+    record["discharge"]["ss_hot"]["crossed"] = 97
+    path = written(tmp_path, record)
+    out = tmp_path / "sizing.json"
+    out.write_text("{}")
+    assert sizing.main([str(path), str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("sizing: ") and "3 of 100 samples never crossed at ss_hot" in error
+    assert not out.exists()
+
+
+def test_command_line_missing_record(tmp_path, capsys):
+    assert sizing.main([str(tmp_path / "none.toml"), str(tmp_path / "sizing.json")]) == 1
+    assert "no such record" in capsys.readouterr().err
+
+
+def test_load_missing_fails(tmp_path):
+    with pytest.raises(SizingError, match="no such file"):
+        sizing.load(tmp_path / "sizing.json")
+
+
+def good_sizing(tmp_path):
+    return sized(tmp_path, good_record())
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda data: "{not json", "not valid JSON"),
+    (lambda data: "[]", "not a JSON object"),
+    (lambda data: data.pop("timing"), r"lacks \[timing\]"),
+    (lambda data: data["timing"].pop("wl_pulse_ns"), "timing lacks wl_pulse_ns"),
+    (lambda data: data["required"]["transfer_gate"].pop("p_width"), "lacks p_width"),
+    (lambda data: data["cells"].pop("precharge_gbl"), r"lacks \[cells.precharge_gbl\]"),
+    (lambda data: data["capacitance"].update(c_gbl_ff=-1.0), "not a positive finite number"),
+    (lambda data: data["timing"].update(sae_delay_ns="0.88"), "is not a number"),
+    (lambda data: data["predicted"]["slowest"].update(share="slow"), "is not a corner"),
+    (lambda data: data.update(status="draft"), "is neither"),
+    (lambda data: data["cells"]["transfer_gate"].update(n_width=0.7), "differs from the drawn"),
+], ids=["text", "list", "no_timing", "no_pulse", "no_p_width", "no_cell", "negative",
+        "string", "corner", "status", "stale_cells"])
+def test_load_garbled_fails(tmp_path, garble, message):
+    data = good_sizing(tmp_path)
+    text = garble(data)
+    path = tmp_path / "sizing.json"
+    path.write_text(text if isinstance(text, str) else json.dumps(data))
+    with pytest.raises(SizingError, match=message):
+        sizing.load(path)
+
+
+def test_load_nan_fails(tmp_path):
+    data = good_sizing(tmp_path)
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(data).replace('"swing_mv": 309.06', '"swing_mv": NaN'))
+    with pytest.raises(SizingError, match="swing_mv = nan is not a positive finite number"):
+        sizing.load(path)
+
+
+# ---------------------------------------------------------------------------
+# Record writer
+# ---------------------------------------------------------------------------
+
+def test_write_record_round_trip(tmp_path):
+    record = good_record()
+    path = written(tmp_path, record)
+    with open(path, "rb") as f:
+        assert tomllib.load(f) == record
+
+
+def test_write_record_banner(tmp_path):
+    lines = written(tmp_path, good_record()).read_text().splitlines()
+    assert lines[0] == lines[2] == "# " + "-" * 75
+    assert lines[1].startswith("# characterisation.toml   ")
+    assert "Generated by `make resize`" in lines[3]
+    assert "remade" in lines[4]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.update(notes={"a": 1}), "unknown table"),
+    (lambda data: data["capacitance"].update(c_lbl_ff=math.nan), "not finite"),
+    (lambda data: data["capacitance"].update(run="two\nlines"), "control character"),
+    (lambda data: data["capacitance"].update(run=None), "cannot be written"),
+    (lambda data: data.update(settle=[1, 2]), r"\[settle\] is not a table"),
+], ids=["table", "nan", "newline", "none", "list"])
+def test_write_record_refuses(tmp_path, change, message):
+    record = good_record()
+    change(record)
+    with pytest.raises(SizingError, match=message):
+        written(tmp_path, record)
+
+
+# ---------------------------------------------------------------------------
+# Committed record
+# ---------------------------------------------------------------------------
+
+def test_committed_record_reads():
+    record = sizing.read_record(RECORD)
+    assert record["record"]["status"] in ("estimate", "measured")
+
+
+def test_committed_record_is_what_the_writer_gives(tmp_path):
+    with open(RECORD, "rb") as f:
+        record = tomllib.load(f)
+    path = tmp_path / RECORD.name
+    sizing.write_record(path, record)
+    assert path.read_bytes() == RECORD.read_bytes()
+
+
+def test_estimate_runs_say_so():
+    with open(RECORD, "rb") as f:
+        record = tomllib.load(f)
+    if record["record"]["status"] != "estimate":
+        pytest.skip("the record is measured")
+    runs = [record["capacitance"]["run"], record["capacitance"]["rest"]]
+    for study in ("discharge", "settle", "write"):
+        runs += [table["run"] for table in record[study].values()]
+    assert all(run.startswith("estimate") for run in runs)
