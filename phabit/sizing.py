@@ -175,6 +175,19 @@ def check_record(record):
             _text(table, "run", where)
             if study == "discharge":
                 _check_crossings(table, corner, where)
+    if header["status"] == "estimate":
+        _check_estimates(record)
+
+
+def _check_estimates(record):
+    runs = [("[capacitance] run", record["capacitance"]["run"]),
+            ("[capacitance] rest", record["capacitance"]["rest"])]
+    for study in STUDIES:
+        runs += [(f"[{study}.{corner}] run", table["run"]) for corner, table in record[study].items()]
+    for where, run in runs:
+        if not run.startswith("estimate"):
+            raise SizingError(f"{where} = {run!r} does not say it is an estimate, "
+                              "though the record's status is 'estimate'")
 
 
 def _check_crossings(table, corner, where):

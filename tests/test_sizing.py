@@ -521,12 +521,14 @@ def test_committed_record_is_what_the_writer_gives(tmp_path):
     assert path.read_bytes() == RECORD.read_bytes()
 
 
-def test_estimate_runs_say_so():
-    with open(RECORD, "rb") as f:
-        record = tomllib.load(f)
-    if record["record"]["status"] != "estimate":
-        pytest.skip("the record is measured")
-    runs = [record["capacitance"]["run"], record["capacitance"]["rest"]]
+def test_estimate_run_that_does_not_say_so_fails(tmp_path):
+    record = good_record()
+    record["record"]["status"] = "estimate"
     for study in ("discharge", "settle", "write"):
-        runs += [table["run"] for table in record[study].values()]
-    assert all(run.startswith("estimate") for run in runs)
+        for table in record[study].values():
+            table["run"] = "estimate from C * VDD / I"
+    record["capacitance"].update(run="estimate of wire", rest="estimate of the rest")
+    sizing.read_record(written(tmp_path, record))
+    record["write"]["sf_hot"]["run"] = corner_run("write_study", "sf_hot")
+    with pytest.raises(SizingError, match=r"\[write.sf_hot\] run .* does not say it is an estimate"):
+        sizing.read_record(written(tmp_path, record))
