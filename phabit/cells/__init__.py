@@ -1,9 +1,11 @@
 # ---------------------------------------------------------------------------
 # __init__.py   the cells of the library, by name
 # ---------------------------------------------------------------------------
-from phabit.cells import bitcell, bitcell_array
+from phabit.cells import bitcell, bitcell_array, precharge, precharge_gbl
 
 CELLS = {
-    "bitcell":      bitcell,
+    "bitcell":       bitcell,
     "bitcell_array": bitcell_array,
+    "precharge":     precharge,
+    "precharge_gbl": precharge_gbl,
 }
