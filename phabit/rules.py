@@ -20,7 +20,9 @@ NWELL_WIDTH        = 0.62    # NW.a
 NWELL_OVER_PACTIV  = 0.31    # NW.c
 NWELL_TO_NACTIV    = 0.31    # NW.d
 NWELL_OVER_NTAP    = 0.24    # NW.e
+NWELL_TO_PTAP      = 0.24    # NW.f
 PFET_TO_TAP        = 0.33    # pSD.i with pSD.d1
+NFET_TO_TAP        = 0.33    # pSD.j with pSD.c1
 
 # ---------------------------------------------------------------------------
 # Contacts
@@ -40,6 +42,7 @@ M1_WIDTH           = 0.16    # M1.a
 M1_SPACE           = 0.18    # M1.b
 M1_AREA            = 0.09    # M1.d
 VIA1_SIZE          = 0.20    # V1.a with M2.c
+VIA_SURROUND       = 0.005   # V1.c less M2.c
 VIA_ENDCAP         = 0.045   # V1.c1 less M2.c
 M2_WIDTH           = 0.20    # M2.a
 M2_SPACE           = 0.21    # M2.b
