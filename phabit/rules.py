@@ -22,6 +22,7 @@ NWELL_TO_NACTIV    = 0.31    # NW.d
 NWELL_OVER_NTAP    = 0.24    # NW.e
 PTAP_TO_NWELL      = 0.24    # NW.f
 PFET_TO_TAP        = 0.33    # pSD.i with pSD.d1
+NFET_TO_TAP        = 0.33    # pSD.j with pSD.c1
 
 # ---------------------------------------------------------------------------
 # Contacts
