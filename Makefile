@@ -50,10 +50,15 @@ signoff: netlists layout
 # Characterisation, outside CI
 # ---------------------------------------------------------------------------
 # The studies run one after another, each on two cores, and take tens of
-# minutes, so CI does not run them.
+# minutes, so CI does not run them. resize.py renders its own three decks
+# from the present record, because sizing.py writes no build/sizing.json
+# while the record disagrees with the drawn sizes. RESIZE_FLAGS=--schematic
+# makes an estimate record on the schematics.
+RESIZE_FLAGS ?=
+
 resize:
-	$(MAKE) --no-print-directory netlists layout benches
-	$(PY) benches/resize.py
+	$(MAKE) --no-print-directory netlists layout
+	$(PY) benches/resize.py $(RESIZE_FLAGS)
 
 pending:
 	@echo "Open items (signoff/pending):"

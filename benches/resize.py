@@ -2,36 +2,31 @@
 # resize.py   characterisation studies written to the record
 # ---------------------------------------------------------------------------
 import argparse
-import dataclasses
 import datetime
-import json
 import os
 import subprocess
 import sys
 from pathlib import Path
 
+from phabit import benchdecks, sizing
 from phabit.spicerun import SpiceError, figures
 
 ROOT    = Path(__file__).resolve().parent.parent
 CONFIG  = "signoff/studies.toml"
 SIMS    = ROOT / "build" / "signoff"
 RECORD  = ROOT / "phabit" / "characterisation.toml"
-STANDIN = ROOT / "build" / "characterisation.json"
+DECKS   = ROOT / "build" / "benches"
+STUDIES = ("discharge", "segment_study", "capacitance")
 
 CORNERS    = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CROSSINGS  = ("sf_cold", "sf_hot", "fs_cold", "fs_hot")
 SAMPLES    = 100
 CORES      = 2
 
-SIZED_CELLS = ("bitcell", "precharge", "precharge_gbl", "transfer_gate", "write_driver")
-
-# Capacitance bench check and the part of C_GBL not drawn yet
-CAL_FF          = 10.0
-CAL_TOLERANCE   = 0.01
-LBL_MATCH       = 0.05
-C_GBL_REST_FF   = 3.0
-C_GBL_REST_FROM = ("placeholder until the sense amplifier and the foot of the column are drawn: "
-                   "sense-amp input gates and foot wiring")
+# Capacitance bench check
+CAL_FF        = 10.0
+CAL_TOLERANCE = 0.01
+LBL_MATCH     = 0.05
 
 
 class StudyError(Exception):
@@ -133,45 +128,69 @@ def capacitance(folder, corner="tt"):
 # Record
 # ---------------------------------------------------------------------------
 
-def cell_sizes():
-    from phabit.cells import CELLS
-    sizes = {}
-    for name in SIZED_CELLS:
-        if name not in CELLS:
-            raise StudyError(f"phabit.cells has no cell {name}, so its sizes cannot be recorded")
-        values = dataclasses.asdict(CELLS[name].DEFAULT)
-        values.pop("name", None)
-        sizes[name] = values
-    return sizes
+def study_sizing(record):
+    """Bench values of the current record, without its size checks.
+
+    The study decks are rendered from the record itself, not from
+    build/sizing.json, because sizing.py refuses a record measured with
+    other sizes, and only a new study can mend that.
+    """
+    try:
+        sizing.check_record(record)
+        wl_pulse_ns, _ = sizing.wl_pulse_rule(record)
+        sae_delay_ns, _ = sizing.sae_delay_rule(record)
+        capacitance = sizing.capacitance_rule(record)
+    except (sizing.SizingError, KeyError) as error:
+        raise StudyError(f"the record cannot set the study benches: {error}") from None
+    return {
+        "capacitance": capacitance,
+        "timing": {"precharge_ns": sizing.PRECHARGE_NS, "write_ns": sizing.WRITE_NS,
+                   "wl_pulse_ns": wl_pulse_ns, "gwl_window_ns": sizing.GWL_WINDOW_NS,
+                   "sae_delay_ns": sae_delay_ns},
+    }
+
+
+def write_decks(values, out=DECKS):
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        decks = {name: benchdecks.DECKS[name](values) for name in STUDIES}
+    except benchdecks.BenchError as error:
+        raise StudyError(str(error)) from None
+    for name, deck in decks.items():
+        (out / f"{name}.sp").write_text(deck)
 
 
 def estimate_note(schematic):
-    return " (estimate on the schematics, without wiring)" if schematic else ""
+    return "estimate on the schematics, without wiring: " if schematic else ""
 
 
-def collect(simulate=simulate, sims=SIMS, schematic=False, samples=SAMPLES):
-    """Runs every study in turn and gathers the record's tables."""
+def collect(rest, simulate=simulate, sims=SIMS, schematic=False, samples=SAMPLES):
+    """Runs every study in turn and gathers the record's tables.
+
+    No study measures the part of C_GBL that is not drawn yet, so rest
+    carries c_gbl_rest_ff and its reason over from the present record.
+    """
     note = estimate_note(schematic)
     record = {"discharge": {}, "settle": {}, "write": {}}
 
-    run = simulate("capacitance", "tt", schematic=schematic)
+    run = note + simulate("capacitance", "tt", schematic=schematic)
     record["capacitance"] = capacitance(bench_dir("capacitance", sims), "tt")
-    record["capacitance"]["c_gbl_rest_ff"] = C_GBL_REST_FF
-    record["capacitance"]["run"] = run + note
-    record["capacitance"]["rest"] = C_GBL_REST_FROM
+    record["capacitance"]["c_gbl_rest_ff"] = rest["c_gbl_rest_ff"]
+    record["capacitance"]["run"] = run
+    record["capacitance"]["rest"] = rest["rest"]
 
     for corner in CORNERS:
-        run = simulate("discharge", corner, samples, schematic=schematic)
+        run = note + simulate("discharge", corner, samples, schematic=schematic)
         record["discharge"][corner] = discharge(bench_dir("discharge", sims), corner, samples)
-        record["discharge"][corner]["run"] = run + note
+        record["discharge"][corner]["run"] = run
 
     for corner in CORNERS + CROSSINGS:
-        run = simulate("segment_study", corner, schematic=schematic)
+        run = note + simulate("segment_study", corner, schematic=schematic)
         found = settle(bench_dir("segment_study", sims), corner)
         record["settle"][corner] = {key: found[key] for key in
                                     ("share_ns", "lbl_precharge_ns", "gbl_precharge_ns")}
-        record["settle"][corner]["run"] = run + note
-        record["write"][corner] = {"write_ns": found["write_ns"], "run": run + note}
+        record["settle"][corner]["run"] = run
+        record["write"][corner] = {"write_ns": found["write_ns"], "run": run}
     return record
 
 
@@ -181,27 +200,27 @@ def main(argv=None):
                         help="run on the schematics; the record is then an estimate")
     args = parser.parse_args(argv)
     try:
-        sizes = cell_sizes()
-        tables = collect(schematic=args.schematic)
-    except StudyError as error:
+        # The sizes are not checked here, since remaking the record is the mend
+        previous = sizing.read_record(RECORD, drawn={})
+        write_decks(study_sizing(previous))
+        sizes = sizing.drawn_sizes()
+        tables = collect(previous["capacitance"], schematic=args.schematic)
+        record = {
+            "record": {"command": "make resize", "date": datetime.date.today().isoformat(),
+                       "status": "estimate" if args.schematic else "measured"},
+            "sizes": sizes,
+            **tables,
+        }
+        sizing.write_record(RECORD, record)
+    except (StudyError, sizing.SizingError) as error:
         sys.exit(f"resize: {error}")
-
-    record = {
-        "record": {"command": "make resize", "date": datetime.date.today().isoformat(),
-                   "status": "estimate" if args.schematic else "measured"},
-        "sizes": sizes,
-        **tables,
-    }
-    try:
-        from phabit.sizing import write_record
-    except ImportError:
-        STANDIN.parent.mkdir(parents=True, exist_ok=True)
-        STANDIN.write_text(json.dumps(record, indent=2) + "\n")
-        print(f"resize: phabit.sizing.write_record is not there yet; the record is in "
-              f"{STANDIN.relative_to(ROOT)} and {RECORD.relative_to(ROOT)} is unchanged")
-        return
-    write_record(record, RECORD)
     print(f"resize: wrote {RECORD.relative_to(ROOT)}")
+
+    # The record keeps a sample that never crossed, and sizing.py refuses it
+    for corner, table in record["discharge"].items():
+        if table["crossed"] < table["samples"]:
+            print(f"resize: {table['samples'] - table['crossed']} of {table['samples']} samples at "
+                  f"{corner} never crossed 5% of VDD in the discharge window")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import resize  # noqa: E402
+from phabit import sizing  # noqa: E402
 from resize import StudyError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "resize"
@@ -23,6 +24,7 @@ def write_log(folder, **values):
 
 CAPACITANCE = {"c_lbl_ff": 4.9, "c_lblx_ff": 4.9, "c_gbl_segment_ff": 1.04,
                "c_gbl_precharge_ff": 0.84, "c_gbl_driver_ff": 1.06, "cal_ff": 10.0}
+REST = {"c_gbl_rest_ff": 5.1, "rest": "estimate, sense amplifier not drawn"}
 SETTLE = {"share_ns": 0.27, "lbl_precharge_ns": 0.20, "gbl_precharge_ns": 0.49, "write_ns": 0.28}
 
 
@@ -145,7 +147,7 @@ def fake_sims(tmp_path, skip=()):
 
 def test_collect_runs_every_study(tmp_path):
     simulate, calls = fake_sims(tmp_path)
-    record = resize.collect(simulate, tmp_path, samples=4)
+    record = resize.collect(REST, simulate, tmp_path, samples=4)
     assert ("discharge", "ss_cold", 4) in calls
     assert ("segment_study", "sf_hot", None) in calls
     assert set(record["discharge"]) == set(resize.CORNERS)
@@ -153,16 +155,54 @@ def test_collect_runs_every_study(tmp_path):
     assert record["discharge"]["ff_hot"]["worst_ns"] == pytest.approx(0.34)
     assert record["discharge"]["tt"]["run"] == \
         "signoff sim signoff/studies.toml discharge --corner tt --samples 4"
-    assert record["capacitance"]["c_gbl_rest_ff"] == resize.C_GBL_REST_FF
+    assert record["capacitance"]["c_gbl_rest_ff"] == 5.1
 
 
 def test_collect_fails_on_a_run_that_left_nothing(tmp_path):
     simulate, _ = fake_sims(tmp_path, skip={("segment_study", "fs_cold")})
     with pytest.raises(StudyError, match="no run.log for fs_cold"):
-        resize.collect(simulate, tmp_path, samples=2)
+        resize.collect(REST, simulate, tmp_path, samples=2)
 
 
 def test_schematic_runs_say_they_are_estimates(tmp_path):
     simulate, _ = fake_sims(tmp_path)
-    record = resize.collect(simulate, tmp_path, schematic=True, samples=2)
-    assert record["settle"]["tt"]["run"].endswith("--schematic (estimate on the schematics, without wiring)")
+    record = resize.collect(REST, simulate, tmp_path, schematic=True, samples=2)
+    assert record["settle"]["tt"]["run"] == ("estimate on the schematics, without wiring: signoff sim "
+                                             "signoff/studies.toml segment_study --corner tt --schematic")
+    assert record["capacitance"]["rest"].startswith("estimate")
+
+
+# Study decks from the present record
+
+def test_study_decks_take_the_record_capacitance(tmp_path):
+    record = sizing.read_record(ROOT / "phabit" / "characterisation.toml", drawn={})
+    values = resize.study_sizing(record)
+    c = record["capacitance"]
+    assert values["capacitance"]["c_gbl_bench_ff"] == \
+        pytest.approx(c["c_gbl_segment_ff"] + c["c_gbl_rest_ff"])
+    resize.write_decks(values, tmp_path)
+    assert sorted(p.name for p in tmp_path.iterdir()) == \
+        ["capacitance.sp", "discharge.sp", "segment_study.sp"]
+    deck = (tmp_path / "segment_study.sp").read_text()
+    assert f"cgbl     gbl   0  {values['capacitance']['c_gbl_bench_ff']}f" in deck
+
+
+def test_study_decks_without_capacitance_fail():
+    record = sizing.read_record(ROOT / "phabit" / "characterisation.toml", drawn={})
+    del record["capacitance"]["c_gbl_rest_ff"]
+    with pytest.raises(StudyError, match="lacks c_gbl_rest_ff"):
+        resize.study_sizing(record)
+
+
+# Record written through the sizing module
+
+def test_collected_record_reads_back(tmp_path):
+    simulate, _ = fake_sims(tmp_path)
+    record = {"record": {"command": "make resize", "date": "2026-12-24", "status": "measured"},
+              "sizes": sizing.drawn_sizes(),
+              **resize.collect(REST, simulate, tmp_path, samples=sizing.LEAST_SAMPLES)}
+    path = tmp_path / "characterisation.toml"
+    sizing.write_record(path, record)
+    read = sizing.read_record(path)
+    assert read["discharge"]["ss_cold"]["crossed"] == sizing.LEAST_SAMPLES
+    assert read["write"]["sf_hot"]["write_ns"] == SETTLE["write_ns"]
