@@ -95,6 +95,21 @@ let share{{ row }} = settled{{ row }} - {{ marks['read%d_gwl' % row] }}e-9
 {{- pick('share_worst', 'gt', ['share0', 'share1']) }}
 let share_ns = 1e9 * share_worst
 
+* The same for the low global line alone. The high line, lifted above VDD
+* when the precharge lets go, drifts back by leakage at ff_hot, which moves
+* the difference's end value without any charge being shared.
+{%- for row, low in ((0, 'gblx'), (1, 'gbl')) %}
+meas tran low_end{{ row }} find v({{ low }}) at={{ t('read%d_share_end' % row) }}
+let low_band_high{{ row }} = low_end{{ row }} + 0.02 * final{{ row }}
+let low_band_low{{ row }}  = low_end{{ row }} - 0.02 * final{{ row }}
+meas tran low_enter{{ row }} when v({{ low }})=$&low_band_high{{ row }} cross=last from={{ t('read%d_gwl' % row) }} to={{ t('read%d_share_end' % row) }}
+let low_under{{ row }} = vecmax((v({{ low }}) lt low_band_low{{ row }}) * inside{{ row }} * time)
+{{- pick('low_settled%d' % row, 'gt', ['low_enter%d' % row, 'low_under%d' % row]) }}
+let share_low{{ row }} = low_settled{{ row }} - {{ marks['read%d_gwl' % row] }}e-9
+{%- endfor %}
+{{- pick('share_low_worst', 'gt', ['share_low0', 'share_low1']) }}
+let share_low_ns = 1e9 * share_low_worst
+
 * Precharge of the line that the write left at VSS, to within 1% of VDD
 let band_pre = 0.99 * supply
 {%- set lbl_pre = [] %}{% set gbl_pre = [] %}
@@ -118,6 +133,7 @@ let write{{ row }} = flip{{ row }} - {{ marks['write%d' % row] }}e-9
 let write_ns = 1e9 * write_worst
 
 echo "share_ns = $&share_ns"
+echo "share_low_ns = $&share_low_ns"
 echo "lbl_precharge_ns = $&lbl_precharge_ns"
 echo "gbl_precharge_ns = $&gbl_precharge_ns"
 echo "write_ns = $&write_ns"

@@ -19,7 +19,7 @@ SIZING = {
 
 SEGMENT_FIGURES = ["swing_one_mv", "swing_zero_mv", "lbl_discharged_pct",
                    "lbl_precharged_pct", "gbl_precharged_pct"]
-STUDY_FIGURES = ["share_ns", "lbl_precharge_ns", "gbl_precharge_ns", "write_ns"]
+STUDY_FIGURES = ["share_ns", "share_low_ns", "lbl_precharge_ns", "gbl_precharge_ns", "write_ns"]
 
 
 def printed(deck):
