@@ -20,7 +20,9 @@ NWELL_WIDTH        = 0.62    # NW.a
 NWELL_OVER_PACTIV  = 0.31    # NW.c
 NWELL_TO_NACTIV    = 0.31    # NW.d
 NWELL_OVER_NTAP    = 0.24    # NW.e
+NWELL_TO_PTAP      = 0.24    # NW.f
 PFET_TO_TAP        = 0.33    # pSD.i with pSD.d1
+NFET_TO_TAP        = 0.33    # pSD.j with pSD.c1
 
 # ---------------------------------------------------------------------------
 # Contacts
@@ -38,6 +40,7 @@ M1_ENDCAP          = 0.05    # M1.c1
 # ---------------------------------------------------------------------------
 M1_WIDTH           = 0.16    # M1.a
 M1_SPACE           = 0.18    # M1.b
+M1_WIDE_SPACE      = 0.22    # M1.e
 M1_AREA            = 0.09    # M1.d
 VIA1_SIZE          = 0.20    # V1.a with M2.c
 VIA_ENDCAP         = 0.045   # V1.c1 less M2.c
@@ -47,6 +50,7 @@ M2_AREA            = 0.144   # M2.d
 VIA2_SIZE          = 0.20    # V2.a with V2.c
 M3_WIDTH           = 0.20    # M3.a
 M3_SPACE           = 0.21    # M3.b
+M3_AREA            = 0.144   # M3.d
 
 
 def snap(value):
