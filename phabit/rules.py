@@ -40,6 +40,7 @@ M1_ENDCAP          = 0.05    # M1.c1
 # ---------------------------------------------------------------------------
 M1_WIDTH           = 0.16    # M1.a
 M1_SPACE           = 0.18    # M1.b
+M1_WIDE_SPACE      = 0.22    # M1.e
 M1_AREA            = 0.09    # M1.d
 VIA1_SIZE          = 0.20    # V1.a with M2.c
 M1_OVER_VIA1       = 0.005   # V1.c less M2.c
@@ -50,6 +51,7 @@ M2_AREA            = 0.144   # M2.d
 VIA2_SIZE          = 0.20    # V2.a with V2.c
 M3_WIDTH           = 0.20    # M3.a
 M3_SPACE           = 0.21    # M3.b
+M3_AREA            = 0.144   # M3.d
 
 
 def snap(value):
