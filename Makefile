@@ -11,7 +11,7 @@ PYTHON  ?= python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
 
-.PHONY: all test unit crosscheck kitcheck netlists layout benches signoff resize pending clean
+.PHONY: all test unit crosscheck kitcheck sizing netlists layout benches signoff resize pending clean
 
 all: signoff
 
@@ -30,19 +30,23 @@ kitcheck: $(VENV)/stamp
 # ---------------------------------------------------------------------------
 # Views
 # ---------------------------------------------------------------------------
-netlists: kitcheck
-	$(PY) -m phabit.netlist build/netlists
+# Arithmetic only, on the committed record
+sizing: kitcheck
+	$(PY) -m phabit.sizing phabit/characterisation.toml build/sizing.json
 
-layout: kitcheck
-	$(PY) -m phabit.layout build/mag build/gds
+netlists: sizing
+	$(PY) -m phabit.netlist build/sizing.json build/netlists
 
-benches: kitcheck
+layout: sizing
+	$(PY) -m phabit.layout build/sizing.json build/mag build/gds
+
+benches: sizing
 	$(PY) -m phabit.benchdecks build/sizing.json build/benches
 
 # ---------------------------------------------------------------------------
 # Sign-off
 # ---------------------------------------------------------------------------
-signoff: netlists layout
+signoff: netlists layout benches
 	@TIMEFORMAT='signoff run: %R s wall, %U s user and %S s system CPU'; \
 	time signoff run signoff/column.toml
 
@@ -56,8 +60,9 @@ signoff: netlists layout
 # makes an estimate record on the schematics.
 RESIZE_FLAGS ?=
 
-resize:
-	$(MAKE) --no-print-directory netlists layout
+resize: kitcheck
+	$(PY) -m phabit.netlist --drawn build/netlists
+	$(PY) -m phabit.layout --drawn build/mag build/gds
 	$(PY) benches/resize.py $(RESIZE_FLAGS)
 
 pending:

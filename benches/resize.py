@@ -21,7 +21,7 @@ STUDIES = ("discharge", "segment_study", "capacitance")
 CORNERS    = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CROSSINGS  = ("sf_cold", "sf_hot", "fs_cold", "fs_hot")
 SAMPLES    = 100
-CORES      = 2
+CORES      = int(os.environ.get("RESIZE_JOBS", "2"))
 
 # Capacitance bench check
 CAL_FF        = 10.0
@@ -97,12 +97,16 @@ def discharge(folder, corner, samples):
     return {"samples": samples, "crossed": crossed, "worst_ns": max(times)}
 
 
+# The record's share time is that of the low global line. The difference
+# of the pair also follows the high line, which the precharge leaves above
+# VDD and which leaks back at ff_hot long after the charge has been shared.
 def settle(folder, corner):
     (run,) = run_folders(folder, corner)
-    found = read_run(run, ("share_ns", "lbl_precharge_ns", "gbl_precharge_ns", "write_ns"))
+    found = read_run(run, ("share_low_ns", "lbl_precharge_ns", "gbl_precharge_ns", "write_ns"))
     for name, value in found.items():
         if value <= 0:
             raise StudyError(f"{run}: {name} is {value}, not positive")
+    found["share_ns"] = found.pop("share_low_ns")
     return found
 
 

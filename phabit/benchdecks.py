@@ -1,10 +1,10 @@
 # ---------------------------------------------------------------------------
 # benchdecks.py   bench templates rendered from build/sizing.json
 # ---------------------------------------------------------------------------
-import json
 import sys
 from pathlib import Path
 
+from phabit import sizing as sizing_code
 from phabit.netlist import ROOT, environment
 
 BENCHES = ROOT / "benches"
@@ -15,7 +15,7 @@ GAP  = 0.05
 
 # Phase length of the settle study, and the discharge study's window and precharge
 STUDY_PHASE_NS         = 5.0
-DISCHARGE_WINDOW_NS    = 10.0
+DISCHARGE_WINDOW_NS    = 3.0
 DISCHARGE_PRECHARGE_NS = 2.0
 
 # Initial data of the segment's rows, chosen so that every write flips its cell
@@ -224,14 +224,10 @@ def render_all(sizing):
 
 
 def main(sizing_file, out_dir):
-    path = Path(sizing_file)
-    if not path.is_file():
-        raise SystemExit(f"{path} does not exist; it is written by phabit.sizing")
     try:
-        sizing = json.loads(path.read_text())
-        decks = render_all(sizing)
-    except (json.JSONDecodeError, BenchError) as error:
-        raise SystemExit(f"{path}: {error}") from None
+        decks = render_all(sizing_code.load(sizing_file))
+    except (sizing_code.SizingError, BenchError) as error:
+        raise SystemExit(f"benchdecks: {error}") from None
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     for name, deck in decks.items():

@@ -6,8 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from phabit import kit
-from phabit.cells import CELLS
+from phabit import kit, sizing
+from phabit.cells import CELLS, sized
 
 COUNT = re.compile(r"^drc_count = (\S+)$", re.MULTILINE)
 WHY = re.compile(r"^drc_error = (.*)$", re.MULTILINE)
@@ -47,18 +47,19 @@ def draw(cell, tcl, mag_dir, gds_path):
         raise LayoutError(f"{cell}: Magic wrote no GDS")
 
 
-def main(mag_dir, gds_dir):
+def main(sizing_path, mag_dir, gds_dir):
+    instances = sized(None if sizing_path == "--drawn" else sizing.load(sizing_path))
     mag, gds = Path(mag_dir), Path(gds_dir).resolve()
     mag.mkdir(parents=True, exist_ok=True)
     gds.mkdir(parents=True, exist_ok=True)
     for name, module in CELLS.items():
         path = gds / f"{name}.gds"
-        draw(name, module.layout()[0].tcl(path), mag, path)
+        draw(name, module.layout(instances[name])[0].tcl(path), mag, path)
 
 
 if __name__ == "__main__":
     try:
-        main(*sys.argv[1:3])
-    except (LayoutError, kit.KitError) as e:
+        main(*sys.argv[1:4])
+    except (LayoutError, kit.KitError, sizing.SizingError) as e:
         print(f"layout: {e}", file=sys.stderr)
         sys.exit(1)

@@ -52,6 +52,12 @@ VIA2_SIZE          = 0.20    # V2.a with V2.c
 M3_WIDTH           = 0.20    # M3.a
 M3_SPACE           = 0.21    # M3.b
 M3_AREA            = 0.144   # M3.d
+VIA3_SIZE          = 0.20    # V3.a with V3.c
+M4_WIDTH           = 0.20    # M4.a
+M4_SPACE           = 0.21    # M4.b
+M4_AREA            = 0.144   # M4.d
+VIA4_SIZE          = 0.20    # V4.a with V4.c
+M5_WIDTH           = 0.20    # M5.a
 
 
 def snap(value):

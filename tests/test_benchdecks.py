@@ -2,7 +2,6 @@
 # test_benchdecks.py   bench templates rendered from a sizing dict
 # ---------------------------------------------------------------------------
 import copy
-import json
 import re
 
 import pytest
@@ -143,21 +142,21 @@ def test_sense_instant_just_past_window_fails():
 
 # Command line
 
-def test_main_writes_every_deck(tmp_path):
-    source = tmp_path / "sizing.json"
-    source.write_text(json.dumps(SIZING))
-    benchdecks.main(source, tmp_path / "benches")
+def test_main_writes_every_deck(tmp_path, monkeypatch):
+    # The reader's own checks are tested with the sizing code.
+    monkeypatch.setattr(benchdecks.sizing_code, "load", lambda path: SIZING)
+    benchdecks.main(tmp_path / "sizing.json", tmp_path / "benches")
     assert sorted(p.name for p in (tmp_path / "benches").iterdir()) == \
         ["capacitance.sp", "discharge.sp", "segment.sp", "segment_study.sp"]
 
 
 def test_main_without_sizing_fails(tmp_path):
-    with pytest.raises(SystemExit, match="does not exist"):
+    with pytest.raises(SystemExit, match="sizing.json: no such file"):
         benchdecks.main(tmp_path / "sizing.json", tmp_path / "benches")
 
 
 def test_main_with_garbled_sizing_fails(tmp_path):
     source = tmp_path / "sizing.json"
     source.write_text('{"timing": ')
-    with pytest.raises(SystemExit, match="sizing.json"):
+    with pytest.raises(SystemExit, match="sizing.json: not valid JSON"):
         benchdecks.main(source, tmp_path / "benches")

@@ -25,19 +25,19 @@ def write_log(folder, **values):
 CAPACITANCE = {"c_lbl_ff": 4.9, "c_lblx_ff": 4.9, "c_gbl_segment_ff": 1.04,
                "c_gbl_precharge_ff": 0.84, "c_gbl_driver_ff": 1.06, "cal_ff": 10.0}
 REST = {"c_gbl_rest_ff": 5.1, "rest": "estimate, sense amplifier not drawn"}
-SETTLE = {"share_ns": 0.27, "lbl_precharge_ns": 0.20, "gbl_precharge_ns": 0.49, "write_ns": 0.28}
+SETTLE = {"share_low_ns": 0.27, "lbl_precharge_ns": 0.20, "gbl_precharge_ns": 0.49, "write_ns": 0.28}
 
 
 # Figures of one run
 
 def test_settle_figures_read():
     found = resize.settle(CASES / "settle", "tt")
-    assert found == {"share_ns": 0.27267, "lbl_precharge_ns": 0.20229,
+    assert found == {"share_ns": 0.26412, "lbl_precharge_ns": 0.20229,
                      "gbl_precharge_ns": 0.4854, "write_ns": 0.27725}
 
 
 def test_run_without_figure_fails():
-    with pytest.raises(StudyError, match="printed no share_ns"):
+    with pytest.raises(StudyError, match="printed no share_low_ns"):
         resize.settle(CASES / "no_figure", "tt")
 
 
@@ -52,8 +52,8 @@ def test_missing_run_folder_fails():
 
 
 def test_zero_settle_time_fails(tmp_path):
-    write_log(tmp_path / "tt", **dict(SETTLE, share_ns=0))
-    with pytest.raises(StudyError, match="share_ns is 0"):
+    write_log(tmp_path / "tt", **dict(SETTLE, share_low_ns=0))
+    with pytest.raises(StudyError, match="share_low_ns is 0"):
         resize.settle(tmp_path, "tt")
 
 

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # __init__.py   the cells of the library, by name
 # ---------------------------------------------------------------------------
+import dataclasses
+
 from phabit.cells import (bitcell, bitcell_array, precharge, precharge_gbl, segment,
                           transfer_gate, write_driver)
 
@@ -13,3 +15,13 @@ CELLS = {
     "write_driver":  write_driver,
     "segment":       segment,
 }
+
+
+def sized(sizing=None):
+    if sizing is None:
+        return {name: module.DEFAULT for name, module in CELLS.items()}
+    instances = {}
+    for name, module in CELLS.items():
+        sizes = sizing["cells"].get(name)
+        instances[name] = module.DEFAULT if sizes is None else dataclasses.replace(module.DEFAULT, **sizes)
+    return instances
