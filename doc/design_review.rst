@@ -53,8 +53,12 @@ row of signoff/pending that stands for it meanwhile.
      - The equations are in phabit/chargeshare.py with
        tests/test_chargeshare.py against hand calculations, and the
        mismatch coefficients are read from the kit at run time
-       (tests/test_kit.py). sizing.py and the record come in step 2
-       (study:sizing).
+       (tests/test_kit.py). phabit/sizing.py reads
+       phabit/characterisation.toml, written by make resize, and
+       tests/test_sizing.py holds each rule against a hand calculation and
+       fails a record that is missing, garbled, measured with other sizes or
+       holding a sample that never crossed. The input-pair rule and make
+       predict are still open (study:sizing).
    * - R4
      - The first budget came to about 14,000 CPU seconds, about 117 minutes
        on 2 cores before DRC, LVS and extraction, over the 60-minute limit
@@ -112,8 +116,13 @@ row of signoff/pending that stands for it meanwhile.
      - The discharge study holds the word line open until every sample
        crosses, at every corner and crossing, and each timing rule takes the
        slowest corner found.
-     - Step 2 for the discharge study at the five corners and step 9 for
-       the crossings. Not built yet (study:discharge, study:crossings).
+     - The discharge study of make resize (benches/discharge.sp.j2) holds
+       the word line open for 3 ns, counts a sample that does not cross as
+       not crossed, and runs at the five corners over 100 samples.
+       tests/test_sizing.py gives the pulse to the slower of ss_hot and
+       ss_cold in both orders, and tests/crosscheck compares the nominal tt
+       time with a DC integral of the read current. The 500 samples and the
+       crossings are open (study:discharge, study:crossings).
    * - R10
      - A write leaves a line at VSS. A precharge sized from a read's partial
        drop can leave GBL or LBLX tens of millivolts low at the next read,
@@ -122,8 +131,13 @@ row of signoff/pending that stands for it meanwhile.
      - Every read follows a write of the opposite data in its segment, both
        precharges are sized from the post-write state, and a write-then-read
        runs at the sf and fs crossings.
-     - Steps 2 and 6, and step 9 for the crossings. Not built yet
-       (cells:precharge, study:sizing, study:crossings).
+     - The segment bench (benches/segment.sp.j2) reads each datum after a
+       write of the opposite one, and make resize times both precharges
+       after a write at all nine corners and crossings. The rows
+       segment_lbl_precharged and segment_gbl_precharged hold both lines at
+       99% of VDD at the five corners, and tests/crosscheck runs the bench
+       again at the record's slowest corner for each line. The column's
+       read bench is step 6 (study:crossings for its crossings).
    * - R11
      - A miss:* row, or column:faults kept until the column lands, would
        excuse any failing test or a fault that is not caught.

@@ -33,6 +33,9 @@ def draw(cell, tcl, mag_dir, gds_path):
     script = mag / f"{cell}.tcl"
     script.write_text(tcl)
     gds_path.unlink(missing_ok=True)
+    # Magic's erase leaves the subcells of an earlier view in place, so a
+    # rebuilt parent would keep its old instances beside the new ones.
+    (mag / f"{cell}.mag").unlink(missing_ok=True)
     try:
         result = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), script.name],

@@ -53,6 +53,19 @@ def test_magic_fails_spacing_just_below_the_rule(tmp_path):
         draw("probe", strip(0.175).tcl(gds), tmp_path, gds)
 
 
+def test_redrawn_parent_keeps_no_old_instance(tmp_path):
+    gds = tmp_path / "probe.gds"
+    draw("probe", strip(0.18).tcl(gds), tmp_path, gds)
+    for y in (0, 2):
+        parent = Drawing("probe_top")
+        parent.place("probe", 0, y)
+        draw("probe_top", parent.tcl(tmp_path / "probe_top.gds"), tmp_path,
+             tmp_path / "probe_top.gds")
+    uses = [line for line in (tmp_path / "probe_top.mag").read_text().splitlines()
+            if line.startswith("use ")]
+    assert len(uses) == 1
+
+
 def fake_magic(monkeypatch, code=0, stdout="drc_count = 0\n", write_gds=True):
     def fake(args, cwd, **options):
         if write_gds:

@@ -62,9 +62,9 @@ def sized(tmp_path, record):
 # ---------------------------------------------------------------------------
 
 def test_transfer_gate_hand_point(tmp_path):
-    # 0.6 um * 0.874 ns (ss_cold) / 1.0 ns = 0.5244 um, 0.525 rounded up
+    # 1.3 um * 0.874 ns (ss_cold) / 1.0 ns = 1.1362 um, 1.137 rounded up
     result = sized(tmp_path, good_record())
-    assert result["required"]["transfer_gate"] == {"n_width": 0.525, "p_width": 0.525}
+    assert result["required"]["transfer_gate"] == {"n_width": 1.137, "p_width": 1.137}
     assert result["predicted"]["slowest"]["share"] == "ss_cold"
 
 
@@ -152,8 +152,8 @@ def test_slowest_corner_sets_rule(tmp_path, study, key, slowest, slow_corner, fa
         # 1.25 * 0.95 ns = 1.1875 ns, rounded up to 1.188 ns
         assert result["timing"]["wl_pulse_ns"] == 1.188
     elif slowest == "share":
-        # 0.6 um * 0.95 ns / 1.0 ns = 0.57 um, SAE 0.95 ns
-        assert result["required"]["transfer_gate"]["n_width"] == 0.57
+        # 1.3 um * 0.95 ns / 1.0 ns = 1.235 um, SAE 0.95 ns
+        assert result["required"]["transfer_gate"]["n_width"] == 1.235
         assert result["timing"]["sae_delay_ns"] == 0.95
     elif slowest == "lbl_precharge":
         # 0.5 um * 0.95 ns / 1.0 ns = 0.475 um
@@ -199,8 +199,8 @@ def test_time_just_inside_budget_passes(tmp_path, cell, field, study, corner, ke
 
 # Required widths of good_record(), from the hand points above
 REQUIRED = [
-    ("transfer_gate", "n_width", 0.5244),
-    ("transfer_gate", "p_width", 0.5244),
+    ("transfer_gate", "n_width", 1.1362),
+    ("transfer_gate", "p_width", 1.1362),
     ("precharge", "width", 0.26),
     ("precharge_gbl", "width", 0.71),
     ("write_driver", "width", 0.65),

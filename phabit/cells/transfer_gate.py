@@ -12,8 +12,8 @@ PORTS = "LBL LBLX GBL GBLX GWL VDD VSS"
 
 @dataclass(frozen=True)
 class TransferGate:
-    n_width:     float = 0.60
-    p_width:     float = 0.60
+    n_width:     float = 1.30
+    p_width:     float = 1.30
     inv_n_width: float = 0.30
     inv_p_width: float = 0.45
     length:      float = 0.13
