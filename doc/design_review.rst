@@ -29,9 +29,13 @@ row of signoff/pending that stands for it meanwhile.
      - high
      - The transfer gate is CMOS, sized so that the share settles to within
        2% of the equation at the slowest corner found.
-     - Step 2: the CMOS transfer gate, and the segment bench run once with
-       an NMOS-only gate at ss_cold and ff_hot. Not built yet
-       (cells:transfer_gate, study:sizing).
+     - The transfer_gate cell, and benches/nmos_gate_study.py, which runs
+       the segment bench on the schematics with and without the pass PMOS
+       devices. Its run of 2026-12-24 gave 261.4 and 261.5 mV of swing
+       (reading a 1 and a 0) at ss_cold and 254.5 and 254.3 mV at ff_hot
+       with the CMOS gate, against 107.2 and 107.2 mV and 155.0 and
+       154.9 mV with the NMOS devices alone. The rows segment_swing_one and
+       segment_swing_zero hold the extracted segment at the five corners.
    * - R2
      - Halving one input device moves the mean offset by tens of millivolts
        while sigma grows by about a fifth, so sa_offset_sigma still passes
@@ -222,3 +226,35 @@ The bitcell_array cell proves the abutment of the bitcell in x and its
 mirroring about both supply edges. A first tiling probe found a pSD spacing
 fault between neighbouring substrate taps and a contact spacing fault across
 the VSS edge, and both were mended in the bitcell.
+
+3. Segment
+----------
+
+Building the segment, its bench and the first record brought up the
+following findings, each mended before the record was taken.
+
+- A write pulls only one global line low, so the other line of the pair
+  must be precharged first. The segment bench precharges both pairs before
+  every write and every read.
+- The rails of the transfer gate, the precharge trio and the bitcells met
+  only through the substrate, about 208 kOhm in the extraction. VSS and VDD
+  straps on Metal5, with a via stack at every rail they cross, now join
+  them.
+- Supply straps on Metal4 at the least spacing beside GBL added about 8 fF
+  to it. With the straps on Metal5, one segment adds 6.33 fF to GBL at
+  0.6 um pass devices, against 12.0 fF before.
+- The share time was first taken on the difference of the pair, which
+  leakage kept moving at ff_hot. It is now taken on the low global line.
+- A via1 of the transfer gate lay partly over a contact and shorted LBL to
+  GBL in the GDS read back by the extraction. The generator keeps the two
+  apart.
+- With pass devices of 0.6 um the share took 1.80 ns at ss_cold against the
+  1.0 ns GWL window, so the rule asked for 1.08 um. They were widened to
+  1.3 um, which raised C_LBL from 9.66 to 11.06 fF and the segment's part
+  of C_GBL from 6.33 to 7.77 fF, and the share then took 0.855 ns. The
+  width rule scales the time by the width alone and neglects this
+  self-loading.
+- Magic's erase keeps the subcells of an earlier view, so a second
+  make resize drew the segment with the old instances beside the new ones
+  and failed DRC. The layout runs now remove the old view first
+  (tests/test_layout.py).

@@ -41,6 +41,11 @@ The cells built so far are listed below. The bitcell array is a 3-row by 2-colum
 |---|---|---|
 | bitcell | pull-down 0.40/0.13, access 0.40/0.20, pull-up 0.30/0.13 | 2.86 um x 3.66 um |
 | bitcell_array | 6 bitcells, 3 rows by 2 columns | 5.72 um x 10.98 um |
+| precharge | PMOS pull-ups 0.50/0.13, equaliser 0.50/0.13 | 2.86 um x 2.81 um |
+| precharge_gbl | PMOS pull-ups 1.00/0.13, equaliser 0.50/0.13 | 2.86 um x 3.31 um |
+| transfer_gate | NMOS and PMOS pass devices 1.30/0.13 on each line, GWL inverter 0.30/0.13 and 0.45/0.13 | 2.86 um x 7.45 um |
+| write_driver | NMOS pull-downs 1.00/0.13 on each line, data inverter 0.30/0.13 and 0.45/0.13 | 2.86 um x 5.09 um |
+| segment | 8 bitcells, the precharge trio and the transfer-gate pair | 2.86 um x 39.54 um |
 
 The bitcell is drawn to be mirrored in y and abutted in x. The VSS and VDD rails on Metal1, with their substrate and well taps, sit on the bottom and top edges. The bitlines run vertically on Metal2 and the word line horizontally on Metal3, which leaves Metal4 for the global pair of the column. Its Q and QB nodes are ports on Metal1, so that the SNM bench can force them.
 
@@ -53,6 +58,28 @@ The extracted bitcell gave the following figures in the signoff run of 2026-12-2
 | Write trip, BL level that flips the cell (mV) | 346.6 | 307.6 | 339.6 | 351.6 | 371.6 |
 | Read current into a bitline at VDD (uA) | 30.3 | 20.4 | 22.5 | 39.5 | 39.5 |
 | Low storage node during a read (mV) | 143.4 | 125.8 | 134.3 | 154.2 | 160.8 |
+
+The segment stacks, from the bottom, the transfer gate, the precharge trio and 8 bitcell rows with every other row mirrored. Each piece ends in a VSS edge, so segments stack directly. The global pair runs on Metal4 over the trio and the bitcells, and the VSS and VDD straps run on Metal5 between GBL and GBLX, tied by via stacks to every rail they cross. Without the straps the rails of the pieces met only through the substrate.
+
+### Sizing and the characterisation record
+
+phabit/sizing.py sizes the transfer gate, both precharge trios and the write driver and derives the control timing from phabit/characterisation.toml, and writes build/sizing.json, which the templates, generators and benches read. It does arithmetic only. The record is written by `make resize`, outside CI, in about 15 minutes on 6 cores. It holds the capacitance totals of the extracted segment, the LBL full-discharge time at the five corners over 100 mismatch samples with the word line held open for 3 ns, and the share, precharge and write times of the settle study at the five corners and the four crossings. The rest of the global line below the segments (5.1 fF, the sense amplifier's input gates and foot wiring) is still an estimate.
+
+The record of 2026-12-24 (make resize on this machine) gave the following values. C_LBL is 11.06 fF, and one segment adds 7.77 fF to GBL, the global trio 1.69 fF and the write driver 1.86 fF, so that C_GBL of a two-segment column is 24.18 fF and the predicted swing is 282.4 mV. The slowest corner is ss_cold for every rule. The worst discharge was 0.744 ns at ss_cold, which sets a word-line pulse of 0.93 ns, and the share settled to 2% in 0.855 ns at ss_cold, which sets the SAE delay at 0.86 ns. A first record with 0.6 um pass devices gave a share of 1.80 ns at ss_cold against the 1.0 ns GWL window, and the pass devices were widened to 1.3 um, of which the rule asks for 1.112 um.
+
+### Segment bench
+
+The segment bench writes a 1 and a 0 through the write driver, then reads each after a write of the opposite data, with the global trio and a capacitor of 12.87 fF on each global line for the rest of C_GBL. In the signoff run of 2026-12-24 it gave the figures below. The rows are the project's own, with the column's bounds.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Swing reading a 1 (mV) | 279.3 | 276.1 | 280.5 | 277.7 | 278.1 |
+| Swing reading a 0 (mV) | 278.1 | 274.7 | 279.2 | 276.5 | 276.7 |
+| LBL discharged when the word line closes (%) | 102.5 | 102.2 | 102.1 | 102.7 | 102.6 |
+| Least LBL level after precharge (% of VDD) | 100.0 | 100.0 | 100.0 | 100.0 | 99.996 |
+| Least GBL level after precharge (% of VDD) | 99.987 | 99.985 | 99.977 | 99.992 | 99.988 |
+
+A discharge above 100% means that the falling word line pulled the line below VSS. At tt the swing lies 1.1% and 1.5% below the prediction of 282.4 mV. The cross-checks also run the DC read current of the extracted bitcell from VDD to 5% of VDD and integrate C_LBL dV / I, which gave 0.414 ns against 0.468 ns from the transient of the nominal segment at tt. The transient counts from the middle of the word line's 50 ps edge, and the junction capacitance grows as the line falls.
 
 Four figures are compared with a second simulation after every signoff run (tests/crosscheck). At tt in the same run, Seevinck's series noise sources on the extracted cell gave 153.3 mV against the read butterfly's 153.6 mV and 382.5 mV against the hold butterfly's 382.8 mV, a write held BL 20 mV below the trip level flipped the cell while 20 mV above it did not, and the fall rate of a 1 pF bitline gave 30.2 uA against the DC read current of 30.3 uA.
 
@@ -67,5 +94,15 @@ Each bench is built to a measured cost. The table gives the CPU time of one ngsp
 | write_trip | 5 | 0.49 | none set |
 | read_current | 5 | 0.29 | none set |
 | reseed | 5 | 0.35 | none set |
+| segment | 5 | 13.3 | none set |
 
-The whole signoff run (DRC, LVS and extraction of both cells, and all five benches) took 6.4 s of wall time and 40 s of CPU time on 8 cores. CI prints both figures after each signoff run. The cross-checks add about 7 s.
+The segment bench was timed on the tt deck of the signoff run of 2026-12-24, and the studies of make resize on the decks of the resize run of the same day, one run each (the discharge deck at ff_hot with mismatch, the settle study at fs_hot, the last corners of that run).
+
+| Study, outside CI | Runs in make resize | CPU seconds a run |
+|---|---|---|
+| capacitance | 1 | 21.9 |
+| discharge | 500 (5 corners, 100 mismatch samples) | 7.2 |
+| segment_study | 9 | 36.0 |
+| discharge_check (cross-check, DC) | 1 in the cross-checks | 0.19 |
+
+The whole signoff run (DRC, LVS and extraction of seven cells, and six benches) took 11.1 s of wall time and 79 s of CPU time on 8 cores in make test of 2026-12-24. CI prints both figures after each signoff run. The cross-checks took 22 s in the same make test.
