@@ -11,7 +11,8 @@ PYTHON  ?= python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
 
-.PHONY: all test unit crosscheck kitcheck sizing netlists layout benches signoff resize pending clean
+.PHONY: all test unit crosscheck kitcheck sizing netlists layout layout-check benches signoff \
+        resize pending clean
 
 all: signoff
 
@@ -50,6 +51,11 @@ signoff: netlists layout benches
 	@TIMEFORMAT='signoff run: %R s wall, %U s user and %S s system CPU'; \
 	time signoff run signoff/column.toml
 
+# The kit's DRC does not see guard rings or dummy gates, so the cells in
+# rings.toml are checked for them on their GDS.
+layout-check: layout
+	$(PY) -m phabit.layoutcheck phabit/cells/rings.toml build/gds
+
 # ---------------------------------------------------------------------------
 # Characterisation, outside CI
 # ---------------------------------------------------------------------------
@@ -83,6 +89,7 @@ crosscheck: kitcheck
 test:
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory all
+	$(MAKE) --no-print-directory layout-check
 	$(MAKE) --no-print-directory crosscheck
 	$(MAKE) --no-print-directory pending
 
