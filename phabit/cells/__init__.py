@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 import dataclasses
 
-from phabit.cells import (bitcell, bitcell_array, guard_ring, guard_ring_n, precharge,
-                          precharge_gbl, segment, transfer_gate, write_driver)
+from phabit.cells import (bitcell, bitcell_array, guard_ring, guard_ring_n, input_pair,
+                          precharge, precharge_gbl, segment, transfer_gate, write_driver)
 
 CELLS = {
     "bitcell":       bitcell,
@@ -16,6 +16,7 @@ CELLS = {
     "segment":       segment,
     "guard_ring":    guard_ring,
     "guard_ring_n":  guard_ring_n,
+    "input_pair":    input_pair,
 }
 
 
