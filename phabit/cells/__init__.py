@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 import dataclasses
 
-from phabit.cells import (bitcell, bitcell_array, precharge, precharge_gbl, segment,
-                          transfer_gate, write_driver)
+from phabit.cells import (bitcell, bitcell_array, latch_pair, precharge, precharge_gbl,
+                          segment, transfer_gate, write_driver)
 
 CELLS = {
     "bitcell":       bitcell,
@@ -14,6 +14,7 @@ CELLS = {
     "transfer_gate": transfer_gate,
     "write_driver":  write_driver,
     "segment":       segment,
+    "latch_pair":    latch_pair,
 }
 
 
