@@ -4,7 +4,8 @@
 import dataclasses
 
 from phabit.cells import (bitcell, bitcell_array, guard_ring, guard_ring_n, input_pair,
-                          precharge, precharge_gbl, segment, transfer_gate, write_driver)
+                          latch_pair, precharge, precharge_gbl, segment, transfer_gate,
+                          write_driver)
 
 CELLS = {
     "bitcell":       bitcell,
@@ -17,6 +18,7 @@ CELLS = {
     "guard_ring":    guard_ring,
     "guard_ring_n":  guard_ring_n,
     "input_pair":    input_pair,
+    "latch_pair":    latch_pair,
 }
 
 
