@@ -213,6 +213,7 @@ def main(argv=None):
             "record": {"command": "make resize", "date": datetime.date.today().isoformat(),
                        "status": "estimate" if args.schematic else "measured"},
             "sizes": sizes,
+            "offset": previous["offset"],
             **tables,
         }
         sizing.write_record(RECORD, record)

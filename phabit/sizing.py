@@ -10,8 +10,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-from phabit.cells import bitcell, precharge, precharge_gbl, transfer_gate, write_driver
-from phabit.chargeshare import gbl_drop
+from phabit import kit
+from phabit.cells import (bitcell, input_pair, latch_pair, precharge, precharge_gbl,
+                          transfer_gate, write_driver)
+from phabit.chargeshare import Pair, gbl_drop, offset_sigma, pair_sigma
 
 VDD = 0.9
 
@@ -20,6 +22,7 @@ PRECHARGE_NS  = 1.0
 GWL_WINDOW_NS = 1.0
 WRITE_NS      = 2.0
 WL_MARGIN     = 1.25
+OFFSET_MV     = 8.0
 
 # Rounding and tolerances
 TIME_STEP_NS   = 0.001
@@ -46,12 +49,13 @@ RECORD_KEYS      = ("command", "date", "status")
 CAPACITANCE_KEYS = ("c_lbl_ff", "c_gbl_segment_ff", "c_gbl_precharge_ff", "c_gbl_driver_ff",
                     "c_gbl_rest_ff")
 CAPACITANCE_TEXT = ("run", "rest")
+OFFSET_KEYS      = ("input_vov_v", "latch_n_gm_ratio", "latch_p_gm_ratio", "latch_vov_v")
 STUDIES = {
     "discharge": (CORNERS, ("worst_ns",)),
     "settle":    (CORNERS, ("share_ns", "lbl_precharge_ns", "gbl_precharge_ns")),
     "write":     (WRITE_CORNERS, ("write_ns",)),
 }
-TABLES = ("record", "sizes", "capacitance", "discharge", "settle", "write")
+TABLES = ("record", "sizes", "capacitance", "offset", "discharge", "settle", "write")
 NESTED = ("sizes", "discharge", "settle", "write")
 
 # sizing.json layout
@@ -60,6 +64,7 @@ REQUIRED_FIELDS = {
     "precharge_gbl": ("width",),
     "transfer_gate": ("n_width", "p_width"),
     "write_driver":  ("width",),
+    "input_pair":    ("gate_area_um2",),
 }
 SIZING_FIELDS = {
     "capacitance": ("c_lbl_ff", "c_gbl_ff", "c_gbl_bench_ff"),
@@ -158,6 +163,12 @@ def check_record(record):
     for key in CAPACITANCE_TEXT:
         _text(capacitance, key, "[capacitance]")
 
+    # offset model
+    offset = _table(record, "offset", "offset")
+    for key in OFFSET_KEYS:
+        _number(offset, key, "[offset]")
+    _text(offset, "run", "[offset]")
+
     # corner tables
     for study, (needed, keys) in STUDIES.items():
         tables = _table(record, study, study)
@@ -181,7 +192,8 @@ def check_record(record):
 
 def _check_estimates(record):
     runs = [("[capacitance] run", record["capacitance"]["run"]),
-            ("[capacitance] rest", record["capacitance"]["rest"])]
+            ("[capacitance] rest", record["capacitance"]["rest"]),
+            ("[offset] run", record["offset"]["run"])]
     for study in STUDIES:
         runs += [(f"[{study}.{corner}] run", table["run"]) for corner, table in record[study].items()]
     for where, run in runs:
@@ -300,6 +312,43 @@ def sae_delay_rule(record):
     return round_up(share_ns, SAE_STEP_NS), corner
 
 
+def sense_sizes():
+    pair, latch = input_pair.DEFAULT, latch_pair.DEFAULT
+    return {
+        "input_pair": {"width": input_pair.FINGERS * pair.finger_width, "length": pair.length},
+        "latch_n":    {"width": latch.n_width, "length": latch.length},
+        "latch_p":    {"width": latch.p_width, "length": latch.length},
+    }
+
+
+def offset_rule(record, sense, mismatch):
+    # sigma_os^2 = sigma_in^2 + sum (gm_k / gm_in)^2 sigma_k^2, each pair term
+    # falling as 1 / (W * L), so the input pair's least area is found directly.
+    model = record["offset"]
+    latch = [
+        (Pair(mismatch["nmos"], sense["latch_n"]["width"], sense["latch_n"]["length"],
+              model["latch_vov_v"]), model["latch_n_gm_ratio"]),
+        (Pair(mismatch["pmos"], sense["latch_p"]["width"], sense["latch_p"]["length"],
+              model["latch_vov_v"]), model["latch_p_gm_ratio"]),
+    ]
+    target = OFFSET_MV / 1000
+    latch_part = math.sqrt(sum((ratio * pair_sigma(pair)) ** 2 for pair, ratio in latch))
+    if latch_part >= target:
+        raise SizingError(f"the latch alone gives {1000 * latch_part:.2f} mV of offset sigma at "
+                          f"tt against {OFFSET_MV} mV; enlarge the latch pair")
+    unit = Pair(mismatch["nmos"], 1.0, 1.0, model["input_vov_v"])
+    required = pair_sigma(unit) ** 2 / (target ** 2 - latch_part ** 2)
+    pair = sense["input_pair"]
+    drawn = pair["width"] * pair["length"]
+    if drawn < required - SIZE_TOLERANCE:
+        raise SizingError(f"input_pair gate area is drawn at {drawn:.6g} um2 but {required:.6g} "
+                          f"um2 is required (offset sigma at most {OFFSET_MV} mV at tt); "
+                          "widen or lengthen the pair")
+    sigma = offset_sigma(Pair(mismatch["nmos"], pair["width"], pair["length"],
+                              model["input_vov_v"]), latch)
+    return round_up(required, WIDTH_STEP), round(1000 * sigma, 3)
+
+
 def capacitance_rule(record):
     c = record["capacitance"]
     beside = c["c_gbl_segment_ff"] + c["c_gbl_precharge_ff"] + c["c_gbl_driver_ff"]
@@ -315,10 +364,14 @@ def swing_rule(capacitance):
     return round(1000 * gbl_drop(VDD, capacitance["c_lbl_ff"], capacitance["c_gbl_ff"]), 2)
 
 
-def size(record, drawn=None):
+def size(record, drawn=None, sense=None, mismatch=None):
     drawn = drawn_sizes() if drawn is None else drawn
+    sense = sense_sizes() if sense is None else sense
+    mismatch = kit.mismatch() if mismatch is None else mismatch
     required = {}
     slow = {}
+    area, sigma_mv = offset_rule(record, sense, mismatch)
+    required["input_pair"] = {"gate_area_um2": area}
     required["transfer_gate"], slow["share"] = transfer_gate_rule(record, drawn)
     required["precharge"], slow["lbl_precharge"] = lbl_precharge_rule(record, drawn)
     required["precharge_gbl"], slow["gbl_precharge"] = gbl_precharge_rule(record, drawn)
@@ -339,8 +392,9 @@ def size(record, drawn=None):
             "sae_delay_ns":  sae_delay_ns,
         },
         "predicted": {
-            "swing_mv": swing_rule(capacitance),
-            "slowest":  {name: slow[name] for name in SLOWEST_FIELDS},
+            "swing_mv":        swing_rule(capacitance),
+            "offset_sigma_mv": sigma_mv,
+            "slowest":         {name: slow[name] for name in SLOWEST_FIELDS},
         },
     }
 
@@ -369,6 +423,8 @@ def summary(record, sizing):
         f"({WL_MARGIN} x {discharge[slow['discharge']]['worst_ns']} ns at {slow['discharge']})",
         f"SAE delay      {timing['sae_delay_ns']} ns after GWL "
         f"(share {settle[slow['share']]['share_ns']} ns at {slow['share']})",
+        f"input pair     {required['input_pair']['gate_area_um2']:.3f} um2 of gate a device "
+        f"required (offset sigma {sizing['predicted']['offset_sigma_mv']} mV at tt)",
         f"swing          {sizing['predicted']['swing_mv']} mV "
         f"(C_LBL {c['c_lbl_ff']} fF, C_GBL {c['c_gbl_ff']} fF, bench {c['c_gbl_bench_ff']} fF)",
     ]
@@ -400,6 +456,7 @@ def check_sizing(data, drawn=None):
             _number(table, field, group)
     predicted = _table(data, "predicted", "predicted")
     _number(predicted, "swing_mv", "predicted")
+    _number(predicted, "offset_sigma_mv", "predicted")
     slow = _table(predicted, "slowest", "predicted.slowest")
     for field in SLOWEST_FIELDS:
         if slow.get(field) not in CORNERS + CROSSINGS:
@@ -463,6 +520,7 @@ LABELS = {
     "record":      "Record",
     "sizes":       "Device sizes the runs were made with (um)",
     "capacitance": "Capacitance (fF)",
+    "offset":      "Sense-amplifier offset model",
     "discharge":   "LBL full discharge, word line held open",
     "settle":      "Share and precharge settling after a write",
     "write":       "Write",

@@ -86,8 +86,8 @@ def test_template_holds_no_device(name):
     assert lines == [f".subckt {name} {MODULES[name].PORTS}", ".ends"]
 
 
-def test_both_cells_registered_last():
-    assert list(CELLS)[-2:] == ["guard_ring", "guard_ring_n"]
+def test_both_cells_registered():
+    assert CELLS["guard_ring"] is guard_ring and CELLS["guard_ring_n"] is guard_ring_n
 
 
 def test_default_boxes_and_sizes():

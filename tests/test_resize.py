@@ -25,6 +25,8 @@ def write_log(folder, **values):
 CAPACITANCE = {"c_lbl_ff": 4.9, "c_lblx_ff": 4.9, "c_gbl_segment_ff": 1.04,
                "c_gbl_precharge_ff": 0.84, "c_gbl_driver_ff": 1.06, "cal_ff": 10.0}
 REST = {"c_gbl_rest_ff": 5.1, "rest": "estimate, sense amplifier not drawn"}
+OFFSET = {"input_vov_v": 0.2, "latch_n_gm_ratio": 0.5, "latch_p_gm_ratio": 0.25,
+          "latch_vov_v": 0.2, "run": "estimate, sense amplifier not built"}
 SETTLE = {"share_low_ns": 0.27, "lbl_precharge_ns": 0.20, "gbl_precharge_ns": 0.49, "write_ns": 0.28}
 
 
@@ -200,6 +202,7 @@ def test_collected_record_reads_back(tmp_path):
     simulate, _ = fake_sims(tmp_path)
     record = {"record": {"command": "make resize", "date": "2026-12-24", "status": "measured"},
               "sizes": sizing.drawn_sizes(),
+              "offset": OFFSET,
               **resize.collect(REST, simulate, tmp_path, samples=sizing.LEAST_SAMPLES)}
     path = tmp_path / "characterisation.toml"
     sizing.write_record(path, record)

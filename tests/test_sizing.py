@@ -10,10 +10,27 @@ from pathlib import Path
 import pytest
 
 from phabit import sizing
+from phabit.kit import Pelgrom
 from phabit.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "phabit" / "characterisation.toml"
+
+
+# Round mismatch coefficients and sense-amplifier sizes, so that the offset
+# rule can be followed by hand. The kit's own are read in test_kit.py.
+MISMATCH = {"nmos": Pelgrom(a_vt=0.004, a_beta=0.0), "pmos": Pelgrom(a_vt=0.002, a_beta=0.0)}
+SENSE = {
+    "input_pair": {"width": 3.0, "length": 0.4},
+    "latch_n":    {"width": 1.0, "length": 0.5},
+    "latch_p":    {"width": 1.0, "length": 0.5},
+}
+
+
+@pytest.fixture(autouse=True)
+def fixed_offset_inputs(monkeypatch):
+    monkeypatch.setattr(sizing.kit, "mismatch", lambda: MISMATCH)
+    monkeypatch.setattr(sizing, "sense_sizes", lambda: copy.deepcopy(SENSE))
 
 
 def corner_run(study, corner):
@@ -34,6 +51,10 @@ def good_record():
             "c_gbl_driver_ff": 0.9, "c_gbl_rest_ff": 3.0,
             "run": "signoff sim signoff/studies.toml capacitance --corner tt",
             "rest": "sense-amp input gates and foot wiring",
+        },
+        "offset": {
+            "input_vov_v": 0.2, "latch_n_gm_ratio": 0.5, "latch_p_gm_ratio": 0.25,
+            "latch_vov_v": 0.2, "run": "estimate, sense amplifier not built",
         },
         "discharge": {corner: {"samples": 100, "crossed": 100, "worst_ns": worst,
                                "run": corner_run("discharge", corner) + " --samples 100"}
@@ -108,6 +129,55 @@ def test_capacitance_and_swing_hand_point(tmp_path):
     result = sized(tmp_path, good_record())
     assert result["capacitance"] == {"c_lbl_ff": 9.1, "c_gbl_ff": 17.4, "c_gbl_bench_ff": 9.2}
     assert result["predicted"]["swing_mv"] == 309.06
+
+
+def test_offset_hand_point(tmp_path):
+    # latch NMOS sqrt(2) * 4 mV um / sqrt(0.5 um2) = 8 mV, times 0.5 = 4 mV
+    # latch PMOS sqrt(2) * 2 mV um / sqrt(0.5 um2) = 4 mV, times 0.25 = 1 mV
+    # input pair 2 * 16 mV2 um2 / (64 - 17) mV2 = 0.680851 um2, 0.681 rounded up
+    # predicted sqrt(32 / 1.2 + 17) = 6.608 mV
+    result = sized(tmp_path, good_record())
+    assert result["required"]["input_pair"] == {"gate_area_um2": 0.681}
+    assert result["predicted"]["offset_sigma_mv"] == 6.608
+
+
+@pytest.mark.parametrize("offset, passes", [(-1e-6, False), (1e-6, True)],
+                         ids=["below", "above"])
+def test_input_pair_area_at_the_limit(offset, passes):
+    sense = copy.deepcopy(SENSE)
+    sense["input_pair"] = {"width": (32 / 47 + offset) / 0.4, "length": 0.4}
+    if passes:
+        sizing.size(good_record(), sense=sense)
+    else:
+        with pytest.raises(SizingError, match=r"input_pair gate area is drawn at .* um2 but "
+                                              r"0.680851 um2 is required"):
+            sizing.size(good_record(), sense=sense)
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.001, False), (0.999, True)],
+                         ids=["above", "below"])
+def test_latch_alone_at_the_target(ratio, passes):
+    # a ratio of 1.0 would put the latch NMOS alone at 8 mV, leaving nothing for the pair
+    record = good_record()
+    record["offset"].update(latch_n_gm_ratio=ratio, latch_p_gm_ratio=1e-9)
+    sense = copy.deepcopy(SENSE)
+    sense["input_pair"] = {"width": 1000.0, "length": 10.0}
+    if passes:
+        sizing.size(record, sense=sense)
+    else:
+        with pytest.raises(SizingError, match="the latch alone gives 8.01 mV"):
+            sizing.size(record, sense=sense)
+
+
+def test_offset_rule_uses_the_kit_coefficients():
+    # doubling the NMOS A_VT quadruples the required input area
+    base = sizing.offset_rule(good_record(), SENSE, MISMATCH)[0]
+    wide = {"input_pair": {"width": 100.0, "length": 1.0},
+            "latch_n": {"width": 1e6, "length": 1e6}, "latch_p": {"width": 1e6, "length": 1e6}}
+    doubled = {"nmos": Pelgrom(a_vt=0.008, a_beta=0.0), "pmos": MISMATCH["pmos"]}
+    single = sizing.offset_rule(good_record(), wide, MISMATCH)[0]
+    assert sizing.offset_rule(good_record(), wide, doubled)[0] == pytest.approx(4 * single, rel=1e-3)
+    assert base > single
 
 
 def test_cells_and_status(tmp_path):
@@ -309,7 +379,8 @@ def test_non_numeric_text_fails(tmp_path):
     ("capacitance", "c_gbl_segment_ff", math.inf, "not finite"),
     ("capacitance", "c_gbl_driver_ff", True, "cannot be written"),
     ("capacitance", "run", 3, "is not a non-empty string"),
-], ids=["negative", "zero", "infinite", "bool", "run_number"])
+    ("offset", "input_vov_v", -0.2, "not a positive finite number"),
+], ids=["negative", "zero", "infinite", "bool", "run_number", "offset_negative"])
 def test_bad_values_fail(tmp_path, table, key, value, message):
     record = good_record()
     record[table][key] = value
@@ -340,6 +411,9 @@ def test_bad_values_in_text_fail(tmp_path, text, message):
     (("discharge", "ss_cold", "samples"), r"\[discharge.ss_cold\] lacks samples"),
     (("settle", "ff_hot", "gbl_precharge_ns"), r"\[settle.ff_hot\] lacks gbl_precharge_ns"),
     (("write", "sf_hot", "run"), r"\[write.sf_hot\] lacks run"),
+    (("offset",), r"lacks \[offset\]"),
+    (("offset", "latch_n_gm_ratio"), r"\[offset\] lacks latch_n_gm_ratio"),
+    (("offset", "run"), r"\[offset\] lacks run"),
 ], ids=lambda value: ".".join(value) if isinstance(value, tuple) else None)
 def test_missing_key_fails(tmp_path, remove, message):
     record = good_record()
@@ -409,7 +483,7 @@ def test_command_line_writes_sizing(tmp_path, capsys):
     out = tmp_path / "build" / "sizing.json"
     assert sizing.main([str(record), str(out)]) == 0
     printed = capsys.readouterr().out.splitlines()
-    assert len(printed) == 8
+    assert len(printed) == 9
     assert any(line.startswith("sizing: WL pulse       1.038 ns") for line in printed)
     assert sizing.load(out) == sizing.size(sizing.read_record(record))
 
@@ -450,10 +524,11 @@ def good_sizing(tmp_path):
     (lambda data: data["capacitance"].update(c_gbl_ff=-1.0), "not a positive finite number"),
     (lambda data: data["timing"].update(sae_delay_ns="0.88"), "is not a number"),
     (lambda data: data["predicted"]["slowest"].update(share="slow"), "is not a corner"),
+    (lambda data: data["predicted"].pop("offset_sigma_mv"), "lacks offset_sigma_mv"),
     (lambda data: data.update(status="draft"), "is neither"),
     (lambda data: data["cells"]["transfer_gate"].update(n_width=0.7), "differs from the drawn"),
 ], ids=["text", "list", "no_timing", "no_pulse", "no_p_width", "no_cell", "negative",
-        "string", "corner", "status", "stale_cells"])
+        "string", "corner", "offset", "status", "stale_cells"])
 def test_load_garbled_fails(tmp_path, garble, message):
     data = good_sizing(tmp_path)
     text = garble(data)
