@@ -258,3 +258,31 @@ following findings, each mended before the record was taken.
   make resize drew the segment with the old instances beside the new ones
   and failed DRC. The layout runs now remove the old view first
   (tests/test_layout.py).
+
+4. Guard rings and dummies
+--------------------------
+
+The kit's DRC does not check that a guard ring or a dummy gate is present,
+so phabit/layoutcheck.py checks the cells that phabit/cells/rings.toml lists,
+on the GDS of each build, in make layout-check. The input devices are found
+by tracing each gate through the contacts and metals to the input ports, and
+the outermost gate at both ends of every row that holds one must be tied to
+VSS. Each listed ring must be a closed loop of tap diffusion of its kind
+with a closed Metal1 loop over it, contacts on all four sides with no more
+than 2 um between two of them, every guarded gate inside it, and a path to
+its supply's port.
+
+tests/test_layoutcheck.py builds its cases in KLayout at test time
+(tests/cases/layoutcheck_cases.py). A clean pair inside a clean ring passes.
+A ring cut by one gap of 0.21 um, a ring whose contacts stop on one side, a
+ring that leaves one guarded gate outside, and a row without its dummy at
+the bottom end or at the top end each fail, as does a row whose end gate is
+an input with the dummy moved inward. Two cells with rings of different
+sizes are listed in both orders, and each is judged on its own ring. A
+missing, empty, garbled or cell-less GDS, and a missing or garbled list,
+each fail with a message.
+
+The check does not see a dummy tied to VSS only through diffusion, does not
+tell apart two rings of one kind in one cell, cuts the sides of a ring by
+the bounding box of its hole, so a ring that is not rectangular may be
+misread, and takes any text on a metal as a port.

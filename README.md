@@ -46,6 +46,10 @@ The cells built so far are listed below. The bitcell array is a 3-row by 2-colum
 | transfer_gate | NMOS and PMOS pass devices 1.30/0.13 on each line, GWL inverter 0.30/0.13 and 0.45/0.13 | 2.86 um x 7.45 um |
 | write_driver | NMOS pull-downs 1.00/0.13 on each line, data inverter 0.30/0.13 and 0.45/0.13 | 2.86 um x 5.09 um |
 | segment | 8 bitcells, the precharge trio and the transfer-gate pair | 2.86 um x 39.54 um |
+| guard_ring | p+ tap ring to VSS around a 2.0 um x 3.0 um box, no devices | 3.26 um x 4.26 um |
+| guard_ring_n | n+ tap ring in NWell to VDD around a 2.0 um x 3.0 um box, no devices | 3.74 um x 4.74 um |
+| input_pair | NMOS pair, 4 fingers of 0.75/0.40 a device in common centroid, 4 dummies | 2.86 um x 12.22 um |
+| latch_pair | cross-coupled NMOS and PMOS, 2 fingers of 0.50/0.50 a device, 8 dummies | 2.86 um x 9.79 um |
 
 The bitcell is drawn to be mirrored in y and abutted in x. The VSS and VDD rails on Metal1, with their substrate and well taps, sit on the bottom and top edges. The bitlines run vertically on Metal2 and the word line horizontally on Metal3, which leaves Metal4 for the global pair of the column. Its Q and QB nodes are ports on Metal1, so that the SNM bench can force them.
 
@@ -80,6 +84,14 @@ The segment bench writes a 1 and a 0 through the write driver, then reads each a
 | Least GBL level after precharge (% of VDD) | 99.987 | 99.985 | 99.977 | 99.992 | 99.988 |
 
 A discharge above 100% means that the falling word line pulled the line below VSS. At tt the swing lies 1.1% and 1.5% below the prediction of 282.4 mV. The cross-checks also run the DC read current of the extracted bitcell from VDD to 5% of VDD and integrate C_LBL dV / I, which gave 0.414 ns against 0.468 ns from the transient of the nominal segment at tt. The transient counts from the middle of the word line's 50 ps edge, and the junction capacitance grows as the line falls.
+
+### Sense-amplifier parts
+
+The input pair stacks two vertical diffusion strips, read from the bottom as dummy, A, B, B, A, dummy and dummy, B, A, A, B, dummy, so the two devices share one centroid. The upper strip and its wiring are the lower one turned through 180 degrees, and the extraction gives equal wiring on both sides (3.82 fF on each drain, 3.06 fF on each gate). The latch pair is drawn as two mirrored halves. Its two cross-coupling links both cross the centre line and cannot be exact mirror images, which is listed as a miss. sizing.py sizes the input pair by the offset equation against a target of 8 mV at tt. With the kit's mismatch coefficients and the record's offset model, which is still an estimate until the sense amplifier is built, it asks for 0.654 um2 of gate a device and predicts 6.52 mV for the drawn 1.20 um2.
+
+The guard rings are a closed loop of tap diffusion, contacts at the rule pitch and Metal1, and `ring()` in phabit/cells/guard_ring.py draws one around any box. signoff's LVS refuses a cell without devices, so the two ring cells stand in signoff/pending with a 'tool:' row.
+
+`make layout-check`, run by `make test` after the signoff run, reads the built GDS with KLayout and checks the rings and dummies that phabit/cells/rings.toml lists. It finds the input devices by tracing their gates to the input ports, and it fails when a row of the pair lacks a dummy tied to VSS at either end, or when a listed ring is not a closed loop of tap and Metal1, has a side without contacts or more than 2 um between two contacts, leaves a guarded gate outside, or does not reach its supply. The list is kept apart from the generators, so a change that stops drawing a ring cannot drop its entry.
 
 Four figures are compared with a second simulation after every signoff run (tests/crosscheck). At tt in the same run, Seevinck's series noise sources on the extracted cell gave 153.3 mV against the read butterfly's 153.6 mV and 382.5 mV against the hold butterfly's 382.8 mV, a write held BL 20 mV below the trip level flipped the cell while 20 mV above it did not, and the fall rate of a 1 pF bitline gave 30.2 uA against the DC read current of 30.3 uA.
 
