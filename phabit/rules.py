@@ -17,6 +17,7 @@ POLY_SPACE         = 0.18    # Gat.b
 POLY_PAST_ACTIV    = 0.18    # Gat.c
 POLY_TO_ACTIV      = 0.07    # Gat.d
 NWELL_WIDTH        = 0.62    # NW.a
+NWELL_SPACE        = 0.62    # NW.b
 NWELL_OVER_PACTIV  = 0.31    # NW.c
 NWELL_TO_NACTIV    = 0.31    # NW.d
 NWELL_OVER_NTAP    = 0.24    # NW.e

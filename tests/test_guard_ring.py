@@ -272,3 +272,145 @@ def test_magic_passes_a_device_at_the_box_edge(ihp_pdk, tmp_path, kind, diffusio
         d.paint("m1", x0, 1.18, x1, 1.62)
     gds = tmp_path / "probe.gds"
     draw("probe", d.tcl(gds), tmp_path, gds)
+
+
+# ---------------------------------------------------------------------------
+# Necks and a well on the strip
+# ---------------------------------------------------------------------------
+NECK  = 0.15
+INNER = (1.0, 1.0, 3.0, 6.0)
+
+
+def necked(kind="n", necks=(("left", 3.0, 4.2),), well=None):
+    d = Drawing("probe")
+    return d, ring(d, kind, *INNER, well=well, necks=necks)
+
+
+def rounded(*box):
+    return tuple(round(value, 4) for value in box)
+
+
+def side_pieces(d, layer, x0, x1):
+    return sorted(box for box in boxes(d, layer) if box[0] >= x0 - 1e-9 and box[2] <= x1 + 1e-9
+                  and box[3] - box[1] > TAP)
+
+
+def test_neck_keeps_the_outer_tap_under_the_least_metal():
+    d, _ = necked()
+    a0 = INNER[0] - GAP - TAP
+    left = side_pieces(d, "nsd", a0, a0 + TAP)
+    b0, b1 = INNER[1] - GAP, INNER[3] + GAP
+    assert left == [rounded(a0, b0, a0 + TAP, 3.0), rounded(a0, 3.0, a0 + NECK, 4.2),
+                    rounded(a0, 4.2, a0 + TAP, b1)]
+    metal = side_pieces(d, "m1", a0, a0 + TAP)
+    assert rounded(a0, 3.0, a0 + 0.16, 4.2) in metal
+
+
+def test_neck_takes_no_contact():
+    d, _ = necked()
+    a0 = INNER[0] - GAP - TAP
+    column = [box for box in boxes(d, "nsc") if box[2] <= a0 + TAP]
+    assert column and not [box for box in column if box[3] > 3.0 - 0.07 and box[1] < 4.2 + 0.07]
+    right = [box for box in boxes(d, "nsc") if box[0] >= INNER[2] + GAP]
+    assert len(right) > len(column)
+
+
+@pytest.mark.parametrize("high, count", [(4.0, 1), (3.85, 1), (3.845, 0)],
+                         ids=["room", "just_room", "no_room"])
+def test_contact_between_two_necks_only_where_it_fits(high, count):
+    # the stretch between necks holds a contact once it is 0.16 um long
+    # besides the 0.07 um of tap around it on both sides
+    d, _ = necked(kind="p", necks=(("left", 2.0, 3.55), ("left", high, 5.5)))
+    a0 = INNER[0] - GAP - TAP
+    between = [box for box in boxes(d, "psc")
+               if box[2] <= a0 + TAP and 3.55 < box[1] and box[3] < high]
+    assert len(between) == count
+
+
+def test_neck_past_a_corner_is_clipped():
+    corner = necked(necks=(("left", 3.0, 6.33),))[0].shapes
+    beyond = necked(necks=(("left", 3.0, 9.0),))[0].shapes
+    assert corner == beyond
+    a0, b1 = INNER[0] - GAP - TAP, INNER[3] + GAP + TAP
+    contacts = boxes(necked(necks=(("left", 3.0, 9.0),))[0], "nsc")
+    assert (round(a0 + 0.07, 4), round(b1 - 0.07 - CONTACT, 4), round(a0 + 0.07 + CONTACT, 4),
+            round(b1 - 0.07, 4)) in contacts
+
+
+def test_neck_on_the_bottom_keeps_the_corners_whole():
+    d, _ = necked(kind="p", necks=(("bottom", 1.5, 2.5),))
+    a0, b0 = INNER[0] - GAP - TAP, INNER[1] - GAP - TAP
+    a1 = INNER[2] + GAP + TAP
+    bottom = sorted(box for box in boxes(d, "psd") if box[1] == round(b0, 4))
+    assert bottom == [rounded(a0, b0, a0 + TAP, b0 + TAP), rounded(a0 + TAP, b0, 1.5, b0 + TAP),
+                      rounded(1.5, b0, 2.5, b0 + NECK), rounded(2.5, b0, a1 - TAP, b0 + TAP),
+                      rounded(a1 - TAP, b0, a1, b0 + TAP)]
+
+
+def test_well_only_on_the_strip_and_the_given_boxes():
+    area = (0.67, 0.67, 3.33, 2.0)
+    d, outer = necked(well=[area])
+    wells = boxes(d, "nwell")
+    taps = boxes(d, "nsd")
+    assert sorted(wells) == sorted([grown(box, NWELL_TAP) for box in taps] + [area])
+    assert outer == grown(INNER, GAP + TAP + NWELL_TAP)
+
+
+def test_without_necks_or_well_the_ring_is_unchanged():
+    for kind in LAYERS:
+        plain, necks = Drawing("probe"), Drawing("probe")
+        ring(plain, kind, *INNER)
+        ring(necks, kind, *INNER, necks=())
+        assert plain.shapes == necks.shapes and plain.labels == necks.labels
+
+
+@pytest.mark.parametrize("kind, options, message", [
+    ("n", {"necks": (("middle", 2.0, 3.0),)}, "neck .* is not \\(side, low, high\\)"),
+    ("n", {"necks": (("left", 2.0),)}, "neck .* is not \\(side, low, high\\)"),
+    ("n", {"necks": (("left", 3.0, 3.0),)}, "neck on the left side from 3.0 to 3.0 um is empty"),
+    ("n", {"necks": (("left", 3.0, 2.0),)}, "is empty"),
+    ("n", {"necks": (("left", 2.0, 3.2), ("left", 3.195, 4.5))}, "necks on the left side overlap"),
+    ("p", {"well": [(0, 0, 1, 1)]}, "a p ring has no NWell"),
+    ("n", {"necks": (("left", 3.0, 4.095),)}, "from 3.0 to 4.095 um is shorter than 1.1 um"),
+    ("p", {"necks": (("left", 3.0, 3.205),)}, "from 3.0 to 3.205 um is shorter than 0.21 um"),
+    ("n", {"necks": (("left", 5.5, 9.0),)}, "from 5.5 to 6.33 um is shorter than 1.1 um"),
+    ("n", {"necks": (("left", 6.33, 9.0),)}, "lies off the left side between its corners"),
+    ("n", {"necks": (("bottom", -2.0, 0.67),)}, "lies off the bottom side between its corners"),
+], ids=["side", "short", "empty", "inverted", "overlap", "p_well", "n_short", "p_short",
+        "clipped_short", "past_the_top", "past_the_left"])
+def test_bad_necks_refused(kind, options, message):
+    with pytest.raises(ValueError, match=message):
+        ring(Drawing("probe"), kind, *INNER, **options)
+
+
+def test_touching_necks_count_as_one():
+    necked(necks=(("left", 2.0, 2.6), ("left", 2.6, 3.1)))
+    with pytest.raises(ValueError, match="from 2.0 to 3.095 um is shorter"):
+        necked(necks=(("left", 2.0, 2.6), ("left", 2.6, 3.095)))
+
+
+RING_LIST = '''
+[[ring]]
+cell   = "probe"
+kind   = "{kind}"
+supply = "{supply}"
+guards = []
+'''
+
+
+@pytest.mark.parametrize("kind", LAYERS)
+def test_magic_draws_necks_clean_and_the_check_reads_them_closed(ihp_pdk, tmp_path, kind):
+    from phabit.layoutcheck import check
+    d = Drawing("probe")
+    well = [(0.67, 0.67, 3.33, 3.0)] if kind == "n" else None
+    # the shortest neck of each kind, and one that runs into a corner
+    least = {"p": 0.21, "n": 1.1}[kind]
+    ring(d, kind, *INNER, well=well, necks=(("left", 3.0, 3.0 + least), ("right", 5.0, 9.0),
+                                             ("top", 1.5, 1.5 + least)))
+    gds = tmp_path / "probe.gds"
+    draw("probe", d.tcl(gds), tmp_path, gds)
+    listing = tmp_path / "rings.toml"
+    listing.write_text(RING_LIST.format(kind=kind, supply=LAYERS[kind][2]))
+    passed, findings, problems = check(listing, tmp_path)
+    assert (findings, problems) == ([], [])
+    assert passed == [f"probe: {kind} ring to {LAYERS[kind][2]} closed and contacted"]

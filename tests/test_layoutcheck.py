@@ -259,8 +259,11 @@ def test_bad_list_fails(tmp_path, text, message):
 
 def test_project_list_reads():
     checks = read_list(ROOT / "phabit" / "cells" / "rings.toml")
-    assert list(checks) == ["guard_ring", "guard_ring_n", "input_pair"]
+    assert list(checks) == ["guard_ring", "guard_ring_n", "sense_amp", "input_pair"]
     assert checks["input_pair"]["pair"].inputs == ("INP", "INN")
+    assert [(ring.kind, ring.supply, ring.guards) for ring in checks["sense_amp"]["rings"]] == [
+        ("p", "VSS", ("nmos",)), ("n", "VDD", ("pmos",))]
+    assert checks["sense_amp"]["pair"].inputs == ("INP", "INN")
 
 
 # ---------------------------------------------------------------------------

@@ -4,8 +4,8 @@
 import dataclasses
 
 from phabit.cells import (bitcell, bitcell_array, guard_ring, guard_ring_n, input_pair,
-                          latch_pair, precharge, precharge_gbl, segment, transfer_gate,
-                          write_driver)
+                          latch_pair, precharge, precharge_gbl, segment, sense_amp,
+                          transfer_gate, write_driver)
 
 CELLS = {
     "bitcell":       bitcell,
@@ -19,6 +19,7 @@ CELLS = {
     "guard_ring_n":  guard_ring_n,
     "input_pair":    input_pair,
     "latch_pair":    latch_pair,
+    "sense_amp":     sense_amp,
 }
 
 

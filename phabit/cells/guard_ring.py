@@ -84,21 +84,33 @@ def contact_starts(low, high):
     return [round(first + k * PITCH, 4) for k in range(count)]
 
 
-def ring(drawing, kind, x0, y0, x1, y1):
+def ring(drawing, kind, x0, y0, x1, y1, well=None, necks=()):
     check(drawing.cell, kind, x0, y0, x1, y1)
     diffusion, contact, port, use = KINDS[kind]
+    if well is not None and kind != "n":
+        raise ValueError(f"{drawing.cell}: a {kind} ring has no NWell")
     c = r.CONT_SIZE
     enc = r.ACTIV_OVER_CONT
     a0, b0 = x0 - GAP[kind] - TAP, y0 - GAP[kind] - TAP
     a1, b1 = x1 + GAP[kind] + TAP, y1 + GAP[kind] + TAP
+    narrowed = neck_spans(drawing.cell, kind, necks, a0, b0, a1, b1)
 
     # tap and Metal1 loops
-    sides = ((a0, b0, a1, b0 + TAP), (a0, b1 - TAP, a1, b1),
-             (a0, b0 + TAP, a0 + TAP, b1 - TAP), (a1 - TAP, b0 + TAP, a1, b1 - TAP))
-    for box in sides:
-        drawing.paint(diffusion, *box)
-        drawing.paint("m1", *box)
-    drawing.port(port, "m1", *sides[0], use=use)
+    sides = {"bottom": (a0, b0, a1, b0 + TAP),
+             "top":    (a0, b1 - TAP, a1, b1),
+             "left":   (a0, b0 + TAP, a0 + TAP, b1 - TAP),
+             "right":  (a1 - TAP, b0 + TAP, a1, b1 - TAP)}
+    taps = []
+    for name, box in sides.items():
+        if not narrowed[name]:
+            pieces = [(box, box)]
+        else:
+            pieces = side_pieces(name, box, narrowed[name], a0, b0, a1, b1)
+        for tap, metal in pieces:
+            drawing.paint(diffusion, *tap)
+            drawing.paint("m1", *metal)
+            taps.append(tap)
+    drawing.port(port, "m1", *sides["bottom"], use=use)
 
     # corner contacts
     left, right = a0 + enc, a1 - enc - c
@@ -107,20 +119,132 @@ def ring(drawing, kind, x0, y0, x1, y1):
         for y in (bottom, top):
             drawing.paint(contact, x, y, x + c, y + c)
 
-    # side contacts between the corners
+    # side contacts between the corners, none in a neck
     reach = enc + c + r.CONT_SPACE
-    for x in contact_starts(a0 + reach, a1 - reach):
-        for y in (bottom, top):
+    rows, columns = {}, {}
+    for name, y in (("bottom", bottom), ("top", top)):
+        for low, high in wide_stretches(narrowed[name], a0 + reach, a1 - reach):
+            for x in contact_starts(low, high):
+                rows.setdefault(x, []).append(y)
+    for name, x in (("left", left), ("right", right)):
+        for low, high in wide_stretches(narrowed[name], b0 + reach, b1 - reach):
+            for y in contact_starts(low, high):
+                columns.setdefault(y, []).append(x)
+    for x, found in rows.items():
+        for y in found:
             drawing.paint(contact, x, y, x + c, y + c)
-    for y in contact_starts(b0 + reach, b1 - reach):
-        for x in (left, right):
+    for y, found in columns.items():
+        for x in found:
             drawing.paint(contact, x, y, x + c, y + c)
 
     if kind == "n":
         e = r.NWELL_OVER_NTAP
+        if well is None:
+            drawing.paint("nwell", a0 - e, b0 - e, a1 + e, b1 + e)
+        else:
+            for t0, u0, t1, u1 in taps:
+                drawing.paint("nwell", t0 - e, u0 - e, t1 + e, u1 + e)
+            for box in well:
+                drawing.paint("nwell", *box)
         a0, b0, a1, b1 = a0 - e, b0 - e, a1 + e, b1 + e
-        drawing.paint("nwell", a0, b0, a1, b1)
     return r.snap(a0), r.snap(b0), r.snap(a1), r.snap(b1)
+
+
+# ---------------------------------------------------------------------------
+# Necks
+# ---------------------------------------------------------------------------
+# Where a side passes close to something its tap or NWell must keep clear
+# of, a neck keeps only the outer ACTIV_WIDTH of the tap, under a Metal1
+# strip of the least width, and takes no contact. A neck is given as
+# (side, low, high) along that side and is clipped to the stretch between
+# the corner squares.
+#
+# A neck leaves a notch in the tap, and in an n ring a notch in the NWell
+# that is shorter than the neck by the NWell overlap at both ends. Necks are
+# refused where either notch would break a spacing rule.
+
+NECK       = r.ACTIV_WIDTH
+NECK_SIDES = ("bottom", "top", "left", "right")
+LEAST_NECK = {"p": r.ACTIV_SPACE, "n": r.NWELL_SPACE + 2 * r.NWELL_OVER_NTAP}
+
+
+def neck_spans(name, kind, necks, a0, b0, a1, b1):
+    spans = {side: [] for side in NECK_SIDES}
+    for neck in necks:
+        if len(neck) != 3 or neck[0] not in NECK_SIDES:
+            raise ValueError(f"{name}: neck {neck!r} is not (side, low, high) on a side of "
+                             f"{', '.join(NECK_SIDES)}")
+        side, low, high = neck
+        if not high > low:
+            raise ValueError(f"{name}: neck on the {side} side from {low} to {high} um is empty")
+        end0, end1 = (a0, a1) if side in ("bottom", "top") else (b0, b1)
+        low, high = r.snap(max(low, end0 + TAP)), r.snap(min(high, end1 - TAP))
+        if not high > low:
+            raise ValueError(f"{name}: neck {neck!r} lies off the {side} side between its corners")
+        spans[side].append((low, high))
+    for side, found in spans.items():
+        found.sort()
+        for (_, high), (low, _) in zip(found, found[1:]):
+            if low < high:
+                raise ValueError(f"{name}: necks on the {side} side overlap")
+        for low, high in runs(found):
+            if high - low < LEAST_NECK[kind] - 1e-9:
+                raise ValueError(f"{name}: neck on the {side} side from {low} to {high} um is "
+                                 f"shorter than {round(LEAST_NECK[kind], 4)} um")
+    return spans
+
+
+def runs(spans):
+    # touching necks taken as one
+    joined = []
+    for low, high in spans:
+        if joined and low <= joined[-1][1] + 1e-9:
+            joined[-1] = (joined[-1][0], high)
+        else:
+            joined.append((low, high))
+    return joined
+
+
+def side_pieces(name, box, spans, a0, b0, a1, b1):
+    # (tap, Metal1) boxes of a side with necks, corners drawn whole
+    horizontal = name in ("bottom", "top")
+    x0, y0, x1, y1 = box
+    low, high = (a0 + TAP, a1 - TAP) if horizontal else (y0, y1)
+    outer = {"bottom": b0, "top": b1, "left": a0, "right": a1}[name]
+    sign = 1 if name in ("bottom", "left") else -1
+
+    def across(width):
+        return tuple(sorted((outer, outer + sign * width)))
+
+    def place(start, end, span):
+        if horizontal:
+            return (start, span[0], end, span[1])
+        return (span[0], start, span[1], end)
+
+    full = (y0, y1) if horizontal else (x0, x1)
+    pieces = []
+    if horizontal:
+        pieces += [((x0, y0, low, y1),) * 2, ((high, y0, x1, y1),) * 2]
+    at = low
+    for start, end in spans:
+        if start > at:
+            pieces.append((place(at, start, full),) * 2)
+        pieces.append((place(start, end, across(NECK)), place(start, end, across(r.M1_WIDTH))))
+        at = end
+    if at < high:
+        pieces.append((place(at, high, full),) * 2)
+    return pieces
+
+
+def wide_stretches(spans, low, high):
+    # stretches of a side between low and high that hold contacts
+    stretches = []
+    at = low
+    for start, end in spans:
+        stretches.append((at, start - r.ACTIV_OVER_CONT))
+        at = max(at, end + r.ACTIV_OVER_CONT)
+    stretches.append((at, high))
+    return [(start, end) for start, end in stretches if end - start >= r.CONT_SIZE - 1e-9]
 
 
 def layout(cell=DEFAULT):
