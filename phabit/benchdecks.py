@@ -4,6 +4,7 @@
 import sys
 from pathlib import Path
 
+from phabit import offset
 from phabit import sizing as sizing_code
 from phabit.netlist import ROOT, environment
 
@@ -22,6 +23,13 @@ DISCHARGE_PRECHARGE_NS = 2.0
 SEGMENT_DATA = (0, 1, 0, 1, 0, 1, 0, 1)
 
 ROWS = 8
+
+# Offset bench cycle and the transient's largest step. On the schematic at
+# ss_cold, DP and DN are back within 1% of VDD 0.7 ns after SAE falls, and
+# a 0.25 mV input puts DOUT and DOUTB 80% of VDD apart 3.0 ns after SAE rises.
+OFFSET_RESET_NS    = 1.0
+OFFSET_EVALUATE_NS = 5.0
+OFFSET_STEP_NS     = 0.5
 
 
 class BenchError(Exception):
@@ -211,11 +219,54 @@ def render_capacitance(sizing):
     return environment(BENCHES).get_template("capacitance.sp.j2").render(rows=ROWS)
 
 
+# ---------------------------------------------------------------------------
+# Offset bench
+# ---------------------------------------------------------------------------
+
+def offset_sequence(cycles):
+    # One uncounted strobe at the first input leads each ramp. A strobe
+    # straight from the operating point finds TAIL near 0.74 V rather than
+    # the 0.49 V left by an evaluation, and at tt its trip moved by more
+    # than 0.9 mV. The input steps once SAE is low, and the decision is
+    # read as SAE starts to fall.
+    line = Timeline({"sae": 0})
+    steps = [(0.0, 0)]
+    for strobe in range(cycles + 1):
+        line.set("sae", 0)
+        if strobe > 1:
+            steps.append((line.now + EDGE + GAP, strobe - 2))
+            steps.append((line.now + 2 * EDGE + GAP, strobe - 1))
+        line.wait(OFFSET_RESET_NS)
+        line.set("sae", 1)
+        line.wait(OFFSET_EVALUATE_NS)
+        if strobe:
+            line.mark(f"decide{strobe - 1}")
+    return line, steps
+
+
+def render_offset(sizing, check=False):
+    swing_mv = lookup(sizing, "predicted", "swing_mv")
+    if swing_mv >= 1000 * sizing_code.VDD:
+        raise BenchError(f"sizing predicted.swing_mv {swing_mv} is not below VDD")
+    coarse = offset.coarse_ramp()
+    line, steps = offset_sequence(coarse.cycles)
+    fine = offset.fine_ramps(0.0)
+    period = OFFSET_RESET_NS + OFFSET_EVALUATE_NS
+    return environment(BENCHES).get_template("offset.sp.j2").render(
+        check=check, half_swing_v=round(swing_mv / 2000, 6), line=line, steps=steps,
+        period=period, reset=OFFSET_RESET_NS, step_ns=OFFSET_STEP_NS, tail=GAP,
+        stop_ns=lambda cycles: (cycles + 1) * period + GAP, resolved=offset.RESOLVED,
+        coarse=coarse, fine=fine, fine_span_mv=offset.FINE_SPAN_MV, check_mv=offset.CHECK_MV,
+    )
+
+
 DECKS = {
     "segment":       lambda sizing: render_segment(sizing),
     "segment_study": lambda sizing: render_segment(sizing, study=True),
     "discharge":     render_discharge,
     "capacitance":   render_capacitance,
+    "offset":        lambda sizing: render_offset(sizing),
+    "offset_check":  lambda sizing: render_offset(sizing, check=True),
 }
 
 

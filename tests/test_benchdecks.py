@@ -6,14 +6,15 @@ import re
 
 import pytest
 
-from phabit import benchdecks
-from phabit.benchdecks import EDGE, BenchError
+from phabit import benchdecks, offset
+from phabit.benchdecks import EDGE, GAP, OFFSET_EVALUATE_NS, OFFSET_RESET_NS, BenchError
 
 SIZING = {
     "status": "estimate",
     "capacitance": {"c_lbl_ff": 9.0, "c_gbl_ff": 17.4, "c_gbl_bench_ff": 9.2},
     "timing": {"precharge_ns": 1.0, "write_ns": 1.0, "wl_pulse_ns": 1.0,
                "gwl_window_ns": 1.5, "sae_delay_ns": 1.0},
+    "predicted": {"swing_mv": 282.36},
 }
 
 SEGMENT_FIGURES = ["swing_one_mv", "swing_zero_mv", "lbl_discharged_pct",
@@ -47,7 +48,8 @@ def test_study_adds_settle_figures():
 
 def test_every_deck_renders_and_ends():
     decks = benchdecks.render_all(SIZING)
-    assert set(decks) == {"segment", "segment_study", "discharge", "capacitance"}
+    assert set(decks) == {"segment", "segment_study", "discharge", "capacitance", "offset",
+                          "offset_check"}
     for deck in decks.values():
         assert deck.splitlines()[0].startswith("* ")
         assert deck.rstrip().endswith(".end")
@@ -103,10 +105,99 @@ def test_mark_twice_fails():
         line.mark("x")
 
 
+# Offset bench
+
+PERIOD = OFFSET_RESET_NS + OFFSET_EVALUATE_NS
+
+
+def test_offset_common_mode_is_half_the_swing_below_vdd():
+    deck = benchdecks.render_offset(SIZING)
+    assert ".param common_mode = {vdd - 0.14118}" in deck
+    assert "binp     inp       0  v = common_mode + " in deck
+    assert "binn     inn       0  v = common_mode - " in deck
+
+
+def test_offset_deck_runs_three_ramps_and_check_adds_strobes():
+    deck = benchdecks.render_offset(SIZING)
+    check = benchdecks.render_offset(SIZING, check=True)
+    ramps = re.compile(r'echo "strobe (\w+) ')
+    assert ramps.findall(deck) == ["coarse", "coarse", "up", "up", "down", "down"]
+    assert ramps.findall(check) == ["coarse", "coarse", "up", "up", "down", "down",
+                                    "above", "above", "below", "below"]
+    assert 'echo "deck_offset_mv = $&offset_mv"' in check and "deck_offset_mv" not in deck
+    assert not re.search(r"^\s*(alterparam|reset)\b", check, re.M)
+
+
+def test_offset_runs_stop_after_their_last_strobe():
+    deck = benchdecks.render_offset(SIZING, check=True)
+    stops = re.findall(r"^\s*tran 6.0n ([\d.]+)n 0 0.5n$", deck, re.M)
+    cycles = [126, 33, 33, 1, 1]
+    assert [float(stop) for stop in stops] == pytest.approx([(n + 1) * PERIOD + GAP for n in cycles])
+
+
+def test_offset_sequence_strobes_once_a_cycle():
+    cycles = 5
+    line, steps = benchdecks.offset_sequence(cycles)
+    rises = [t for (t, old), (_, new) in zip(line.points["sae"], line.points["sae"][1:])
+             if old == 0 and new == 1]
+    assert rises == pytest.approx([s * PERIOD + OFFSET_RESET_NS for s in range(cycles + 1)])
+    assert [line.marks[f"decide{k}"] for k in range(cycles)] == \
+        pytest.approx([(k + 2) * PERIOD for k in range(cycles)])
+    assert line.now == pytest.approx((cycles + 1) * PERIOD)
+
+
+def test_offset_input_steps_while_sae_is_low():
+    cycles = 5
+    line, steps = benchdecks.offset_sequence(cycles)
+    assert [level for _, level in steps] == [0, 0, 1, 1, 2, 2, 3, 3, 4]
+    for time, _ in steps[1:]:
+        strobe = int(time // PERIOD)
+        assert strobe * PERIOD + EDGE <= time <= strobe * PERIOD + OFFSET_RESET_NS - GAP
+
+
+def test_offset_steps_follow_the_plan():
+    deck = benchdecks.render_offset(SIZING)
+    assert "vfirst   first     0  -0.25" in deck and "vstep    step      0  0.004" in deck
+    assert f"alter vstep dc = {offset.FINE_STEP_MV / 1000}" in deck
+    assert f"alter vstep dc = {-offset.FINE_STEP_MV / 1000}" in deck
+    count = deck.split("vcount   count     0  pwl(")[1].split("+ )")[0]
+    levels = [int(level) for level in re.findall(r"^\+ [\d.]+n (\d+)$", count, re.M)]
+    cycles = offset.coarse_ramp().cycles
+    assert levels == [0] + [j + i for j in range(cycles - 1) for i in (0, 1)]
+    assert levels[-1] == cycles - 1
+
+
+@pytest.mark.parametrize("swing, passes", [(899.99, True), (900.0, False)])
+def test_offset_swing_below_vdd(swing, passes):
+    sizing = copy.deepcopy(SIZING)
+    sizing["predicted"]["swing_mv"] = swing
+    if passes:
+        benchdecks.render_offset(sizing)
+    else:
+        with pytest.raises(BenchError, match="swing_mv 900.0 is not below VDD"):
+            benchdecks.render_offset(sizing)
+
+
+@pytest.mark.parametrize("value", ["282.36", None, True, 0, -1.0])
+def test_offset_garbled_swing_fails(value):
+    sizing = copy.deepcopy(SIZING)
+    sizing["predicted"]["swing_mv"] = value
+    with pytest.raises(BenchError, match="swing_mv"):
+        benchdecks.render_offset(sizing)
+
+
+def test_offset_without_prediction_fails():
+    sizing = copy.deepcopy(SIZING)
+    del sizing["predicted"]
+    with pytest.raises(BenchError, match="sizing has no predicted"):
+        benchdecks.render_offset(sizing)
+
+
 # Missing and wrong sizing
 
 @pytest.mark.parametrize("keys", [("capacitance", "c_gbl_bench_ff"), ("timing", "wl_pulse_ns"),
-                                  ("timing", "sae_delay_ns"), ("timing", "precharge_ns")])
+                                  ("timing", "sae_delay_ns"), ("timing", "precharge_ns"),
+                                  ("predicted", "swing_mv")])
 def test_missing_key_fails(keys):
     with pytest.raises(BenchError, match=f"sizing has no {'.'.join(keys)}"):
         benchdecks.render_all(without(*keys))
@@ -147,7 +238,8 @@ def test_main_writes_every_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(benchdecks.sizing_code, "load", lambda path: SIZING)
     benchdecks.main(tmp_path / "sizing.json", tmp_path / "benches")
     assert sorted(p.name for p in (tmp_path / "benches").iterdir()) == \
-        ["capacitance.sp", "discharge.sp", "segment.sp", "segment_study.sp"]
+        ["capacitance.sp", "discharge.sp", "offset.sp", "offset_check.sp", "segment.sp",
+         "segment_study.sp"]
 
 
 def test_main_without_sizing_fails(tmp_path):

@@ -1,0 +1,114 @@
+* offset.sp.j2   sense-amplifier input offset by input ramp
+* ---------------------------------------------------------------------------
+{%- macro ramp(name, cycles, rising) %}
+delete all
+{%- if rising is not none %}
+stop when v(decision) {{ '>' if rising else '<' }} {{ resolved if rising else -resolved }}
+{%- endif %}
+tran {{ period }}n {{ '%.4f' % stop_ns(cycles) }}n 0 {{ step_ns }}n
+let last       = length(time) - 1
+let points     = vector(length(time))
+let stopped    = time[last] lt {{ '%.4f' % (stop_ns(cycles) - tail / 2) }}e-9
+let fired      = floor((time[last] - {{ reset }}e-9) / {{ period }}e-9)
+let index      = stopped * (fired - 1) * (fired gt 1) - (1 - stopped)
+let trip_mv    = 1000 * (v(first)[0] + index * v(step)[0])
+let trip_dout  = 1000 * v(dout)[last]
+let trip_doutb = 1000 * v(doutb)[last]
+let count      = stopped * (index + 1) + (1 - stopped) * {{ cycles }}
+let k = 0
+while k < count
+  if k eq index
+    echo "strobe {{ name }} $&k $&trip_mv $&trip_dout $&trip_doutb"
+  else
+    let sample      = vecmax((time le ((k + 2) * {{ period }}e-9 + 1e-15)) * points)
+    let cycle_input = 1000 * (v(inp)[sample] - v(inn)[sample])
+    let cycle_dout  = 1000 * v(dout)[sample]
+    let cycle_doutb = 1000 * v(doutb)[sample]
+    echo "strobe {{ name }} $&k $&cycle_input $&cycle_dout $&cycle_doutb"
+  end
+  let k = k + 1
+end
+{%- endmacro %}
+* Each cycle resets the latch with SAE low, steps V(INP) - V(INN) about the
+* read's common mode and strobes once, and DOUT and DOUTB are read as SAE
+* starts to fall. A ramp stops in the cycle where DOUT and DOUTB first lie
+* {{ resolved }} of VDD apart the way its trip turns them, and that cycle is
+* printed at the stop. The ramp is moved by alter rather than alterparam,
+* so nothing is parsed again between runs.
+{%- if check %}
+* Cross-check. Two strobes follow the fine ramps, with the input held
+* {{ check_mv }} mV above and below the offset that they give.
+{%- endif %}
+
+.param common_mode = {vdd - {{ half_swing_v }}}
+
+vsupply  vdd       0  {vdd}
+vsae     sae       0  pwl(
+{%- for time, level in line.points['sae'] %}
++ {{ '%.4f' % time }}n {{ '{vdd}' if level else '0' }}
+{%- endfor %}
++ )
+
+* Cycle count, and the ramp's first input and step, all in volts
+vcount   count     0  pwl(
+{%- for time, k in steps %}
++ {{ '%.4f' % time }}n {{ k }}
+{%- endfor %}
++ )
+vfirst   first     0  {{ coarse.first_mv / 1000 }}
+vstep    step      0  {{ coarse.step_mv / 1000 }}
+binp     inp       0  v = common_mode + (v(first) + v(count) * v(step)) / 2
+binn     inn       0  v = common_mode - (v(first) + v(count) * v(step)) / 2
+
+* DOUT less DOUTB over VDD, held at 0 through the leading strobe, which
+* starts from the operating point rather than from an evaluation
+bdecision decision 0  v = (time > {{ period }}n) * (v(dout) - v(doutb)) / v(vdd)
+
+xdut     inp inn sae dout doutb vdd 0 sense_amp
+
+* The decision rests on microvolts between DP and DN. At reltol=1e-4 the
+* trips moved by up to 1 mV from a run at 1e-5 with 0.1 ns steps, which
+* can leave a fine ramp without its trip. At 1e-5 with trtol=30 they kept
+* within 0.5 mV of it.
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8 trtol=30
+
+.control
+* Coarse ramp
+{{- ramp('coarse', coarse.cycles, true) }}
+let supply_mv = 1000 * v(vdd)[0]
+echo "supply $&supply_mv"
+
+* Fine ramps about the coarse trip
+if index gt 0
+  let up_first   = (trip_mv - {{ fine_span_mv }}) / 1000
+  let down_first = (trip_mv + {{ fine_span_mv }}) / 1000
+  set down_first = "$&down_first"
+  alter vfirst dc = $&up_first
+  alter vstep dc = {{ fine[0].step_mv / 1000 }}
+  {{- ramp('up', fine[0].cycles, true) | indent(2) }}
+  set up_trip  = "$&trip_mv"
+  set up_index = "$&index"
+  alter vfirst dc = $down_first
+  alter vstep dc = {{ fine[1].step_mv / 1000 }}
+  {{- ramp('down', fine[1].cycles, false) | indent(2) }}
+{%- if check %}
+
+  * Strobes either side of the offset
+  if $up_index gt 0
+    if index gt 0
+      let offset_mv = ($up_trip + trip_mv) / 2
+      echo "deck_offset_mv = $&offset_mv"
+      let above = (offset_mv + {{ check_mv }}) / 1000
+      let below = (offset_mv - {{ check_mv }}) / 1000
+      set below = "$&below"
+      alter vfirst dc = $&above
+      alter vstep dc = 0
+      {{- ramp('above', 1, none) | indent(6) }}
+      alter vfirst dc = $below
+      {{- ramp('below', 1, none) | indent(6) }}
+    end
+  end
+{%- endif %}
+end
+.endc
+.end
