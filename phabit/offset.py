@@ -96,7 +96,7 @@ def strobe_ramps(offset_mv):
 # ---------------------------------------------------------------------------
 # Printed cycles
 # ---------------------------------------------------------------------------
-# The deck prints "supply MV" once and "strobe RAMP K DIFF_MV DOUT_MV DOUTB_MV"
+# The deck prints "supply MV" once and "strobe RAMP K INPUT_MV DOUT_MV DOUTB_MV"
 # for every strobe. Other lines belong to ngspice and are skipped.
 
 def number(field, where):
