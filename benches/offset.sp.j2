@@ -80,8 +80,9 @@ echo "supply $&supply_mv"
 
 * Fine ramps about the coarse trip
 if index gt 0
-  let up_first   = (trip_mv - {{ fine_span_mv }}) / 1000
-  let down_first = (trip_mv + {{ fine_span_mv }}) / 1000
+  let centre     = trip_mv - {{ coarse_half_step_mv }}
+  let up_first   = (centre - {{ fine_span_mv }}) / 1000
+  let down_first = (centre + {{ fine_span_mv }}) / 1000
   set down_first = "$&down_first"
   alter vfirst dc = $&up_first
   alter vstep dc = {{ fine[0].step_mv / 1000 }}

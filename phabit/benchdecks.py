@@ -27,7 +27,7 @@ ROWS = 8
 # Offset bench cycle and the transient's largest step. On the schematic at
 # ss_cold, DP and DN are back within 1% of VDD 0.7 ns after SAE falls, and
 # a 0.25 mV input puts DOUT and DOUTB 80% of VDD apart 3.0 ns after SAE rises.
-OFFSET_RESET_NS    = 1.0
+OFFSET_RESET_NS    = 2.0
 OFFSET_EVALUATE_NS = 5.0
 OFFSET_STEP_NS     = 0.5
 
@@ -257,6 +257,7 @@ def render_offset(sizing, check=False):
         period=period, reset=OFFSET_RESET_NS, step_ns=OFFSET_STEP_NS, tail=GAP,
         stop_ns=lambda cycles: (cycles + 1) * period + GAP, resolved=offset.RESOLVED,
         coarse=coarse, fine=fine, fine_span_mv=offset.FINE_SPAN_MV, check_mv=offset.CHECK_MV,
+        coarse_half_step_mv=offset.COARSE_STEP_MV / 2,
     )
 
 

@@ -82,6 +82,12 @@ def coarse_ramp():
                 span_cycles(COARSE_SPAN_MV, COARSE_STEP_MV))
 
 
+def fine_centre(coarse_trip_mv):
+    # The offset lies between the coarse trip and the strobe before it, so
+    # the fine ramps are centred on the middle of that step.
+    return coarse_trip_mv - COARSE_STEP_MV / 2
+
+
 def fine_ramps(centre_mv):
     cycles = span_cycles(FINE_SPAN_MV, FINE_STEP_MV)
     return (Ramp("up", centre_mv - FINE_SPAN_MV, FINE_STEP_MV, cycles),
@@ -197,11 +203,13 @@ def analyse(text):
                    "up_trip_mv": edge, "down_trip_mv": edge}
     else:
         trips = {}
-        for ramp in fine_ramps(coarse_trip.value_mv):
+        centre = fine_centre(coarse_trip.value_mv)
+        for ramp in fine_ramps(centre):
             trip = find_trip(ramp, ramps.get(ramp.name), supply_mv)
             if not trip.tripped:
                 raise OffsetError(f"the {ramp.name} ramp did not trip within {FINE_SPAN_MV} mV "
-                                  f"of the coarse trip at {coarse_trip.value_mv} mV")
+                                  f"of {centre} mV, below the coarse trip at "
+                                  f"{coarse_trip.value_mv} mV")
             trips[ramp.name] = trip.value_mv
             analysed.append(ramps[ramp.name])
         figures = {"offset_mv": (trips["up"] + trips["down"]) / 2,

@@ -130,7 +130,7 @@ def test_offset_deck_runs_three_ramps_and_check_adds_strobes():
 
 def test_offset_runs_stop_after_their_last_strobe():
     deck = benchdecks.render_offset(SIZING, check=True)
-    stops = re.findall(r"^\s*tran 6.0n ([\d.]+)n 0 0.5n$", deck, re.M)
+    stops = re.findall(r"^\s*tran 7.0n ([\d.]+)n 0 0.5n$", deck, re.M)
     cycles = [126, 33, 33, 1, 1]
     assert [float(stop) for stop in stops] == pytest.approx([(n + 1) * PERIOD + GAP for n in cycles])
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from phabit import offset
-from phabit.offset import OffsetError, analyse, coarse_ramp, fine_ramps, strobes
+from phabit.offset import OffsetError, analyse, coarse_ramp, fine_centre, fine_ramps, strobes
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASE   = ROOT / "tests" / "cases" / "offset_tt" / "run.log"
@@ -45,7 +45,7 @@ def run_text(level_mv, up_mv=None, down_mv=None):
     lines, index = ramp_lines(coarse_ramp(), level_mv)
     lines.append(f"supply {SUPPLY:g}")
     if index:
-        centre = coarse_ramp().input_mv(index)
+        centre = fine_centre(coarse_ramp().input_mv(index))
         up, down = fine_ramps(centre)
         lines += ramp_lines(up, level_mv if up_mv is None else up_mv)[0]
         lines += ramp_lines(down, level_mv if down_mv is None else down_mv)[0]
@@ -114,11 +114,12 @@ def test_trip_on_last_cycle():
 
 
 def test_fine_trips_on_their_first_and_last_cycles():
-    # the up ramp trips on its cycle 1 and the down ramp on its cycle 32
-    text = run_text(6.1)
+    # coarse trip 10 mV, fine ramps about 8 mV from 4 and from 12 mV; the
+    # up ramp trips on its cycle 1 and the down ramp on its cycle 32
+    text = run_text(7.9, up_mv=4.1, down_mv=4.1)
     assert text.count("strobe up") == 2 and text.count("strobe down") == 33
     figures = analyse(text)
-    assert (figures["up_trip_mv"], figures["down_trip_mv"]) == (6.25, 6.0)
+    assert (figures["up_trip_mv"], figures["down_trip_mv"]) == (4.25, 4.0)
 
 
 @pytest.mark.parametrize("up_level, down_level, up, down", [
@@ -134,12 +135,12 @@ def test_offset_is_the_mean_of_unequal_fine_trips(up_level, down_level, up, down
 
 def test_fine_ramp_tripping_on_its_first_cycle_fails():
     with pytest.raises(OffsetError, match="the up ramp did not trip within 4.0 mV"):
-        analyse(run_text(7.9, up_mv=5.0))
+        analyse(run_text(7.9, up_mv=3.0))
 
 
 def test_fine_ramp_never_tripping_fails():
     with pytest.raises(OffsetError, match="the down ramp did not trip within 4.0 mV"):
-        analyse(run_text(7.9, down_mv=5.0))
+        analyse(run_text(7.9, down_mv=3.0))
 
 
 # ---------------------------------------------------------------------------
@@ -240,17 +241,19 @@ def test_missing_strobe_fails():
 # ---------------------------------------------------------------------------
 # Printed run, by hand
 # ---------------------------------------------------------------------------
-# tt sample 1 of the schematic. The coarse ramp first lies 720 mV apart the
-# high way in cycle 65 at +10 mV (DOUT 895.684, DOUTB 122.932), after cycle
-# 64 at +6 mV was low. The up ramp from 6 mV trips in cycle 8 at 8.00 mV
-# (898.111, 59.7943). The down ramp from 14 mV trips in cycle 25 at 7.75 mV
-# (7.64502, 899.493). The offset is (8.00 + 7.75) / 2 = 7.875 mV, and every
-# other strobe lies at least 890 mV apart.
+# tt sample 1 of the extracted amplifier. The coarse ramp first lies 720 mV
+# apart the high way in cycle 67 at +18 mV (DOUT 900.975, DOUTB -1.47226),
+# after cycle 66 at +14 mV was low. The fine ramps run about 16 mV. The up
+# ramp from 12 mV trips in cycle 21 at 17.25 mV (898.198, 19.8137). The down
+# ramp from 20 mV trips in cycle 12 at 17.00 mV (149.482, 897.668). The
+# offset is (17.25 + 17.00) / 2 = 17.125 mV.
 
 def test_printed_run_matches_hand_values():
     figures = analyse(CASE.read_text())
-    assert figures == {"offset_mv": 7.875, "coarse_trip_mv": 10.0, "up_trip_mv": 8.0,
-                       "down_trip_mv": 7.75, "unresolved": 0}
+    # coarse first high at 18 mV, fine ramps about 16 mV, up first high at
+    # 17.25 mV, down first low at 17.0 mV, offset (17.25 + 17.0) / 2
+    assert figures == {"offset_mv": 17.125, "coarse_trip_mv": 18.0, "up_trip_mv": 17.25,
+                       "down_trip_mv": 17.0, "unresolved": 0}
 
 
 def test_truncated_printed_run_fails():
@@ -274,7 +277,7 @@ def test_post_prints_figures():
     result = post(CASE.parent)
     assert result.returncode == 0, result.stderr
     assert result.stdout == offset.report(analyse(CASE.read_text()))
-    assert result.stdout.splitlines()[0] == "offset_mv = 7.8750"
+    assert result.stdout.splitlines()[0] == "offset_mv = 17.1250"
 
 
 @pytest.mark.parametrize("content, message", [

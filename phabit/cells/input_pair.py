@@ -14,7 +14,7 @@ FINGERS  = 4
 
 @dataclass(frozen=True)
 class InputPair:
-    finger_width: float = 0.75
+    finger_width: float = 1.84
     length:       float = 0.40
 
     def params(self):

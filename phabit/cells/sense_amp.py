@@ -16,8 +16,8 @@ PORTS = "INP INN SAE DOUT DOUTB VDD VSS"
 @dataclass(frozen=True)
 class SenseAmp:
     tail_fingers: int   = 2
-    tail_finger:  float = 1.0
-    reset_width:  float = 0.5
+    tail_finger:  float = 0.5
+    reset_width:  float = 1.0
     inv_n_width:  float = 0.5
     inv_p_width:  float = 0.75
     length:       float = 0.13
