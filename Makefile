@@ -82,7 +82,7 @@ unit: kitcheck
 	PHABIT_PENDING_CHECK=1 $(PY) -m pytest -q tests --ignore=tests/crosscheck
 
 crosscheck: kitcheck
-	$(PY) -m pytest -q tests/crosscheck
+	PHABIT_PENDING_CHECK=1 $(PY) -m pytest -q tests/crosscheck
 
 # The cross-checks read the figures of the signoff run just made, so the
 # stages run in order even under -j.

@@ -43,14 +43,23 @@ def read_pending(path):
     return rows
 
 
-def check_misses(rows, collected):
+def check_misses(rows, collected, root=None):
+    # A row is judged in a run that collects its file. The unit run leaves
+    # the cross-checks out, so their rows wait for the cross-check run,
+    # though a row naming no file on disc fails in either.
     problems = []
     listed = set()
+    files = {node.split("::")[0] for node in collected}
     for key, _ in rows:
         if not key.startswith(MISS):
             continue
         node = key[len(MISS):]
         listed.add(node)
+        path = node.split("::")[0]
+        if path not in files:
+            if root is not None and not (Path(root) / path).is_file():
+                problems.append(f"{key}: no such test file")
+            continue
         if node not in collected:
             problems.append(f"{key}: no such test was collected")
             continue

@@ -20,7 +20,7 @@ def pytest_collection_modifyitems(session, config, items):
     if os.environ.get("PHABIT_PENDING_CHECK") != "1":
         return
     try:
-        problems = check_misses(read_pending(PENDING), collected_from(items, ROOT))
+        problems = check_misses(read_pending(PENDING), collected_from(items, ROOT), ROOT)
     except PendingError as error:
         raise pytest.UsageError(str(error)) from None
     if problems:

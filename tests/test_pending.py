@@ -65,6 +65,17 @@ def test_bad_miss_row_is_reported(collected, problem):
     assert check_misses(clean_rows(), collected) == [f"miss:{OFFSET}: {problem}"]
 
 
+def test_row_of_a_file_left_out_waits_for_its_run():
+    rows = [("miss:tests/test_pending.py::test_elsewhere", "judged in another run")]
+    assert check_misses(rows, {OFFSET: (False, False)}, ROOT) == []
+
+
+def test_row_of_a_missing_file_is_reported():
+    rows = [("miss:tests/test_nofile.py::test_elsewhere", "no such file")]
+    assert check_misses(rows, {OFFSET: (False, False)}, ROOT) == [
+        "miss:tests/test_nofile.py::test_elsewhere: no such test file"]
+
+
 def test_unlisted_xfail_is_reported():
     collected = {OFFSET: (True, True), SWING: (True, True)}
     assert check_misses(clean_rows(), collected) == [f"{SWING}: marked xfail but has no miss row"]

@@ -82,7 +82,7 @@ def test_template_devices_follow_the_parameters():
         "xoutb_p":   (p, cell.inv_p_width, cell.length),
     }
     other = devices(render_cell("sense_amp", SenseAmp(reset_width=0.7, length=0.15)))
-    assert other["xreset_dn"] == (p, 0.7, 0.15) and other["xtail1"] == (n, 1.0, 0.15)
+    assert other["xreset_dn"] == (p, 0.7, 0.15) and other["xtail1"] == (n, cell.tail_finger, 0.15)
 
 
 def test_template_terminals_and_subcells():

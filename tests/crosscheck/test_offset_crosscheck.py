@@ -11,8 +11,8 @@ import subprocess
 
 import pytest
 
-from phabit import offset, spicerun
-from phabit.values import ROOT
+from phabit import offset, sizing, spicerun
+from phabit.values import ROOT, VALUES, signed_off
 
 SIM_OUT = "build/crosscheck/offset_check"
 LOG     = ROOT / SIM_OUT / "spec" / "offset_check" / "tt_sample_1" / "run.log"
@@ -39,3 +39,22 @@ def test_deck_and_post_find_the_same_offset(check_log):
     deck = spicerun.figures(check_log, ["deck_offset_mv"])["deck_offset_mv"]
     assert deck == pytest.approx(offset.analyse(check_log)["offset_mv"],
                                  abs=offset.INPUT_TOLERANCE_MV)
+
+
+# The offset equation of phabit/sizing.py against the signoff run's 40
+# samples at tt. Its transconductance ratios are estimates, and a study of
+# the schematic found the latch NMOS referred to the input with a gain near
+# 1.2 at tt against the estimate's 0.5, so the prediction lies about half
+# below the run. The case stays in as a listed miss until the record's
+# offset model is measured.
+SIGMA_TOLERANCE = 0.30
+
+
+@pytest.mark.xfail(strict=True, reason="the offset model's transconductance ratios are estimates "
+                                       "that put the latch terms too low")
+def test_predicted_sigma_follows_the_run():
+    predicted = sizing.load(ROOT / "build" / "sizing.json")["predicted"]["offset_sigma_mv"]
+    measured = signed_off(VALUES, "sa_offset_sigma", "mV", where="tt, sigma of 40 samples")
+    assert abs(predicted / measured - 1) <= SIGMA_TOLERANCE, (
+        f"the offset equation predicts {predicted:.2f} mV at tt, the run's 40 samples "
+        f"give {measured:.2f} mV")
