@@ -43,9 +43,11 @@ row of signoff/pending that stands for it meanwhile.
      - high
      - The locked row sa_offset_3sigma holds the offset within plus and
        minus 45 mV about the mean, and the fault names that row.
-     - Step 4: the row sa_offset_3sigma and the fault sa_input_half_width.
-       Not built yet (column:spec:sa_offset_3sigma,
-       faults:sa_input_half_width).
+     - The row sa_offset_3sigma with the offset bench, and the [[fault]]
+       sa_input_half_width (tests/faults/sa_input_half_width.patch). In
+       signoff's faults check of 2026-12-24 the fault moved the mean to 55
+       to 80 mV and gave 108.2 mV for mean plus 3 sigma at ff_hot, against
+       41.5 mV for the clean amplifier.
    * - R3
      - On a clean checkout sizing.py needs discharge times and extracted
        capacitances that exist only after studies outside CI or after the
@@ -82,8 +84,13 @@ row of signoff/pending that stands for it meanwhile.
      - A coarse ramp of 4 mV a cycle over plus and minus 250 mV, then a
        fine ramp of 0.25 mV a cycle about the coarse trip in both
        directions. A sample that never trips prints 250 mV with its sign.
-     - Step 4: the offset bench and the test of a sample that never trips.
-       Not built yet (column:spec:sa_offset_sigma).
+     - benches/offset.sp.j2 and phabit/offset.py, with tests/test_offset.py
+       (trips in both directions, a ramp with no trip printing 250 mV with
+       its sign, trips on the first and last strobe, a garbled or missing
+       run). tests/crosscheck/test_offset_crosscheck.py strobes one sample
+       2 mV either side of its found offset. The rows sa_offset_sigma and
+       sa_offset_3sigma were met at the five corners over 40 samples in
+       the run of 2026-12-24 (README, section 4).
    * - R6
      - Reading a 0 in segment 0 and a 1 in segment 1 never passes a
        discharged line through segment 0's GBLX gate or segment 1's GBL
@@ -286,3 +293,26 @@ The check does not see a dummy tied to VSS only through diffusion, does not
 tell apart two rings of one kind in one cell, cuts the sides of a ring by
 the bounding box of its hole, so a ring that is not rectangular may be
 misread, and takes any text on a metal as a port.
+
+5. Sense amplifier
+------------------
+
+The offset rows are met after extraction, with 13.3 mV of sigma and 41.5 mV
+for mean plus 3 sigma at ff_hot, the worst corner. The following was found
+on the way.
+
+- The offset equation's transconductance ratios were estimates (0.5 for the
+  latch NMOS). A study of the schematic with a threshold step on one device
+  at a time found the latch NMOS referred to the input with a gain of 1.61
+  at ff_hot and 1.18 at tt, so the latch, not the input pair, sets the
+  offset, and the equation predicts 5.2 mV at tt against 10.6 mV measured.
+  That cross-check is a listed miss, and the 8 mV sizing target at tt is
+  not met by the drawn amplifier.
+- A longer latch (1.12/1.00) raised the ff_hot sigma from 14.5 to 20.3 mV on
+  the schematic and did not resolve at ss_cold in the bench's cycle.
+  Lowering the tail current and widening the input fingers brought it down.
+- With 1 ns of reset the extracted amplifier kept its last decision for
+  several millivolts at ss_cold, so fine ramps tripped on their first
+  strobe. The bench resets for 2 ns and centres its fine ramps on the middle
+  of the coarse step that tripped.
+- The offset bench costs about 6.9 CPU seconds a run against its budget of 3.

@@ -48,8 +48,9 @@ The cells built so far are listed below. The bitcell array is a 3-row by 2-colum
 | segment | 8 bitcells, the precharge trio and the transfer-gate pair | 2.86 um x 39.54 um |
 | guard_ring | p+ tap ring to VSS around a 2.0 um x 3.0 um box, no devices | 3.26 um x 4.26 um |
 | guard_ring_n | n+ tap ring in NWell to VDD around a 2.0 um x 3.0 um box, no devices | 3.74 um x 4.74 um |
-| input_pair | NMOS pair, 4 fingers of 0.75/0.40 a device in common centroid, 4 dummies | 2.86 um x 12.22 um |
+| input_pair | NMOS pair, 4 fingers of 1.84/0.40 a device in common centroid, 4 dummies | 2.86 um x 12.22 um |
 | latch_pair | cross-coupled NMOS and PMOS, 2 fingers of 0.50/0.50 a device, 8 dummies | 2.86 um x 9.79 um |
+| sense_amp | StrongARM latch of input_pair and latch_pair, tail 2 x 0.50/0.13, reset PMOS 1.00/0.13, output inverters 0.50 and 0.75/0.13, p and n guard rings | 5.72 um x 30.04 um |
 
 The bitcell is drawn to be mirrored in y and abutted in x. The VSS and VDD rails on Metal1, with their substrate and well taps, sit on the bottom and top edges. The bitlines run vertically on Metal2 and the word line horizontally on Metal3, which leaves Metal4 for the global pair of the column. Its Q and QB nodes are ports on Metal1, so that the SNM bench can force them.
 
@@ -87,7 +88,23 @@ A discharge above 100% means that the falling word line pulled the line below VS
 
 ### Sense-amplifier parts
 
-The input pair stacks two vertical diffusion strips, read from the bottom as dummy, A, B, B, A, dummy and dummy, B, A, A, B, dummy, so the two devices share one centroid. The upper strip and its wiring are the lower one turned through 180 degrees, and the extraction gives equal wiring on both sides (3.82 fF on each drain, 3.06 fF on each gate). The latch pair is drawn as two mirrored halves. Its two cross-coupling links both cross the centre line and cannot be exact mirror images, which is listed as a miss. sizing.py sizes the input pair by the offset equation against a target of 8 mV at tt. With the kit's mismatch coefficients and the record's offset model, which is still an estimate until the sense amplifier is built, it asks for 0.654 um2 of gate a device and predicts 6.52 mV for the drawn 1.20 um2.
+The input pair stacks two vertical diffusion strips, read from the bottom as dummy, A, B, B, A, dummy and dummy, B, A, A, B, dummy, so the two devices share one centroid. The upper strip and its wiring are the lower one turned through 180 degrees, and at 0.75 um fingers the extraction gave equal wiring on both sides (3.82 fF on each drain, 3.06 fF on each gate). The latch pair is drawn as two mirrored halves. Its two cross-coupling links both cross the centre line and cannot be exact mirror images, which is listed as a miss. sizing.py checks the input pair by the offset equation against a target of 8 mV at tt. With the kit's mismatch coefficients and the record's offset model, whose transconductance ratios are still estimates, it asks for 0.654 um2 of gate a device and predicts 5.2 mV for the drawn 2.94 um2. The signoff run measures 10.6 mV at tt, so the model is far too hopeful, which is listed as a miss.
+
+The sense amplifier is a StrongARM latch two column pitches wide, so that two amplifiers stacked in y can serve two columns. From the bottom it holds the output inverters' NMOS, an n ring round the inverter PMOS, the four reset PMOS and the latch pair, then the tail and the input pair, with one p ring round everything. INP and INN are Metal4 ports at one column's GBL and GBLX positions. A study of the schematic with a threshold step on one device at a time found the latch NMOS referred to the input with a gain of 1.61 at ff_hot, 1.18 at tt and 0.76 at ss_cold, against 1.0 for the input pair and below 0.2 for every other device. The offset was cut by lowering the tail current (tail fingers 1.0 to 0.5 um) and widening the input fingers (0.75 to 1.84 um), and the reset PMOS were widened to 1.0 um so that DP and DN are reset in time.
+
+### Offset bench
+
+The offset bench ramps V(INP) - V(INN) about the read's common mode (VDD less half the predicted swing), one strobe a 7 ns cycle with 2 ns of reset. A coarse ramp of 4 mV a strobe crosses plus and minus 250 mV and stops at its trip, and fine ramps of 0.25 mV a strobe then cross plus and minus 4 mV about the middle of the coarse step that tripped, upward and downward. phabit/offset.py reads the printed strobes and gives the mean of the two fine trips. A ramp that never trips gives 250 mV with its sign. With 1 ns of reset the extracted amplifier kept its last decision for several millivolts at ss_cold, so the reset was lengthened to 2 ns. The read's reset phase will need the same care.
+
+The rows sa_offset_sigma and sa_offset_3sigma were met at all five corners over 40 samples of the extracted amplifier in `signoff sim signoff/column.toml offset --samples 40` on 2026-12-24, as the table shows.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Offset mean (mV) | 1.45 | 1.52 | 1.60 | 1.34 | 1.56 |
+| Offset sigma (mV), at most 15 | 10.57 | 9.19 | 11.45 | 9.56 | 13.32 |
+| Mean plus 3 sigma (mV), at most 45 | 33.1 | 29.1 | 35.9 | 30.0 | 41.5 |
+
+The cross-checks hold the found offset against two strobes of one sample at tt, with the input held 2 mV above and below it, which must resolve opposite ways. The planted fault sa_input_half_width, with one input device at half width, moved the mean offset to 55 to 80 mV and gave 108.2 mV for mean plus 3 sigma at ff_hot in signoff's faults check of the same day, 63 mV past the row. The fault guard_ring_removed was caught by make layout-check, which said "guard ring missing".
 
 The guard rings are a closed loop of tap diffusion, contacts at the rule pitch and Metal1, and `ring()` in phabit/cells/guard_ring.py draws one around any box. signoff's LVS refuses a cell without devices, so the two ring cells stand in signoff/pending with a 'tool:' row.
 
@@ -107,6 +124,9 @@ Each bench is built to a measured cost. The table gives the CPU time of one ngsp
 | read_current | 5 | 0.29 | none set |
 | reseed | 5 | 0.35 | none set |
 | segment | 5 | 13.3 | none set |
+| offset | 200 (5 corners, 40 mismatch samples), and 200 more in each of the faults check's clean and half-width runs | 6.9 | 3 |
+
+The offset bench misses its budget of 3 CPU seconds a run. The figure is the user time of the whole 200-run signoff sim of 2026-12-24 on 8 cores (1,384 s) over the runs, and single ngspice runs of its tt, ss_cold and ff_hot decks took 10.9 to 11.6 s while make test loaded the machine. The 7 ns cycle, the 2 ns reset and the tolerance of 1e-5 that keeps the trips within 0.5 mV set the cost, and a shorter evaluation or a looser coarse ramp lost resolution at ss_cold.
 
 The segment bench was timed on the tt deck of the signoff run of 2026-12-24, and the studies of make resize on the decks of the resize run of the same day, one run each (the discharge deck at ff_hot with mismatch, the settle study at fs_hot, the last corners of that run).
 
@@ -117,4 +137,4 @@ The segment bench was timed on the tt deck of the signoff run of 2026-12-24, and
 | segment_study | 9 | 36.0 |
 | discharge_check (cross-check, DC) | 1 in the cross-checks | 0.19 |
 
-The whole signoff run (DRC, LVS and extraction of seven cells, and six benches) took 11.1 s of wall time and 79 s of CPU time on 8 cores in make test of 2026-12-24. CI prints both figures after each signoff run. The cross-checks took 22 s in the same make test.
+The whole signoff run (DRC, LVS and extraction of twelve cells, seven benches, and the faults check, which runs the offset rows again on a clean copy and on the half-width copy) took 709 s of wall time and 3,588 s of CPU time on 8 cores in make test of 2026-12-24, most of it in the 600 offset runs. CI prints both figures after each signoff run. The cross-checks took 43 s in the same make test.
