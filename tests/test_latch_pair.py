@@ -21,14 +21,15 @@ CELLS  = [LatchPair(), LatchPair(n_width=0.6, p_width=1.12, length=0.13),
 IDS    = ["default", "short", "long", "odd_length"]
 
 
-def mirrored(shape):
+def mirrored(shape, width=WIDTH):
     layer, x0, y0, x1, y1 = shape
-    return layer, round(WIDTH - x1, 4), y0, round(WIDTH - x0, 4), y1
+    return layer, round(width - x1, 4), y0, round(width - x0, 4), y1
 
 
-def unmatched(shapes):
+def unmatched(shapes, width=WIDTH):
     shapes = Counter(shapes)
-    return sorted((shapes - Counter(mirrored(shape) for shape in shapes.elements())).elements())
+    return sorted((shapes - Counter(mirrored(shape, width)
+                                    for shape in shapes.elements())).elements())
 
 
 def columns(shapes):

@@ -2,7 +2,6 @@
 # test_sense_amp.py   sense amplifier template and layout generator
 # ---------------------------------------------------------------------------
 import re
-from collections import Counter
 
 import pytest
 
@@ -13,6 +12,7 @@ from phabit.layout import draw
 from phabit.layoutcheck import check as layout_check
 from phabit.netlist import render_cell
 from test_bitcell import devices
+from test_latch_pair import unmatched as unmatched_about
 
 WIDTH   = 5.72
 CENTRE  = WIDTH / 2
@@ -42,14 +42,8 @@ def terminals(text):
     return found
 
 
-def mirrored(shape):
-    layer, x0, y0, x1, y1 = shape
-    return layer, round(WIDTH - x1, 4), y0, round(WIDTH - x0, 4), y1
-
-
 def unmatched(shapes):
-    shapes = Counter(shapes)
-    return sorted((shapes - Counter(mirrored(shape) for shape in shapes.elements())).elements())
+    return unmatched_about(shapes, WIDTH)
 
 
 def pair_top(drawing):
