@@ -1,0 +1,65 @@
+# Sense amplifier offset study
+
+## Purpose
+
+The sense amplifier misses the offset rows at ff_hot. This study finds which devices set the offset and proposes a sizing. All runs are on the schematic with VDD 0.9 V and inputs at the read's common mode, VDD - 0.141 V. No code was changed.
+
+## What was run
+
+The baseline was run through the sign-off tool.
+
+    make kitcheck sizing netlists benches
+    signoff sim signoff/column.toml offset --schematic --corner ff_hot,tt --samples 20 -j 3 --out /tmp/sastudy_base
+
+Everything else was run by a scratch runner in /tmp/sastudy_work. It takes the rendered offset deck from that run, puts a hand-written cells.spice beside it together with the kit's .spiceinit, and runs ngspice with one thread, three runs at a time. Mismatch runs use the corner's `mos_*_mismatch` library with `.option seed=N` for sample N, as the tool does. Nominal runs use the plain `mos_*` library. The runner was checked against the tool. At ff_hot, seed 1 gave 9.5 mV and the 20 baseline samples gave mean +4.83 mV and sigma 16.10 mV, the same as the tool gave. Offsets were read with `phabit.offset.analyse`.
+
+## Referral gains
+
+A DC source of +10 mV and then -10 mV was put in series with the gates of one side of a pair. The offset was measured in nominal runs, and the gain is the change in offset over the 20 mV change in the shift. The bench resolves 0.25 mV, so gains are good to about 0.01. The baseline sizes were used (input fingers 4 x 0.75/0.40, latch 1.0/0.50, reset 0.5/0.13, tail 2 x 1.0/0.13).
+
+| Device (one side) | ff_hot | tt | ss_cold |
+|---|---|---|---|
+| Input pair, INP fingers | (bench fault, see below) | 1.00 | (bench fault) |
+| Latch NMOS, xn_p | 1.61 | 1.18 | 0.76 |
+| Latch PMOS, xp_p | 0.16 | 0.07 | 0.04 |
+| Reset PMOS on DP | 0.01 | 0.01 | 0.01 |
+| Reset PMOS on OUTP | 0.01 | 0.01 | 0.01 |
+| Output inverter NMOS | 0.04 | 0.01 | 0.02 |
+
+Every nominal run gave an offset of 0.0 mV. The latch NMOS refers to the input with a gain above one at tt and ff_hot, not 0.5 as phabit/sizing.py assumes. Its threshold sits directly in series with DP and DN once it turns on. The input pair amplifies DP - DN by only about 1 / 1.6 before that happens, because the tail current is large and the input pair runs at a high overdrive. The gain is worst at ff_hot, where the NMOS threshold is lowest.
+
+With the kit's coefficients (NMOS 3.9 mV um, PMOS 2.2 mV um), the baseline pair sigmas of threshold difference are 5.0 mV for the input pair, 7.8 mV for the latch NMOS and 4.4 mV for the latch PMOS. Weighted by the gains, these give 13.5 mV at ff_hot, of which 12.5 mV comes from the latch NMOS. The remainder of the 16.1 mV measured comes from the kit's mobility, width and length mismatch (factuo, dw and dl in sg13g2_moslv_mismatch.lib), which phabit/kit.py does not read. The dw and dl terms are absolute, 4 nm and 2 nm, so they do not shrink with area.
+
+## Variants
+
+All variants are 20 samples. Each column reuses seeds 1 to 20 on the same netlist structure, so the variants can be compared with less scatter than their own spread of roughly 16 percent. Sizes not named are the baseline. Tail width is per finger, two fingers.
+
+| Variant | ff_hot sigma, mean (mV) | tt sigma | ss_cold sigma, failed samples |
+|---|---|---|---|
+| Baseline | 16.10, +4.8 | | 8.78, 2 failed |
+| A: input 1.84/0.40 | 13.73, +4.6 | | 5.11, 11 failed |
+| B: A with tail 0.5 | 10.43, +3.4 | 7.47, +2.4 | 5.10, 10 failed |
+| C: input 1.84/0.30 | 13.85, +4.6 | | |
+| D: input 1.84/0.60 | 12.50, +4.9 (1 failed) | | |
+| E: A with latch length 0.30 | 12.94, +4.3 | | |
+| F: A with latch n 1.12, p 0.60 | 12.44, +4.1 | | |
+| G: A with sense_amp length 0.195 | all 20 failed | | |
+| H: A with tail 0.3 | 8.64, +2.7 | | 5.02, 4 failed |
+| I: B with input length 0.60 | 9.97, +3.2 | | |
+| J: B with latch n 1.12, p 0.60 | 9.45, +3.0 | | 4.87, 2 failed |
+| K: baseline with tail 0.5 | 12.94, +3.7 | | |
+| L: B with reset 1.0 | 9.36, +3.0 | | 4.75, 2 failed |
+
+A failed sample is one where a fine ramp trips at its first strobe, which offset.py reports as "did not trip within 4.0 mV of the coarse trip". It is a history effect. The coarse ramp reaches the trip input from a strobe that went the other way, whereas the first fine strobe follows the leading strobe at the same input. At ss_cold the decision then differs by more than one coarse step. The baseline already shows it in 2 of 20 samples at ss_cold and in 1 of 20 at tt (sample 11). The wider input pair makes it much worse, presumably because DP and DN carry 2.5 times the capacitance while the reset PMOS stays at 0.5/0.13 for a reset of 0.95 ns. Variant G weakens the reset devices and fails in every sample at ff_hot. The same fault shows up for an offset that lies exactly on the coarse grid, as in the input-pair gain runs with a +10 mV shift.
+
+## Findings
+
+The offset is set by the latch NMOS, through the small gain of the input pair ahead of it. Lowering the tail current pays far more than growing the input pair, because it lowers the input pair's overdrive and so raises that gain. Halving the tail alone took ff_hot from 16.1 to 12.9 mV, and together with 1.84 um input fingers to 10.4 mV. A shorter input length did not help, and a longer one helped a little. Raising the latch NMOS to 1.12 um with the latch PMOS cut to 0.60 um gained about 1 mV. The PMOS gain is small, so the smaller PMOS costs little mismatch and lightens OUTP and OUTN. The DP and DN reset devices must stay, since without them the input pair has no integration phase and the latch NMOS would be referred with a still larger gain.
+
+## Proposal
+
+Variant L is proposed. The input pair gets 1.84/0.40 um fingers (InputPair finger_width 1.84), the tail 2 x 0.5/0.13 (SenseAmp tail_finger 0.5) and the four reset PMOS 1.0/0.13 (SenseAmp reset_width 1.0). The latch stays at 1.0/0.50. It gave 9.36 mV at ff_hot with mean plus 3 sigma at +31.0 mV, and 4.75 mV at ss_cold. The wider reset devices bring the ss_cold failures back to the baseline's 2 of 20, against 10 of 20 without them. L was not run at tt, where B, which differs only in the reset width, gave 7.47 mV. Variant J's latch (n 1.12, p 0.60) may be added for about 1 mV more but was not tried together with the wider reset.
+
+The history effect at ss_cold remains in 2 of 20 samples even at the baseline sizes. It should be settled in the bench or the reset timing before the rows are judged with 40 samples.
+
+The proposal has not been run through the sign-off tool, nor at ss_hot and ff_cold, nor after extraction. A larger input pair and a longer latch also change the layout, whose fit was not checked.
