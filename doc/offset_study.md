@@ -2,7 +2,7 @@
 
 ## Purpose
 
-The sense amplifier misses the offset rows at ff_hot. This study finds which devices set the offset and proposes a sizing. All runs are on the schematic with VDD 0.9 V and inputs at the read's common mode, VDD - 0.141 V. No code was changed.
+At its first sizes the sense amplifier missed the offset rows at ff_hot on the schematic. This study finds which devices set the offset and proposes a sizing. Its proposal, variant L, was taken into the cells afterwards, and the extracted amplifier then met both rows at the five corners over 40 samples (README, section 4). All runs are on the schematic with VDD 0.9 V and inputs at the read's common mode, VDD - 0.141 V. No code was changed.
 
 ## What was run
 
@@ -28,7 +28,7 @@ A DC source of +10 mV and then -10 mV was put in series with the gates of one si
 
 Every nominal run gave an offset of 0.0 mV. The latch NMOS refers to the input with a gain above one at tt and ff_hot, not 0.5 as phabit/sizing.py assumes. Its threshold sits directly in series with DP and DN once it turns on. The input pair amplifies DP - DN by only about 1 / 1.6 before that happens, because the tail current is large and the input pair runs at a high overdrive. The gain is worst at ff_hot, where the NMOS threshold is lowest.
 
-With the kit's coefficients (NMOS 3.9 mV um, PMOS 2.2 mV um), the baseline pair sigmas of threshold difference are 5.0 mV for the input pair, 7.8 mV for the latch NMOS and 4.4 mV for the latch PMOS. Weighted by the gains, these give 13.5 mV at ff_hot, of which 12.5 mV comes from the latch NMOS. The remainder of the 16.1 mV measured comes from the kit's mobility, width and length mismatch (factuo, dw and dl in sg13g2_moslv_mismatch.lib), which phabit/kit.py does not read. The dw and dl terms are absolute, 4 nm and 2 nm, so they do not shrink with area.
+With the kit's coefficients (NMOS 3.9 mV um, PMOS 2.2 mV um), the baseline pair sigmas of threshold difference are 5.0 mV for the input pair, 7.8 mV for the latch NMOS and 4.4 mV for the latch PMOS. Weighted by the gains, these give 13.5 mV at ff_hot, of which 12.5 mV comes from the latch NMOS. The remainder of the 16.1 mV measured probably comes, though this was not measured, from the kit's mobility, width and length mismatch (factuo, dw and dl in sg13g2_moslv_mismatch.lib), which phabit/kit.py does not read. The dw and dl terms are absolute, 4 nm and 2 nm, so they do not shrink with area.
 
 ## Variants
 
