@@ -66,6 +66,13 @@ def test_coarse_ramp_spans_250_mv_in_4_mv_steps():
     assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(ramp.cycles - 1)) == (126, -250, 250)
 
 
+def test_fine_ramps_centre_on_the_middle_of_the_tripping_step():
+    # a coarse trip at 18 mV follows a strobe at 14 mV, so the offset lies
+    # between them and the fine ramps run about 16 mV
+    assert fine_centre(18.0) == 16.0
+    assert fine_centre(-250.0) == -252.0
+
+
 def test_fine_ramps_span_4_mv_about_the_centre_both_ways():
     up, down = fine_ramps(10.0)
     assert (up.cycles, up.input_mv(0), up.input_mv(32), up.rising) == (33, 6.0, 14.0, True)

@@ -9,9 +9,11 @@ At its first sizes the sense amplifier missed the offset rows at ff_hot on the s
 The baseline was run through the sign-off tool.
 
     make kitcheck sizing netlists benches
-    signoff sim signoff/column.toml offset --schematic --corner ff_hot,tt --samples 20 -j 3 --out /tmp/sastudy_base
+    signoff sim signoff/column.toml offset --schematic --corner ff_hot,tt --samples 20 -j 3 --out FOLDER
 
-Everything else was run by a scratch runner in /tmp/sastudy_work. It takes the rendered offset deck from that run, puts a hand-written cells.spice beside it together with the kit's .spiceinit, and runs ngspice with one thread, three runs at a time. Mismatch runs use the corner's `mos_*_mismatch` library with `.option seed=N` for sample N, as the tool does. Nominal runs use the plain `mos_*` library. The runner was checked against the tool. At ff_hot, seed 1 gave 9.5 mV and the 20 baseline samples gave mean +4.83 mV and sigma 16.10 mV, the same as the tool gave. Offsets were read with `phabit.offset.analyse`.
+FOLDER was a scratch folder outside the repository.
+
+Everything else was run by a scratch runner in a folder outside the repository, which is not committed. It takes the rendered offset deck from that run, puts a cells.spice written for the study beside it together with the kit's .spiceinit, and runs ngspice with one thread, three runs at a time. Mismatch runs use the corner's `mos_*_mismatch` library with `.option seed=N` for sample N, as the tool does. Nominal runs use the plain `mos_*` library. The runner was checked against the tool. At ff_hot, seed 1 gave 9.5 mV and the 20 baseline samples gave mean +4.83 mV and sigma 16.10 mV, the same as the tool gave. Offsets were read with `phabit.offset.analyse`.
 
 ## Referral gains
 
