@@ -23,6 +23,7 @@ xread    bl_read vdd vdd q_read qb_read vdd 0 bitcell
 .tran 1p {{ stop }} 0 1p
 
 .control
+set num_threads=1
 run
 meas tran start_time when v(bl_read)={{ vdd - settle }} fall=1
 meas tran end_time when v(bl_read)={{ vdd - settle - drop }} fall=1

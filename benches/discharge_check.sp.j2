@@ -17,6 +17,7 @@ xcell    bl vdd vdd q qb vdd 0 bitcell
 .options reltol=1e-4 abstol=1e-12 vntol=1e-7
 
 .control
+set num_threads=1
 dc vbl {{ vdd }} {{ 0.05 * vdd }} {{ -step }}
 let current = -i(vbl)
 let points = length(current)

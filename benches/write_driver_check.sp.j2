@@ -32,6 +32,7 @@ cgblx_idle gblx_idle 0  {{ c_line }}
 .tran 1p {{ stop }} 0 2p
 
 .control
+set num_threads=1
 run
 let probe = {{ we_delay + we_edge / 2 + window }}
 meas tran gbl_one_v   find v(gbl_one)   at=$&probe

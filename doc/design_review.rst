@@ -315,4 +315,11 @@ on the way.
   several millivolts at ss_cold, so fine ramps tripped on their first
   strobe. The bench resets for 2 ns and centres its fine ramps on the middle
   of the coarse step that tripped.
-- The offset bench costs about 6.9 CPU seconds a run against its budget of 3.
+- The offset bench costs 7.1 to 8.1 CPU seconds a run against its budget of
+  3 (one run a corner, one thread, 2026-12-24). About 95 strobes a run, 62
+  of them in the coarse ramp, set that cost: the coarse ramp alone took 4.3
+  to 5.1 s, no setting tried brought a whole run down to 3 s, and the
+  cheaper ones lost runs on "timestep too small" or missed trips (README,
+  section 5).
+  The budget is not met, and meeting it needs fewer strobes, that is, a
+  change to the ramp plan.

@@ -12,12 +12,20 @@ from phabit import kit
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
+# ngspice sets its own thread count, 2 unless num_threads says otherwise,
+# and so overrides OMP_NUM_THREADS: with that variable at 1 an offset deck
+# still used 11.9 s of CPU time in 6.2 s. Each deck sets one thread in its
+# control section before its first analysis.
+ONE_THREAD = re.compile(r"^\s*\.control\s*\n\s*set num_threads=1\s*$", re.M | re.I)
+
 
 class SpiceError(Exception):
     pass
 
 
 def run(deck, workdir, name, outputs=()):
+    if not ONE_THREAD.search(deck):
+        raise SpiceError(f"deck {name} does not start its control section with set num_threads=1")
     work = Path(workdir)
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{name}.sp").write_text(deck)

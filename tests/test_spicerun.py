@@ -71,9 +71,26 @@ def fake_ngspice(monkeypatch, code=0, writes=()):
     return seen
 
 
+DECK = "* deck\n.control\nset num_threads=1\nrun\n.endc\n.end\n"
+
+
+@pytest.mark.parametrize("deck", [
+    "* deck\n.end\n",
+    "* deck\n.control\nrun\n.endc\n.end\n",
+    "* deck\n.control\nrun\nset num_threads=1\n.endc\n.end\n",
+    "* deck\n.control\nset num_threads=2\nrun\n.endc\n.end\n",
+    "* deck\n* set num_threads=1\n.control\nrun\n.endc\n.end\n",
+])
+def test_deck_without_one_thread_fails(tmp_path, fake_kit, monkeypatch, deck):
+    seen = fake_ngspice(monkeypatch, writes=["out.txt"])
+    with pytest.raises(SpiceError, match="num_threads=1"):
+        run(deck, tmp_path, "probe", ["out.txt"])
+    assert "args" not in seen
+
+
 def test_run_sets_kit_and_returns_log(tmp_path, fake_kit, monkeypatch):
     seen = fake_ngspice(monkeypatch, writes=["out.txt"])
-    log = run("* deck\n.end\n", tmp_path / "work", "probe", ["out.txt"])
+    log = run(DECK, tmp_path / "work", "probe", ["out.txt"])
     assert figures(log, ["flip_ns"]) == {"flip_ns": 1.5}
     assert seen["args"] == ["ngspice", "-b", "probe.sp"]
     assert seen["env"]["PDK"] == "ihp-sg13g2" and seen["env"]["OMP_NUM_THREADS"] == "1"
@@ -83,11 +100,11 @@ def test_run_sets_kit_and_returns_log(tmp_path, fake_kit, monkeypatch):
 def test_failed_ngspice_fails(tmp_path, fake_kit, monkeypatch):
     fake_ngspice(monkeypatch, code=1, writes=["out.txt"])
     with pytest.raises(SpiceError, match="failed with code 1"):
-        run("* deck\n", tmp_path, "probe", ["out.txt"])
+        run(DECK, tmp_path, "probe", ["out.txt"])
 
 
 def test_stale_output_is_not_read(tmp_path, fake_kit, monkeypatch):
     (tmp_path / "out.txt").write_text("old\n")
     fake_ngspice(monkeypatch)
     with pytest.raises(SpiceError, match="wrote no out.txt"):
-        run("* deck\n", tmp_path, "probe", ["out.txt"])
+        run(DECK, tmp_path, "probe", ["out.txt"])

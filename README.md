@@ -114,27 +114,47 @@ Four figures are compared with a second simulation after every signoff run (test
 
 ## 5. Bench costs
 
-Each bench is built to a measured cost. The table gives the CPU time of one ngspice run on one thread, measured on this machine on the decks of the signoff run of 2026-12-24.
+Each bench is built to a measured cost. The tables give the user CPU time of one ngspice run on one thread, measured one run at a time on an otherwise idle machine on 2026-12-24, on the decks of that day's signoff run (the first tt deck of each bench; for the offset bench one deck at each corner) and of that day's make resize (the discharge deck at ff_hot with mismatch, the settle study at fs_hot). Each deck ran in a copy of its run folder beside the kit's .spiceinit with `set num_threads=1` added, as signoff runs it. The machine is a virtual one, and the same deck varied by about 10% between runs.
 
 | Bench | Runs in a signoff run | CPU seconds a run | Budget a run |
 |---|---|---|---|
-| snm | 45 (5 corners, 40 mismatch samples at tt) | 0.53 | 5 |
-| hold_snm | 5 | 0.39 | none set |
-| write_trip | 5 | 0.49 | none set |
-| read_current | 5 | 0.29 | none set |
-| reseed | 5 | 0.35 | none set |
-| segment | 5 | 13.3 | none set |
-| offset | 200 (5 corners, 40 mismatch samples), and 200 more in each of the faults check's clean and half-width runs | 6.9 | 3 |
+| snm | 45 (5 corners, 40 mismatch samples at tt) | 0.37 | 5 |
+| hold_snm | 5 | 0.30 | none set |
+| write_trip | 5 | 0.27 | none set |
+| read_current | 5 | 0.24 | none set |
+| reseed | 5 | 0.21 | none set |
+| segment | 5 | 7.8 | none set |
+| offset | 200 (5 corners, 40 mismatch samples), and 200 more in each of the faults check's clean and half-width runs | 7.1 to 8.1 | 3 |
 
-The offset bench misses its budget of 3 CPU seconds a run. The figure is the user time of the whole 200-run signoff sim of 2026-12-24 on 8 cores (1,384 s) over the runs, and single ngspice runs of its tt, ss_cold and ff_hot decks took 10.9 to 11.6 s while make test loaded the machine. The 7 ns cycle, the 2 ns reset and the tolerance of 1e-5 that keeps the trips within 0.5 mV set the cost, and a shorter evaluation or a looser coarse ramp lost resolution at ss_cold.
+The costs that this section gave before, except the offset bench's, were user times of ngspice runs with two threads, ngspice's default, and overstated the one-thread cost by 1.4 to 1.9 times. Signoff's own runs were on one thread throughout. The project's own runs (phabit/spicerun.py) now refuse a deck whose control section does not start with `set num_threads=1`, because ngspice's thread count overrides OMP_NUM_THREADS.
 
-The segment bench was timed on the tt deck of the signoff run of 2026-12-24, and the studies of make resize on the decks of the resize run of the same day, one run each (the discharge deck at ff_hot with mismatch, the settle study at fs_hot, the last corners of that run).
+### The offset bench misses its budget
+
+The offset bench costs 7.1 to 8.1 CPU seconds a run against a budget of 3, and this is not mended. The figures come from five runs at the five corners (tt sample 1, ss_cold 34, ss_hot 16, ff_cold 36, ff_hot 27). A run holds about 95 strobes: about 62 of the coarse ramp from -250 mV to an offset near zero, about 32 of the two fine ramps together, whatever the offset, and one leading strobe a ramp. ngspice's own count for these runs was 26,000 to 28,900 Newton iterations over 6,800 to 7,500 time points, so about 75 time points and 290 iterations a strobe. The time points gather at the two SAE edges of each cycle, where the latch, DP, DN and the output inverters all swing, and not in the flat parts of the cycle. In each iteration the 38 PSP devices of the extracted amplifier take about 0.16 ms to load, and the matrix, which the extracted wiring makes several hundred nodes large, about 0.07 ms to factor.
+
+The following were tried on eight runs, two at tt and one or two at each other corner (2026-12-24), against a reference run at reltol=1e-6, trtol=7 and 0.1 ns steps, and then on all 200 samples where named. The committed settings themselves lie within 0.75 mV of the reference on those eight runs and within 1.75 mV on 40 more (rms 0.52 mV).
+
+| Change | CPU time | Result |
+|---|---|---|
+| Coarse ramp alone, cut after its trip, committed settings (five runs) | 4.3 to 5.1 s | the coarse ramp by itself is over the budget |
+| Coarse ramp alone with the input step on the SAE edge, Sparse solver, vntol=1e-6, abstol=1e-12, 1 ns step limit and trtol=60 | 3.3 to 3.7 s | trips kept |
+| The same at reltol=1e-3 | 2.3 to 2.8 s | trips up to 12 mV wrong, one ramp tripped at -154 mV |
+| reltol=1e-4 | 30% less | trips moved by up to 1.5 mV; one fine ramp lost its trip |
+| Input step on the SAE edge, Sparse solver, vntol=1e-6, abstol=1e-12, 1 ns step limit, trtol=60 | 26% less | 1 of 40 runs stopped on "timestep too small" |
+| The same at reltol=2e-5 | 37% less | 6 of 40 runs lost a trip |
+| Input step on the SAE edge, Sparse solver, vntol=1e-6, abstol=1e-12, 1 ns step limit | 10% fewer iterations | 3 of 200 runs lost (signoff sim, 40 samples) |
+| Input step on the SAE edge and Sparse solver only | no gain seen | 1 of 200 runs stopped on "timestep too small" at ff_hot sample 40 |
+| SAE and the step count as smooth B-sources with no corners, with the trtol=60 settings | 45% fewer time points, about 18% less CPU | up and down trips up to 5.75 mV apart, 3 of 8 runs lost |
+| Capacitance-only extraction of the sense amplifier | 30% less | offsets moved by up to 1.4 mV, in six of eight runs towards zero; not the signed-off view |
+| Shorter evaluation (2.5 ns), an earlier session | | lost resolution at ss_cold |
+
+The coarse ramp alone costs more than the budget at every setting tried that keeps its trip within a step, and the fine ramps add about 3 s more at the committed settings. The budget cannot be met while a run holds about 95 strobes of this amplifier; it would take fewer strobes, that is, a change to the ramp plan of the architecture, whose coarse ramp crosses plus and minus 250 mV in 4 mV steps. The whole signoff run still ends in about 12 minutes on 8 cores. Looser settings lost runs at a latch left near balance, where ngspice can stop on "timestep too small"; the committed settings lost none of the 200 samples in each of the last three signoff runs, but the trials above show how near that failure lies.
 
 | Study, outside CI | Runs in make resize | CPU seconds a run |
 |---|---|---|
-| capacitance | 1 | 21.9 |
-| discharge | 500 (5 corners, 100 mismatch samples) | 7.2 |
-| segment_study | 9 | 36.0 |
-| discharge_check (cross-check, DC) | 1 in the cross-checks | 0.19 |
+| capacitance | 1 | 12.8 |
+| discharge | 500 (5 corners, 100 mismatch samples) | 3.9 |
+| segment_study | 9 | 24.1 |
+| discharge_check (cross-check, DC) | 1 in the cross-checks | 0.15 |
 
 The whole signoff run (DRC, LVS and extraction of twelve cells, seven benches, and the faults check, which runs the offset rows again on a clean copy and on the half-width copy) took 709 s of wall time and 3,588 s of CPU time on 8 cores in make test of 2026-12-24, most of it in the 600 offset runs. CI prints both figures after each signoff run. The cross-checks took 43 s in the same make test.
