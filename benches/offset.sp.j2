@@ -3,7 +3,7 @@
 {%- macro ramp(name, cycles, rising) %}
 delete all
 {%- if rising is not none %}
-stop when v(decision) {{ '>' if rising else '<' }} {{ resolved if rising else -resolved }}
+stop when v(decision) {{ '>' if rising else '<' }} {{ decision_level + resolved if rising else decision_level - resolved }}
 {%- endif %}
 tran {{ period }}n {{ '%.4f' % stop_ns(cycles) }}n 0 {{ step_ns }}n
 let last       = length(time) - 1
@@ -61,8 +61,15 @@ binp     inp       0  v = common_mode + (v(first) + v(count) * v(step)) / 2
 binn     inn       0  v = common_mode - (v(first) + v(count) * v(step)) / 2
 
 * DOUT less DOUTB over VDD, held at 0 through the leading strobe, which
-* starts from the operating point rather than from an evaluation
-bdecision decision 0  v = (time > {{ period }}n) * (v(dout) - v(doutb)) / v(vdd)
+* starts from the operating point rather than from an evaluation, and
+* raised by {{ decision_level }}. ngspice holds every node to reltol times its level plus
+* vntol, which for a node near 0 V is 10 nV. The difference of DOUT and
+* DOUTB, each held to about 4.5 uV, cannot meet that when the latch lies
+* near balance, and such runs stopped on "timestep too small" with
+* trouble at this node: 2 of 200 runs of the half-width fault and 1 of
+* 200 clean runs with Gear's rule (2026-12-24). At {{ decision_level }} the node is
+* held to 100 uV, and those runs reached their trips.
+bdecision decision 0  v = {{ decision_level }} + (time > {{ period }}n) * (v(dout) - v(doutb)) / v(vdd)
 
 xdut     inp inn sae dout doutb vdd 0 sense_amp
 

@@ -45,9 +45,9 @@ row of signoff/pending that stands for it meanwhile.
        minus 45 mV about the mean, and the fault names that row.
      - The row sa_offset_3sigma with the offset bench, and the [[fault]]
        sa_input_half_width (tests/faults/sa_input_half_width.patch). In
-       signoff's faults check of 2026-12-24 the fault moved the mean to 55
-       to 80 mV and gave 108.2 mV for mean plus 3 sigma at ff_hot, against
-       41.5 mV for the clean amplifier.
+       signoff's faults check of 2026-12-24 the fault moved the mean to 54
+       to 78 mV and gave 101.6 mV for mean plus 3 sigma at ff_hot, against
+       33.6 mV for the clean amplifier.
    * - R3
      - On a clean checkout sizing.py needs discharge times and extracted
        capacitances that exist only after studies outside CI or after the
@@ -88,7 +88,10 @@ row of signoff/pending that stands for it meanwhile.
        (trips in both directions, a ramp with no trip printing 250 mV with
        its sign, trips on the first and last strobe, a garbled or missing
        run). tests/crosscheck/test_offset_crosscheck.py strobes one sample
-       2 mV either side of its found offset. The rows sa_offset_sigma and
+       2 mV either side of its found offset.
+       tests/test_benchdecks.py::test_offset_decision_node_stays_far_from_zero
+       holds the decision node away from 0 V, where runs near balance
+       stopped on "timestep too small". The rows sa_offset_sigma and
        sa_offset_3sigma were met at the five corners over 40 samples in
        the run of 2026-12-24 (README, section 4).
    * - R6
@@ -297,20 +300,39 @@ misread, and takes any text on a metal as a port.
 5. Sense amplifier
 ------------------
 
-The offset rows are met after extraction, with 13.3 mV of sigma and 41.5 mV
-for mean plus 3 sigma at ff_hot, the worst corner. The following was found
-on the way.
+The offset rows are met after extraction, with 10.76 mV of sigma and
+33.6 mV for mean plus 3 sigma at ff_hot, the worst corner. The following
+was found on the way.
 
+- After extraction the sigma was 10.57 mV at tt and 13.32 mV at ff_hot,
+  against 6.09 and 8.67 mV for the schematic. The wiring capacitance of
+  2.6 fF between DP and OUTP (and DN and OUTN), from the SP and OUTP lines
+  running 0.21 um apart on Metal2 through the latch pair, made nearly all
+  of the difference: without it a capacitance-only extraction gave 6.59 mV at tt
+  against 9.85 mV with it. SP and SN now run on Metal3, the coupling is
+  0.96 fF, and the sigma is 7.67 mV at tt and 10.76 mV at ff_hot
+  (doc/offset_study.md, section "Wiring after extraction").
+  tests/test_latch_pair.py::test_source_lines_leave_metal2_to_the_outputs
+  holds SP and SN on Metal3 and their Metal2 to the NMOS column.
 - The offset equation's transconductance ratios were estimates (0.5 for the
   latch NMOS). A study of the schematic with a threshold step on one device
   at a time found the latch NMOS referred to the input with a gain of 1.61
   at ff_hot and 1.18 at tt, so the latch, not the input pair, sets the
-  offset, and the equation predicts 5.2 mV at tt against 10.6 mV measured.
-  That cross-check is a listed miss, and the 8 mV sizing target at tt is
-  not met by the drawn amplifier.
+  offset, and the equation predicts 5.2 mV at tt against 7.67 mV measured.
+  That cross-check is a listed miss. The drawn amplifier meets the 8 mV
+  sizing target at tt since SP and SN moved to Metal3, though the
+  equation does not show why.
 - A longer latch (1.12/1.00) raised the ff_hot sigma from 14.5 to 20.3 mV on
   the schematic and did not resolve at ss_cold in the bench's cycle.
   Lowering the tail current and widening the input fingers brought it down.
+- The offset deck's decision node, DOUT less DOUTB over VDD, sat near 0 V,
+  where ngspice's convergence test holds a node to vntol (10 nV). Near
+  balance that cannot be met, and runs stopped on "timestep too small"
+  with trouble at that node: 2 of 200 runs of the half-width fault after
+  SP moved to Metal3, and 1 or 2 of 200 in trials of other settings. The
+  node now sits at 10 plus that difference, and the failing runs reached
+  their trips. tests/test_benchdecks.py holds the level and the stop
+  thresholds.
 - With 1 ns of reset the extracted amplifier kept its last decision for
   several millivolts at ss_cold, so fine ramps tripped on their first
   strobe. The bench resets for 2 ns and centres its fine ramps on the middle

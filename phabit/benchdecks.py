@@ -31,6 +31,9 @@ OFFSET_RESET_NS    = 2.0
 OFFSET_EVALUATE_NS = 5.0
 OFFSET_STEP_NS     = 0.5
 
+# Level of the offset deck's decision node with DOUT and DOUTB equal
+OFFSET_DECISION_LEVEL = 10
+
 
 class BenchError(Exception):
     pass
@@ -257,7 +260,7 @@ def render_offset(sizing, check=False):
         period=period, reset=OFFSET_RESET_NS, step_ns=OFFSET_STEP_NS, tail=GAP,
         stop_ns=lambda cycles: (cycles + 1) * period + GAP, resolved=offset.RESOLVED,
         coarse=coarse, fine=fine, fine_span_mv=offset.FINE_SPAN_MV, check_mv=offset.CHECK_MV,
-        coarse_half_step_mv=offset.COARSE_STEP_MV / 2,
+        coarse_half_step_mv=offset.COARSE_STEP_MV / 2, decision_level=OFFSET_DECISION_LEVEL,
     )
 
 

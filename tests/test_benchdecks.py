@@ -135,6 +135,18 @@ def test_offset_runs_stop_after_their_last_strobe():
     assert [float(stop) for stop in stops] == pytest.approx([(n + 1) * PERIOD + GAP for n in cycles])
 
 
+def test_offset_decision_node_stays_far_from_zero():
+    # A node near 0 V is held to vntol by ngspice's convergence test, which
+    # the difference of DOUT and DOUTB cannot meet near balance.
+    deck = benchdecks.render_offset(SIZING, check=True)
+    level = benchdecks.OFFSET_DECISION_LEVEL
+    assert f"bdecision decision 0  v = {level} + (time > {PERIOD}n) * " in deck
+    stops = [float(x) for x in re.findall(r"stop when v\(decision\) [<>] ([-\d.]+)$", deck, re.M)]
+    assert stops == pytest.approx([level + offset.RESOLVED] * 2 + [level - offset.RESOLVED])
+    # DOUT less DOUTB over VDD lies within plus and minus 1
+    assert level - 1 >= 1
+
+
 def test_offset_sequence_strobes_once_a_cycle():
     cycles = 5
     line, steps = benchdecks.offset_sequence(cycles)

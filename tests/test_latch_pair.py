@@ -15,6 +15,7 @@ from test_bitcell import devices
 WIDTH  = 2.86
 CENTRE = WIDTH / 2
 LINES  = {"SP": (0.12, 0.32), "OUTP": (0.53, 0.73), "OUTN": (2.13, 2.33), "SN": (2.54, 2.74)}
+LAYERS = {"SP": "m3", "OUTP": "m2", "OUTN": "m2", "SN": "m3"}
 CELLS  = [LatchPair(), LatchPair(n_width=0.6, p_width=1.12, length=0.13),
           LatchPair(n_width=1.12, p_width=0.6, length=1.0),
           LatchPair(n_width=0.8, p_width=0.9, length=0.135)]
@@ -170,8 +171,31 @@ def test_dummy_gates_tied_at_the_centre(cell):
 def test_port_lines_over_the_full_height(cell):
     drawing, _, height = latch_pair.layout(cell)
     for name, (x0, x1) in LINES.items():
-        assert ("m2", x0, 0, x1, height) in drawing.shapes
-        assert (name, "m2", x0, 0, x1, height, "signal", "inout") in drawing.labels
+        layer = LAYERS[name]
+        assert (layer, x0, 0, x1, height) in drawing.shapes
+        assert (name, layer, x0, 0, x1, height, "signal", "inout") in drawing.labels
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=IDS)
+def test_source_lines_leave_metal2_to_the_outputs(cell):
+    # SP beside OUTP on one metal coupled the latch NMOS source to its drain
+    # over the whole height. On Metal2, SP keeps only its via pieces, over
+    # the NMOS column, and nothing of SP runs beside OUTP in the PMOS half.
+    drawing, _, height = latch_pair.layout(cell)
+    shapes = drawing.shapes
+    n_top = max(box[4] for box in shapes if box[0] == "ndiff")
+    for name in ("SP", "SN"):
+        x0, x1 = LINES[name]
+        pieces = [box for box in shapes if box[0] == "m2" and box[1] < x1 and box[3] > x0]
+        assert pieces and all(box[4] <= n_top + 0.3 for box in pieces)
+        spans = sorted((box[2], box[4]) for box in pieces)
+        covered, end = 0.0, -1.0
+        for y0, y1 in spans:
+            covered += max(0.0, y1 - max(y0, end))
+            end = max(end, y1)
+        assert covered < height / 2
+        vias = [box for box in shapes if box[0] == "via2" and box[1] == x0 and box[3] == x1]
+        assert len(vias) == 4
 
 
 @pytest.mark.xfail(strict=True, reason="the cross-coupling straps both cross the centre line, "

@@ -146,6 +146,21 @@ def test_input_ports_under_the_global_pair():
 # The INP and INN ports sit on one column's global pair, which does not
 # mirror about the cell's centre line, so their Metal2 to Metal4 routes
 # above the input pair cannot be mirror images.
+@pytest.mark.parametrize("cell", SIZES, ids=IDS)
+def test_dp_passes_outp_on_metal3(cell):
+    # Beside OUTP on Metal2, DP coupled the latch NMOS source to its drain.
+    # On DP's track only the DOUT line, which starts at the bottom edge, and
+    # the via pieces at the reset PMOS and at the jog stay on Metal2.
+    drawing, _, _ = sense_amp.layout(cell)
+    x0, x1 = (round(x, 4) for x in sense_amp.SP_X)
+    m2 = [box for box in drawing.shapes if box[0] == "m2" and box[1] == x0 and box[3] == x1]
+    m3 = [box for box in drawing.shapes if box[0] == "m3" and box[1] == x0 and box[3] == x1]
+    pieces = [box for box in m2 if box[2] > 0]
+    assert len(pieces) == 2
+    assert all(box[4] - box[2] <= sense_amp.M2_LONG + 1e-9 for box in pieces)
+    assert len(m3) == 2
+
+
 @pytest.mark.xfail(strict=True, reason="the INP and INN ports sit at one column's GBL and GBLX "
                                        "positions, 0.60 and 2.06 um, which do not mirror about "
                                        "the centre line")

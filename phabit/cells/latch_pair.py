@@ -40,8 +40,12 @@ DEFAULT = LatchPair()
 # the source beside them. The dummy gates run across the centre line and are
 # tied there to the centre VSS or VDD strip. The gates of a half meet in a
 # poly spine on its inner side, and a Metal1 strip joins the NMOS and PMOS
-# spines. SP, OUTP, OUTN and SN are Metal2 lines over the full height, so
-# the cell can be reached from above and below.
+# spines. OUTP and OUTN are Metal2 lines and SP and SN Metal3 lines over
+# the full height, so the cell can be reached from above and below. The
+# source rows reach SP and SN through stacked vias. With SP beside OUTP on
+# Metal2, 0.21 um apart over the whole height, the two carried 2.3 fF
+# between them, and that coupling across each latch NMOS raised the
+# extracted amplifier's offset sigma at tt by half (doc/offset_study.md).
 
 WIDTH       = 2.86
 CENTRE      = WIDTH / 2
@@ -50,6 +54,7 @@ OUTP_X      = (0.53, 0.73)
 VDD_X       = (0.10, 0.30)
 
 RAIL      = r.CONT_SPACE / 2 + r.CONT_SIZE + r.ACTIV_OVER_CONT
+VIA_PAD   = r.VIA1_SIZE / 2 + r.VIA_ENDCAP
 TAP       = r.CONT_SIZE + 2 * r.ACTIV_OVER_CONT
 END       = r.ACTIV_OVER_CONT + r.CONT_SIZE + r.CONT_TO_GATE
 ROW       = 2 * r.CONT_TO_GATE + r.CONT_SIZE
@@ -157,6 +162,12 @@ def layout(cell=DEFAULT):
         both("via1", line[0], y_mid - via / 2, line[1], y_mid + via / 2)
         return line[0] - RIM, line[1] + RIM
 
+    def line_stack(line, y_mid):
+        # up to a Metal3 line; the Metal2 between is joined in pairs below
+        both("via2", line[0], y_mid - via / 2, line[1], y_mid + via / 2)
+        both("m2", line[0], y_mid - VIA_PAD, line[1], y_mid + VIA_PAD)
+        return line_via(line, y_mid)
+
     def column(diffusion, contact, x_left, rows, sources):
         # diffusion, gates with their inner spine, drain and source rows
         both(diffusion, x_left, rows["bottom"], INNER, rows["top"])
@@ -207,7 +218,12 @@ def layout(cell=DEFAULT):
     d.port("VDD", "m1", 0, y_ntap, WIDTH, height, use="power")
 
     # NMOS columns, sources and far rows to the SP and SN lines
-    column("ndiff", "ndc", x_n, n, lambda y_mid: line_via(SP_X, y_mid))
+    column("ndiff", "ndc", x_n, n, lambda y_mid: line_stack(SP_X, y_mid))
+    # each source row and the far row beside it share one Metal2 piece,
+    # which alone would be under the least area
+    for pair in (("far_low", "source_low"), ("source_high", "far_high")):
+        y0, y1 = (n["rows"][name] for name in pair)
+        both("m2", SP_X[0], y0 - VIA_PAD, SP_X[1], y1 + VIA_PAD)
     low, high = dummies(n, x_n)
     d.paint("m1", CENTRE - c / 2, 0, CENTRE + c / 2, high + c / 2 + r.M1_ENDCAP)
 
@@ -237,8 +253,8 @@ def layout(cell=DEFAULT):
         box(side, "m2", x_via - cap, y - via / 2, WIDTH - OUTP_X[0], y + via / 2)
 
     # port lines over the full height
-    for name, (x0, x1) in (("SP", SP_X), ("OUTP", OUTP_X), ("OUTN", mirrored(*OUTP_X)),
-                           ("SN", mirrored(*SP_X))):
-        d.paint("m2", x0, 0, x1, height)
-        d.port(name, "m2", x0, 0, x1, height)
+    for name, layer, (x0, x1) in (("SP", "m3", SP_X), ("OUTP", "m2", OUTP_X),
+                                  ("OUTN", "m2", mirrored(*OUTP_X)), ("SN", "m3", mirrored(*SP_X))):
+        d.paint(layer, x0, 0, x1, height)
+        d.port(name, layer, x0, 0, x1, height)
     return d, WIDTH, height

@@ -324,12 +324,18 @@ def layout(cell=DEFAULT):
     for _, _, _, y0, _, y1, *_ in pair_vss:
         both("m1", TAP, pair_bottom + y0, SUB_X, pair_bottom + y1)
 
-    # Metal2 lines, DP and OUTP in the left half, mirrored
+    # DP in the left half, mirrored: on Metal3 past the latch pair, beside
+    # OUTP on Metal2, from the reset PMOS to a jog on Metal2 over to the
+    # input pair's DP track
     jog = latch_top + r.M2_SPACE
-    both("m2", SP_X[0], reset_via - VIA / 2, SP_X[1], latch_bottom)
+    both("m3", SP_X[0], reset_via - VIA_PAD, SP_X[1], latch_bottom)
+    both("via2", SP_X[0], reset_via - VIA / 2, SP_X[1], reset_via + VIA / 2)
+    both("m2", SP_X[0], reset_via - VIA_PAD, SP_X[1], reset_via - VIA_PAD + M2_LONG)
     both("m2", min(reset.centres[0] - VIA_PAD, SP_X[0]), reset_via - VIA / 2, SP_X[1],
          reset_via + VIA / 2)
-    both("m2", SP_X[0], latch_top, SP_X[1], jog + VIA)
+    both("m3", SP_X[0], latch_top, SP_X[1], jog + VIA / 2 + VIA_PAD)
+    both("via2", SP_X[0], jog, SP_X[1], jog + VIA)
+    both("m2", SP_X[0], jog + VIA / 2 - VIA_PAD, SP_X[1], jog + VIA / 2 + VIA_PAD)
     both("m2", SP_X[0], jog, TRACKS["DP"][1], jog + VIA)
     both("m2", TRACKS["DP"][0], jog, TRACKS["DP"][1], pair_bottom)
     both("m2", OUTP_X[0], n_gate - VIA_PAD, OUTP_X[1], latch_bottom)

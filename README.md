@@ -88,23 +88,23 @@ A discharge above 100% means that the falling word line pulled the line below VS
 
 ### Sense-amplifier parts
 
-The input pair stacks two vertical diffusion strips, read from the bottom as dummy, A, B, B, A, dummy and dummy, B, A, A, B, dummy, so the two devices share one centroid. The upper strip and its wiring are the lower one turned through 180 degrees, and at 0.75 um fingers the extraction gave equal wiring on both sides (3.82 fF on each drain, 3.06 fF on each gate). The latch pair is drawn as two mirrored halves. Its two cross-coupling links both cross the centre line and cannot be exact mirror images, which is listed as a miss. sizing.py checks the input pair by the offset equation against a target of 8 mV at tt. With the kit's mismatch coefficients and the record's offset model, whose transconductance ratios are still estimates, it asks for 0.654 um2 of gate a device and predicts 5.2 mV for the drawn 2.94 um2. The signoff run measures 10.6 mV at tt, so the model is far too hopeful, which is listed as a miss.
+The input pair stacks two vertical diffusion strips, read from the bottom as dummy, A, B, B, A, dummy and dummy, B, A, A, B, dummy, so the two devices share one centroid. The upper strip and its wiring are the lower one turned through 180 degrees, and at 0.75 um fingers the extraction gave equal wiring on both sides (3.82 fF on each drain, 3.06 fF on each gate). The latch pair is drawn as two mirrored halves. Its two cross-coupling links both cross the centre line and cannot be exact mirror images, which is listed as a miss. sizing.py checks the input pair by the offset equation against a target of 8 mV at tt. With the kit's mismatch coefficients and the record's offset model, whose transconductance ratios are still estimates, it asks for 0.654 um2 of gate a device and predicts 5.2 mV for the drawn 2.94 um2. The signoff sim of the extracted amplifier measured 7.67 mV at tt (below the 8 mV target), so the model is too hopeful by about a third, which is listed as a miss.
 
-The sense amplifier is a StrongARM latch two column pitches wide, so that two amplifiers stacked in y can serve two columns. From the bottom it holds the output inverters' NMOS, an n ring round the inverter PMOS, the four reset PMOS and the latch pair, then the tail and the input pair, with one p ring round everything. INP and INN are Metal4 ports at one column's GBL and GBLX positions. A study of the schematic with a threshold step on one device at a time found the latch NMOS referred to the input with a gain of 1.61 at ff_hot, 1.18 at tt and 0.76 at ss_cold, against 1.0 for the input pair and below 0.2 for every other device. The offset was cut by lowering the tail current (tail fingers 1.0 to 0.5 um) and widening the input fingers (0.75 to 1.84 um), and the reset PMOS were widened to 1.0 um so that DP and DN are reset in time.
+The sense amplifier is a StrongARM latch two column pitches wide, so that two amplifiers stacked in y can serve two columns. From the bottom it holds the output inverters' NMOS, an n ring round the inverter PMOS, the four reset PMOS and the latch pair, then the tail and the input pair, with one p ring round everything. INP and INN are Metal4 ports at one column's GBL and GBLX positions. A study of the schematic with a threshold step on one device at a time found the latch NMOS referred to the input with a gain of 1.61 at ff_hot, 1.18 at tt and 0.76 at ss_cold, against 1.0 for the input pair and below 0.2 for every other device. The offset was cut by lowering the tail current (tail fingers 1.0 to 0.5 um) and widening the input fingers (0.75 to 1.84 um), and the reset PMOS were widened to 1.0 um so that DP and DN are reset in time. After extraction the offset sigma at tt was 10.57 mV against 6.09 mV for the schematic over 40 samples each. The wiring capacitance between DP and OUTP (and DN and OUTN), 2.6 fF, from the SP and OUTP lines running side by side on Metal2 through the latch pair, made most of that difference. In a capacitance-only extraction of the amplifier, which gave 9.85 mV at tt, taking out only that coupling gave 6.59 mV and taking out all wiring capacitance 6.58 mV. SP and SN now run on Metal3 through the latch pair and past it in the amplifier, which cut the coupling to 0.96 fF and the sigma at tt to 7.67 mV (doc/offset_study.md, section "Wiring after extraction").
 
 ### Offset bench
 
 The offset bench ramps V(INP) - V(INN) about the read's common mode (VDD less half the predicted swing), one strobe a 7 ns cycle with 2 ns of reset. A coarse ramp of 4 mV a strobe crosses plus and minus 250 mV and stops at its trip, and fine ramps of 0.25 mV a strobe then cross plus and minus 4 mV about the middle of the coarse step that tripped, upward and downward. phabit/offset.py reads the printed strobes and gives the mean of the two fine trips. A ramp that never trips gives 250 mV with its sign. With 1 ns of reset the extracted amplifier kept its last decision for several millivolts at ss_cold, so the reset was lengthened to 2 ns. The read's reset phase will need the same care.
 
-The rows sa_offset_sigma and sa_offset_3sigma were met at all five corners over 40 samples of the extracted amplifier in `signoff sim signoff/column.toml offset --samples 40` on 2026-12-24, as the table shows.
+The rows sa_offset_sigma and sa_offset_3sigma were met at all five corners over 40 samples of the extracted amplifier, with SP and SN on Metal3, in the clean copy of signoff's faults check (`signoff run signoff/column.toml --only faults`) on 2026-12-24, as the table shows. With SP and SN on Metal2 the same run had given a sigma of 10.57, 9.19, 11.45, 9.56 and 13.32 mV and a mean plus 3 sigma of 41.5 mV at ff_hot.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Offset mean (mV) | 1.45 | 1.52 | 1.60 | 1.34 | 1.56 |
-| Offset sigma (mV), at most 15 | 10.57 | 9.19 | 11.45 | 9.56 | 13.32 |
-| Mean plus 3 sigma (mV), at most 45 | 33.1 | 29.1 | 35.9 | 30.0 | 41.5 |
+| Offset mean (mV) | 1.18 | 1.11 | 1.29 | 1.09 | 1.32 |
+| Offset sigma (mV), at most 15 | 7.67 | 5.75 | 8.29 | 7.01 | 10.76 |
+| Mean plus 3 sigma (mV), at most 45 | 24.2 | 18.4 | 26.2 | 22.1 | 33.6 |
 
-The cross-checks hold the found offset against two strobes of one sample at tt, with the input held 2 mV above and below it, which must resolve opposite ways. The planted fault sa_input_half_width, with one input device at half width, moved the mean offset to 55 to 80 mV and gave 108.2 mV for mean plus 3 sigma at ff_hot in signoff's faults check of the same day, 63 mV past the row. The fault guard_ring_removed was caught by make layout-check, which said "guard ring missing".
+The cross-checks hold the found offset against two strobes of one sample at tt, with the input held 2 mV above and below it, which must resolve opposite ways. The planted fault sa_input_half_width, with one input device at half width, moved the mean offset to 54 to 78 mV in the same faults check, and mean plus 3 sigma lay past the row's 45 mV at every corner, from 68.7 mV at ss_cold to 101.6 mV at ff_hot, 56.6 mV past it. The fault guard_ring_removed was caught by make layout-check, which said "guard ring missing".
 
 The guard rings are a closed loop of tap diffusion, contacts at the rule pitch and Metal1, and `ring()` in phabit/cells/guard_ring.py draws one around any box. signoff's LVS refuses a cell without devices, so the two ring cells stand in signoff/pending with a 'tool:' row.
 
@@ -124,15 +124,15 @@ Each bench is built to a measured cost. The tables give the user CPU time of one
 | read_current | 5 | 0.24 | none set |
 | reseed | 5 | 0.21 | none set |
 | segment | 5 | 7.8 | none set |
-| offset | 200 (5 corners, 40 mismatch samples), and 200 more in each of the faults check's clean and half-width runs | 7.1 to 8.1 | 3 |
+| offset | 200 (5 corners, 40 mismatch samples), and 200 more in each of the faults check's clean and half-width runs | 6.8 to 8.5 | 3 |
 
 The costs that this section gave before, except the offset bench's, were user times of ngspice runs with two threads, ngspice's default, and overstated the one-thread cost by 1.4 to 1.9 times. Signoff's own runs were on one thread throughout. The project's own runs (phabit/spicerun.py) now refuse a deck whose control section does not start with `set num_threads=1`, because ngspice's thread count overrides OMP_NUM_THREADS.
 
 ### The offset bench misses its budget
 
-The offset bench costs 7.1 to 8.1 CPU seconds a run against a budget of 3, and this is not mended. The figures come from five runs at the five corners (tt sample 1, ss_cold 34, ss_hot 16, ff_cold 36, ff_hot 27). A run holds about 95 strobes: about 62 of the coarse ramp from -250 mV to an offset near zero, about 32 of the two fine ramps together, whatever the offset, and one leading strobe a ramp. ngspice's own count for these runs was 26,000 to 28,900 Newton iterations over 6,800 to 7,500 time points, so about 75 time points and 290 iterations a strobe. The time points gather at the two SAE edges of each cycle, where the latch, DP, DN and the output inverters all swing, and not in the flat parts of the cycle. In each iteration the 38 PSP devices of the extracted amplifier take about 0.16 ms to load, and the matrix, which the extracted wiring makes several hundred nodes large, about 0.07 ms to factor.
+The offset bench costs 6.8 to 8.5 CPU seconds a run against a budget of 3, and this is not mended. The figures come from five runs at the five corners (tt sample 1, ss_cold 34, ss_hot 16, ff_cold 36, ff_hot 27) of the faults check's clean copy, on the committed decks and layout; the same runs before SP moved to Metal3 and before the decision node was raised took 7.1 to 8.1 s. A run holds about 95 strobes: about 62 of the coarse ramp from -250 mV to an offset near zero, about 32 of the two fine ramps together, whatever the offset, and one leading strobe a ramp. ngspice's own count for the earlier runs was 26,000 to 28,900 Newton iterations over 6,800 to 7,500 time points, so about 75 time points and 290 iterations a strobe. The time points gather at the two SAE edges of each cycle, where the latch, DP, DN and the output inverters all swing, and not in the flat parts of the cycle. In each iteration the 38 PSP devices of the extracted amplifier take about 0.16 ms to load, and the matrix, which the extracted wiring makes several hundred nodes large, about 0.07 ms to factor.
 
-The following were tried on eight runs, two at tt and one or two at each other corner (2026-12-24), against a reference run at reltol=1e-6, trtol=7 and 0.1 ns steps, and then on all 200 samples where named. The committed settings themselves lie within 0.75 mV of the reference on those eight runs and within 1.75 mV on 40 more (rms 0.52 mV).
+The following were tried on the earlier decks, on eight runs, two at tt and one or two at each other corner (2026-12-24), against a reference run at reltol=1e-6, trtol=7 and 0.1 ns steps, and then on all 200 samples where named. The committed settings themselves lie within 0.75 mV of the reference on those eight runs and within 1.75 mV on 40 more (rms 0.52 mV). Of the 20 runs that stopped on "timestep too small" in these trials, 19 named the decision node in ngspice's message and one named DOUT. That node then sat near 0 V and has since been raised (design review, section 5), and these settings were not tried again after that.
 
 | Change | CPU time | Result |
 |---|---|---|
@@ -148,7 +148,7 @@ The following were tried on eight runs, two at tt and one or two at each other c
 | Capacitance-only extraction of the sense amplifier | 30% less | offsets moved by up to 1.4 mV, in six of eight runs towards zero; not the signed-off view |
 | Shorter evaluation (2.5 ns), an earlier session | | lost resolution at ss_cold |
 
-The coarse ramp alone costs more than the budget at every setting tried that keeps its trip within a step, and the fine ramps add about 3 s more at the committed settings. The budget cannot be met while a run holds about 95 strobes of this amplifier; it would take fewer strobes, that is, a change to the ramp plan of the architecture, whose coarse ramp crosses plus and minus 250 mV in 4 mV steps. The whole signoff run still ends in about 12 minutes on 8 cores. Looser settings lost runs at a latch left near balance, where ngspice can stop on "timestep too small"; the committed settings lost none of the 200 samples in each of the last three signoff runs, but the trials above show how near that failure lies.
+The coarse ramp alone costs more than the budget at every setting tried that keeps its trip within a step, and the fine ramps add about 3 s more at the committed settings. The budget cannot be met while a run holds about 95 strobes of this amplifier; it would take fewer strobes, that is, a change to the ramp plan of the architecture, whose coarse ramp crosses plus and minus 250 mV in 4 mV steps. The whole signoff run still ends in about 12 minutes on 8 cores. With the decision node raised, the faults check of 2026-12-24 lost none of its 400 runs.
 
 | Study, outside CI | Runs in make resize | CPU seconds a run |
 |---|---|---|

@@ -65,3 +65,41 @@ Variant L is proposed. The input pair gets 1.84/0.40 um fingers (InputPair finge
 The history effect at ss_cold remains in 2 of 20 samples even at the baseline sizes. It should be settled in the bench or the reset timing before the rows are judged with 40 samples.
 
 The proposal has not been run through the sign-off tool, nor at ss_hot and ff_cold, nor after extraction. A larger input pair and a longer latch also change the layout, whose fit was not checked.
+
+## Wiring after extraction
+
+The proposal above was measured on the schematic. Once drawn and extracted, the amplifier's sigma rose well above the schematic's at the same sizes. These runs looked for the cause.
+
+| Run (40 samples, 2026-12-24) | tt sigma (mV) | ff_hot sigma (mV) |
+|---|---|---|
+| Schematic, `signoff sim signoff/column.toml offset --schematic --corner tt,ff_hot --samples 40` | 6.09 | 8.67 |
+| Schematic with pre_layout=0 on every device, as the extraction sets it (a copy of the netlists in a scratch folder, same command) | 6.30 | 9.05 |
+| Extracted, SP and OUTP side by side on Metal2 (the signoff run of the day) | 10.57 | 13.32 |
+
+The samples of the schematic and of the extraction are not the same draws: the offsets of equal seeds had a correlation of 0.02, because the draws reach the devices in another order. Only the spreads compare. The model's shorter effective length after layout (pre_layout=0) explains little.
+
+The remaining runs used the 40 tt decks of the signoff run (seeds 1 to 40), each with the amplifier's netlist swapped, in a scratch runner that copied the kit's .spiceinit beside the deck and ran ngspice on one thread. Offsets were read with benches/offset_post.py. Within this set the draws are equal, since the devices and their order are.
+
+| Netlist of the amplifier | tt sigma (mV) |
+|---|---|
+| Capacitance-only extraction (`parasitics = "c"` for sense_amp in a copy of the configuration) | 9.85 |
+| The same without any capacitor | 6.58 |
+| Without DP to OUTP and DN to OUTN (2.6 fF each) | 6.59 |
+| With those two at half their value | 7.88 |
+| With those two at a quarter | 7.14 |
+| Without OUTP to OUTN (1.49 fF) | 8.72 |
+| Without DP and DN to TAIL | 10.08 |
+| Without DP and DN to VDD and VSS | 10.71 |
+| Without OUTP and OUTN to VDD and VSS | 11.86 |
+
+The coupling between DP and OUTP, across each latch NMOS from source to drain, made the whole difference, about 1.25 mV of sigma at tt for each fF. How it acts was not measured; a likely path is that the falling DP drags OUTP down with it while the input pair integrates, so the latch NMOS conducts sooner and its threshold mismatch is referred to the input with more gain. Capacitance to the rails on OUTP and OUTN lowers the sigma.
+
+In the layout, the latch pair's SP line ran on Metal2 0.21 um beside OUTP over the cell's full height of 9.79 um, which gave 2.3 fF in the latch pair's own extraction, and the amplifier added 0.3 fF, where DP and OUTP also ran side by side on Metal2 outside the latch pair. SP and SN now run on Metal3 over the latch pair, reached from each NMOS source row by stacked vias, with one Metal2 piece joining each source row to the far row beside it, and DP runs on Metal3 in the amplifier from the reset PMOS to the jog over to the input pair. The coupling fell to 0.96 fF a side, and `signoff sim signoff/column.toml offset --samples 40` on the extracted amplifier then gave:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Sigma before (mV) | 10.57 | 9.19 | 11.45 | 9.56 | 13.32 |
+| Sigma after (mV) | 7.67 | 5.75 | 8.29 | 7.02 | 10.76 |
+| Mean plus 3 sigma after (mV) | 24.2 | 18.4 | 26.2 | 22.1 | 33.6 |
+
+The remaining 0.96 fF comes from the source rows' Metal1 passing under OUTP, from the Metal2 pieces of SP beside OUTP over the NMOS column and from Metal3 over the edge of OUTP; these were not separated. The amplifier's sigma at tt, 7.67 mV, is now under the sizing target of 8 mV, though the offset equation still predicts only 5.2 mV.
