@@ -65,10 +65,11 @@ binn     inn       0  v = common_mode - (v(first) + v(count) * v(step)) / 2
 * raised by {{ decision_level }}. ngspice holds every node to reltol times its level plus
 * vntol, which for a node near 0 V is 10 nV. The difference of DOUT and
 * DOUTB, each held to about 4.5 uV, cannot meet that when the latch lies
-* near balance, and such runs stopped on "timestep too small" with
-* trouble at this node: 2 of 200 runs of the half-width fault and 1 of
-* 200 clean runs with Gear's rule (2026-12-24). At {{ decision_level }} the node is
-* held to 100 uV, and those runs reached their trips.
+* near balance, and 2 of 200 runs of the half-width fault stopped on
+* "timestep too small" with trouble at this node (2026-12-24). At {{ decision_level }} the
+* node is held to 100 uV, and those two runs reached their trips. Gear's
+* rule lost a clean run at ss_cold with the node at 0 and at 10 alike, so
+* the trapezoidal rule stays.
 bdecision decision 0  v = {{ decision_level }} + (time > {{ period }}n) * (v(dout) - v(doutb)) / v(vdd)
 
 xdut     inp inn sae dout doutb vdd 0 sense_amp

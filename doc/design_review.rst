@@ -330,8 +330,8 @@ was found on the way.
   balance that cannot be met, and runs stopped on "timestep too small"
   with trouble at that node: 2 of 200 runs of the half-width fault after
   SP moved to Metal3, and 1 or 2 of 200 in trials of other settings. The
-  node now sits at 10 plus that difference, and the failing runs reached
-  their trips. tests/test_benchdecks.py holds the level and the stop
+  node now sits at 10 plus that difference, and the two runs of the fault
+  reached their trips. tests/test_benchdecks.py holds the level and the stop
   thresholds.
 - With 1 ns of reset the extracted amplifier kept its last decision for
   several millivolts at ss_cold, so fine ramps tripped on their first

@@ -324,8 +324,8 @@ def layout(cell=DEFAULT):
     for _, _, _, y0, _, y1, *_ in pair_vss:
         both("m1", TAP, pair_bottom + y0, SUB_X, pair_bottom + y1)
 
-    # DP in the left half, mirrored: on Metal3 past the latch pair, beside
-    # OUTP on Metal2, from the reset PMOS to a jog on Metal2 over to the
+    # DP in the left half, mirrored: on Metal3 from the reset PMOS past the
+    # latch pair, where OUTP runs on Metal2, to a jog on Metal2 over to the
     # input pair's DP track
     jog = latch_top + r.M2_SPACE
     both("m3", SP_X[0], reset_via - VIA_PAD, SP_X[1], latch_bottom)

@@ -146,7 +146,7 @@ The following were tried on the earlier decks, on eight runs, two at tt and one 
 | Input step on the SAE edge and Sparse solver only | no gain seen | 1 of 200 runs stopped on "timestep too small" at ff_hot sample 40 |
 | SAE and the step count as smooth B-sources with no corners, with the trtol=60 settings | 45% fewer time points, about 18% less CPU | up and down trips up to 5.75 mV apart, 3 of 8 runs lost |
 | Capacitance-only extraction of the sense amplifier | 30% less | offsets moved by up to 1.4 mV, in six of eight runs towards zero; not the signed-off view |
-| Shorter evaluation (2.5 ns), an earlier session | | lost resolution at ss_cold |
+| Shorter evaluation (2.5 ns), an earlier trial | | lost resolution at ss_cold |
 
 The coarse ramp alone costs more than the budget at every setting tried that keeps its trip within a step, and the fine ramps add about 3 s more at the committed settings. The budget cannot be met while a run holds about 95 strobes of this amplifier; it would take fewer strobes, that is, a change to the ramp plan of the architecture, whose coarse ramp crosses plus and minus 250 mV in 4 mV steps. The whole signoff run still ends in about 12 minutes on 8 cores. With the decision node raised, the faults check of 2026-12-24 lost none of its 400 runs.
 
