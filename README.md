@@ -157,4 +157,4 @@ The coarse ramp alone costs more than the budget at every setting tried that kee
 | segment_study | 9 | 24.1 |
 | discharge_check (cross-check, DC) | 1 in the cross-checks | 0.15 |
 
-The whole signoff run (DRC, LVS and extraction of twelve cells, seven benches, and the faults check, which runs the offset rows again on a clean copy and on the half-width copy) took 709 s of wall time and 3,588 s of CPU time on 8 cores in make test of 2026-12-24, most of it in the 600 offset runs. CI prints both figures after each signoff run. The cross-checks took 43 s in the same make test.
+The whole signoff run (DRC, LVS and extraction of twelve cells, seven benches, and the faults check, which runs the offset rows again on a clean copy and on the half-width copy) took 716 s of wall time and 3,707 s of user CPU time on 8 cores in .ci/run on a clean clone on 2026-12-24 (the faults check 481 s of it), most of it in the 600 offset runs. CI prints both figures after each signoff run. The cross-checks took 45 s in the same run.
