@@ -143,9 +143,6 @@ def test_input_ports_under_the_global_pair():
     assert ports == {"INP": (0.60, 0.80, height), "INN": (2.06, 2.26, height)}
 
 
-# The INP and INN ports sit on one column's global pair, which does not
-# mirror about the cell's centre line, so their Metal2 to Metal4 routes
-# above the input pair cannot be mirror images.
 @pytest.mark.parametrize("cell", SIZES, ids=IDS)
 def test_dp_passes_outp_on_metal3(cell):
     # Beside OUTP on Metal2, DP coupled the latch NMOS source to its drain.
@@ -161,6 +158,9 @@ def test_dp_passes_outp_on_metal3(cell):
     assert len(m3) == 2
 
 
+# The INP and INN ports sit on one column's global pair, which does not
+# mirror about the cell's centre line, so their Metal2 to Metal4 routes
+# above the input pair cannot be mirror images.
 @pytest.mark.xfail(strict=True, reason="the INP and INN ports sit at one column's GBL and GBLX "
                                        "positions, 0.60 and 2.06 um, which do not mirror about "
                                        "the centre line")
