@@ -4,7 +4,8 @@
 # Design-review study of the CMOS transfer gate. It copies the schematics of
 # build/netlists to build/nmos_gate/netlists with both pass PMOS devices of
 # the transfer gate deleted, keeps the GWL inverter so that GWL sees the
-# same load, and runs the segment bench on both sets at ss_cold and ff_hot.
+# same load, and runs the segment bench on both sets at tt, where the swing
+# cross-check compares it with the equation, and at ss_cold and ff_hot.
 import os
 import re
 import shutil
@@ -16,7 +17,7 @@ from resize import ROOT, CONFIG, CORES, StudyError, read_run, run_folders
 
 CELLS    = ROOT / "build" / "netlists"
 VARIANT  = ROOT / "build" / "nmos_gate" / "netlists"
-CORNERS  = ("ss_cold", "ff_hot")
+CORNERS  = ("tt", "ss_cold", "ff_hot")
 FIGURES  = ("swing_one_mv", "swing_zero_mv")
 PASS_P   = re.compile(r"^xpass_px?\s[^\n]*sg13_lv_pmos[^\n]*\n", re.M)
 

@@ -1,6 +1,7 @@
 * offset.sp.j2   sense-amplifier input offset by input ramp
 * ---------------------------------------------------------------------------
-{%- macro ramp(name, cycles, rising) %}
+{%- macro ramp(name, cycles, rising, lead) %}
+alter vlead dc = {{ lead / 1000 }}
 delete all
 {%- if rising is not none %}
 stop when v(decision) {{ '>' if rising else '<' }} {{ decision_level + resolved if rising else decision_level - resolved }}
@@ -49,20 +50,30 @@ vsae     sae       0  pwl(
 {%- endfor %}
 + )
 
-* Cycle count, and the ramp's first input and step, all in volts
+* Cycle count, and the ramp's first input and step, all in volts. The
+* leading strobe is moved by V(LEAD) to the side the ramp starts from.
 vcount   count     0  pwl(
 {%- for time, k in steps %}
 + {{ '%.4f' % time }}n {{ k }}
 {%- endfor %}
 + )
+vshape   shape     0  pwl(
+{%- for time, level in lead %}
++ {{ '%.4f' % time }}n {{ level }}
+{%- endfor %}
++ )
 vfirst   first     0  {{ coarse.first_mv / 1000 }}
 vstep    step      0  {{ coarse.step_mv / 1000 }}
-binp     inp       0  v = common_mode + (v(first) + v(count) * v(step)) / 2
-binn     inn       0  v = common_mode - (v(first) + v(count) * v(step)) / 2
+vlead    lead      0  {{ lead_mv(coarse) / 1000 }}
+binp     inp       0  v = common_mode + (v(first) + v(count) * v(step) + v(shape) * v(lead)) / 2
+binn     inn       0  v = common_mode - (v(first) + v(count) * v(step) + v(shape) * v(lead)) / 2
 
 * DOUT less DOUTB over VDD, held at 0 through the leading strobe, which
 * starts from the operating point rather than from an evaluation, and
-* raised by {{ decision_level }}. ngspice holds every node to reltol times its level plus
+* through its reset, and raised by {{ decision_level }}. A gate that opened as the
+* leading strobe ended let a falling ramp stop on that strobe's low
+* decision while it was still being reset, and in ss_cold sample 5 the
+* falling fine ramp was lost so (2026-12-24). ngspice holds every node to reltol times its level plus
 * vntol, which for a node near 0 V is 10 nV. The difference of DOUT and
 * DOUTB, each held to about 4.5 uV, cannot meet that when the latch lies
 * near balance, and 2 of 200 runs of the half-width fault stopped on
@@ -70,7 +81,7 @@ binn     inn       0  v = common_mode - (v(first) + v(count) * v(step)) / 2
 * node is held to 100 uV, and those two runs reached their trips. Gear's
 * rule lost a clean run at ss_cold with the node at 0 and at 10 alike, so
 * the trapezoidal rule stays.
-bdecision decision 0  v = {{ decision_level }} + (time > {{ period }}n) * (v(dout) - v(doutb)) / v(vdd)
+bdecision decision 0  v = {{ decision_level }} + (time > {{ period + reset }}n) * (v(dout) - v(doutb)) / v(vdd)
 
 xdut     inp inn sae dout doutb vdd 0 sense_amp
 
@@ -82,42 +93,49 @@ xdut     inp inn sae dout doutb vdd 0 sense_amp
 
 .control
 * Coarse ramp
-{{- ramp('coarse', coarse.cycles, true) }}
+{{- ramp('coarse', coarse.cycles, true, lead_mv(coarse)) }}
 let supply_mv = 1000 * v(vdd)[0]
 echo "supply $&supply_mv"
 
-* Fine ramps about the coarse trip
+* Medium ramp across the coarse step that tripped
 if index gt 0
-  let centre     = trip_mv - {{ coarse_half_step_mv }}
-  let up_first   = (centre - {{ fine_span_mv }}) / 1000
-  let down_first = (centre + {{ fine_span_mv }}) / 1000
-  set down_first = "$&down_first"
-  alter vfirst dc = $&up_first
-  alter vstep dc = {{ fine[0].step_mv / 1000 }}
-  {{- ramp('up', fine[0].cycles, true) | indent(2) }}
-  set up_trip  = "$&trip_mv"
-  set up_index = "$&index"
-  alter vfirst dc = $down_first
-  alter vstep dc = {{ fine[1].step_mv / 1000 }}
-  {{- ramp('down', fine[1].cycles, false) | indent(2) }}
+  let first_v = (trip_mv - {{ medium_below_mv }}) / 1000
+  alter vfirst dc = $&first_v
+  alter vstep dc = {{ medium.step_mv / 1000 }}
+  {{- ramp('medium', medium.cycles, true, lead_mv(medium)) | indent(2) }}
+
+  * Rising fine ramp about the middle of the medium step that tripped
+  if index gt 0
+    let first_v = (trip_mv - {{ up_below_mv }}) / 1000
+    alter vfirst dc = $&first_v
+    alter vstep dc = {{ up.step_mv / 1000 }}
+    {{- ramp('up', up.cycles, true, lead_mv(up)) | indent(4) }}
+
+    * Falling fine ramp from above the rising trip
+    if index gt 0
+      set up_trip = "$&trip_mv"
+      let first_v = (trip_mv + {{ down_above_mv }}) / 1000
+      alter vfirst dc = $&first_v
+      alter vstep dc = {{ down.step_mv / 1000 }}
+      {{- ramp('down', down.cycles, false, lead_mv(down)) | indent(6) }}
 {%- if check %}
 
-  * Strobes either side of the offset
-  if $up_index gt 0
-    if index gt 0
-      let offset_mv = ($up_trip + trip_mv) / 2
-      echo "deck_offset_mv = $&offset_mv"
-      let above = (offset_mv + {{ check_mv }}) / 1000
-      let below = (offset_mv - {{ check_mv }}) / 1000
-      set below = "$&below"
-      alter vfirst dc = $&above
-      alter vstep dc = 0
-      {{- ramp('above', 1, none) | indent(6) }}
-      alter vfirst dc = $below
-      {{- ramp('below', 1, none) | indent(6) }}
+      * Strobes either side of the offset
+      if index gt 0
+        let offset_mv = ($up_trip + trip_mv) / 2
+        echo "deck_offset_mv = $&offset_mv"
+        let above = (offset_mv + {{ check_mv }}) / 1000
+        let below = (offset_mv - {{ check_mv }}) / 1000
+        set below = "$&below"
+        alter vfirst dc = $&above
+        alter vstep dc = 0
+        {{- ramp('above', 1, none, 0.0) | indent(8) }}
+        alter vfirst dc = $below
+        {{- ramp('below', 1, none, 0.0) | indent(8) }}
+      end
+{%- endif %}
     end
   end
-{%- endif %}
 end
 .endc
 .end

@@ -5,8 +5,8 @@ Design review of the charge-share read column
 -----------
 
 Each finding of the design review of the charge-share read column (R1 to
-R14) and each case of the second review (S1 to S3) has one row in the table
-below. The severity is high where a row could pass on a failing design or a
+R14), each case of the second review (S1 to S3) and each finding of the
+third review (R15 to R19) has one row in the table below. The severity is high where a row could pass on a failing design or a
 block would not work, medium where a figure would be wrong or a budget
 missed, and low for clarity or cost. Where the part is not built yet, the
 last column names the step of the order of work that will cover it and the
@@ -29,13 +29,17 @@ row of signoff/pending that stands for it meanwhile.
      - high
      - The transfer gate is CMOS, sized so that the share settles to within
        2% of the equation at the slowest corner found.
-     - The transfer_gate cell, and benches/nmos_gate_study.py, which runs
-       the segment bench on the schematics with and without the pass PMOS
-       devices. Its run of 2026-12-24 gave 261.4 and 261.5 mV of swing
-       (reading a 1 and a 0) at ss_cold and 254.5 and 254.3 mV at ff_hot
-       with the CMOS gate, against 107.2 and 107.2 mV and 155.0 and
-       154.9 mV with the NMOS devices alone. The rows segment_swing_one and
-       segment_swing_zero hold the extracted segment at the five corners.
+     - The swing rows alone do not catch it, since the NMOS gate still
+       gives more than their 100 mV. What catches it is
+       tests/crosscheck/test_segment_crosscheck.py::test_swing_follows_the_capacitance_ratio,
+       which holds the segment's swing at tt within 10% of the swing that
+       the charge-share equation predicts from the record (282.4 mV).
+       benches/nmos_gate_study.py runs the segment bench on the schematics
+       with and without the pass PMOS devices. Its run of 2026-12-24 gave
+       261.4 and 261.5 mV of swing (reading a 1 and a 0) at ss_cold and
+       254.5 and 254.3 mV at ff_hot with the CMOS gate, against 107.2 and
+       107.2 mV and 155.0 and 154.9 mV with the NMOS devices alone, 62% and
+       45% below the prediction.
    * - R2
      - Halving one input device moves the mean offset by tens of millivolts
        while sigma grows by about a fifth, so sa_offset_sigma still passes

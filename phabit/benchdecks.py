@@ -227,15 +227,19 @@ def render_capacitance(sizing):
 # ---------------------------------------------------------------------------
 
 def offset_sequence(cycles):
-    # One uncounted strobe at the first input leads each ramp. A strobe
-    # straight from the operating point finds TAIL near 0.74 V rather than
-    # the 0.49 V left by an evaluation, and at tt its trip moved by more
-    # than 0.9 mV. The input steps once SAE is low, and the decision is
-    # read as SAE starts to fall.
+    # One uncounted strobe leads each ramp. A strobe straight from the
+    # operating point finds TAIL near 0.74 V rather than the 0.49 V left by
+    # an evaluation, and at tt its trip moved by more than 0.9 mV. The lead
+    # shape is 1 through that strobe and 0 after, and the input steps once
+    # SAE is low. The decision is read as SAE starts to fall.
     line = Timeline({"sae": 0})
     steps = [(0.0, 0)]
+    lead = [(0.0, 1)]
     for strobe in range(cycles + 1):
         line.set("sae", 0)
+        if strobe == 1:
+            lead.append((line.now + EDGE + GAP, 1))
+            lead.append((line.now + 2 * EDGE + GAP, 0))
         if strobe > 1:
             steps.append((line.now + EDGE + GAP, strobe - 2))
             steps.append((line.now + 2 * EDGE + GAP, strobe - 1))
@@ -244,23 +248,32 @@ def offset_sequence(cycles):
         line.wait(OFFSET_EVALUATE_NS)
         if strobe:
             line.mark(f"decide{strobe - 1}")
-    return line, steps
+    return line, steps, lead
 
 
 def render_offset(sizing, check=False):
     swing_mv = lookup(sizing, "predicted", "swing_mv")
     if swing_mv >= 1000 * sizing_code.VDD:
         raise BenchError(f"sizing predicted.swing_mv {swing_mv} is not below VDD")
+
+    # Each later ramp starts from the trip before it, which the deck finds
+    # as it runs, so the plans are drawn about a trip at 0 mV and only
+    # their steps, lengths and offsets from that trip enter the deck.
     coarse = offset.coarse_ramp()
-    line, steps = offset_sequence(coarse.cycles)
-    fine = offset.fine_ramps(0.0)
+    medium = offset.medium_ramp(0.0)
+    up = offset.up_ramp(0.0)
+    down = offset.down_ramp(0.0)
+    cycles = max(ramp.cycles for ramp in (coarse, medium, up, down))
+    line, steps, lead = offset_sequence(cycles)
     period = OFFSET_RESET_NS + OFFSET_EVALUATE_NS
     return environment(BENCHES).get_template("offset.sp.j2").render(
-        check=check, half_swing_v=round(swing_mv / 2000, 6), line=line, steps=steps,
+        check=check, half_swing_v=round(swing_mv / 2000, 6), line=line, steps=steps, lead=lead,
+        lead_mv=offset.lead_mv,
         period=period, reset=OFFSET_RESET_NS, step_ns=OFFSET_STEP_NS, tail=GAP,
         stop_ns=lambda cycles: (cycles + 1) * period + GAP, resolved=offset.RESOLVED,
-        coarse=coarse, fine=fine, fine_span_mv=offset.FINE_SPAN_MV, check_mv=offset.CHECK_MV,
-        coarse_half_step_mv=offset.COARSE_STEP_MV / 2, decision_level=OFFSET_DECISION_LEVEL,
+        coarse=coarse, medium=medium, up=up, down=down, check_mv=offset.CHECK_MV,
+        medium_below_mv=-medium.first_mv, up_below_mv=-up.first_mv,
+        down_above_mv=down.first_mv, decision_level=OFFSET_DECISION_LEVEL,
     )
 
 

@@ -8,10 +8,21 @@ from dataclasses import dataclass
 from pathlib import Path
 
 # Ramps of V(INP) - V(INN), in mV
-COARSE_SPAN_MV = 250.0
-COARSE_STEP_MV = 4.0
-FINE_SPAN_MV   = 4.0
+COARSE_SPAN_MV = 128.0
+COARSE_STEP_MV = 16.0
+MEDIUM_STEP_MV = 2.0
+MEDIUM_SPARE   = 1
+FINE_SPAN_MV   = 2.0
 FINE_STEP_MV   = 0.25
+FALL_ABOVE     = 2
+FALL_BELOW_MV  = 4.0
+
+# Offset and hysteresis of a sample whose trip a stage could not place
+UNPLACED_MV = 250.0
+
+# The uncounted strobe that leads each ramp sits this far outside the
+# ramp's first input, on the side it starts from
+LEAD_MV = 16.0
 
 # The DC strobes of the cross-check sit this far either side of the offset
 CHECK_MV = 2.0
@@ -24,10 +35,11 @@ LEVEL_TOLERANCE_MV = 0.01
 # Printed inputs may differ from the plan by rounding only
 INPUT_TOLERANCE_MV = 0.001
 
-FINE_RAMPS = ("up", "down")
+STAGES     = ("coarse", "medium", "up", "down")
 STROBES    = ("above", "below")
-RAMP_NAMES = ("coarse",) + FINE_RAMPS + STROBES
-FIGURES    = ("offset_mv", "coarse_trip_mv", "up_trip_mv", "down_trip_mv", "unresolved")
+RAMP_NAMES = STAGES + STROBES
+FIGURES    = ("offset_mv", "hysteresis_mv", "coarse_trip_mv", "medium_trip_mv", "up_trip_mv",
+              "down_trip_mv", "unresolved")
 
 
 class OffsetError(Exception):
@@ -66,37 +78,68 @@ class Cycle:
 @dataclass(frozen=True)
 class Trip:
     value_mv: float
-    tripped:  bool
+    placed:   bool
+    why:      str = ""
 
 
 # ---------------------------------------------------------------------------
 # Ramp plan
 # ---------------------------------------------------------------------------
-
-def span_cycles(span_mv, step_mv):
-    return round(2 * span_mv / step_mv) + 1
-
+# Each stage after the coarse one starts from the trip of the stage before.
 
 def coarse_ramp():
-    return Ramp("coarse", -COARSE_SPAN_MV, COARSE_STEP_MV,
-                span_cycles(COARSE_SPAN_MV, COARSE_STEP_MV))
+    cycles = round(2 * COARSE_SPAN_MV / COARSE_STEP_MV) + 1
+    return Ramp("coarse", -COARSE_SPAN_MV, COARSE_STEP_MV, cycles)
 
 
-def fine_centre(coarse_trip_mv):
-    # The offset lies between the coarse trip and the strobe before it, so
-    # the fine ramps are centred on the middle of that step.
-    return coarse_trip_mv - COARSE_STEP_MV / 2
+def medium_ramp(coarse_trip_mv):
+    # across the coarse step that tripped, one spare step beyond each end
+    spare = MEDIUM_SPARE * MEDIUM_STEP_MV
+    cycles = round(COARSE_STEP_MV / MEDIUM_STEP_MV) + 1 + 2 * MEDIUM_SPARE
+    return Ramp("medium", coarse_trip_mv - COARSE_STEP_MV - spare, MEDIUM_STEP_MV, cycles)
 
 
-def fine_ramps(centre_mv):
-    cycles = span_cycles(FINE_SPAN_MV, FINE_STEP_MV)
-    return (Ramp("up", centre_mv - FINE_SPAN_MV, FINE_STEP_MV, cycles),
-            Ramp("down", centre_mv + FINE_SPAN_MV, -FINE_STEP_MV, cycles))
+def fine_centre(medium_trip_mv):
+    # The offset lies between the medium trip and the strobe before it
+    return medium_trip_mv - MEDIUM_STEP_MV / 2
+
+
+def up_ramp(medium_trip_mv):
+    cycles = round(2 * FINE_SPAN_MV / FINE_STEP_MV) + 1
+    return Ramp("up", fine_centre(medium_trip_mv) - FINE_SPAN_MV, FINE_STEP_MV, cycles)
+
+
+def down_ramp(up_trip_mv):
+    # From above the rising trip, so that a latch that remembers its last
+    # decision still starts on the high side and places its falling trip.
+    above = FALL_ABOVE * FINE_STEP_MV
+    cycles = round((above + FALL_BELOW_MV) / FINE_STEP_MV) + 1
+    return Ramp("down", up_trip_mv + above, -FINE_STEP_MV, cycles)
+
+
+def lead_mv(ramp):
+    # A strobe from the operating point can trip more than 0.9 mV away from
+    # one that follows an evaluation, and the latch carries part of its
+    # decision into the next strobe. A leading strobe at the first input
+    # could so decide the wrong way and turn the first counted strobe with
+    # it, and the falling fine ramp, which starts 0.5 mV above its trip, was
+    # lost so in 1 of 200 runs. One coarse step outside, its decision is
+    # known. A strobe of the cross-check has no side and is led at its own
+    # input.
+    if ramp.step_mv == 0:
+        return 0.0
+    return -LEAD_MV if ramp.rising else LEAD_MV
 
 
 def strobe_ramps(offset_mv):
     return (Ramp("above", offset_mv + CHECK_MV, 0.0, 1),
             Ramp("below", offset_mv - CHECK_MV, 0.0, 1))
+
+
+def coarse_side(coarse_trip_mv):
+    # The sign of the middle of the coarse step that tripped, which is
+    # never 0, though a trip may lie at 0 mV.
+    return 1.0 if coarse_trip_mv - COARSE_STEP_MV / 2 > 0 else -1.0
 
 
 # ---------------------------------------------------------------------------
@@ -170,54 +213,63 @@ def find_trip(ramp, cycles, supply_mv):
     # A rising ramp trips on the first cycle decided high and a falling one
     # on the first decided low. The deck stops the ramp there, so a trip
     # must be its last cycle, and a ramp without one must run in full. A
-    # ramp that trips on its first cycle, or never, has no trip and gives
-    # the end it did not pass.
+    # trip on the first cycle, or none, is not placed.
     check_inputs(ramp, cycles)
     wanted = 1 if ramp.rising else -1
+    way = "high" if ramp.rising else "low"
     for cycle in cycles:
         if cycle.decided(supply_mv) == wanted:
             if cycle.index != len(cycles) - 1:
                 raise OffsetError(f"the {ramp.name} ramp runs on past its trip "
                                   f"in cycle {cycle.index}")
             if cycle.index == 0:
-                return Trip(ramp.input_mv(0), False)
+                return Trip(cycle.input_mv, False,
+                            f"the {ramp.name} ramp went {way} on its first strobe, "
+                            f"at {cycle.input_mv:g} mV")
             return Trip(cycle.input_mv, True)
     if len(cycles) != ramp.cycles:
         raise OffsetError(f"the {ramp.name} ramp stops after {len(cycles)} of "
                           f"{ramp.cycles} cycles without a trip")
-    return Trip(ramp.input_mv(ramp.cycles - 1), False)
+    return Trip(ramp.input_mv(ramp.cycles - 1), False,
+                f"the {ramp.name} ramp did not go {way} from {ramp.first_mv:g} "
+                f"to {ramp.input_mv(ramp.cycles - 1):g} mV")
 
 
 def analyse(text):
     supply_mv, ramps = read_cycles(text)
-    coarse = coarse_ramp()
-    coarse_trip = find_trip(coarse, ramps.get("coarse"), supply_mv)
-    analysed = [ramps["coarse"]]
+    plans = {"coarse": lambda trips: coarse_ramp(),
+             "medium": lambda trips: medium_ramp(trips["coarse"]),
+             "up":     lambda trips: up_ramp(trips["medium"]),
+             "down":   lambda trips: down_ramp(trips["up"])}
+    trips, analysed, why = {}, [], ""
+    for name in STAGES:
+        ramp = plans[name](trips)
+        trip = find_trip(ramp, ramps.get(name), supply_mv)
+        analysed.append(ramps[name])
+        if not trip.placed:
+            why = trip.why
+            break
+        trips[name] = trip.value_mv
+    later = [name for name in STAGES[len(analysed):] + STROBES if name in ramps]
+    if why and later:
+        raise OffsetError(f"{why}, yet the {later[0]} ramp was run")
 
-    if not coarse_trip.tripped:
-        present = [name for name in FINE_RAMPS + STROBES if name in ramps]
-        if present:
-            raise OffsetError(f"the coarse ramp did not trip, yet the {present[0]} ramp was run")
-        edge = coarse_trip.value_mv
-        figures = {"offset_mv": edge, "coarse_trip_mv": edge,
-                   "up_trip_mv": edge, "down_trip_mv": edge}
+    if not why:
+        up, down = trips["up"], trips["down"]
+        figures = {"offset_mv": (up + down) / 2, "hysteresis_mv": abs(up - down)}
     else:
-        trips = {}
-        centre = fine_centre(coarse_trip.value_mv)
-        for ramp in fine_ramps(centre):
-            trip = find_trip(ramp, ramps.get(ramp.name), supply_mv)
-            if not trip.tripped:
-                raise OffsetError(f"the {ramp.name} ramp did not trip within {FINE_SPAN_MV} mV "
-                                  f"of {centre} mV, below the coarse trip at "
-                                  f"{coarse_trip.value_mv} mV")
-            trips[ramp.name] = trip.value_mv
-            analysed.append(ramps[ramp.name])
-        figures = {"offset_mv": (trips["up"] + trips["down"]) / 2,
-                   "coarse_trip_mv": coarse_trip.value_mv,
-                   "up_trip_mv": trips["up"], "down_trip_mv": trips["down"]}
-
+        # A stage that cannot place its trip fails the rows, and the run is
+        # kept, since signoff counts a lost run as no catch.
+        if "coarse" in trips:
+            side = coarse_side(trips["coarse"])
+        else:
+            side = 1.0 if trip.value_mv > 0 else -1.0
+        figures = {"offset_mv": side * UNPLACED_MV, "hysteresis_mv": UNPLACED_MV}
+    for name in STAGES:
+        figures[f"{name}_trip_mv"] = trips.get(name, figures["offset_mv"])
     figures["unresolved"] = sum(1 for cycles in analysed for cycle in cycles
                                 if cycle.decided(supply_mv) == 0)
+    figures["why"] = why
     return figures
 
 
@@ -233,8 +285,11 @@ def strobes(text, offset_mv):
 
 
 def report(figures):
-    return "".join(f"{name} = {figures[name]:.4f}\n" if name.endswith("_mv")
-                   else f"{name} = {figures[name]}\n" for name in FIGURES)
+    lines = [f"{name} = {figures[name]:.4f}\n" if name.endswith("_mv")
+             else f"{name} = {figures[name]}\n" for name in FIGURES]
+    if figures["why"]:
+        lines.append(f"not placed: {figures['why']}\n")
+    return "".join(lines)
 
 
 # ---------------------------------------------------------------------------
@@ -255,4 +310,3 @@ def main():
     except OffsetError as e:
         raise OffsetError(f"{log}: {e}") from None
     sys.stdout.write(report(figures))
-

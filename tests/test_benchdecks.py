@@ -117,13 +117,13 @@ def test_offset_common_mode_is_half_the_swing_below_vdd():
     assert "binn     inn       0  v = common_mode - " in deck
 
 
-def test_offset_deck_runs_three_ramps_and_check_adds_strobes():
+def test_offset_deck_runs_four_ramps_and_check_adds_strobes():
     deck = benchdecks.render_offset(SIZING)
     check = benchdecks.render_offset(SIZING, check=True)
     ramps = re.compile(r'echo "strobe (\w+) ')
-    assert ramps.findall(deck) == ["coarse", "coarse", "up", "up", "down", "down"]
-    assert ramps.findall(check) == ["coarse", "coarse", "up", "up", "down", "down",
-                                    "above", "above", "below", "below"]
+    stages = [name for name in offset.STAGES for _ in (0, 1)]
+    assert ramps.findall(deck) == stages
+    assert ramps.findall(check) == stages + ["above", "above", "below", "below"]
     assert 'echo "deck_offset_mv = $&offset_mv"' in check and "deck_offset_mv" not in deck
     assert not re.search(r"^\s*(alterparam|reset)\b", check, re.M)
 
@@ -131,7 +131,7 @@ def test_offset_deck_runs_three_ramps_and_check_adds_strobes():
 def test_offset_runs_stop_after_their_last_strobe():
     deck = benchdecks.render_offset(SIZING, check=True)
     stops = re.findall(r"^\s*tran 7.0n ([\d.]+)n 0 0.5n$", deck, re.M)
-    cycles = [126, 33, 33, 1, 1]
+    cycles = [17, 11, 17, 19, 1, 1]
     assert [float(stop) for stop in stops] == pytest.approx([(n + 1) * PERIOD + GAP for n in cycles])
 
 
@@ -140,16 +140,29 @@ def test_offset_decision_node_stays_far_from_zero():
     # the difference of DOUT and DOUTB cannot meet near balance.
     deck = benchdecks.render_offset(SIZING, check=True)
     level = benchdecks.OFFSET_DECISION_LEVEL
-    assert f"bdecision decision 0  v = {level} + (time > {PERIOD}n) * " in deck
     stops = [float(x) for x in re.findall(r"stop when v\(decision\) [<>] ([-\d.]+)$", deck, re.M)]
-    assert stops == pytest.approx([level + offset.RESOLVED] * 2 + [level - offset.RESOLVED])
+    assert stops == pytest.approx([level + offset.RESOLVED] * 3 + [level - offset.RESOLVED])
     # DOUT less DOUTB over VDD lies within plus and minus 1
     assert level - 1 >= 1
 
 
+def test_offset_decision_opens_after_the_leading_strobes_reset():
+    # SAE rises for cycle 0 one period and one reset after time 0. The
+    # leading strobe's decision is still being reset before then, and a
+    # falling ramp would stop on it.
+    deck = benchdecks.render_offset(SIZING)
+    level = benchdecks.OFFSET_DECISION_LEVEL
+    opens = PERIOD + OFFSET_RESET_NS
+    assert f"bdecision decision 0  v = {level} + (time > {opens}n) * " in deck
+    line, _, _ = benchdecks.offset_sequence(3)
+    rises = [t for (t, old), (_, new) in zip(line.points["sae"], line.points["sae"][1:])
+             if old == 0 and new == 1]
+    assert rises[1] == pytest.approx(opens)
+
+
 def test_offset_sequence_strobes_once_a_cycle():
     cycles = 5
-    line, steps = benchdecks.offset_sequence(cycles)
+    line, steps, _ = benchdecks.offset_sequence(cycles)
     rises = [t for (t, old), (_, new) in zip(line.points["sae"], line.points["sae"][1:])
              if old == 0 and new == 1]
     assert rises == pytest.approx([s * PERIOD + OFFSET_RESET_NS for s in range(cycles + 1)])
@@ -160,21 +173,46 @@ def test_offset_sequence_strobes_once_a_cycle():
 
 def test_offset_input_steps_while_sae_is_low():
     cycles = 5
-    line, steps = benchdecks.offset_sequence(cycles)
+    line, steps, _ = benchdecks.offset_sequence(cycles)
     assert [level for _, level in steps] == [0, 0, 1, 1, 2, 2, 3, 3, 4]
     for time, _ in steps[1:]:
         strobe = int(time // PERIOD)
         assert strobe * PERIOD + EDGE <= time <= strobe * PERIOD + OFFSET_RESET_NS - GAP
 
 
+def test_offset_lead_moves_only_the_leading_strobe():
+    # the lead shape drops with the first input step's timing, while SAE
+    # is low after the leading strobe
+    line, steps, lead = benchdecks.offset_sequence(5)
+    assert lead == [(0.0, 1), (pytest.approx(PERIOD + EDGE + GAP), 1),
+                    (pytest.approx(PERIOD + 2 * EDGE + GAP), 0)]
+    assert lead[2][0] < PERIOD + OFFSET_RESET_NS
+
+
+def test_offset_leading_strobe_sits_a_coarse_step_outside_each_ramp():
+    # below the rising ramps, above the falling one, and at their own
+    # input for the cross-check's strobes
+    check = benchdecks.render_offset(SIZING, check=True)
+    leads = re.findall(r"^\s*alter vlead dc = (\S+)$", check, re.M)
+    assert leads == ["-0.016", "-0.016", "-0.016", "0.016", "0.0", "0.0"]
+    assert "vlead    lead      0  -0.016" in check
+    assert "+ v(shape) * v(lead)) / 2" in check
+
+
 def test_offset_steps_follow_the_plan():
     deck = benchdecks.render_offset(SIZING)
-    assert "vfirst   first     0  -0.25" in deck and "vstep    step      0  0.004" in deck
-    assert f"alter vstep dc = {offset.FINE_STEP_MV / 1000}" in deck
-    assert f"alter vstep dc = {-offset.FINE_STEP_MV / 1000}" in deck
+    assert "vfirst   first     0  -0.128" in deck and "vstep    step      0  0.016" in deck
+    steps = re.findall(r"^\s*alter vstep dc = (\S+)$", deck, re.M)
+    assert steps == ["0.002", "0.00025", "-0.00025"]
+
+    # each later ramp starts this far from the trip before it, in mV
+    starts = re.findall(r"^\s*let first_v = \(trip_mv ([-+]) (\S+)\) / 1000$", deck, re.M)
+    assert starts == [("-", "18.0"), ("-", "3.0"), ("+", "0.5")]
+
+    # the count runs long enough for the longest ramp, the falling one
     count = deck.split("vcount   count     0  pwl(")[1].split("+ )")[0]
     levels = [int(level) for level in re.findall(r"^\+ [\d.]+n (\d+)$", count, re.M)]
-    cycles = offset.coarse_ramp().cycles
+    cycles = offset.down_ramp(0.0).cycles
     assert levels == [0] + [j + i for j in range(cycles - 1) for i in (0, 1)]
     assert levels[-1] == cycles - 1
 

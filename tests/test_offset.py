@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from phabit import offset
-from phabit.offset import OffsetError, analyse, coarse_ramp, fine_centre, fine_ramps, strobes
+from phabit.offset import (OffsetError, analyse, coarse_ramp, down_ramp, fine_centre, medium_ramp,
+                           strobes, up_ramp)
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASE   = ROOT / "tests" / "cases" / "offset_tt" / "run.log"
@@ -17,13 +18,15 @@ POST   = ROOT / "benches" / "offset_post.py"
 SUPPLY = 900.0
 HIGH   = (SUPPLY, 0.0)
 LOW    = (0.0, SUPPLY)
+TRIPS  = ("coarse_trip_mv", "medium_trip_mv", "up_trip_mv", "down_trip_mv")
 
 
 # ---------------------------------------------------------------------------
 # Printed runs of an ideal comparator
 # ---------------------------------------------------------------------------
-# DOUT goes high when the input is at or above the trip level. Each ramp
-# stops at its trip, as the deck does.
+# DOUT goes high when the input is at or above the stage's trip level. Each
+# ramp stops at its trip, and a later stage runs only after a trip past the
+# first strobe, as the deck does.
 
 def strobe(name, k, input_mv, levels):
     return f"strobe {name} {k} {input_mv:.6g} {levels[0]:.6g} {levels[1]:.6g}"
@@ -36,19 +39,22 @@ def ramp_lines(ramp, level_mv):
         high = input_mv >= level_mv
         lines.append(strobe(ramp.name, k, input_mv, HIGH if high else LOW))
         if high == ramp.rising:
-            return lines, k
-    return lines, None
+            return lines, k, input_mv
+    return lines, None, None
 
 
-def run_text(level_mv, up_mv=None, down_mv=None):
-    # up_mv and down_mv give the fine ramps trip levels of their own
-    lines, index = ramp_lines(coarse_ramp(), level_mv)
-    lines.append(f"supply {SUPPLY:g}")
-    if index:
-        centre = fine_centre(coarse_ramp().input_mv(index))
-        up, down = fine_ramps(centre)
-        lines += ramp_lines(up, level_mv if up_mv is None else up_mv)[0]
-        lines += ramp_lines(down, level_mv if down_mv is None else down_mv)[0]
+def run_text(level_mv, **stage_levels):
+    # stage_levels gives a stage a trip level of its own
+    plans = {"coarse": lambda trip: coarse_ramp(), "medium": medium_ramp,
+             "up": up_ramp, "down": down_ramp}
+    lines, trip = [], None
+    for stage, plan in plans.items():
+        found, index, trip = ramp_lines(plan(trip), stage_levels.get(stage, level_mv))
+        lines += found
+        if stage == "coarse":
+            lines.append(f"supply {SUPPLY:g}")
+        if not index:
+            break
     return "Circuit: * run at tt\n" + "\n".join(lines) + "\n"
 
 
@@ -61,93 +67,138 @@ def replace(text, old, new):
 # Ramp plan
 # ---------------------------------------------------------------------------
 
-def test_coarse_ramp_spans_250_mv_in_4_mv_steps():
+def test_coarse_ramp_spans_128_mv_in_16_mv_steps():
     ramp = coarse_ramp()
-    assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(ramp.cycles - 1)) == (126, -250, 250)
+    assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(ramp.cycles - 1)) == (17, -128, 128)
 
 
-def test_fine_ramps_centre_on_the_middle_of_the_tripping_step():
-    # a coarse trip at 18 mV follows a strobe at 14 mV, so the offset lies
-    # between them and the fine ramps run about 16 mV
-    assert fine_centre(18.0) == 16.0
-    assert fine_centre(-250.0) == -252.0
+def test_medium_ramp_crosses_the_coarse_step_with_a_spare_step_each_end():
+    # a coarse trip at 16 mV follows a strobe at 0 mV
+    ramp = medium_ramp(16.0)
+    assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(10), ramp.step_mv) == (11, -2, 18, 2)
 
 
-def test_fine_ramps_span_4_mv_about_the_centre_both_ways():
-    up, down = fine_ramps(10.0)
-    assert (up.cycles, up.input_mv(0), up.input_mv(32), up.rising) == (33, 6.0, 14.0, True)
-    assert (down.cycles, down.input_mv(0), down.input_mv(32), down.rising) == (33, 14.0, 6.0, False)
+def test_rising_fine_ramp_spans_2_mv_about_the_middle_of_the_medium_step():
+    # a medium trip at 8 mV follows a strobe at 6 mV, so the offset lies
+    # between them and the fine ramp runs about 7 mV
+    assert fine_centre(8.0) == 7.0
+    ramp = up_ramp(8.0)
+    assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(16), ramp.rising) == (17, 5.0, 9.0, True)
+
+
+def test_falling_fine_ramp_starts_two_steps_above_the_rising_trip():
+    ramp = down_ramp(8.0)
+    assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(18), ramp.rising) == (19, 8.5, 4.0, False)
+
+
+def test_leading_strobe_lies_a_coarse_step_outside_the_first_input():
+    assert offset.lead_mv(up_ramp(8.0)) == -16.0
+    assert offset.lead_mv(down_ramp(8.0)) == 16.0
+    assert offset.lead_mv(offset.strobe_ramps(8.0)[0]) == 0.0
 
 
 # ---------------------------------------------------------------------------
 # Trips
 # ---------------------------------------------------------------------------
 
-# The coarse ramp trips at the first input at or above the level, the up
-# ramp likewise, and the down ramp at the first input below it.
-@pytest.mark.parametrize("level, coarse, up, down", [
-    (7.9,   10.0,  8.0,   7.75),
-    (-9.1,  -6.0,  -9.0,  -9.25),
-])
-def test_trips_in_both_directions(level, coarse, up, down):
+# Each rising stage trips at the first input at or above the level, and
+# the falling one at the first input below it.
+@pytest.mark.parametrize("level, trips", [
+    (7.9,   (16.0, 8.0, 8.0, 7.75)),
+    (-9.1,  (0.0, -8.0, -9.0, -9.25)),
+    (-127.9, (-112.0, -126.0, -127.75, -128.0)),
+    (127.9, (128.0, 128.0, 128.0, 127.75)),
+], ids=["positive", "negative", "lowest", "highest"])
+def test_each_stage_trips_from_printed_strobes(level, trips):
     figures = analyse(run_text(level))
-    assert figures["coarse_trip_mv"] == coarse
-    assert figures["up_trip_mv"] == up
-    assert figures["down_trip_mv"] == down
-    assert figures["offset_mv"] == pytest.approx((up + down) / 2)
-    assert figures["unresolved"] == 0
+    assert tuple(figures[name] for name in TRIPS) == trips
+    assert figures["offset_mv"] == pytest.approx((trips[2] + trips[3]) / 2)
+    assert figures["hysteresis_mv"] == 0.25
+    assert figures["unresolved"] == 0 and figures["why"] == ""
 
 
-@pytest.mark.parametrize("level, edge, printed", [(300.0, 250.0, 126), (-300.0, -250.0, 1)])
-def test_ramp_without_trip_gives_the_end_not_passed(level, edge, printed):
+def test_strobe_counts_of_a_run_near_zero():
+    text = run_text(0.1)
+    counts = [text.count(f"strobe {name} ") for name in offset.STAGES]
+    assert counts == [10, 3, 6, 4]
+
+
+@pytest.mark.parametrize("up, down, hysteresis", [
+    (8.4, 7.9, 0.75),
+    (8.4, 7.4, 1.25),
+    (7.9, 8.4, 0.25),
+    (7.9, 8.1, 0.0),
+], ids=["up_above", "just_past_1_mv", "down_above", "equal"])
+def test_hysteresis_is_the_magnitude_of_up_less_down(up, down, hysteresis):
+    # The rising trip is 8.5 or 8.0 mV and the down ramp starts 0.5 mV above
+    # it, so a falling level up to that start still trips below it.
+    figures = analyse(run_text(7.9, up=up, down=down))
+    assert figures["hysteresis_mv"] == pytest.approx(hysteresis)
+    assert figures["offset_mv"] == pytest.approx((figures["up_trip_mv"]
+                                                  + figures["down_trip_mv"]) / 2)
+
+
+def test_hysteresis_of_a_memory_near_the_falling_ramps_end():
+    # rising trip 8.5 mV, falling ramp from 9.0 mV down to 4.5 mV
+    figures = analyse(run_text(7.9, up=8.4, down=4.6))
+    assert (figures["up_trip_mv"], figures["down_trip_mv"]) == (8.5, 4.5)
+    assert figures["hysteresis_mv"] == 4.0
+
+
+# ---------------------------------------------------------------------------
+# Stages that cannot place their trip
+# ---------------------------------------------------------------------------
+# A trip on the first strobe, or none, gives 250 mV with the sign of the
+# coarse step that tripped, a hysteresis of 250 mV and a reason, and ends
+# the run there.
+
+@pytest.mark.parametrize("stage, stage_level, why", [
+    ("medium", -1000.0, "the medium ramp went high on its first strobe, at -2 mV"),
+    ("medium", 1000.0,  "the medium ramp did not go high from -2 to 18 mV"),
+    ("up",     -1000.0, "the up ramp went high on its first strobe, at 5 mV"),
+    ("up",     1000.0,  "the up ramp did not go high from 5 to 9 mV"),
+    ("down",   1000.0,  "the down ramp went low on its first strobe, at 8.5 mV"),
+    ("down",   -1000.0, "the down ramp did not go low from 8.5 to 4 mV"),
+])
+def test_unplaced_stage_prints_250_mv_with_the_coarse_sign(stage, stage_level, why):
+    text = run_text(7.9, **{stage: stage_level})
+    later = offset.STAGES[offset.STAGES.index(stage) + 1:]
+    assert all(f"strobe {name} " not in text for name in later)
+    figures = analyse(text)
+    assert (figures["offset_mv"], figures["hysteresis_mv"]) == (250.0, 250.0)
+    assert figures["why"] == why
+    assert f"not placed: {why}" in offset.report(figures)
+
+
+@pytest.mark.parametrize("level, coarse, side", [(-9.1, 0.0, -250.0), (0.1, 16.0, 250.0)])
+def test_unplaced_stage_takes_the_sign_of_the_coarse_step(level, coarse, side):
+    # coarse trips at 0 and 16 mV, whose steps lie below and above 0 mV
+    figures = analyse(run_text(level, up=1000.0))
+    assert (figures["coarse_trip_mv"], figures["offset_mv"]) == (coarse, side)
+
+
+@pytest.mark.parametrize("level, edge, printed, why", [
+    (300.0, 250.0, 17, "the coarse ramp did not go high from -128 to 128 mV"),
+    (-300.0, -250.0, 1, "the coarse ramp went high on its first strobe, at -128 mV"),
+])
+def test_no_coarse_trip_within_128_mv_gives_250_with_its_sign(level, edge, printed, why):
     text = run_text(level)
     assert text.count("strobe coarse") == printed
-    assert "strobe up" not in text
+    assert "strobe medium" not in text
     figures = analyse(text)
-    for name in ("offset_mv", "coarse_trip_mv", "up_trip_mv", "down_trip_mv"):
+    for name in ("offset_mv",) + TRIPS:
         assert figures[name] == edge
+    assert figures["hysteresis_mv"] == 250.0 and figures["why"] == why
 
 
-def test_trip_on_first_cycle():
-    figures = analyse(run_text(-248.0))
-    assert figures["coarse_trip_mv"] == -246.0
-    assert figures["offset_mv"] == pytest.approx(-248.125)
-
-
-def test_trip_on_last_cycle():
-    figures = analyse(run_text(249.0))
-    assert figures["coarse_trip_mv"] == 250.0
-    assert figures["offset_mv"] == pytest.approx(248.875)
-
-
-def test_fine_trips_on_their_first_and_last_cycles():
-    # coarse trip 10 mV, fine ramps about 8 mV from 4 and from 12 mV; the
-    # up ramp trips on its cycle 1 and the down ramp on its cycle 32
-    text = run_text(7.9, up_mv=4.1, down_mv=4.1)
-    assert text.count("strobe up") == 2 and text.count("strobe down") == 33
-    figures = analyse(text)
-    assert (figures["up_trip_mv"], figures["down_trip_mv"]) == (4.25, 4.0)
-
-
-@pytest.mark.parametrize("up_level, down_level, up, down", [
-    (7.9, 7.9, 8.0,  7.75),
-    (7.9, 8.4, 8.0,  8.25),
-    (8.4, 7.9, 8.5,  7.75),
-], ids=["up_above", "down_above", "up_further_above"])
-def test_offset_is_the_mean_of_unequal_fine_trips(up_level, down_level, up, down):
-    figures = analyse(run_text(7.9, up_level, down_level))
-    assert (figures["up_trip_mv"], figures["down_trip_mv"]) == (up, down)
-    assert figures["offset_mv"] == pytest.approx((up + down) / 2)
-
-
-def test_fine_ramp_tripping_on_its_first_cycle_fails():
-    with pytest.raises(OffsetError, match="the up ramp did not trip within 4.0 mV"):
-        analyse(run_text(7.9, up_mv=3.0))
-
-
-def test_fine_ramp_never_tripping_fails():
-    with pytest.raises(OffsetError, match="the down ramp did not trip within 4.0 mV"):
-        analyse(run_text(7.9, down_mv=3.0))
+def test_trips_on_the_second_and_last_strobes_are_placed():
+    # coarse trip 16 mV; medium from -2 mV trips on its cycle 1 at 0 mV;
+    # up from -3 mV trips at -1.75 mV; down from -1.25 mV trips on its last
+    # cycle at -5.75 mV
+    figures = analyse(run_text(-1.9, coarse=0.1, down=-5.6))
+    assert (figures["medium_trip_mv"], figures["up_trip_mv"], figures["down_trip_mv"]) == \
+        (0.0, -1.75, -5.75)
+    assert figures["why"] == ""
 
 
 # ---------------------------------------------------------------------------
@@ -158,24 +209,29 @@ def test_fine_ramp_never_tripping_fails():
 
 @pytest.mark.parametrize("apart, unresolved", [(719.991, 0), (719.989, 1)])
 def test_decision_level_before_trip(apart, unresolved):
-    text = replace(run_text(7.9), "strobe coarse 3 -238 0 900", f"strobe coarse 3 -238 0 {apart}")
+    text = replace(run_text(7.9), "strobe coarse 3 -80 0 900", f"strobe coarse 3 -80 0 {apart}")
     assert analyse(text)["unresolved"] == unresolved
 
 
 def test_trip_cycle_just_below_decision_level_is_no_trip():
-    text = replace(run_text(7.9), "strobe coarse 65 10 900 0", "strobe coarse 65 10 719.989 0")
-    with pytest.raises(OffsetError, match="stops after 66 of 126 cycles without a trip"):
+    text = replace(run_text(7.9), "strobe coarse 9 16 900 0", "strobe coarse 9 16 719.989 0")
+    with pytest.raises(OffsetError, match="stops after 10 of 17 cycles without a trip"):
         analyse(text)
 
 
-@pytest.mark.parametrize("printed, passes", [("-237.9991", True), ("-237.9989", False),
-                                             ("-238.0009", True), ("-238.0011", False)])
-def test_input_tolerance(printed, passes):
-    text = replace(run_text(7.9), "strobe coarse 3 -238 ", f"strobe coarse 3 {printed} ")
+@pytest.mark.parametrize("stage, printed, passes", [
+    ("coarse 3", "-79.9991", True), ("coarse 3", "-79.9989", False),
+    ("coarse 3", "-80.0009", True), ("coarse 3", "-80.0011", False),
+    ("down 2", "8.0009", True), ("down 2", "8.0011", False),
+])
+def test_input_tolerance(stage, printed, passes):
+    planned = {"coarse 3": "-80", "down 2": "8"}[stage]
+    text = replace(run_text(7.9), f"strobe {stage} {planned} ", f"strobe {stage} {printed} ")
     if passes:
         analyse(text)
     else:
-        with pytest.raises(OffsetError, match="coarse cycle 3 has an input of"):
+        with pytest.raises(OffsetError, match=f"{stage.split()[0]} cycle {stage.split()[1]} "
+                                              "has an input of"):
             analyse(text)
 
 
@@ -194,19 +250,27 @@ GOOD = run_text(7.9)
     (GOOD.replace("supply 900", "supply 0"), "supply 0.0 mV is not positive"),
     (GOOD.replace("supply 900", "supply nan"), "'nan' is not finite"),
     (GOOD.replace("supply 900", "supply 900 mV"), "supply line has 3 fields"),
-    (GOOD.replace("strobe coarse 3 -238 0 900", "strobe coarse 3 -238 0"), "cycle line has 5 fields"),
-    (GOOD.replace("strobe coarse 3 -238 0 900", "strobe coarse 3 -238 x 900"), "'x' is not a number"),
-    (GOOD.replace("strobe coarse 3 -238 0 900", "strobe coarse 3 -238 inf 900"), "is not finite"),
+    (GOOD.replace("strobe coarse 3 -80 0 900", "strobe coarse 3 -80 0"), "cycle line has 5 fields"),
+    (GOOD.replace("strobe coarse 3 -80 0 900", "strobe coarse 3 -80 x 900"), "'x' is not a number"),
+    (GOOD.replace("strobe medium 2 2 0 900", "strobe medium 2 2 inf 900"), "is not finite"),
     (GOOD.replace("strobe coarse 3 ", "strobe middle 3 "), "unknown ramp 'middle'"),
     (GOOD.replace("strobe coarse 3 ", "strobe coarse 4 "), "coarse cycle 4 follows cycle 2"),
+    (GOOD.replace("strobe medium 2 2 0 900\n", ""), "medium cycle 3 follows cycle 1"),
     ("".join(line + "\n" for line in GOOD.splitlines() if not line.startswith("strobe coarse")),
      "the coarse ramp printed no cycle"),
+    (GOOD.split("strobe medium")[0], "the medium ramp printed no cycle"),
     (GOOD.split("strobe up")[0], "the up ramp printed no cycle"),
     (GOOD.split("strobe down")[0], "the down ramp printed no cycle"),
-    (GOOD.split("strobe coarse 40")[0] + "supply 900\n", "stops after 40 of 126 cycles"),
-    (GOOD.replace("strobe coarse 65 10 900 0", "strobe coarse 65 10 900 0\n"
-                  "strobe coarse 66 14 900 0"), "runs on past its trip in cycle 65"),
-    (run_text(300.0) + "strobe up 0 246 0 900\n", "did not trip, yet the up ramp was run"),
+    (GOOD.split("strobe coarse 5")[0] + "supply 900\n", "stops after 5 of 17 cycles"),
+    (GOOD.split("strobe up 7")[0], "the up ramp stops after 7 of 17 cycles"),
+    (GOOD.replace("strobe coarse 9 16 900 0", "strobe coarse 9 16 900 0\n"
+                  "strobe coarse 10 32 900 0"), "runs on past its trip in cycle 9"),
+    (GOOD.replace("strobe down 3 7.75 0 900", "strobe down 3 7.75 0 900\n"
+                  "strobe down 4 7.5 0 900"), "runs on past its trip in cycle 3"),
+    (run_text(300.0) + "strobe medium 0 126 0 900\n",
+     "did not go high from -128 to 128 mV, yet the medium ramp was run"),
+    (run_text(7.9, up=-1000.0) + "strobe down 0 5.5 900 0\n",
+     "went high on its first strobe, at 5 mV, yet the down ramp was run"),
 ])
 def test_garbled_output_fails(text, message):
     with pytest.raises(OffsetError, match=message):
@@ -215,9 +279,9 @@ def test_garbled_output_fails(text, message):
 
 def test_ramp_longer_than_planned_fails():
     text = run_text(7.9)
-    extra = "".join(f"strobe down {k} {14 - 0.25 * k:g} 900 0\n" for k in range(33))
-    text = text.split("strobe down")[0] + extra + "strobe down 33 5.75 0 900\n"
-    with pytest.raises(OffsetError, match="printed 34 cycles, expected at most 33"):
+    extra = "".join(f"strobe down {k} {8.5 - 0.25 * k:g} 900 0\n" for k in range(19))
+    text = text.split("strobe down")[0] + extra + "strobe down 19 3.75 0 900\n"
+    with pytest.raises(OffsetError, match="printed 20 cycles, expected at most 19"):
         analyse(text)
 
 
@@ -248,19 +312,21 @@ def test_missing_strobe_fails():
 # ---------------------------------------------------------------------------
 # Printed run, by hand
 # ---------------------------------------------------------------------------
-# tt sample 1 of the extracted amplifier. The coarse ramp first lies 720 mV
-# apart the high way in cycle 67 at +18 mV (DOUT 900.975, DOUTB -1.47226),
-# after cycle 66 at +14 mV was low. The fine ramps run about 16 mV. The up
-# ramp from 12 mV trips in cycle 21 at 17.25 mV (898.198, 19.8137). The down
-# ramp from 20 mV trips in cycle 12 at 17.00 mV (149.482, 897.668). The
-# offset is (17.25 + 17.00) / 2 = 17.125 mV.
+# tt sample 1 of the extracted amplifier, from the comparison run of the
+# three-resolution deck with the single ramp. The coarse ramp first lies
+# 720 mV apart the high way in cycle 8 at 0 mV (DOUT 893.233, DOUTB
+# 23.2168), after -16 mV was low. The medium ramp from -18 mV goes high in
+# cycle 6 at -6 mV (900.683, 26.0657), so the up ramp runs from -9 to -5 mV
+# about -7 mV and goes high in cycle 9 at -6.75 mV (900.483, 18.5071). The
+# down ramp from -6.25 mV goes low in cycle 3 at -7.00 mV (12.5592,
+# 897.916). The offset is (-6.75 - 7.00) / 2 = -6.875 mV and the hysteresis
+# 0.25 mV.
 
 def test_printed_run_matches_hand_values():
     figures = analyse(CASE.read_text())
-    # coarse first high at 18 mV, fine ramps about 16 mV, up first high at
-    # 17.25 mV, down first low at 17.0 mV, offset (17.25 + 17.0) / 2
-    assert figures == {"offset_mv": 17.125, "coarse_trip_mv": 18.0, "up_trip_mv": 17.25,
-                       "down_trip_mv": 17.0, "unresolved": 0}
+    assert figures == {"offset_mv": -6.875, "hysteresis_mv": 0.25, "coarse_trip_mv": 0.0,
+                       "medium_trip_mv": -6.0, "up_trip_mv": -6.75, "down_trip_mv": -7.0,
+                       "unresolved": 0, "why": ""}
 
 
 def test_truncated_printed_run_fails():
@@ -284,13 +350,13 @@ def test_post_prints_figures():
     result = post(CASE.parent)
     assert result.returncode == 0, result.stderr
     assert result.stdout == offset.report(analyse(CASE.read_text()))
-    assert result.stdout.splitlines()[0] == "offset_mv = 17.1250"
+    assert result.stdout.splitlines()[:2] == ["offset_mv = -6.8750", "hysteresis_mv = 0.2500"]
 
 
 @pytest.mark.parametrize("content, message", [
     (None, "cannot read"),
     ("supply 900\n", "no cycle printed"),
-    (GOOD.replace("strobe coarse 3 -238 0 900", "strobe coarse 3 -238 0 9e9x"), "not a number"),
+    (GOOD.replace("strobe coarse 3 -80 0 900", "strobe coarse 3 -80 0 9e9x"), "not a number"),
 ])
 def test_post_fails_on_missing_or_garbled_log(tmp_path, content, message):
     if content is not None:
