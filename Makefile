@@ -60,10 +60,12 @@ layout-check: layout
 # Characterisation, outside CI
 # ---------------------------------------------------------------------------
 # The studies run one after another, each on two cores, and take tens of
-# minutes, so CI does not run them. resize.py renders its own three decks
+# minutes, so CI does not run them. resize.py renders its own four decks
 # from the present record, because sizing.py writes no build/sizing.json
 # while the record disagrees with the drawn sizes. RESIZE_FLAGS=--schematic
-# makes an estimate record on the schematics.
+# makes an estimate record on the schematics, and RESIZE_FLAGS="--only
+# offset" runs the sense amplifier's referral study alone and keeps the
+# other tables.
 RESIZE_FLAGS ?=
 
 resize: kitcheck

@@ -4,19 +4,24 @@
 import argparse
 import datetime
 import os
+import re
+import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from phabit import benchdecks, sizing
+from phabit import benchdecks, offset, sizing
+from phabit.cells import input_pair
 from phabit.spicerun import SpiceError, figures
 
-ROOT    = Path(__file__).resolve().parent.parent
-CONFIG  = "signoff/studies.toml"
-SIMS    = ROOT / "build" / "signoff"
-RECORD  = ROOT / "phabit" / "characterisation.toml"
-DECKS   = ROOT / "build" / "benches"
-STUDIES = ("discharge", "segment_study", "capacitance")
+ROOT     = Path(__file__).resolve().parent.parent
+CONFIG   = "signoff/studies.toml"
+SIMS     = ROOT / "build" / "signoff"
+RECORD   = ROOT / "phabit" / "characterisation.toml"
+DECKS    = ROOT / "build" / "benches"
+NETLISTS = ROOT / "build" / "netlists"
+STUDIES  = ("discharge", "segment_study", "capacitance")
 
 CORNERS    = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CROSSINGS  = ("sf_cold", "sf_hot", "fs_cold", "fs_hot")
@@ -27,6 +32,26 @@ CORES      = int(os.environ.get("RESIZE_JOBS", "2"))
 CAL_FF        = 10.0
 CAL_TOLERANCE = 0.01
 LBL_MATCH     = 0.05
+
+# Referral study
+REFERRAL       = "referral"
+REFERRAL_CELLS = ROOT / "build" / "referral"
+REFERRAL_RUNS  = "build/signoff/referral"
+RESOLUTION_MV  = offset.FINE_STEP_MV / 2
+ROUNDING_MV    = 1e-9
+SHIFTS         = ("raised", "lowered")
+GATE_SIGN      = {"sg13_lv_nmos": -1, "sg13_lv_pmos": 1}
+
+# Not measured. The overdrives turn each pair's current-factor mismatch
+# into a threshold step, which the measured gains then refer to the input.
+OFFSET_BETA = {
+    "input_vov_v": 0.2,
+    "latch_vov_v": 0.2,
+    "run": "estimate, not measured by make resize: input_vov_v is the input pair's overdrive "
+           "as SAE rises with both inputs near the read's common mode, and latch_vov_v that of "
+           "the latch devices as the outputs part. They scale the pairs' current-factor "
+           "mismatch to a threshold step, and only that term of the offset model rests on them",
+}
 
 
 class StudyError(Exception):
@@ -46,14 +71,17 @@ def command(bench, corner, samples=None, schematic=False):
     return words
 
 
-def simulate(bench, corner, samples=None, schematic=False):
-    words = command(bench, corner, samples, schematic)
+def launch(words):
     print(" ".join(words), flush=True)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(words + ["-j", str(CORES)], cwd=ROOT, env=env)
     if result.returncode != 0:
         raise StudyError(f"{' '.join(words)} exited with code {result.returncode}")
     return " ".join(words)
+
+
+def simulate(bench, corner, samples=None, schematic=False):
+    return launch(command(bench, corner, samples, schematic))
 
 
 def run_folders(bench_dir, corner, samples=None):
@@ -129,6 +157,180 @@ def capacitance(folder, corner="tt"):
 
 
 # ---------------------------------------------------------------------------
+# Referral study
+# ---------------------------------------------------------------------------
+# Each group's OUTP-side devices get their gates shifted by a DC source, as
+# a rise or fall of their threshold magnitude by shift_mv. A rise on the
+# INP input fingers or the OUTP latch NMOS slows the fall of OUTP and so
+# raises the offset, and one on the OUTP latch PMOS weakens its pull-up and
+# lowers it. direction holds that sign, and the gain is the offset's move
+# that way per unit of threshold, so every gain is positive.
+
+@dataclass(frozen=True)
+class Group:
+    cell:      str
+    devices:   str
+    model:     str
+    count:     int
+    direction: int
+    shift_mv:  float
+
+
+# The input fingers give exactly 1, since INP drives nothing else. Their
+# 9 mV keeps the offset off the coarse ramp's 4 mV grid, where an earlier
+# bench lost fine trips. The latch PMOS moved the offset by only 0.6 mV at
+# tt with 30 mV, and its 30 mV run at ss_cold stopped near balance on a
+# time step too small, so it takes 50 mV.
+GROUPS = {
+    "input_pair": Group("input_pair", r"xa\d+", "sg13_lv_nmos", input_pair.FINGERS, 1, 9.0),
+    "latch_n":    Group("latch_pair", r"xn_p_\d+", "sg13_lv_nmos", 2, 1, 9.0),
+    "latch_p":    Group("latch_pair", r"xp_p_\d+", "sg13_lv_pmos", 2, -1, 50.0),
+}
+
+
+def gate_shift_v(group, shift):
+    rise = group.shift_mv / 1000 if shift == "raised" else -group.shift_mv / 1000
+    return GATE_SIGN[group.model] * rise
+
+
+def shifted_netlist(text, name, gate_v):
+    group = GROUPS[name]
+    device = re.compile(group.devices + "$", re.I)
+    lines = text.splitlines(keepends=True)
+    nets = {word.lower() for line in lines for word in line.split()}
+    gates = set()
+    count = 0
+    for k, line in enumerate(lines):
+        fields = line.split()
+        if not fields or not device.match(fields[0]):
+            continue
+        if len(fields) < 6 or fields[5] != group.model:
+            raise StudyError(f"{group.cell}: {fields[0]} is not a {group.model} instance")
+        gates.add(fields[2])
+        fields[2] += "_shifted"
+        lines[k] = " ".join(fields) + "\n"
+        count += 1
+    if count != group.count or len(gates) != 1:
+        raise StudyError(f"{group.cell}: {count} {name} devices on {len(gates)} gate nets, "
+                         f"expected {group.count} on one")
+    (gate,) = gates
+    if f"{gate}_shifted".lower() in nets:
+        raise StudyError(f"{group.cell}: net {gate}_shifted is already taken")
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".ends"]
+    if len(ends) != 1:
+        raise StudyError(f"{group.cell}: {len(ends)} .ends lines, expected one subcircuit")
+    lines.insert(ends[0], f"vshift {gate}_shifted {gate} dc {gate_v:.6g}\n")
+    return "".join(lines)
+
+
+def project_path(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def write_variants(cells=NETLISTS, out=REFERRAL_CELLS):
+    """Copies of the schematics, each with one group shifted one way.
+
+    The nominal runs take the schematics themselves.
+    """
+    cells, out = Path(cells), Path(out)
+    variants = {"nominal": project_path(cells)}
+    for name, group in GROUPS.items():
+        source = cells / f"{group.cell}.spice"
+        try:
+            text = source.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise StudyError(f"{source}: cannot read ({error}); run make netlists") from None
+        for shift in SHIFTS:
+            variant = f"{name}_{shift}"
+            folder = out / variant
+            if folder.exists():
+                shutil.rmtree(folder)
+            shutil.copytree(cells, folder)
+            (folder / source.name).write_text(shifted_netlist(text, name, gate_shift_v(group, shift)))
+            variants[variant] = project_path(folder)
+    return variants
+
+
+def referral_command(variant, netlists):
+    return ["signoff", "sim", CONFIG, REFERRAL, "--schematic", "--corner", ",".join(CORNERS),
+            "-D", f"netlists={netlists}", "--out", f"{REFERRAL_RUNS}.{variant}"]
+
+
+def simulate_referral(variant, netlists):
+    return launch(referral_command(variant, netlists))
+
+
+def referral_dir(variant, root=ROOT):
+    return Path(root) / f"{REFERRAL_RUNS}.{variant}" / "spec" / REFERRAL
+
+
+def offset_of(folder, corner):
+    (run,) = run_folders(folder, corner)
+    log = run / "run.log"
+    try:
+        found = offset.analyse(log.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise StudyError(f"{log}: cannot read ({error})") from None
+    except offset.OffsetError as error:
+        raise StudyError(f"{log}: {error}") from None
+    if abs(found["offset_mv"]) >= offset.COARSE_SPAN_MV - ROUNDING_MV:
+        raise StudyError(f"{log}: the coarse ramp never tripped, offset {found['offset_mv']} mV")
+    return found["offset_mv"]
+
+
+def referral_gain(name, nominal_mv, raised_mv, lowered_mv):
+    # Each half must move the offset the expected way by at least one step
+    # of the bench, or its sign could not be told from a rounding.
+    group = GROUPS[name]
+    moves = {"raised": group.direction * (raised_mv - nominal_mv),
+             "lowered": group.direction * (nominal_mv - lowered_mv)}
+    for shift, move in moves.items():
+        if move < RESOLUTION_MV - ROUNDING_MV:
+            way = "the wrong way" if move < 0 else "less than one step of the bench"
+            raise StudyError(f"{name}: the threshold {shift} by {group.shift_mv} mV moved the "
+                             f"offset from {nominal_mv} mV to "
+                             f"{raised_mv if shift == 'raised' else lowered_mv} mV, {way}")
+    return round((moves["raised"] + moves["lowered"]) / (2 * group.shift_mv), 4)
+
+
+def referral_run(variants, note):
+    shifts = ", ".join(f"{name} {group.shift_mv:g} mV" for name, group in GROUPS.items())
+    nominal = referral_command("nominal", variants["nominal"])
+    return (note + " ".join(nominal) + ", and the same with -D netlists and --out "
+            f"naming each of {', '.join(v for v in variants if v != 'nominal')}, copies of "
+            f"{variants['nominal']} written by benches/resize.py under "
+            f"{project_path(REFERRAL_CELLS)} with the OUTP-side gates of one group shifted by "
+            f"a DC source ({shifts})")
+
+
+def referral(simulate=simulate_referral, root=ROOT, cells=NETLISTS, out=REFERRAL_CELLS, note=""):
+    variants = write_variants(cells, out)
+    for variant, netlists in variants.items():
+        simulate(variant, netlists)
+    offsets = {variant: {corner: offset_of(referral_dir(variant, root), corner)
+                         for corner in CORNERS}
+               for variant in variants}
+    run = referral_run(variants, note)
+    table = {}
+    for corner in CORNERS:
+        nominal = offsets["nominal"][corner]
+        if abs(nominal) > RESOLUTION_MV + ROUNDING_MV:
+            raise StudyError(f"the unshifted amplifier gives {nominal} mV at {corner}, more than "
+                             f"one step of the bench ({RESOLUTION_MV} mV) from balance")
+        table[corner] = {}
+        for name in GROUPS:
+            raised = offsets[f"{name}_raised"][corner]
+            lowered = offsets[f"{name}_lowered"][corner]
+            table[corner][f"{name}_gain"] = referral_gain(name, nominal, raised, lowered)
+            print(f"resize: {corner:8} {name:10} offset {lowered:+8.3f} mV lowered, "
+                  f"{nominal:+8.3f} mV nominal, {raised:+8.3f} mV raised, "
+                  f"gain {table[corner][f'{name}_gain']}")
+        table[corner]["run"] = run
+    return table
+
+
+# ---------------------------------------------------------------------------
 # Record
 # ---------------------------------------------------------------------------
 
@@ -140,7 +342,7 @@ def study_sizing(record):
     other sizes, and only a new study can mend that.
     """
     try:
-        sizing.check_record(record)
+        sizing.check_record(record, offset=False)
         wl_pulse_ns, _ = sizing.wl_pulse_rule(record)
         sae_delay_ns, _ = sizing.sae_delay_rule(record)
         capacitance = sizing.capacitance_rule(record)
@@ -151,13 +353,19 @@ def study_sizing(record):
         "timing": {"precharge_ns": sizing.PRECHARGE_NS, "write_ns": sizing.WRITE_NS,
                    "wl_pulse_ns": wl_pulse_ns, "gwl_window_ns": sizing.GWL_WINDOW_NS,
                    "sae_delay_ns": sae_delay_ns},
+        "predicted": {"swing_mv": sizing.swing_rule(capacitance)},
     }
 
 
-def write_decks(values, out=DECKS):
+# The referral study runs the column's offset bench under its own name
+RENDER = {**{name: benchdecks.DECKS[name] for name in STUDIES},
+          REFERRAL: benchdecks.DECKS["offset"]}
+
+
+def write_decks(values, names=tuple(RENDER), out=DECKS):
     out.mkdir(parents=True, exist_ok=True)
     try:
-        decks = {name: benchdecks.DECKS[name](values) for name in STUDIES}
+        decks = {name: RENDER[name](values) for name in names}
     except benchdecks.BenchError as error:
         raise StudyError(str(error)) from None
     for name, deck in decks.items():
@@ -198,22 +406,53 @@ def collect(rest, simulate=simulate, sims=SIMS, schematic=False, samples=SAMPLES
     return record
 
 
+def partial_record(previous, schematic):
+    """Header, sizes and tables of a run of the referral study alone.
+
+    The segment cells keep the sizes their tables were measured with, and
+    the sense amplifier takes its drawn sizes.
+    """
+    status = previous["record"]["status"]
+    if schematic != (status == "estimate"):
+        raise StudyError(f"the present record is {status!r}, so --only offset "
+                         f"{'cannot' if schematic else 'must'} take --schematic")
+    drawn = sizing.drawn_sizes()
+    sizes = {name: drawn[name] if name in sizing.SENSE_CELLS else previous["sizes"][name]
+             for name in drawn}
+    command = (f'make resize RESIZE_FLAGS="--only offset" on the record of '
+               f'{previous["record"]["date"]}')
+    tables = {name: previous[name] for name in ("capacitance", "discharge", "settle", "write")}
+    return {"command": command, "status": status}, sizes, tables
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="rewrites the characterisation record")
     parser.add_argument("--schematic", action="store_true",
                         help="run on the schematics; the record is then an estimate")
+    parser.add_argument("--only", choices=("offset",),
+                        help="run the referral study alone and keep the other tables")
     args = parser.parse_args(argv)
     try:
-        # The sizes are not checked here, since remaking the record is the mend
-        previous = sizing.read_record(RECORD, drawn={})
-        write_decks(study_sizing(previous))
-        sizes = sizing.drawn_sizes()
-        tables = collect(previous["capacitance"], schematic=args.schematic)
+        # The sizes are not checked here, since remaking the record is the mend.
+        # The offset tables are not read either, as the referral study replaces them.
+        previous = sizing.read_record(RECORD, drawn={}, offset=False)
+        values = study_sizing(previous)
+        if args.only:
+            header, sizes, tables = partial_record(previous, args.schematic)
+            write_decks(values, (REFERRAL,))
+        else:
+            header = {"command": "make resize",
+                      "status": "estimate" if args.schematic else "measured"}
+            write_decks(values)
+            sizes = sizing.drawn_sizes()
+            tables = collect(previous["capacitance"], schematic=args.schematic)
+        note = estimate_note(True) if header["status"] == "estimate" else ""
         record = {
-            "record": {"command": "make resize", "date": datetime.date.today().isoformat(),
-                       "status": "estimate" if args.schematic else "measured"},
+            "record": {"command": header["command"], "date": datetime.date.today().isoformat(),
+                       "status": header["status"]},
             "sizes": sizes,
-            "offset": previous["offset"],
+            "offset": referral(note=note),
+            "offset_beta": dict(OFFSET_BETA),
             **tables,
         }
         sizing.write_record(RECORD, record)

@@ -315,13 +315,15 @@ was found on the way.
   tests/test_latch_pair.py::test_source_lines_leave_metal2_to_the_outputs
   holds SP and SN on Metal3 and their Metal2 to the NMOS column.
 - The offset equation's transconductance ratios were estimates (0.5 for the
-  latch NMOS). A study of the schematic with a threshold step on one device
-  at a time found the latch NMOS referred to the input with a gain of 1.61
-  at ff_hot and 1.18 at tt, so the latch, not the input pair, sets the
-  offset, and the equation predicts 5.2 mV at tt against 7.67 mV measured.
-  That cross-check is a listed miss. The drawn amplifier meets the 8 mV
-  sizing target at tt since SP and SN moved to Metal3, though the
-  equation does not show why.
+  latch NMOS), and it predicted 5.2 mV at tt against 7.67 mV measured. A
+  study of the schematic at the first sizes, with a threshold step on one
+  device at a time, found the latch NMOS referred to the input with a gain
+  of 1.61 at ff_hot and 1.18 at tt. make resize now measures these gains at
+  the drawn sizes with the offset bench on the schematic (README, section
+  "Referral gains"). The latch NMOS gives 0.58 at tt and 0.92 at ff_hot,
+  and the equation predicts 5.62 mV at tt, about a quarter below the
+  extracted amplifier, since the schematic lacks the DP to OUTP coupling.
+  The overdrives of the current-factor term are still estimates.
 - A longer latch (1.12/1.00) raised the ff_hot sigma from 14.5 to 20.3 mV on
   the schematic and did not resolve at ss_cold in the bench's cycle.
   Lowering the tail current and widening the input fingers brought it down.

@@ -51,9 +51,13 @@ def pair_sigma(pair):
     return math.hypot(vt_term, beta_term)
 
 
-def offset_sigma(input_pair, latch=()):
-    total = pair_sigma(input_pair) ** 2
-    for pair, gm_ratio in latch:
-        _check("gm_ratio", gm_ratio, strict=False)
-        total += (gm_ratio * pair_sigma(pair)) ** 2
+def offset_sigma(terms):
+    # each pair's sigma referred to the input by its gain
+    terms = list(terms)
+    if not terms:
+        raise ValueError("offset_sigma needs at least one pair")
+    total = 0.0
+    for pair, gain in terms:
+        _check("gain", gain, strict=False)
+        total += (gain * pair_sigma(pair)) ** 2
     return math.sqrt(total)

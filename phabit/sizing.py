@@ -11,7 +11,7 @@ import tomllib
 from pathlib import Path
 
 from phabit import kit
-from phabit.cells import (bitcell, input_pair, latch_pair, precharge, precharge_gbl,
+from phabit.cells import (bitcell, input_pair, latch_pair, precharge, precharge_gbl, sense_amp,
                           transfer_gate, write_driver)
 from phabit.chargeshare import Pair, gbl_drop, offset_sigma, pair_sigma
 
@@ -35,6 +35,7 @@ STATUSES      = ("measured", "estimate")
 CORNERS       = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CROSSINGS     = ("sf_cold", "sf_hot", "fs_cold", "fs_hot")
 WRITE_CORNERS = ("ss_cold", "sf_cold", "sf_hot")
+OFFSET_CORNER = "tt"
 
 CELLS = {
     "bitcell":       bitcell,
@@ -42,21 +43,30 @@ CELLS = {
     "precharge_gbl": precharge_gbl,
     "transfer_gate": transfer_gate,
     "write_driver":  write_driver,
+    "input_pair":    input_pair,
+    "latch_pair":    latch_pair,
+    "sense_amp":     sense_amp,
 }
+
+# The sense amplifier's sizes belong to the referral study alone
+SENSE_CELLS = ("input_pair", "latch_pair", "sense_amp")
 
 # Record layout
 RECORD_KEYS      = ("command", "date", "status")
 CAPACITANCE_KEYS = ("c_lbl_ff", "c_gbl_segment_ff", "c_gbl_precharge_ff", "c_gbl_driver_ff",
                     "c_gbl_rest_ff")
 CAPACITANCE_TEXT = ("run", "rest")
-OFFSET_KEYS      = ("input_vov_v", "latch_n_gm_ratio", "latch_p_gm_ratio", "latch_vov_v")
+GAIN_KEYS        = ("input_pair_gain", "latch_n_gain", "latch_p_gain")
+BETA_KEYS        = ("input_vov_v", "latch_vov_v")
 STUDIES = {
     "discharge": (CORNERS, ("worst_ns",)),
     "settle":    (CORNERS, ("share_ns", "lbl_precharge_ns", "gbl_precharge_ns")),
     "write":     (WRITE_CORNERS, ("write_ns",)),
+    "offset":    (CORNERS, GAIN_KEYS),
 }
-TABLES = ("record", "sizes", "capacitance", "offset", "discharge", "settle", "write")
-NESTED = ("sizes", "discharge", "settle", "write")
+OFFSET_TABLES = ("offset", "offset_beta")
+TABLES = ("record", "sizes", "capacitance", "offset", "offset_beta", "discharge", "settle", "write")
+NESTED = ("sizes", "offset", "discharge", "settle", "write")
 
 # sizing.json layout
 REQUIRED_FIELDS = {
@@ -137,7 +147,9 @@ def _text(table, key, where):
 # Record
 # ---------------------------------------------------------------------------
 
-def check_record(record):
+def check_record(record, offset=True):
+    # offset=False leaves out the offset tables and the sense amplifier's
+    # sizes, which make resize reads this way because it replaces them.
     header = _table(record, "record", "record")
     for key in RECORD_KEYS:
         _text(header, key, "[record]")
@@ -152,6 +164,8 @@ def check_record(record):
     # sizes
     sizes = _table(record, "sizes", "sizes")
     for name, module in CELLS.items():
+        if name in SENSE_CELLS and not offset:
+            continue
         table = _table(sizes, name, f"sizes.{name}")
         for field in cell_sizes(module.DEFAULT):
             _number(table, field, f"[sizes.{name}]")
@@ -163,14 +177,17 @@ def check_record(record):
     for key in CAPACITANCE_TEXT:
         _text(capacitance, key, "[capacitance]")
 
-    # offset model
-    offset = _table(record, "offset", "offset")
-    for key in OFFSET_KEYS:
-        _number(offset, key, "[offset]")
-    _text(offset, "run", "[offset]")
+    # current-factor term of the offset model
+    if offset:
+        beta = _table(record, "offset_beta", "offset_beta")
+        for key in BETA_KEYS:
+            _number(beta, key, "[offset_beta]")
+        _text(beta, "run", "[offset_beta]")
 
     # corner tables
     for study, (needed, keys) in STUDIES.items():
+        if study == "offset" and not offset:
+            continue
         tables = _table(record, study, study)
         missing = [corner for corner in needed if corner not in tables]
         if missing:
@@ -187,14 +204,17 @@ def check_record(record):
             if study == "discharge":
                 _check_crossings(table, corner, where)
     if header["status"] == "estimate":
-        _check_estimates(record)
+        _check_estimates(record, offset)
 
 
-def _check_estimates(record):
+def _check_estimates(record, offset=True):
     runs = [("[capacitance] run", record["capacitance"]["run"]),
-            ("[capacitance] rest", record["capacitance"]["rest"]),
-            ("[offset] run", record["offset"]["run"])]
+            ("[capacitance] rest", record["capacitance"]["rest"])]
+    if offset:
+        runs.append(("[offset_beta] run", record["offset_beta"]["run"]))
     for study in STUDIES:
+        if study == "offset" and not offset:
+            continue
         runs += [(f"[{study}.{corner}] run", table["run"]) for corner, table in record[study].items()]
     for where, run in runs:
         if not run.startswith("estimate"):
@@ -216,9 +236,11 @@ def _check_crossings(table, corner, where):
                           "with the word line held open longer")
 
 
-def check_sizes(record, drawn=None):
+def check_sizes(record, drawn=None, offset=True):
     drawn = drawn_sizes() if drawn is None else drawn
     for name, fields in drawn.items():
+        if name in SENSE_CELLS and not offset:
+            continue
         recorded = record["sizes"][name]
         for field in sorted(set(fields) | set(recorded)):
             if field not in fields:
@@ -230,7 +252,7 @@ def check_sizes(record, drawn=None):
                                   "other sizes, remake it with make resize")
 
 
-def read_record(path, drawn=None):
+def read_record(path, drawn=None, offset=True):
     path = Path(path)
     try:
         with open(path, "rb") as f:
@@ -242,8 +264,8 @@ def read_record(path, drawn=None):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
         raise SizingError(f"{path}: not valid TOML ({e})") from None
     try:
-        check_record(record)
-        check_sizes(record, drawn)
+        check_record(record, offset)
+        check_sizes(record, drawn, offset)
     except SizingError as e:
         raise SizingError(f"{path}: {e}") from None
     return record
@@ -321,31 +343,38 @@ def sense_sizes():
     }
 
 
+def offset_terms(record, sense, mismatch, corner=OFFSET_CORNER):
+    gains, beta = record["offset"][corner], record["offset_beta"]
+
+    def pair(device, part, vov):
+        return Pair(mismatch[device], sense[part]["width"], sense[part]["length"], beta[vov])
+
+    return (
+        (pair("nmos", "input_pair", "input_vov_v"), gains["input_pair_gain"]),
+        (pair("nmos", "latch_n", "latch_vov_v"), gains["latch_n_gain"]),
+        (pair("pmos", "latch_p", "latch_vov_v"), gains["latch_p_gain"]),
+    )
+
+
 def offset_rule(record, sense, mismatch):
-    # sigma_os^2 = sigma_in^2 + sum (gm_k / gm_in)^2 sigma_k^2, each pair term
-    # falling as 1 / (W * L), so the input pair's least area is found directly.
-    model = record["offset"]
-    latch = [
-        (Pair(mismatch["nmos"], sense["latch_n"]["width"], sense["latch_n"]["length"],
-              model["latch_vov_v"]), model["latch_n_gm_ratio"]),
-        (Pair(mismatch["pmos"], sense["latch_p"]["width"], sense["latch_p"]["length"],
-              model["latch_vov_v"]), model["latch_p_gm_ratio"]),
-    ]
+    # sigma_os^2 = sum (g_k sigma_k)^2 over the input pair and the latch, with
+    # the referral gains g_k measured at tt. The input pair's term falls as
+    # 1 / (W * L), so its least area is found directly.
+    (input_term, input_gain), *latch = offset_terms(record, sense, mismatch)
     target = OFFSET_MV / 1000
-    latch_part = math.sqrt(sum((ratio * pair_sigma(pair)) ** 2 for pair, ratio in latch))
+    latch_part = math.sqrt(sum((gain * pair_sigma(pair)) ** 2 for pair, gain in latch))
     if latch_part >= target:
         raise SizingError(f"the latch alone gives {1000 * latch_part:.2f} mV of offset sigma at "
-                          f"tt against {OFFSET_MV} mV; enlarge the latch pair")
-    unit = Pair(mismatch["nmos"], 1.0, 1.0, model["input_vov_v"])
-    required = pair_sigma(unit) ** 2 / (target ** 2 - latch_part ** 2)
+                          f"{OFFSET_CORNER} against {OFFSET_MV} mV; enlarge the latch pair")
+    unit = dataclasses.replace(input_term, w=1.0, l=1.0)
+    required = (input_gain * pair_sigma(unit)) ** 2 / (target ** 2 - latch_part ** 2)
     pair = sense["input_pair"]
     drawn = pair["width"] * pair["length"]
     if drawn < required - SIZE_TOLERANCE:
         raise SizingError(f"input_pair gate area is drawn at {drawn:.6g} um2 but {required:.6g} "
-                          f"um2 is required (offset sigma at most {OFFSET_MV} mV at tt); "
-                          "widen or lengthen the pair")
-    sigma = offset_sigma(Pair(mismatch["nmos"], pair["width"], pair["length"],
-                              model["input_vov_v"]), latch)
+                          f"um2 is required (offset sigma at most {OFFSET_MV} mV at "
+                          f"{OFFSET_CORNER}); widen or lengthen the pair")
+    sigma = offset_sigma([(input_term, input_gain)] + latch)
     return round_up(required, WIDTH_STEP), round(1000 * sigma, 3)
 
 
@@ -520,7 +549,8 @@ LABELS = {
     "record":      "Record",
     "sizes":       "Device sizes the runs were made with (um)",
     "capacitance": "Capacitance (fF)",
-    "offset":      "Sense-amplifier offset model",
+    "offset":      "Sense-amplifier referral gains, threshold rise on the OUTP side, schematic",
+    "offset_beta": "Overdrives of the offset model's current-factor term",
     "discharge":   "LBL full discharge, word line held open",
     "settle":      "Share and precharge settling after a write",
     "write":       "Write",

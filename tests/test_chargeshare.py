@@ -77,9 +77,18 @@ def test_offset_sigma_one_latch_pair():
     # sqrt(5.5154^2 + (0.5 * 6.2225)^2) mV = 6.3325 mV
     input_pair = Pair(NMOS, w=2.0, l=0.5, vov=0.0)
     latch_pair = Pair(PMOS, w=1.0, l=0.25, vov=0.0)
-    sigma = offset_sigma(input_pair, [(latch_pair, 0.5)])
+    sigma = offset_sigma([(input_pair, 1.0), (latch_pair, 0.5)])
     assert sigma == pytest.approx(6.3325e-3, rel=1e-4)
-    assert offset_sigma(input_pair) == pytest.approx(pair_sigma(input_pair))
+    assert offset_sigma([(input_pair, 1.0)]) == pytest.approx(pair_sigma(input_pair))
+
+
+def test_offset_sigma_scales_each_pair_by_its_gain():
+    # input 5.5154 mV at a gain of 1.0069, latch NMOS sqrt(2) * 3.9 / sqrt(0.5) = 7.8 mV at 0.5833
+    # sqrt(5.5535^2 + 4.5497^2) mV = 7.1793 mV
+    input_pair = Pair(NMOS, w=2.0, l=0.5, vov=0.0)
+    latch_n = Pair(NMOS, w=1.0, l=0.5, vov=0.0)
+    sigma = offset_sigma([(input_pair, 1.0069), (latch_n, 0.5833)])
+    assert sigma == pytest.approx(7.1793e-3, rel=1e-4)
 
 
 # ---------------------------------------------------------------------------
@@ -102,8 +111,20 @@ def test_pair_accepts_zero_vov():
     assert pair_sigma(Pair(NMOS, w=2.0, l=0.5, vov=0.0)) > 0
 
 
-def test_offset_rejects_negative_gm_ratio():
+def test_offset_rejects_negative_gain():
     pair = Pair(NMOS, w=2.0, l=0.5, vov=0.1)
     with pytest.raises(ValueError):
-        offset_sigma(pair, [(pair, -1e-3)])
-    assert offset_sigma(pair, [(pair, 0.0)]) == pytest.approx(pair_sigma(pair))
+        offset_sigma([(pair, 1.0), (pair, -1e-3)])
+    assert offset_sigma([(pair, 1.0), (pair, 0.0)]) == pytest.approx(pair_sigma(pair))
+
+
+@pytest.mark.parametrize("gain", [math.nan, math.inf])
+def test_offset_rejects_gain_that_is_not_finite(gain):
+    pair = Pair(NMOS, w=2.0, l=0.5, vov=0.1)
+    with pytest.raises(ValueError):
+        offset_sigma([(pair, gain)])
+
+
+def test_offset_without_pairs_fails():
+    with pytest.raises(ValueError, match="at least one pair"):
+        offset_sigma([])

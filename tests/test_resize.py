@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import resize  # noqa: E402
-from phabit import sizing  # noqa: E402
+from phabit import benchdecks, sizing  # noqa: E402
 from resize import StudyError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "resize"
@@ -25,8 +25,9 @@ def write_log(folder, **values):
 CAPACITANCE = {"c_lbl_ff": 4.9, "c_lblx_ff": 4.9, "c_gbl_segment_ff": 1.04,
                "c_gbl_precharge_ff": 0.84, "c_gbl_driver_ff": 1.06, "cal_ff": 10.0}
 REST = {"c_gbl_rest_ff": 5.1, "rest": "estimate, sense amplifier not drawn"}
-OFFSET = {"input_vov_v": 0.2, "latch_n_gm_ratio": 0.5, "latch_p_gm_ratio": 0.25,
-          "latch_vov_v": 0.2, "run": "estimate, sense amplifier not built"}
+OFFSET = {corner: {"input_pair_gain": 1.0, "latch_n_gain": 0.58, "latch_p_gain": 0.02,
+                   "run": "signoff sim signoff/studies.toml referral --schematic"}
+          for corner in resize.CORNERS}
 SETTLE = {"share_low_ns": 0.27, "lbl_precharge_ns": 0.20, "gbl_precharge_ns": 0.49, "write_ns": 0.28}
 
 
@@ -182,11 +183,21 @@ def test_study_decks_take_the_record_capacitance(tmp_path):
     c = record["capacitance"]
     assert values["capacitance"]["c_gbl_bench_ff"] == \
         pytest.approx(c["c_gbl_segment_ff"] + c["c_gbl_rest_ff"])
-    resize.write_decks(values, tmp_path)
+    resize.write_decks(values, out=tmp_path)
     assert sorted(p.name for p in tmp_path.iterdir()) == \
-        ["capacitance.sp", "discharge.sp", "segment_study.sp"]
+        ["capacitance.sp", "discharge.sp", "referral.sp", "segment_study.sp"]
     deck = (tmp_path / "segment_study.sp").read_text()
     assert f"cgbl     gbl   0  {values['capacitance']['c_gbl_bench_ff']}f" in deck
+
+
+def test_referral_deck_is_the_offset_bench_at_the_record_swing(tmp_path):
+    record = sizing.read_record(ROOT / "phabit" / "characterisation.toml", drawn={})
+    values = resize.study_sizing(record)
+    resize.write_decks(values, (resize.REFERRAL,), tmp_path)
+    assert [p.name for p in tmp_path.iterdir()] == ["referral.sp"]
+    swing = sizing.swing_rule(sizing.capacitance_rule(record))
+    assert (tmp_path / "referral.sp").read_text() == \
+        benchdecks.render_offset({"predicted": {"swing_mv": swing}})
 
 
 def test_study_decks_without_capacitance_fail():
@@ -203,6 +214,7 @@ def test_collected_record_reads_back(tmp_path):
     record = {"record": {"command": "make resize", "date": "2026-12-24", "status": "measured"},
               "sizes": sizing.drawn_sizes(),
               "offset": OFFSET,
+              "offset_beta": dict(resize.OFFSET_BETA),
               **resize.collect(REST, simulate, tmp_path, samples=sizing.LEAST_SAMPLES)}
     path = tmp_path / "characterisation.toml"
     sizing.write_record(path, record)

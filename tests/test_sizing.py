@@ -37,6 +37,13 @@ def corner_run(study, corner):
     return f"signoff sim signoff/studies.toml {study} --corner {corner}"
 
 
+# Gains at tt that keep the offset hand point round. ff_hot's latch NMOS
+# alone would break the target, so a rule reading it would fail.
+GAINS = {corner: {"input_pair_gain": 1.0, "latch_n_gain": 0.5, "latch_p_gain": 0.25}
+         for corner in sizing.CORNERS}
+GAINS["ff_hot"]["latch_n_gain"] = 2.0
+
+
 def good_record():
     discharge = {"tt": 0.62, "ss_cold": 0.83, "ss_hot": 0.70, "ff_cold": 0.40, "ff_hot": 0.45}
     share = {"tt": 0.41, "ss_cold": 0.874, "ss_hot": 0.62, "ff_cold": 0.30, "ff_hot": 0.32}
@@ -52,10 +59,10 @@ def good_record():
             "run": "signoff sim signoff/studies.toml capacitance --corner tt",
             "rest": "sense-amp input gates and foot wiring",
         },
-        "offset": {
-            "input_vov_v": 0.2, "latch_n_gm_ratio": 0.5, "latch_p_gm_ratio": 0.25,
-            "latch_vov_v": 0.2, "run": "estimate, sense amplifier not built",
-        },
+        "offset": {corner: dict(gains, run=corner_run("referral", corner) + " --schematic")
+                   for corner, gains in GAINS.items()},
+        "offset_beta": {"input_vov_v": 0.2, "latch_vov_v": 0.2,
+                        "run": "estimate, not measured by make resize"},
         "discharge": {corner: {"samples": 100, "crossed": 100, "worst_ns": worst,
                                "run": corner_run("discharge", corner) + " --samples 100"}
                       for corner, worst in discharge.items()},
@@ -154,19 +161,37 @@ def test_input_pair_area_at_the_limit(offset, passes):
             sizing.size(good_record(), sense=sense)
 
 
-@pytest.mark.parametrize("ratio, passes", [(1.001, False), (0.999, True)],
-                         ids=["above", "below"])
-def test_latch_alone_at_the_target(ratio, passes):
-    # a ratio of 1.0 would put the latch NMOS alone at 8 mV, leaving nothing for the pair
+def test_offset_hand_point_with_an_input_gain(tmp_path):
+    # input pair 1.25^2 * 2 * 16 mV2 um2 / (64 - 17) mV2 = 1.063830 um2, 1.064 rounded up
+    # predicted sqrt(1.25^2 * 32 / 1.2 + 17) = 7.659 mV
     record = good_record()
-    record["offset"].update(latch_n_gm_ratio=ratio, latch_p_gm_ratio=1e-9)
+    record["offset"]["tt"]["input_pair_gain"] = 1.25
+    result = sized(tmp_path, record)
+    assert result["required"]["input_pair"] == {"gate_area_um2": 1.064}
+    assert result["predicted"]["offset_sigma_mv"] == 7.659
+
+
+@pytest.mark.parametrize("gain, passes", [(1.001, False), (0.999, True)],
+                         ids=["above", "below"])
+def test_latch_alone_at_the_target(gain, passes):
+    # a gain of 1.0 would put the latch NMOS alone at 8 mV, leaving nothing for the pair
+    record = good_record()
+    record["offset"]["tt"].update(latch_n_gain=gain, latch_p_gain=1e-9)
     sense = copy.deepcopy(SENSE)
     sense["input_pair"] = {"width": 1000.0, "length": 10.0}
     if passes:
         sizing.size(record, sense=sense)
     else:
-        with pytest.raises(SizingError, match="the latch alone gives 8.01 mV"):
+        with pytest.raises(SizingError, match="the latch alone gives 8.01 mV of offset sigma at tt"):
             sizing.size(record, sense=sense)
+
+
+def test_offset_rule_reads_the_tt_gains_alone():
+    record = good_record()
+    base = sizing.offset_rule(record, SENSE, MISMATCH)
+    for corner in ("ss_cold", "ss_hot", "ff_cold"):
+        record["offset"][corner].update(input_pair_gain=3.0, latch_n_gain=1.5)
+    assert sizing.offset_rule(record, SENSE, MISMATCH) == base
 
 
 def test_offset_rule_uses_the_kit_coefficients():
@@ -337,6 +362,9 @@ def test_more_crossed_than_run_fails(tmp_path):
     ("bitcell", "access_length", 0.13),
     ("precharge_gbl", "width", 1.0 - 2e-9),
     ("write_driver", "length", 0.15),
+    ("input_pair", "finger_width", 0.92),
+    ("latch_pair", "n_width", 1.12),
+    ("sense_amp", "tail_finger", 1.0),
 ])
 def test_other_sizes_fail(tmp_path, cell, field, value):
     record = good_record()
@@ -379,11 +407,24 @@ def test_non_numeric_text_fails(tmp_path):
     ("capacitance", "c_gbl_segment_ff", math.inf, "not finite"),
     ("capacitance", "c_gbl_driver_ff", True, "cannot be written"),
     ("capacitance", "run", 3, "is not a non-empty string"),
-    ("offset", "input_vov_v", -0.2, "not a positive finite number"),
-], ids=["negative", "zero", "infinite", "bool", "run_number", "offset_negative"])
+    ("offset_beta", "input_vov_v", -0.2, "not a positive finite number"),
+], ids=["negative", "zero", "infinite", "bool", "run_number", "overdrive_negative"])
 def test_bad_values_fail(tmp_path, table, key, value, message):
     record = good_record()
     record[table][key] = value
+    with pytest.raises(SizingError, match=message):
+        sizing.read_record(written(tmp_path, record))
+
+
+@pytest.mark.parametrize("corner, key, value, message", [
+    ("tt", "latch_n_gain", -0.58, r"\[offset.tt\] latch_n_gain = -0.58 is not a positive"),
+    ("ss_cold", "latch_p_gain", 0.0, r"\[offset.ss_cold\] latch_p_gain = 0.0 is not a positive"),
+    ("ff_hot", "input_pair_gain", "1.0", r"\[offset.ff_hot\] input_pair_gain = '1.0' is not a num"),
+    ("tt", "run", "", r"\[offset.tt\] run = '' is not a non-empty string"),
+], ids=["negative", "zero", "string", "no_run"])
+def test_bad_gains_fail(tmp_path, corner, key, value, message):
+    record = good_record()
+    record["offset"][corner][key] = value
     with pytest.raises(SizingError, match=message):
         sizing.read_record(written(tmp_path, record))
 
@@ -412,8 +453,13 @@ def test_bad_values_in_text_fail(tmp_path, text, message):
     (("settle", "ff_hot", "gbl_precharge_ns"), r"\[settle.ff_hot\] lacks gbl_precharge_ns"),
     (("write", "sf_hot", "run"), r"\[write.sf_hot\] lacks run"),
     (("offset",), r"lacks \[offset\]"),
-    (("offset", "latch_n_gm_ratio"), r"\[offset\] lacks latch_n_gm_ratio"),
-    (("offset", "run"), r"\[offset\] lacks run"),
+    (("offset", "ff_hot"), r"\[offset\] lacks the corner\(s\) ff_hot"),
+    (("offset", "tt", "latch_n_gain"), r"\[offset.tt\] lacks latch_n_gain"),
+    (("offset", "ss_hot", "run"), r"\[offset.ss_hot\] lacks run"),
+    (("offset_beta",), r"lacks \[offset_beta\]"),
+    (("offset_beta", "latch_vov_v"), r"\[offset_beta\] lacks latch_vov_v"),
+    (("offset_beta", "run"), r"\[offset_beta\] lacks run"),
+    (("sizes", "latch_pair"), r"lacks \[sizes.latch_pair\]"),
 ], ids=lambda value: ".".join(value) if isinstance(value, tuple) else None)
 def test_missing_key_fails(tmp_path, remove, message):
     record = good_record()
@@ -599,7 +645,7 @@ def test_committed_record_is_what_the_writer_gives(tmp_path):
 def test_estimate_run_that_does_not_say_so_fails(tmp_path):
     record = good_record()
     record["record"]["status"] = "estimate"
-    for study in ("discharge", "settle", "write"):
+    for study in ("discharge", "settle", "write", "offset"):
         for table in record[study].values():
             table["run"] = "estimate from C * VDD / I"
     record["capacitance"].update(run="estimate of wire", rest="estimate of the rest")
@@ -607,3 +653,40 @@ def test_estimate_run_that_does_not_say_so_fails(tmp_path):
     record["write"]["sf_hot"]["run"] = corner_run("write_study", "sf_hot")
     with pytest.raises(SizingError, match=r"\[write.sf_hot\] run .* does not say it is an estimate"):
         sizing.read_record(written(tmp_path, record))
+
+
+def test_estimate_gains_that_do_not_say_so_fail(tmp_path):
+    record = good_record()
+    record["record"]["status"] = "estimate"
+    for study in ("discharge", "settle", "write"):
+        for table in record[study].values():
+            table["run"] = "estimate from C * VDD / I"
+    record["capacitance"].update(run="estimate of wire", rest="estimate of the rest")
+    with pytest.raises(SizingError, match=r"\[offset.tt\] run .* does not say it is an estimate"):
+        sizing.read_record(written(tmp_path, record))
+
+
+# ---------------------------------------------------------------------------
+# Record without its offset part, as make resize --only offset reads it
+# ---------------------------------------------------------------------------
+
+def without_offset(record):
+    for name in sizing.OFFSET_TABLES:
+        del record[name]
+    for name in sizing.SENSE_CELLS:
+        del record["sizes"][name]
+    return record
+
+
+def test_record_without_offset_part_reads_for_resize(tmp_path):
+    path = written(tmp_path, without_offset(good_record()))
+    sizing.read_record(path, offset=False)
+    with pytest.raises(SizingError, match=r"lacks \[sizes.input_pair\]"):
+        sizing.read_record(path)
+
+
+def test_record_without_offset_part_still_checks_the_rest(tmp_path):
+    record = without_offset(good_record())
+    del record["settle"]["ss_hot"]
+    with pytest.raises(SizingError, match=r"\[settle\] lacks the corner\(s\) ss_hot"):
+        sizing.read_record(written(tmp_path, record), offset=False)

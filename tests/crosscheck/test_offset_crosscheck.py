@@ -42,16 +42,12 @@ def test_deck_and_post_find_the_same_offset(check_log):
 
 
 # The offset equation of phabit/sizing.py against the signoff run's 40
-# samples at tt. Its transconductance ratios are estimates, and a study of
-# the schematic found the latch NMOS referred to the input with a gain near
-# 1.2 at tt against the estimate's 0.5, so the prediction lies about half
-# below the run. The case stays in as a listed miss until the record's
-# offset model is measured.
+# samples at tt. Its referral gains are measured on the schematic, without
+# the wiring that couples DP to OUTP across each latch NMOS, so the
+# prediction lies about a quarter below the extracted run.
 SIGMA_TOLERANCE = 0.30
 
 
-@pytest.mark.xfail(strict=True, reason="the offset model's transconductance ratios are estimates "
-                                       "that put the latch terms too low")
 def test_predicted_sigma_follows_the_run():
     predicted = sizing.load(ROOT / "build" / "sizing.json")["predicted"]["offset_sigma_mv"]
     measured = signed_off(VALUES, "sa_offset_sigma", "mV", where="tt, sigma of 40 samples")

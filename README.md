@@ -68,9 +68,32 @@ The segment stacks, from the bottom, the transfer gate, the precharge trio and 8
 
 ### Sizing and the characterisation record
 
-phabit/sizing.py sizes the transfer gate, both precharge trios and the write driver and derives the control timing from phabit/characterisation.toml, and writes build/sizing.json, which the templates, generators and benches read. It does arithmetic only. The record is written by `make resize`, outside CI, in about 15 minutes on 6 cores. It holds the capacitance totals of the extracted segment, the LBL full-discharge time at the five corners over 100 mismatch samples with the word line held open for 3 ns, and the share, precharge and write times of the settle study at the five corners and the four crossings. The rest of the global line below the segments (5.1 fF, the sense amplifier's input gates and foot wiring) is still an estimate.
+phabit/sizing.py sizes the transfer gate, both precharge trios and the write driver and derives the control timing from phabit/characterisation.toml, and writes build/sizing.json, which the templates, generators and benches read. It does arithmetic only. The record is written by `make resize`, outside CI, in about 15 minutes on 6 cores. It holds the capacitance totals of the extracted segment, the LBL full-discharge time at the five corners over 100 mismatch samples with the word line held open for 3 ns, and the share, precharge and write times of the settle study at the five corners and the four crossings. The rest of the global line below the segments (5.1 fF, the sense amplifier's input gates and foot wiring) is still an estimate. The record also holds the referral gains of the sense amplifier, described below.
 
 The record of 2026-12-24 (make resize on this machine) gave the following values. C_LBL is 11.06 fF, and one segment adds 7.77 fF to GBL, the global trio 1.69 fF and the write driver 1.86 fF, so that C_GBL of a two-segment column is 24.18 fF and the predicted swing is 282.4 mV. The slowest corner is ss_cold for every rule. The worst discharge was 0.744 ns at ss_cold, which sets a word-line pulse of 0.93 ns, and the share settled to 2% in 0.855 ns at ss_cold, which sets the SAE delay at 0.86 ns. A first record with 0.6 um pass devices gave a share of 1.80 ns at ss_cold against the 1.0 ns GWL window, and the pass devices were widened to 1.3 um, of which the rule asks for 1.112 um.
+
+### Referral gains
+
+The offset equation needs the gain with which a threshold step on each pair of the sense amplifier reaches the input. benches/resize.py measures it with the column's offset bench on the schematic, without mismatch, at the five corners. For each group it writes two copies of build/netlists under build/referral, in which the gates of the group's devices on the OUTP side are fed through a DC source that stands for a rise or a fall of their threshold magnitude. The groups are the input fingers on INP, the latch NMOS that pulls OUTP down and the latch PMOS that pulls it up. The NMOS groups are shifted by 9 mV and the latch PMOS by 50 mV, since 30 mV moved the offset by only 0.6 mV at tt.
+
+The gain is the difference of the two offsets over twice the shift, counted positive in the direction that a threshold rise should move the offset. That is upward for the two NMOS groups, whose rise slows the fall of OUTP, and downward for the latch PMOS, whose rise weakens the pull-up of OUTP. The study stops without writing the record when a run fails, when the unshifted amplifier lies more than 0.125 mV (one step of the bench) from zero, or when either shift moves the offset the wrong way or by less than one step. `make resize RESIZE_FLAGS="--only offset" RESIZE_JOBS=3` runs this study alone, 35 runs in about two minutes, and keeps the other tables of the record.
+
+The record of 2026-12-24 holds the following gains.
+
+| Group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Input fingers on INP | 1.000 | 1.000 | 1.000 | 1.000 | 1.007 |
+| Latch NMOS on OUTP | 0.583 | 0.354 | 0.639 | 0.576 | 0.917 |
+| Latch PMOS on OUTP | 0.020 | 0.008 | 0.028 | 0.015 | 0.058 |
+
+The input fingers give 1 by construction, since INP drives nothing else, so their runs check the method. The latch PMOS at ss_cold moved the offset by 0.375 mV each way, three steps of the bench, so that gain is coarse. The latch NMOS gains lie well below the 1.18 at tt of the earlier study (doc/offset_study.md), which was run before the tail was halved and the input fingers widened. The current-factor term of each pair still rests on estimated overdrives of 0.2 V, held in the record's [offset_beta], and adds less than 1% to the predicted sigma.
+
+With these gains the equation predicts the sigma below, set against the extracted amplifier's 40 samples (section "Wiring after extraction" of doc/offset_study.md; tt was run again on this record and gave 7.67 mV). It is 21 to 28% low at every corner.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Predicted sigma (mV) | 5.62 | 4.27 | 5.98 | 5.57 | 7.92 |
+| Extracted, 40 samples (mV) | 7.67 | 5.75 | 8.29 | 7.02 | 10.76 |
 
 ### Segment bench
 
@@ -88,7 +111,7 @@ A discharge above 100% means that the falling word line pulled the line below VS
 
 ### Sense-amplifier parts
 
-The input pair stacks two vertical diffusion strips, read from the bottom as dummy, A, B, B, A, dummy and dummy, B, A, A, B, dummy, so the two devices share one centroid. The upper strip and its wiring are the lower one turned through 180 degrees, and at 0.75 um fingers the extraction gave equal wiring on both sides (3.82 fF on each drain, 3.06 fF on each gate). The latch pair is drawn as two mirrored halves. Its two cross-coupling links both cross the centre line and cannot be exact mirror images, which is listed as a miss. sizing.py checks the input pair by the offset equation against a target of 8 mV at tt. With the kit's mismatch coefficients and the record's offset model, whose transconductance ratios are still estimates, it asks for 0.654 um2 of gate a device and predicts 5.2 mV for the drawn 2.94 um2. The signoff sim of the extracted amplifier measured 7.67 mV at tt (below the 8 mV target), so the model is too hopeful by about a third, which is listed as a miss.
+The input pair stacks two vertical diffusion strips, read from the bottom as dummy, A, B, B, A, dummy and dummy, B, A, A, B, dummy, so the two devices share one centroid. The upper strip and its wiring are the lower one turned through 180 degrees, and at 0.75 um fingers the extraction gave equal wiring on both sides (3.82 fF on each drain, 3.06 fF on each gate). The latch pair is drawn as two mirrored halves. Its two cross-coupling links both cross the centre line and cannot be exact mirror images, which is listed as a miss. sizing.py checks the input pair by the offset equation against a target of 8 mV at tt. The equation refers the threshold mismatch of each pair to the input with the referral gains that make resize measures on the schematic (section "Referral gains" below). With the kit's mismatch coefficients it asks for 0.720 um2 of gate a device and predicts 5.62 mV for the drawn 2.94 um2. The signoff sim of the extracted amplifier measured 7.67 mV at tt (below the 8 mV target), so the prediction is about a quarter low, inside the 30% that the cross-check allows. The schematic does not hold the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (doc/offset_study.md).
 
 The sense amplifier is a StrongARM latch two column pitches wide, so that two amplifiers stacked in y can serve two columns. From the bottom it holds the output inverters' NMOS, an n ring round the inverter PMOS, the four reset PMOS and the latch pair, then the tail and the input pair, with one p ring round everything. INP and INN are Metal4 ports at one column's GBL and GBLX positions. A study of the schematic with a threshold step on one device at a time found the latch NMOS referred to the input with a gain of 1.61 at ff_hot, 1.18 at tt and 0.76 at ss_cold, against 1.0 for the input pair and below 0.2 for every other device. The offset was cut by lowering the tail current (tail fingers 1.0 to 0.5 um) and widening the input fingers (0.75 to 1.84 um), and the reset PMOS were widened to 1.0 um so that DP and DN are reset in time. After extraction the offset sigma at tt was 10.57 mV against 6.09 mV for the schematic over 40 samples each. The wiring capacitance between DP and OUTP (and DN and OUTN), 2.6 fF, from the SP and OUTP lines running side by side on Metal2 through the latch pair, made most of that difference. In a capacitance-only extraction of the amplifier, which gave 9.85 mV at tt, taking out only that coupling gave 6.59 mV and taking out all wiring capacitance 6.58 mV. SP and SN now run on Metal3 through the latch pair and past it in the amplifier, which cut the coupling to 0.96 fF and the sigma at tt to 7.67 mV (doc/offset_study.md, section "Wiring after extraction").
 
@@ -155,6 +178,9 @@ The coarse ramp alone costs more than the budget at every setting tried that kee
 | capacitance | 1 | 12.8 |
 | discharge | 500 (5 corners, 100 mismatch samples) | 3.9 |
 | segment_study | 9 | 24.1 |
+| referral (schematic, no mismatch) | 35 (5 corners, 7 netlists) | 8.6 to 8.9 |
 | discharge_check (cross-check, DC) | 1 in the cross-checks | 0.15 |
+
+The referral runs were timed on the raised latch NMOS decks at tt and ff_hot of the record's run, one at a time, while other jobs shared the machine (load about 5 on 8 cores), so those two figures may be high.
 
 The whole signoff run (DRC, LVS and extraction of twelve cells, seven benches, and the faults check, which runs the offset rows again on a clean copy and on the half-width copy) took 716 s of wall time and 3,707 s of user CPU time on 8 cores in .ci/run on a clean clone on 2026-12-24 (the faults check 481 s of it), most of it in the 600 offset runs. CI prints both figures after each signoff run. The cross-checks took 45 s in the same run.

@@ -30,6 +30,8 @@ A DC source of +10 mV and then -10 mV was put in series with the gates of one si
 
 Every nominal run gave an offset of 0.0 mV. The latch NMOS refers to the input with a gain above one at tt and ff_hot, not 0.5 as phabit/sizing.py assumes. Its threshold sits directly in series with DP and DN once it turns on. The input pair amplifies DP - DN by only about 1 / 1.6 before that happens, because the tail current is large and the input pair runs at a high overdrive. The gain is worst at ff_hot, where the NMOS threshold is lowest.
 
+These gains belong to the baseline sizes. make resize now measures the gains of the drawn amplifier in the same way (README, section "Referral gains"), and after variant L the latch NMOS gives 0.58 at tt and 0.92 at ff_hot.
+
 With the kit's coefficients (NMOS 3.9 mV um, PMOS 2.2 mV um), the baseline pair sigmas of threshold difference are 5.0 mV for the input pair, 7.8 mV for the latch NMOS and 4.4 mV for the latch PMOS. Weighted by the gains, these give 13.5 mV at ff_hot, of which 12.5 mV comes from the latch NMOS. The remainder of the 16.1 mV measured probably comes, though this was not measured, from the kit's mobility, width and length mismatch (factuo, dw and dl in sg13g2_moslv_mismatch.lib), which phabit/kit.py does not read. The dw and dl terms are absolute, 4 nm and 2 nm, so they do not shrink with area.
 
 ## Variants
