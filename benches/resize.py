@@ -177,13 +177,18 @@ class Group:
 
 
 # The input fingers give exactly 1, since INP drives nothing else. Their
-# 9 mV keeps the offset off the coarse ramp's 4 mV grid, where an earlier
-# bench lost fine trips. The latch PMOS moved the offset by only 0.6 mV at
-# tt with 30 mV, and its 30 mV run at ss_cold stopped near balance on a
-# time step too small, so it takes 50 mV.
+# 9 mV puts that offset midway between two strobes of the 2 mV medium
+# ramp, off the grid on which the earlier single-ramp bench lost fine
+# trips. The latch NMOS takes 12 mV: at 9 mV its raised run at ss_cold
+# lost the falling fine trip, whose first strobe at 3.75 mV went low while
+# the rising trip was 3.25 mV, a scatter of the decision near balance at
+# ss_cold that a ramp started 1 mV higher did not show. On the single-ramp
+# bench the latch PMOS moved the offset by only 0.6 mV at tt with 30 mV,
+# and its 30 mV run at ss_cold stopped near balance on a time step too
+# small, so it takes 50 mV.
 GROUPS = {
     "input_pair": Group("input_pair", r"xa\d+", "sg13_lv_nmos", input_pair.FINGERS, 1, 9.0),
-    "latch_n":    Group("latch_pair", r"xn_p_\d+", "sg13_lv_nmos", 2, 1, 9.0),
+    "latch_n":    Group("latch_pair", r"xn_p_\d+", "sg13_lv_nmos", 2, 1, 12.0),
     "latch_p":    Group("latch_pair", r"xp_p_\d+", "sg13_lv_pmos", 2, -1, 50.0),
 }
 

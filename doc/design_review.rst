@@ -36,10 +36,12 @@ row of signoff/pending that stands for it meanwhile.
        the charge-share equation predicts from the record (282.4 mV).
        benches/nmos_gate_study.py runs the segment bench on the schematics
        with and without the pass PMOS devices. Its run of 2026-12-24 gave
-       261.4 and 261.5 mV of swing (reading a 1 and a 0) at ss_cold and
-       254.5 and 254.3 mV at ff_hot with the CMOS gate, against 107.2 and
-       107.2 mV and 155.0 and 154.9 mV with the NMOS devices alone, 62% and
-       45% below the prediction.
+       261.1 mV of swing (reading a 1 and a 0) at tt, 261.4 and 261.5 mV
+       at ss_cold and 254.5 and 254.3 mV at ff_hot with the CMOS gate,
+       against 136.1 mV at tt, 107.2 mV at ss_cold and 155.0 and 154.9 mV
+       at ff_hot with the NMOS devices alone, 52% below the prediction at
+       tt, where the cross-check reads it, and 62% and 45% below it at the
+       other two corners.
    * - R2
      - Halving one input device moves the mean offset by tens of millivolts
        while sigma grows by about a fifth, so sa_offset_sigma still passes
@@ -85,19 +87,23 @@ row of signoff/pending that stands for it meanwhile.
        trips on the faulty one, so the run is void and the fault is not
        caught.
      - high
-     - A coarse ramp of 4 mV a cycle over plus and minus 250 mV, then a
-       fine ramp of 0.25 mV a cycle about the coarse trip in both
-       directions. A sample that never trips prints 250 mV with its sign.
+     - The ramp runs in three resolutions (architecture, section 5): a
+       coarse ramp of 16 mV a cycle from -128 mV, a medium ramp of 2 mV a
+       cycle across the coarse step that tripped, and fine ramps of 0.25 mV
+       a cycle up and down about the medium trip. A sample with no coarse
+       trip within plus and minus 128 mV prints 250 mV with its sign. The
+       first version, a 4 mV coarse ramp over plus and minus 250 mV, took
+       about 95 strobes a run; the three resolutions take 23 to 35.
      - benches/offset.sp.j2 and phabit/offset.py, with tests/test_offset.py
-       (trips in both directions, a ramp with no trip printing 250 mV with
-       its sign, trips on the first and last strobe, a garbled or missing
-       run). tests/crosscheck/test_offset_crosscheck.py strobes one sample
-       2 mV either side of its found offset.
+       (each stage's trip from printed strobes, a coarse ramp with no trip
+       printing 250 mV with its sign, trips on the second and last strobe,
+       a garbled or missing run). tests/crosscheck/test_offset_crosscheck.py
+       strobes one sample 2 mV either side of its found offset.
        tests/test_benchdecks.py::test_offset_decision_node_stays_far_from_zero
        holds the decision node away from 0 V, where runs near balance
-       stopped on "timestep too small". The rows sa_offset_sigma and
-       sa_offset_3sigma were met at the five corners over 40 samples in
-       the run of 2026-12-24 (README, section 4).
+       stopped on "timestep too small". The faults check caught
+       sa_input_half_width at every corner in the run of 2026-12-24
+       (README, section 4).
    * - R6
      - Reading a 0 in segment 0 and a 1 in segment 1 never passes a
        discharged line through segment 0's GBLX gate or segment 1's GBL
@@ -223,6 +229,74 @@ row of signoff/pending that stands for it meanwhile.
        and -1 for a stored 0, tested with offsets of both signs.
      - Step 6: the read bench and its post-processing tests. Not built yet
        (column:spec:swing_margin_min, whose reason states the rule).
+   * - R15
+     - The extracted segment bench costs 7.8 s a run, so a read bench built
+       the same way on the column would cost about 35 s, and 603 runs about
+       21,000 CPU seconds, past CI's time on 2 cores. Rows without named
+       corners run at all five corners, so the conventional and vddmin
+       stretch rows are 200 runs each.
+     - medium
+     - The budget table counts 200 runs for those rows and holds the whole
+       run to about 11,500 CPU seconds, and the read step starts by timing a
+       stand-in on the extracted column before the bench is written.
+     - Step 6: the read bench, its stand-in and its costed line in the
+       README. Not built yet (cells:column, column:spec:gbl_swing_min).
+   * - R16
+     - The record's C_LBL and C_GBL come from charge integration and include
+       junctions and gates, while a sum of an extracted netlist's
+       capacitors holds wiring only, so make predict would fail a healthy
+       column or hide a change of device load.
+     - medium
+     - make predict runs the capacitance study on the extracted column in
+       the read state, with the amplifier in reset, and compares those
+       totals with the record.
+     - Step 5: make predict. Not built yet (cells:column, study:sizing,
+       whose reason says that make predict waits for the column).
+   * - R17
+     - The second column of a pair runs its global pair about 30 um further
+       over the first column's amplifier, about 3 fF more on C_GBL, which
+       lowers the swing by about 20 mV at ss_cold, and the first amplifier
+       carries a foreign pair over its internal nodes.
+     - high
+     - Every column runs its pair the full height of both amplifier levels,
+       every amplifier carries the neighbour's pair as a feedthrough, driven
+       by the read bench and held by the offset bench, and make predict
+       holds C_GBL of the two placements within 2%.
+     - Step 5: the column with both placements. Not built yet
+       (cells:column).
+   * - R18
+     - With one reset device removed, the falling fine ramp tripped on its
+       first strobe in every run, so every run ended in an error, the rows
+       read "not measured", and the faults check would count such a fault
+       as not caught.
+     - high
+     - Every stage that cannot place its trip (no trip, or a trip on its
+       first strobe) prints an offset and a hysteresis of 250 mV with the
+       coarse trip's sign and says why in the log. The falling fine ramp
+       starts two fine steps above the rising trip. The project row
+       sa_hysteresis holds the rising trip less the falling one at most
+       1 mV at every corner over 40 samples. Each ramp is led by an
+       uncounted strobe one coarse step outside its first input, since a
+       strobe led at the first input lost a falling ramp at ss_cold in 1 of
+       200 runs.
+     - tests/test_offset.py (an unplaced trip at each stage, its sign, a
+       hysteresis just past 1 mV, a rising trip below and above the falling
+       one, a memory near the falling ramp's end) and
+       tests/test_benchdecks.py (the leading strobe's place and the opening
+       of the decision). The row sa_hysteresis was met at every corner in
+       the run of 2026-12-24 (README, section 4). A removed reset device was
+       run as a probe only (README, section 4); it is not a planted fault.
+   * - R19
+     - The record holds discharge and share times at 0.9 V only, so a step
+       at 0.6 V reads with timing sized for 0.9 V, still decides right on
+       a partly discharged LBL, and counts as a pass.
+     - medium
+     - make resize measures the studies from 0.5 V to 0.9 V in 0.1 V steps,
+       sizing.py interpolates only between measured supplies, and a step
+       passes only when the decision, the 95% discharge, the 100 mV swing
+       and the 40 mV margin all hold.
+     - Step 9: VDDmin. Not built yet. vddmin is a stretch row, which fails
+       nothing, so no pending row stands for it.
 
 2. Bitcell
 ----------
@@ -305,8 +379,9 @@ misread, and takes any text on a metal as a port.
 ------------------
 
 The offset rows are met after extraction, with 10.76 mV of sigma and
-33.6 mV for mean plus 3 sigma at ff_hot, the worst corner. The following
-was found on the way.
+33.6 mV for mean plus 3 sigma at ff_hot, the worst corner, and the
+project row sa_hysteresis is met with at most 0.75 mV between the rising
+and falling fine trips. The following was found on the way.
 
 - After extraction the sigma was 10.57 mV at tt and 13.32 mV at ff_hot,
   against 6.09 and 8.67 mV for the schematic. The wiring capacitance of
@@ -341,13 +416,33 @@ was found on the way.
   thresholds.
 - With 1 ns of reset the extracted amplifier kept its last decision for
   several millivolts at ss_cold, so fine ramps tripped on their first
-  strobe. The bench resets for 2 ns and centres its fine ramps on the middle
-  of the coarse step that tripped.
-- The offset bench costs 7.1 to 8.1 CPU seconds a run against its budget of
-  3 (one run a corner, one thread, 2026-12-24). About 95 strobes a run, 62
-  of them in the coarse ramp, set that cost: the coarse ramp alone took 4.3
-  to 5.1 s, no setting tried brought a whole run down to 3 s, and the
-  cheaper ones lost runs on "timestep too small" or missed trips (README,
-  section 5).
-  The budget is not met, and meeting it needs fewer strobes, that is, a
-  change to the ramp plan.
+  strobe. The bench resets for 2 ns.
+- The single 4 mV coarse ramp cost 6.8 to 8.5 CPU seconds a run against
+  the budget of 3, about 95 strobes a run, and no solver setting tried
+  brought it within budget. The ramp in three resolutions takes 23 to 35
+  strobes and gave the same offsets within 0.125 mV on 8 samples at each
+  corner (Sense amplifier offset study, section "Three resolutions"). Its
+  cost a run is in README, section 5.
+- A strobe straight from the operating point finds the tail node near
+  0.74 V rather than the 0.49 V that an evaluation leaves, and at tt its
+  trip moved by more than 0.9 mV; the latch carries part of that decision
+  into the next strobe. With the leading strobe at the ramp's first input,
+  a falling fine ramp, which starts 0.5 mV above its trip, went low on its
+  first counted strobe at ss_cold (1 of 200 runs). The leading strobe now
+  sits one coarse step outside the first input, on the side the ramp
+  starts from. In an earlier trial of the deck, a falling ramp at ss_cold
+  (sample 5) stopped on the low decision that the leading strobe had left
+  on the outputs, since the deck read the decision from the end of the
+  first period; it now reads it only after the first reset. The first-strobe
+  failures of the earlier study (Sense amplifier offset study,
+  section "Variants", "a history effect") fit the first of these
+  mechanisms, but they were not run again on the present bench.
+- The referral study found the decision near balance at ss_cold to
+  depend by about 0.5 mV on the strobes before it: with the latch NMOS
+  gates shifted by 9 mV the falling fine ramp, started 0.5 mV above the
+  rising trip, went low on its first strobe, and started 1 mV and 2 mV
+  above it placed its trip 0 mV and 0.5 mV above the rising one. The plan's
+  falling ramp places a falling trip at most 0.25 mV above the rising one,
+  so such a sample prints 250 mV and fails its rows. This errs towards
+  failing and is not mended (Sense amplifier offset study, section "Three
+  resolutions").

@@ -22,8 +22,8 @@ LOG   = CASES / "latch_n_raised" / "tt" / "run.log"
 # ---------------------------------------------------------------------------
 
 def test_latch_nmos_gain_hand_case():
-    # (5.375 + 5.125) mV / (2 * 9 mV) = 0.5833
-    assert resize.referral_gain("latch_n", 0.0, 5.375, -5.125) == 0.5833
+    # (7.125 + 6.875) mV / (2 * 12 mV) = 0.5833
+    assert resize.referral_gain("latch_n", 0.0, 7.125, -6.875) == 0.5833
 
 
 def test_latch_pmos_gain_counts_a_fall_as_positive():
@@ -74,7 +74,7 @@ def copy_log(tmp_path, text):
 
 
 def test_printed_run_read():
-    assert resize.offset_of(CASES / "latch_n_raised", "tt") == 5.375
+    assert resize.offset_of(CASES / "latch_n_raised", "tt") == 7.125
 
 
 def test_missing_run_log_fails(tmp_path):
@@ -120,8 +120,8 @@ def test_latch_nmos_gates_shifted_down_for_a_threshold_rise():
     lines = shifted.splitlines()
     assert [line.split()[2] for line in lines if line.startswith("xn_p_") and "dummy" not in line] \
         == ["OUTN_shifted", "OUTN_shifted"]
-    assert "vshift OUTN_shifted OUTN dc -0.009" in lines
-    assert lines.index("vshift OUTN_shifted OUTN dc -0.009") == lines.index(".ends") - 1
+    assert "vshift OUTN_shifted OUTN dc -0.012" in lines
+    assert lines.index("vshift OUTN_shifted OUTN dc -0.012") == lines.index(".ends") - 1
     untouched = [line for line in text.splitlines() if not line.startswith(("xn_p_1", "xn_p_2"))]
     assert [line for line in lines if "shifted" not in line] == untouched
 
@@ -183,7 +183,7 @@ def test_variants_without_schematics_fail(tmp_path):
 # analysis reads, so these cases do not hang on the ramp plan.
 
 OFFSETS = {"nominal": 0.0, "input_pair_raised": 9.0, "input_pair_lowered": -9.0,
-           "latch_n_raised": 5.375, "latch_n_lowered": -5.125,
+           "latch_n_raised": 7.125, "latch_n_lowered": -6.875,
            "latch_p_raised": -0.875, "latch_p_lowered": 1.125}
 
 

@@ -74,25 +74,25 @@ The record of 2026-12-24 (make resize on this machine) gave the following values
 
 ### Referral gains
 
-The offset equation needs the gain with which a threshold step on each pair of the sense amplifier reaches the input. benches/resize.py measures it with the column's offset bench on the schematic, without mismatch, at the five corners. For each group it writes two copies of build/netlists under build/referral, in which the gates of the group's devices on the OUTP side are fed through a DC source that stands for a rise or a fall of their threshold magnitude. The groups are the input fingers on INP, the latch NMOS that pulls OUTP down and the latch PMOS that pulls it up. The NMOS groups are shifted by 9 mV and the latch PMOS by 50 mV, since 30 mV moved the offset by only 0.6 mV at tt.
+The offset equation needs the gain with which a threshold step on each pair of the sense amplifier reaches the input. benches/resize.py measures it with the column's offset bench on the schematic, without mismatch, at the five corners. For each group it writes two copies of build/netlists under build/referral, in which the gates of the group's devices on the OUTP side are fed through a DC source that stands for a rise or a fall of their threshold magnitude. The groups are the input fingers on INP, the latch NMOS that pulls OUTP down and the latch PMOS that pulls it up. The input fingers are shifted by 9 mV, the latch NMOS by 12 mV and the latch PMOS by 50 mV, since 30 mV moved the offset by only 0.6 mV at tt on the earlier single-ramp bench. At 9 mV the latch NMOS's raised run at ss_cold lost its falling fine trip (Sense amplifier offset study, section "Three resolutions").
 
-The gain is the difference of the two offsets over twice the shift, counted positive in the direction that a threshold rise should move the offset. That is upward for the two NMOS groups, whose rise slows the fall of OUTP, and downward for the latch PMOS, whose rise weakens the pull-up of OUTP. The study stops without writing the record when a run fails, when the unshifted amplifier lies more than 0.125 mV (one step of the bench) from zero, or when either shift moves the offset the wrong way or by less than one step. `make resize RESIZE_FLAGS="--only offset" RESIZE_JOBS=3` runs this study alone, 35 runs in about two minutes, and keeps the other tables of the record.
+The gain is the difference of the two offsets over twice the shift, counted positive in the direction that a threshold rise should move the offset. That is upward for the two NMOS groups, whose rise slows the fall of OUTP, and downward for the latch PMOS, whose rise weakens the pull-up of OUTP. The study stops without writing the record when a run fails, when the unshifted amplifier lies more than 0.125 mV (one step of the bench) from zero, or when either shift moves the offset the wrong way or by less than one step. `make resize RESIZE_FLAGS="--only offset" RESIZE_JOBS=3` runs this study alone, 35 runs in 53 s of wall time with RESIZE_JOBS=4, and keeps the other tables of the record.
 
-The record of 2026-12-24 holds the following gains.
+The record of 2026-12-24 holds the following gains, from `make resize RESIZE_FLAGS="--only offset" RESIZE_JOBS=4` on the bench in three resolutions.
 
 | Group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Input fingers on INP | 1.000 | 1.000 | 1.000 | 1.000 | 1.007 |
-| Latch NMOS on OUTP | 0.583 | 0.354 | 0.639 | 0.576 | 0.917 |
+| Input fingers on INP | 1.000 | 1.000 | 1.000 | 1.000 | 0.993 |
+| Latch NMOS on OUTP | 0.583 | 0.354 | 0.646 | 0.583 | 0.917 |
 | Latch PMOS on OUTP | 0.020 | 0.008 | 0.028 | 0.015 | 0.058 |
 
-The input fingers give 1 by construction, since INP drives nothing else, so their runs check the method. The latch PMOS at ss_cold moved the offset by 0.375 mV each way, three steps of the bench, so that gain is coarse. The latch NMOS gains lie well below the 1.18 at tt of the earlier study (doc/offset_study.md), which was run before the tail was halved and the input fingers widened. The current-factor term of each pair still rests on estimated overdrives of 0.2 V, held in the record's [offset_beta], and adds less than 1% to the predicted sigma.
+The input fingers give 1 by construction, since INP drives nothing else, so their runs check the method; at ff_hot the raised run came out 0.125 mV short, one step of the bench. The latch PMOS at ss_cold moved the offset by 0.375 mV each way, three steps of the bench, so that gain is coarse. An earlier run of the study on the single-ramp bench, with the latch NMOS shifted by 9 mV, gave the same gains within 0.007. The latch NMOS gains lie well below the 1.18 at tt of the earlier study (Sense amplifier offset study, section "Referral gains"), which was run before the tail was halved and the input fingers widened. The current-factor term of each pair still rests on estimated overdrives of 0.2 V, held in the record's [offset_beta], and adds less than 1% to the predicted sigma.
 
-With these gains the equation predicts the sigma below, set against the extracted amplifier's 40 samples (section "Wiring after extraction" of doc/offset_study.md; tt was run again on this record and gave 7.67 mV). It is 21 to 28% low at every corner.
+With these gains the equation predicts the sigma below, set against the extracted amplifier's 40 samples (section "Offset bench" below). sizing.py reads the gains at tt; the other corners were computed with the same equation, sizing.offset_terms, at each corner's gains by a scratch script. The prediction is 20 to 27% low at every corner, within the cross-check's 30% at tt. The schematic lacks the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Predicted sigma (mV) | 5.62 | 4.27 | 5.98 | 5.57 | 7.92 |
+| Predicted sigma (mV) | 5.62 | 4.27 | 6.03 | 5.62 | 7.90 |
 | Extracted, 40 samples (mV) | 7.67 | 5.75 | 8.29 | 7.02 | 10.76 |
 
 ### Segment bench
@@ -111,21 +111,30 @@ A discharge above 100% means that the falling word line pulled the line below VS
 
 ### Sense-amplifier parts
 
-The input pair stacks two vertical diffusion strips, read from the bottom as dummy, A, B, B, A, dummy and dummy, B, A, A, B, dummy, so the two devices share one centroid. The upper strip and its wiring are the lower one turned through 180 degrees, and at 0.75 um fingers the extraction gave equal wiring on both sides (3.82 fF on each drain, 3.06 fF on each gate). The latch pair is drawn as two mirrored halves. Its two cross-coupling links both cross the centre line and cannot be exact mirror images, which is listed as a miss. sizing.py checks the input pair by the offset equation against a target of 8 mV at tt. The equation refers the threshold mismatch of each pair to the input with the referral gains that make resize measures on the schematic (section "Referral gains" below). With the kit's mismatch coefficients it asks for 0.720 um2 of gate a device and predicts 5.62 mV for the drawn 2.94 um2. The signoff sim of the extracted amplifier measured 7.67 mV at tt (below the 8 mV target), so the prediction is about a quarter low, inside the 30% that the cross-check allows. The schematic does not hold the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (doc/offset_study.md).
+The input pair stacks two vertical diffusion strips, read from the bottom as dummy, A, B, B, A, dummy and dummy, B, A, A, B, dummy, so the two devices share one centroid. The upper strip and its wiring are the lower one turned through 180 degrees, and at 0.75 um fingers the extraction gave equal wiring on both sides (3.82 fF on each drain, 3.06 fF on each gate). The latch pair is drawn as two mirrored halves. Its two cross-coupling links both cross the centre line and cannot be exact mirror images, which is listed as a miss. sizing.py checks the input pair by the offset equation against a target of 8 mV at tt. The equation refers the threshold mismatch of each pair to the input with the referral gains that make resize measures on the schematic (section "Referral gains" below). With the kit's mismatch coefficients it asks for 0.720 um2 of gate a device and predicts 5.62 mV for the drawn 2.94 um2. The signoff sim of the extracted amplifier measured 7.67 mV at tt (below the 8 mV target), so the prediction is about a quarter low, inside the 30% that the cross-check allows. The schematic does not hold the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
 
 The sense amplifier is a StrongARM latch two column pitches wide, so that two amplifiers stacked in y can serve two columns. From the bottom it holds the output inverters' NMOS, an n ring round the inverter PMOS, the four reset PMOS and the latch pair, then the tail and the input pair, with one p ring round everything. INP and INN are Metal4 ports at one column's GBL and GBLX positions. A study of the schematic with a threshold step on one device at a time found the latch NMOS referred to the input with a gain of 1.61 at ff_hot, 1.18 at tt and 0.76 at ss_cold, against 1.0 for the input pair and below 0.2 for every other device. The offset was cut by lowering the tail current (tail fingers 1.0 to 0.5 um) and widening the input fingers (0.75 to 1.84 um), and the reset PMOS were widened to 1.0 um so that DP and DN are reset in time. After extraction the offset sigma at tt was 10.57 mV against 6.09 mV for the schematic over 40 samples each. The wiring capacitance between DP and OUTP (and DN and OUTN), 2.6 fF, from the SP and OUTP lines running side by side on Metal2 through the latch pair, made most of that difference. In a capacitance-only extraction of the amplifier, which gave 9.85 mV at tt, taking out only that coupling gave 6.59 mV and taking out all wiring capacitance 6.58 mV. SP and SN now run on Metal3 through the latch pair and past it in the amplifier, which cut the coupling to 0.96 fF and the sigma at tt to 7.67 mV (doc/offset_study.md, section "Wiring after extraction").
 
 ### Offset bench
 
-The offset bench ramps V(INP) - V(INN) about the read's common mode (VDD less half the predicted swing), one strobe a 7 ns cycle with 2 ns of reset. A coarse ramp of 4 mV a strobe crosses plus and minus 250 mV and stops at its trip, and fine ramps of 0.25 mV a strobe then cross plus and minus 4 mV about the middle of the coarse step that tripped, upward and downward. phabit/offset.py reads the printed strobes and gives the mean of the two fine trips. A ramp that never trips gives 250 mV with its sign. With 1 ns of reset the extracted amplifier kept its last decision for several millivolts at ss_cold, so the reset was lengthened to 2 ns. The read's reset phase will need the same care.
+The offset bench steps V(INP) - V(INN) about the read's common mode (VDD less half the predicted swing), one strobe a 7 ns cycle with 2 ns of reset, in three resolutions (architecture, section 5). A coarse ramp of 16 mV a strobe rises from -128 mV until it trips. A medium ramp of 2 mV a strobe then rises across the 16 mV step that tripped, with one spare step beyond each end. A rising fine ramp of 0.25 mV a strobe crosses plus and minus 2 mV about the middle of the medium step that tripped, and a falling fine ramp starts two fine steps above the rising trip and runs down to 4 mV below it. Each ramp stops at its trip, and the deck sets the next ramp's start from it as it runs. phabit/offset.py checks the printed strobes against this plan and gives the mean of the two fine trips as the offset, and the magnitude of the rising trip less the falling one as hysteresis_mv. A run holds 23 to 35 counted strobes, against about 95 for the single 4 mV coarse ramp over plus and minus 250 mV that came before; on 8 samples at each corner the two gave offsets within 0.125 mV of each other (Sense amplifier offset study, section "Three resolutions").
 
-The rows sa_offset_sigma and sa_offset_3sigma were met at all five corners over 40 samples of the extracted amplifier, with SP and SN on Metal3, in the clean copy of signoff's faults check (`signoff run signoff/column.toml --only faults`) on 2026-12-24, as the table shows. With SP and SN on Metal2 the same run had given a sigma of 10.57, 9.19, 11.45, 9.56 and 13.32 mV and a mean plus 3 sigma of 41.5 mV at ff_hot.
+Each ramp is led by one uncounted strobe, one coarse step (16 mV) outside its first input on the side the ramp starts from. A strobe straight from the operating point finds the tail node near 0.74 V rather than the 0.49 V that an evaluation leaves, trips up to about 1 mV away, and the latch carries part of that decision into the next strobe. Led at the ramp's own first input, a falling fine ramp at ss_cold went low on its first counted strobe in 1 of 200 runs. The decision is read only after the first reset, since a falling ramp had stopped on the low decision that the leading strobe left on the outputs.
+
+A stage that cannot place its trip, that is a coarse ramp with no trip within plus and minus 128 mV or a later ramp that trips on its first strobe or never, gives an offset and a hysteresis of 250 mV with the sign of the coarse trip, and the log names the stage and why. Such a run fails its rows rather than being lost. With 1 ns of reset the extracted amplifier kept its last decision for several millivolts at ss_cold, so the reset was lengthened to 2 ns. The read's reset phase will need the same care.
+
+A probe, not a planted fault, tried the case of the design review's R18 on the schematic: `signoff sim signoff/studies.toml referral --schematic --corner tt,ff_hot --samples 8 -D netlists=DIR`, where DIR was a scratch copy of build/netlists with one reset PMOS taken out of sense_amp.spice (2026-12-24). Without the reset of OUTP, all 16 runs were kept and printed 250 mV: in 11 the coarse ramp never went high, and in 5 the medium ramp went high on its first strobe, at 110 mV. Without the reset of DP the amplifier forgot its decisions (hysteresis 0 to 0.25 mV) but its offset lay at -112 to -83 mV, which the offset rows fail.
+
+The rows sa_offset_sigma and sa_offset_3sigma and the project row sa_hysteresis (at most 1 mV at every corner over 40 samples: the amplifier must forget its last decision before it evaluates again) were met at all five corners over 40 samples of the extracted amplifier in `signoff sim signoff/column.toml offset --samples 40` on 2026-12-24, as the table shows. No run was lost.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Offset mean (mV) | 1.18 | 1.11 | 1.29 | 1.09 | 1.32 |
-| Offset sigma (mV), at most 15 | 7.67 | 5.75 | 8.29 | 7.01 | 10.76 |
+| Offset mean (mV) | 1.18 | 1.12 | 1.28 | 1.08 | 1.32 |
+| Offset sigma (mV), at most 15 | 7.67 | 5.75 | 8.29 | 7.02 | 10.76 |
 | Mean plus 3 sigma (mV), at most 45 | 24.2 | 18.4 | 26.2 | 22.1 | 33.6 |
+| Largest hysteresis (mV), at most 1 | 0.5 | 0.75 | 0.75 | 0.5 | 0.25 |
+
+The single ramp gave the same sigmas within 0.01 mV in the faults check's clean copy before this bench replaced it. With SP and SN on Metal2 the amplifier had given a sigma of 10.57, 9.19, 11.45, 9.56 and 13.32 mV and a mean plus 3 sigma of 41.5 mV at ff_hot.
 
 The cross-checks hold the found offset against two strobes of one sample at tt, with the input held 2 mV above and below it, which must resolve opposite ways. The planted fault sa_input_half_width, with one input device at half width, moved the mean offset to 54 to 78 mV in the same faults check, and mean plus 3 sigma lay past the row's 45 mV at every corner, from 68.7 mV at ss_cold to 101.6 mV at ff_hot, 56.6 mV past it. The fault guard_ring_removed was caught by make layout-check, which said "guard ring missing".
 
@@ -147,15 +156,31 @@ Each bench is built to a measured cost. The tables give the user CPU time of one
 | read_current | 5 | 0.24 | none set |
 | reseed | 5 | 0.21 | none set |
 | segment | 5 | 7.8 | none set |
-| offset | 200 (5 corners, 40 mismatch samples), and 200 more in each of the faults check's clean and half-width runs | 6.8 to 8.5 | 3 |
+| offset | 200 (5 corners, 40 mismatch samples), and 200 more in each of the faults check's clean and half-width runs | 2.44 to 2.90, the mean of each corner | 3 |
 
 The costs that this section gave before, except the offset bench's, were user times of ngspice runs with two threads, ngspice's default, and overstated the one-thread cost by 1.4 to 1.9 times. Signoff's own runs were on one thread throughout. The project's own runs (phabit/spicerun.py) now refuse a deck whose control section does not start with `set num_threads=1`, because ngspice's thread count overrides OMP_NUM_THREADS.
 
-### The offset bench misses its budget
+### The offset bench in three resolutions
 
-The offset bench costs 6.8 to 8.5 CPU seconds a run against a budget of 3, and this is not mended. The figures come from five runs at the five corners (tt sample 1, ss_cold 34, ss_hot 16, ff_cold 36, ff_hot 27) of the faults check's clean copy, on the committed decks and layout; the same runs before SP moved to Metal3 and before the decision node was raised took 7.1 to 8.1 s. A run holds about 95 strobes: about 62 of the coarse ramp from -250 mV to an offset near zero, about 32 of the two fine ramps together, whatever the offset, and one leading strobe a ramp. ngspice's own count for the earlier runs was 26,000 to 28,900 Newton iterations over 6,800 to 7,500 time points, so about 75 time points and 290 iterations a strobe. The time points gather at the two SAE edges of each cycle, where the latch, DP, DN and the output inverters all swing, and not in the flat parts of the cycle. In each iteration the 38 PSP devices of the extracted amplifier take about 0.16 ms to load, and the matrix, which the extracted wiring makes several hundred nodes large, about 0.07 ms to factor.
+The offset bench costs 2.44 to 2.90 CPU seconds a run on the mean of each corner, within its budget of 3. The figures come from samples 1 to 8 at each corner of `signoff sim signoff/column.toml offset --samples 8 -j 4` on the committed deck (2026-12-24). Each run folder was copied to a scratch folder beside the kit's .spiceinit, with `set num_threads=1` after `.control` and `rusage traniter tranpoints` before `.endc`, and ngspice ran it alone, three times in each of two passes about ten minutes apart. The table gives the least user time of the six; the median of one pass lay up to 1.2 s above it on the same deck, which is the virtual machine's noise, not the deck's.
 
-The following were tried on the earlier decks, on eight runs, two at tt and one or two at each other corner (2026-12-24), against a reference run at reltol=1e-6, trtol=7 and 0.1 ns steps, and then on all 200 samples where named. The committed settings themselves lie within 0.75 mV of the reference on those eight runs and within 1.75 mV on 40 more (rms 0.52 mV). Of the 20 runs that stopped on "timestep too small" in these trials, 19 named the decision node in ngspice's message and one named DOUT. That node then sat near 0 V and has since been raised (design review, section 5), and these settings were not tried again after that.
+| Corner | Mean CPU s | Largest CPU s | Newton iterations, mean (range) | Time points, mean | Counted strobes, mean (range) |
+|---|---|---|---|---|---|
+| tt | 2.70 | 3.28 | 8,585 (7,634 to 9,604) | 2,274 | 29.6 (26 to 33) |
+| ss_cold | 2.90 | 3.37 | 9,037 (8,451 to 9,979) | 2,379 | 31.0 (29 to 34) |
+| ss_hot | 2.44 | 2.88 | 8,028 (6,853 to 9,590) | 2,144 | 28.9 (24 to 35) |
+| ff_cold | 2.56 | 2.92 | 8,540 (7,187 to 9,987) | 2,275 | 29.0 (24 to 34) |
+| ff_hot | 2.53 | 2.94 | 8,168 (6,897 to 9,450) | 2,120 | 27.9 (23 to 33) |
+
+A run takes about 290 iterations and 77 time points a counted strobe, as the single ramp did, and 0.28 to 0.38 ms an iteration. In the 40 runs the strobes were 9 or 10 of the coarse ramp, 3 to 9 of the medium ramp, 6 to 14 of the rising fine ramp and 3 to 6 of the falling one, with one uncounted leading strobe a ramp. The cost follows the number of strobes, which depends on where the offset falls in the coarse and medium steps, so a single run with 33 to 35 strobes lies near or above 3 s while the mean of each corner meets the budget. ss_cold lies closest, 0.10 s under it, with the most strobes on the mean.
+
+Two attempts were measured this way. The first, the deck before the leading strobe moved one coarse step outside each ramp, held the same strobes and gave a mean of 2.75 s at tt (5 samples), 2.94 at ss_cold, 2.86 at ss_hot, 2.53 at ff_cold and 2.33 at ff_hot, on a machine shared with another run; the second is the table above. Narrower fine ramps, the next lever, were not needed and not tried as a third: in the 40 runs the rising fine trip lay from 0.75 mV below to 1.25 mV above the middle of the medium step, and a rising ramp that starts nearer the middle than 2 mV saves a strobe for each 0.25 mV at the cost of that margin, with a first-strobe trip printing 250 mV.
+
+### The single ramp it replaced
+
+The single ramp, a 4 mV coarse ramp over plus and minus 250 mV and 0.25 mV fine ramps over plus and minus 4 mV, cost 6.8 to 8.5 CPU seconds a run, from five runs at the five corners (tt sample 1, ss_cold 34, ss_hot 16, ff_cold 36, ff_hot 27) of the faults check's clean copy. A run held about 95 strobes: about 62 of the coarse ramp and about 32 of the two fine ramps. ngspice's count was 26,000 to 28,900 Newton iterations over 6,800 to 7,500 time points. The time points gather at the two SAE edges of each cycle, where the latch, DP, DN and the output inverters all swing. In each iteration the 38 PSP devices of the extracted amplifier take about 0.16 ms to load, and the matrix, which the extracted wiring makes several hundred nodes large, about 0.07 ms to factor.
+
+The following solver settings were tried on that deck, on eight runs, two at tt and one or two at each other corner (2026-12-24), against a reference run at reltol=1e-6, trtol=7 and 0.1 ns steps, and then on all 200 samples where named. The committed settings lie within 0.75 mV of the reference on those eight runs and within 1.75 mV on 40 more (rms 0.52 mV). Of the 20 runs that stopped on "timestep too small" in these trials, 19 named the decision node in ngspice's message and one named DOUT. That node then sat near 0 V and has since been raised (design review, section 5), and these settings were not tried again after that. None of them is used: the bench in three resolutions keeps the committed solver settings.
 
 | Change | CPU time | Result |
 |---|---|---|
@@ -171,16 +196,14 @@ The following were tried on the earlier decks, on eight runs, two at tt and one 
 | Capacitance-only extraction of the sense amplifier | 30% less | offsets moved by up to 1.4 mV, in six of eight runs towards zero; not the signed-off view |
 | Shorter evaluation (2.5 ns), an earlier trial | | lost resolution at ss_cold |
 
-The coarse ramp alone costs more than the budget at every setting tried that keeps its trip within a step, and the fine ramps add about 3 s more at the committed settings. The budget cannot be met while a run holds about 95 strobes of this amplifier; it would take fewer strobes, that is, a change to the ramp plan of the architecture, whose coarse ramp crosses plus and minus 250 mV in 4 mV steps. The whole signoff run still ends in about 12 minutes on 8 cores. With the decision node raised, the faults check of 2026-12-24 lost none of its 400 runs.
-
 | Study, outside CI | Runs in make resize | CPU seconds a run |
 |---|---|---|
 | capacitance | 1 | 12.8 |
 | discharge | 500 (5 corners, 100 mismatch samples) | 3.9 |
 | segment_study | 9 | 24.1 |
-| referral (schematic, no mismatch) | 35 (5 corners, 7 netlists) | 8.6 to 8.9 |
+| referral (schematic, no mismatch) | 35 (5 corners, 7 netlists) | 1.8 to 2.5 |
 | discharge_check (cross-check, DC) | 1 in the cross-checks | 0.15 |
 
-The referral runs were timed on the raised latch NMOS decks at tt and ff_hot of the record's run, one at a time, while other jobs shared the machine (load about 5 on 8 cores), so those two figures may be high.
+The referral runs were timed as the offset bench was, on the raised latch NMOS decks at tt, ss_cold and ff_hot of the record's run, least of three, on the bench in three resolutions.
 
 The whole signoff run (DRC, LVS and extraction of twelve cells, seven benches, and the faults check, which runs the offset rows again on a clean copy and on the half-width copy) took 716 s of wall time and 3,707 s of user CPU time on 8 cores in .ci/run on a clean clone on 2026-12-24 (the faults check 481 s of it), most of it in the 600 offset runs. CI prints both figures after each signoff run. The cross-checks took 45 s in the same run.

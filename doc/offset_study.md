@@ -104,4 +104,14 @@ In the layout, the latch pair's SP line ran on Metal2 0.21 um beside OUTP over t
 | Sigma after (mV) | 7.67 | 5.75 | 8.29 | 7.02 | 10.76 |
 | Mean plus 3 sigma after (mV) | 24.2 | 18.4 | 26.2 | 22.1 | 33.6 |
 
-The remaining 0.96 fF comes from the source rows' Metal1 passing under OUTP, from the Metal2 pieces of SP beside OUTP over the NMOS column and from Metal3 over the edge of OUTP; these were not separated. The amplifier's sigma at tt, 7.67 mV, is now under the sizing target of 8 mV, though the offset equation still predicts only 5.2 mV.
+The remaining 0.96 fF comes from the source rows' Metal1 passing under OUTP, from the Metal2 pieces of SP beside OUTP over the NMOS column and from Metal3 over the edge of OUTP; these were not separated. The amplifier's sigma at tt, 7.67 mV, is now under the sizing target of 8 mV. The offset equation predicted 5.2 mV with estimated transconductance ratios, and predicts 5.62 mV with the referral gains that make resize now measures on the schematic (README, section "Referral gains").
+
+## Three resolutions
+
+The single ramp above (4 mV a strobe over plus and minus 250 mV, then 0.25 mV fine ramps over plus and minus 4 mV about the coarse trip) took about 95 strobes a run and 6.8 to 8.5 CPU seconds, against the bench's budget of 3. It was replaced by the ramp in three resolutions of the architecture (section 5): 16 mV from -128 mV, 2 mV across the coarse step that tripped, and 0.25 mV up and then down about the medium trip (README, section 4).
+
+Both decks were run on the extracted amplifier at the five corners with 8 samples each and the same seeds. The single ramp ran from the committed deck of git commit b1d662a, checked out in a scratch folder with `git worktree add --detach`, built there with `make netlists layout benches` and run with `signoff sim signoff/column.toml offset --samples 8 -j 4 --out build/compare_single`. The new deck ran with the same command in this checkout, with `--out build/scratch/compare_new`. Of the 40 offsets, 36 were equal and four differed by 0.125 mV, half a fine step (tt sample 4 by +0.125 mV, ff_cold samples 1 and 7 by -0.125 mV and sample 8 by +0.125 mV, new less old), over offsets from -14.875 to 13.125 mV. The difference was taken from the two runs' post.log files by a scratch script, and no run of either deck was lost.
+
+On the way, three of 40 runs of an earlier version of the new deck were lost, and a 200-sample run lost one more. The causes and their mends are in the design review (Design review of the charge-share read column, section 5): the decision was read before the leading strobe's reset, and a leading strobe at the ramp's first input from the operating point could decide the wrong way and carry that decision into the first counted strobe. The first-strobe failures in "Variants" above, there called a history effect, fit the second of these, but the variants were not run again on the present bench.
+
+The referral study (README, section "Referral gains") found one more way to lose a falling trip. On the schematic at ss_cold, with the gates of the OUTP latch NMOS shifted by 9 mV, the rising fine ramp tripped at 3.25 mV, and the falling ramp, started at 3.75 mV, went low on its first strobe. The same deck with the falling ramp started 1 mV above the rising trip placed the falling trip at 3.25 mV, and started 2 mV above, at 3.75 mV (copies of the run folder in a scratch folder, ngspice on one thread). Near balance at ss_cold the decision at one input so depends by about 0.5 mV on the strobes before it. The falling ramp of the plan places a falling trip at most 0.25 mV above the rising one, so a sample that shows this prints 250 mV and fails its rows, though its hysteresis may lie within the 1 mV of sa_hysteresis. The result is a failure, not a false pass, and it is not mended; in the 40 runs of the comparison above the falling trip lay 0 to 0.75 mV below the rising one in every run. The referral study shifts the latch NMOS by 12 mV instead, which placed both trips at ss_cold.
