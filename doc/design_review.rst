@@ -273,7 +273,8 @@ row of signoff/pending that stands for it meanwhile.
      - Every stage that cannot place its trip (no trip, or a trip on its
        first strobe) prints an offset and a hysteresis of 250 mV with the
        coarse trip's sign and says why in the log. The falling fine ramp
-       starts two fine steps above the rising trip. The project row
+       starts above the rising trip, three fine steps above rather than the
+       plan's two, which lost 2 of 200 half-width runs. The project row
        sa_hysteresis holds the rising trip less the falling one at most
        1 mV at every corner over 40 samples. Each ramp is led by an
        uncounted strobe one coarse step outside its first input, since a
@@ -437,12 +438,16 @@ and falling fine trips. The following was found on the way.
   failures of the earlier study (Sense amplifier offset study,
   section "Variants", "a history effect") fit the first of these
   mechanisms, but they were not run again on the present bench.
-- The referral study found the decision near balance at ss_cold to
-  depend by about 0.5 mV on the strobes before it: with the latch NMOS
-  gates shifted by 9 mV the falling fine ramp, started 0.5 mV above the
-  rising trip, went low on its first strobe, and started 1 mV and 2 mV
-  above it placed its trip 0 mV and 0.5 mV above the rising one. The plan's
-  falling ramp places a falling trip at most 0.25 mV above the rising one,
-  so such a sample prints 250 mV and fails its rows. This errs towards
-  failing and is not mended (Sense amplifier offset study, section "Three
-  resolutions").
+- The decision near balance can depend by about 0.5 mV on the strobes
+  before it, the other way from a memory. In the referral study at ss_cold,
+  with the latch NMOS gates shifted by 9 mV, the falling fine ramp,
+  started 0.5 mV above the rising trip as the plan has it, went low on its
+  first strobe, and started 1 mV and 2 mV above it placed its trip 0 mV and
+  0.5 mV above the rising one. In the signoff run on the plan, 3 of 200
+  clean runs placed the falling trip 0.25 mV above the rising one, the most
+  that plan places, and 2 of 200 half-width runs lost it. The falling ramp
+  now starts 0.75 mV above the rising trip, and the rising ramp 1.75 mV
+  rather than 2 mV below the middle of the medium step, at the same number
+  of strobes (Sense amplifier offset study, section "Three resolutions").
+  A move of more than 0.5 mV is still lost as 250 mV, which fails the
+  rows rather than passing them.

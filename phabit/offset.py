@@ -12,10 +12,20 @@ COARSE_SPAN_MV = 128.0
 COARSE_STEP_MV = 16.0
 MEDIUM_STEP_MV = 2.0
 MEDIUM_SPARE   = 1
-FINE_SPAN_MV   = 2.0
 FINE_STEP_MV   = 0.25
-FALL_ABOVE     = 2
+FINE_BELOW_MV  = 1.75
+FINE_ABOVE_MV  = 2.0
+FALL_ABOVE     = 3
 FALL_BELOW_MV  = 4.0
+
+# The plan's rising fine ramp starts 2 mV below the middle of the medium
+# step and its falling one two fine steps above the rising trip. In 400
+# runs of the extracted amplifier (clean and half-width) the rising trip lay
+# from 1.0 mV below to 1.25 mV above that middle, while the falling trip
+# lay up to 0.25 mV above the rising one, and two half-width runs lost
+# their falling trip on its first strobe. One fine step moved from the start
+# of the rising ramp to that of the falling one leaves 0.75 mV beyond the
+# worst seen on each side at the same number of strobes.
 
 # Offset and hysteresis of a sample whose trip a stage could not place
 UNPLACED_MV = 250.0
@@ -105,13 +115,15 @@ def fine_centre(medium_trip_mv):
 
 
 def up_ramp(medium_trip_mv):
-    cycles = round(2 * FINE_SPAN_MV / FINE_STEP_MV) + 1
-    return Ramp("up", fine_centre(medium_trip_mv) - FINE_SPAN_MV, FINE_STEP_MV, cycles)
+    cycles = round((FINE_BELOW_MV + FINE_ABOVE_MV) / FINE_STEP_MV) + 1
+    return Ramp("up", fine_centre(medium_trip_mv) - FINE_BELOW_MV, FINE_STEP_MV, cycles)
 
 
 def down_ramp(up_trip_mv):
     # From above the rising trip, so that a latch that remembers its last
-    # decision still starts on the high side and places its falling trip.
+    # decision still starts on the high side and places its falling trip,
+    # and one whose decision near balance moves the other way by up to
+    # 0.5 mV does too.
     above = FALL_ABOVE * FINE_STEP_MV
     cycles = round((above + FALL_BELOW_MV) / FINE_STEP_MV) + 1
     return Ramp("down", up_trip_mv + above, -FINE_STEP_MV, cycles)
@@ -122,7 +134,7 @@ def lead_mv(ramp):
     # one that follows an evaluation, and the latch carries part of its
     # decision into the next strobe. A leading strobe at the first input
     # could so decide the wrong way and turn the first counted strobe with
-    # it, and the falling fine ramp, which starts 0.5 mV above its trip, was
+    # it, and the falling fine ramp, which then started 0.5 mV above its trip, was
     # lost so in 1 of 200 runs. One coarse step outside, its decision is
     # known. A strobe of the cross-check has no side and is led at its own
     # input.

@@ -131,7 +131,7 @@ def test_offset_deck_runs_four_ramps_and_check_adds_strobes():
 def test_offset_runs_stop_after_their_last_strobe():
     deck = benchdecks.render_offset(SIZING, check=True)
     stops = re.findall(r"^\s*tran 7.0n ([\d.]+)n 0 0.5n$", deck, re.M)
-    cycles = [17, 11, 17, 19, 1, 1]
+    cycles = [17, 11, 16, 20, 1, 1]
     assert [float(stop) for stop in stops] == pytest.approx([(n + 1) * PERIOD + GAP for n in cycles])
 
 
@@ -207,7 +207,7 @@ def test_offset_steps_follow_the_plan():
 
     # each later ramp starts this far from the trip before it, in mV
     starts = re.findall(r"^\s*let first_v = \(trip_mv ([-+]) (\S+)\) / 1000$", deck, re.M)
-    assert starts == [("-", "18.0"), ("-", "3.0"), ("+", "0.5")]
+    assert starts == [("-", "18.0"), ("-", "2.75"), ("+", "0.75")]
 
     # the count runs long enough for the longest ramp, the falling one
     count = deck.split("vcount   count     0  pwl(")[1].split("+ )")[0]

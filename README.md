@@ -117,7 +117,7 @@ The sense amplifier is a StrongARM latch two column pitches wide, so that two am
 
 ### Offset bench
 
-The offset bench steps V(INP) - V(INN) about the read's common mode (VDD less half the predicted swing), one strobe a 7 ns cycle with 2 ns of reset, in three resolutions (architecture, section 5). A coarse ramp of 16 mV a strobe rises from -128 mV until it trips. A medium ramp of 2 mV a strobe then rises across the 16 mV step that tripped, with one spare step beyond each end. A rising fine ramp of 0.25 mV a strobe crosses plus and minus 2 mV about the middle of the medium step that tripped, and a falling fine ramp starts two fine steps above the rising trip and runs down to 4 mV below it. Each ramp stops at its trip, and the deck sets the next ramp's start from it as it runs. phabit/offset.py checks the printed strobes against this plan and gives the mean of the two fine trips as the offset, and the magnitude of the rising trip less the falling one as hysteresis_mv. A run holds 23 to 35 counted strobes, against about 95 for the single 4 mV coarse ramp over plus and minus 250 mV that came before; on 8 samples at each corner the two gave offsets within 0.125 mV of each other (Sense amplifier offset study, section "Three resolutions").
+The offset bench steps V(INP) - V(INN) about the read's common mode (VDD less half the predicted swing), one strobe a 7 ns cycle with 2 ns of reset, in three resolutions (architecture, section 5). A coarse ramp of 16 mV a strobe rises from -128 mV until it trips. A medium ramp of 2 mV a strobe then rises across the 16 mV step that tripped, with one spare step beyond each end. A rising fine ramp of 0.25 mV a strobe runs from 1.75 mV below to 2 mV above the middle of the medium step that tripped, and a falling fine ramp starts three fine steps (0.75 mV) above the rising trip and runs down to 4 mV below it. The plan (architecture, section 5) starts the rising ramp 2 mV below the middle and the falling one two fine steps above the rising trip. In the 400 offset runs of a signoff run on that plan (the spec check and the half-width fault, 2026-12-24), the rising trip lay from 1.0 mV below to 1.25 mV above the middle, so 1.0 mV was spare, while the falling trip lay up to 0.25 mV above the rising one, the most that plan can place, and two half-width runs lost their falling trip on its first strobe. One fine step moved from the start of the rising ramp to that of the falling one leaves 0.75 mV beyond the worst seen on each side, at the same number of strobes. Each ramp stops at its trip, and the deck sets the next ramp's start from it as it runs. phabit/offset.py checks the printed strobes against this plan and gives the mean of the two fine trips as the offset, and the magnitude of the rising trip less the falling one as hysteresis_mv. A run holds 23 to 35 counted strobes, against about 95 for the single 4 mV coarse ramp over plus and minus 250 mV that came before; on 8 samples at each corner the two gave offsets within 0.125 mV of each other (Sense amplifier offset study, section "Three resolutions").
 
 Each ramp is led by one uncounted strobe, one coarse step (16 mV) outside its first input on the side the ramp starts from. A strobe straight from the operating point finds the tail node near 0.74 V rather than the 0.49 V that an evaluation leaves, trips up to about 1 mV away, and the latch carries part of that decision into the next strobe. Led at the ramp's own first input, a falling fine ramp at ss_cold went low on its first counted strobe in 1 of 200 runs. The decision is read only after the first reset, since a falling ramp had stopped on the low decision that the leading strobe left on the outputs.
 

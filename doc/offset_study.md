@@ -110,8 +110,8 @@ The remaining 0.96 fF comes from the source rows' Metal1 passing under OUTP, fro
 
 The single ramp above (4 mV a strobe over plus and minus 250 mV, then 0.25 mV fine ramps over plus and minus 4 mV about the coarse trip) took about 95 strobes a run and 6.8 to 8.5 CPU seconds, against the bench's budget of 3. It was replaced by the ramp in three resolutions of the architecture (section 5): 16 mV from -128 mV, 2 mV across the coarse step that tripped, and 0.25 mV up and then down about the medium trip (README, section 4).
 
-Both decks were run on the extracted amplifier at the five corners with 8 samples each and the same seeds. The single ramp ran from the committed deck of git commit b1d662a, checked out in a scratch folder with `git worktree add --detach`, built there with `make netlists layout benches` and run with `signoff sim signoff/column.toml offset --samples 8 -j 4 --out build/compare_single`. The new deck ran with the same command in this checkout, with `--out build/scratch/compare_new`. Of the 40 offsets, 36 were equal and four differed by 0.125 mV, half a fine step (tt sample 4 by +0.125 mV, ff_cold samples 1 and 7 by -0.125 mV and sample 8 by +0.125 mV, new less old), over offsets from -14.875 to 13.125 mV. The difference was taken from the two runs' post.log files by a scratch script, and no run of either deck was lost.
+Both decks were run on the extracted amplifier at the five corners with 8 samples each and the same seeds. The single ramp ran from the committed deck of git commit b1d662a, checked out in a scratch folder with `git worktree add --detach`, built there with `make netlists layout benches` and run with `signoff sim signoff/column.toml offset --samples 8 -j 3 --out build/compare_single`. The new deck ran with the same command in this checkout, with `--out build/scratch/compare_new2`. Of the 40 offsets, 37 were equal and three differed by 0.125 mV, half a fine step (tt sample 4 by +0.125 mV, ff_cold samples 1 and 7 by -0.125 mV, new less old), over offsets from -14.875 to 13.125 mV. The difference was taken from the two runs' post.log files by a scratch script, and no run of either deck was lost. The plan's own fine ramps (the rising one from 2 mV below the middle of the medium step, the falling one from two fine steps above the rising trip), run the same way into build/scratch/compare_new, gave four differences of 0.125 mV, the same three and ff_cold sample 8.
 
 On the way, three of 40 runs of an earlier version of the new deck were lost, and a 200-sample run lost one more. The causes and their mends are in the design review (Design review of the charge-share read column, section 5): the decision was read before the leading strobe's reset, and a leading strobe at the ramp's first input from the operating point could decide the wrong way and carry that decision into the first counted strobe. The first-strobe failures in "Variants" above, there called a history effect, fit the second of these, but the variants were not run again on the present bench.
 
-The referral study (README, section "Referral gains") found one more way to lose a falling trip. On the schematic at ss_cold, with the gates of the OUTP latch NMOS shifted by 9 mV, the rising fine ramp tripped at 3.25 mV, and the falling ramp, started at 3.75 mV, went low on its first strobe. The same deck with the falling ramp started 1 mV above the rising trip placed the falling trip at 3.25 mV, and started 2 mV above, at 3.75 mV (copies of the run folder in a scratch folder, ngspice on one thread). Near balance at ss_cold the decision at one input so depends by about 0.5 mV on the strobes before it. The falling ramp of the plan places a falling trip at most 0.25 mV above the rising one, so a sample that shows this prints 250 mV and fails its rows, though its hysteresis may lie within the 1 mV of sa_hysteresis. The result is a failure, not a false pass, and it is not mended; in the 40 runs of the comparison above the falling trip lay 0 to 0.75 mV below the rising one in every run. The referral study shifts the latch NMOS by 12 mV instead, which placed both trips at ss_cold.
+The referral study (README, section "Referral gains") found one more way to lose a falling trip. On the schematic at ss_cold, with the gates of the OUTP latch NMOS shifted by 9 mV, the rising fine ramp tripped at 3.25 mV, and the falling ramp, started at 3.75 mV, went low on its first strobe. The same deck with the falling ramp started 1 mV above the rising trip placed the falling trip at 3.25 mV, and started 2 mV above, at 3.75 mV (copies of the run folder in a scratch folder, ngspice on one thread). Near balance at ss_cold the decision at one input so depends by about 0.5 mV on the strobes before it. The falling ramp of the plan, started two fine steps above the rising trip, places a falling trip at most 0.25 mV above the rising one, so a sample that shows this prints 250 mV and fails its rows, though its hysteresis may lie within the 1 mV of sa_hysteresis. The signoff run of 2026-12-24 on that plan showed the same on the extracted amplifier: 3 of its 200 clean runs placed the falling trip 0.25 mV above the rising one, and 2 of the 200 half-width runs lost it on the first strobe. The falling ramp now starts three fine steps above the rising trip, and the rising one 1.75 mV rather than 2 mV below the middle of the medium step, where 1.0 mV had been spare (README, section "Offset bench"). A decision that moves the other way by more than 0.5 mV is still lost as 250 mV, a failure and not a false pass. The referral study shifts the latch NMOS by 12 mV, which placed both trips at ss_cold on either plan.
