@@ -83,7 +83,13 @@ binn     inn       0  v = common_mode - (v(first) + v(count) * v(step) + v(shape
 * the trapezoidal rule stays.
 bdecision decision 0  v = {{ decision_level }} + (time > {{ period + reset }}n) * (v(dout) - v(doutb)) / v(vdd)
 
-xdut     inp inn sae dout doutb vdd 0 sense_amp
+* The neighbouring column's global pair crosses the amplifier on Metal4 as
+* PASS and PASSX. It is held at the levels of a read on that column, one
+* line at VDD and the other at VDD less the predicted swing.
+vpass    pass      0  {vdd}
+vpassx   passx     0  {vdd - {{ 2 * half_swing_v }}}
+
+xdut     inp inn pass passx sae dout doutb vdd 0 sense_amp
 
 * The decision rests on microvolts between DP and DN. At reltol=1e-4 the
 * trips moved by up to 1 mV from a run at 1e-5 with 0.1 ns steps, which

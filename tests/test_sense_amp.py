@@ -16,8 +16,12 @@ from test_latch_pair import unmatched as unmatched_about
 
 WIDTH   = 5.72
 CENTRE  = WIDTH / 2
-PORTS   = ["INP", "INN", "SAE", "DOUT", "DOUTB", "VDD", "VSS"]
-TWINS   = {"INP": "INN", "INN": "INP", "DOUT": "DOUTB", "DOUTB": "DOUT", "SAE": "SAE",
+PORTS   = ["INP", "INN", "PASS", "PASSX", "SAE", "DOUT", "DOUTB", "VDD", "VSS"]
+# Each port's label mirrored about the centre line is its twin's. INP and
+# INN mirror onto the neighbour's pair, which crosses the cell as PASS and
+# PASSX.
+TWINS   = {"INP": "PASS", "PASS": "INP", "INN": "PASSX", "PASSX": "INN", "DOUT": "DOUTB",
+           "DOUTB": "DOUT", "SAE": "SAE",
            "VDD": "VDD", "VSS": "VSS"}
 ROUTE   = ("m2", "via2", "m3", "via3", "m4")
 LEAST   = SenseAmp(tail_finger=0.30, reset_width=0.30, inv_n_width=0.30, inv_p_width=0.30,
@@ -106,6 +110,8 @@ def test_ports_of_template_and_layout_agree():
     assert found == {
         "INP":   ("m4", "signal", "input"),
         "INN":   ("m4", "signal", "input"),
+        "PASS":  ("m4", "signal", "inout"),
+        "PASSX": ("m4", "signal", "inout"),
         "SAE":   ("m3", "signal", "input"),
         "DOUT":  ("m2", "signal", "output"),
         "DOUTB": ("m2", "signal", "output"),
@@ -137,10 +143,24 @@ def test_subcells_centred_on_the_centre_line():
 
 
 def test_input_ports_under_the_global_pair():
+    # the column's own pair and the neighbour's, both over the full height
     drawing, _, height = sense_amp.layout()
-    ports = {name: (x0, x1, y1) for name, layer, x0, _, x1, y1, *_ in drawing.labels
+    ports = {name: (x0, y0, x1, y1) for name, layer, x0, y0, x1, y1, *_ in drawing.labels
              if layer == "m4"}
-    assert ports == {"INP": (0.60, 0.80, height), "INN": (2.06, 2.26, height)}
+    assert ports == {"INP": (0.60, 0, 0.80, height), "INN": (2.06, 0, 2.26, height),
+                     "PASS": (4.92, 0, 5.12, height), "PASSX": (3.46, 0, 3.66, height)}
+
+
+def test_feedthrough_tracks_meet_no_metal4_of_the_amplifier():
+    # Metal4 under PASS and PASSX is their own line alone, a Metal4 space
+    # clear of every other Metal4 shape, and no via3 lies under them.
+    drawing, _, height = sense_amp.layout()
+    for x0, x1 in (sense_amp.PASS_M4, sense_amp.PASSX_M4):
+        for layer, s0, _, s1, _ in drawing.shapes:
+            if layer == "via3":
+                assert s1 <= x0 or s0 >= x1
+            if layer == "m4" and (s0, s1) != (x0, x1):
+                assert s1 + rules.M4_SPACE <= x0 + 1e-9 or s0 >= x1 + rules.M4_SPACE - 1e-9
 
 
 @pytest.mark.parametrize("cell", SIZES, ids=IDS)
@@ -189,7 +209,7 @@ def test_mirror_test_sees_a_moved_reset_contact():
 def test_port_labels_mirror_their_twins():
     drawing = sense_amp.layout()[0]
     labels = {(name, layer, x0, y0, x1, y1) for name, layer, x0, y0, x1, y1, *_ in drawing.labels
-              if name not in ("INP", "INN", "VDD", "VSS")}
+              if name not in ("VDD", "VSS")}
     images = {(TWINS[name], layer, round(WIDTH - x1, 4), y0, round(WIDTH - x0, 4), y1)
               for name, layer, x0, y0, x1, y1 in labels}
     assert images == labels

@@ -10,7 +10,7 @@ from phabit.cells.guard_ring import GAP, TAP, ring
 from phabit.magic import Drawing
 
 TEMPLATE = "sense_amp.spice.j2"
-PORTS = "INP INN SAE DOUT DOUTB VDD VSS"
+PORTS = "INP INN PASS PASSX SAE DOUT DOUTB VDD VSS"
 
 
 @dataclass(frozen=True)
@@ -53,6 +53,15 @@ SUB_X  = CENTRE - latch_pair.WIDTH / 2
 INP_M4 = (0.60, 0.80)
 INN_M4 = (2.06, 2.26)
 
+# The neighbour's global pair crosses the amplifier as a feedthrough at the
+# mirror images of INP and INN, where the neighbouring column, drawn as
+# this one mirrored, runs its GBL and GBLX. All four lines run the full
+# height of the cell, so that the amplifier's internal nodes see the same
+# Metal4 on both halves and both placements of a column pair load the
+# global pair alike.
+PASS_M4  = (round(WIDTH - INP_M4[1], 4), round(WIDTH - INP_M4[0], 4))
+PASSX_M4 = (round(WIDTH - INN_M4[1], 4), round(WIDTH - INN_M4[0], 4))
+
 # subcell lines in cell coordinates, left half
 SP_X   = (SUB_X + latch_pair.SP_X[0], SUB_X + latch_pair.SP_X[1])
 OUTP_X = (SUB_X + latch_pair.OUTP_X[0], SUB_X + latch_pair.OUTP_X[1])
@@ -77,7 +86,6 @@ M2_LONG  = r.snap(r.M2_AREA / r.M2_WIDTH + r.GRID)
 # A via pad over a lone contact is grown in y to the least Metal1 area.
 PAD_HIGH = math.ceil(round(r.M1_AREA / (2 * VIA_PAD) / 2 / r.GRID, 6)) * r.GRID
 PAD_HIGH = round(max(PAD_HIGH, VIA_RIM), 4)
-M4_LONG  = r.snap(r.M4_AREA / r.M4_WIDTH + r.GRID)
 
 # The reset strip's OUTP contact is as near the centre line as Act.b to its
 # mirror image allows, and its DP contact lies two gate pitches further out.
@@ -348,15 +356,18 @@ def layout(cell=DEFAULT):
     # p ring round everything
     ring(d, "p", P_RING_X, P_RING_X, WIDTH - P_RING_X, pair_top)
 
-    # INP and INN up to the global pair on Metal4
+    # INP and INN up to the global pair on Metal4, and the neighbour's pair
+    # through, all over the full height
     height = r.snap(pair_top + GAP["p"] + TAP)
     bar = r.snap(pair_top + (height - pair_top) / 2)
-    m4_y0 = height - M4_LONG
     for name, m4, track in (("INP", INP_M4, TRACKS["INP"]), ("INN", INN_M4, TRACKS["INN"])):
         d.paint("m2", track[0], pair_top - VIA / 2, track[1], bar + VIA_PAD)
         d.paint("via2", track[0], bar - VIA / 2, track[1], bar + VIA / 2)
         d.paint("m3", min(m4[0], track[0]), bar - VIA_PAD, max(m4[1], track[1]), bar + VIA_PAD)
         d.paint("via3", m4[0], bar - VIA / 2, m4[1], bar + VIA / 2)
-        d.paint("m4", m4[0], m4_y0, m4[1], height)
-        d.port(name, "m4", m4[0], m4_y0, m4[1], height, direction="input")
+        d.paint("m4", m4[0], 0, m4[1], height)
+        d.port(name, "m4", m4[0], 0, m4[1], height, direction="input")
+    for name, m4 in (("PASS", PASS_M4), ("PASSX", PASSX_M4)):
+        d.paint("m4", m4[0], 0, m4[1], height)
+        d.port(name, "m4", m4[0], 0, m4[1], height)
     return d, WIDTH, height

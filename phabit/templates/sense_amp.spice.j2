@@ -1,7 +1,9 @@
 * ---------------------------------------------------------------------------
 * sense_amp.spice.j2   StrongARM latch sense amplifier
 * ---------------------------------------------------------------------------
-.subckt sense_amp INP INN SAE DOUT DOUTB VDD VSS
+* PASS and PASSX are the neighbouring column's global pair, which crosses
+* the amplifier on Metal4 and meets no device of it.
+.subckt sense_amp INP INN PASS PASSX SAE DOUT DOUTB VDD VSS
 xpair      INP INN DP DN TAIL VSS input_pair
 xlatch     OUTP OUTN DP DN VDD VSS latch_pair
 {%- for k in range(tail_fingers) %}
