@@ -82,17 +82,17 @@ The record of 2026-12-24 holds the following gains, from `make resize RESIZE_FLA
 
 | Group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Input fingers on INP | 1.000 | 1.000 | 1.000 | 1.000 | 0.993 |
-| Latch NMOS on OUTP | 0.583 | 0.354 | 0.646 | 0.583 | 0.917 |
+| Input fingers on INP | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Latch NMOS on OUTP | 0.583 | 0.344 | 0.646 | 0.573 | 0.922 |
 | Latch PMOS on OUTP | 0.020 | 0.008 | 0.028 | 0.015 | 0.058 |
 
-The input fingers give 1 by construction, since INP drives nothing else, so their runs check the method; at ff_hot the raised run came out 0.125 mV short, one step of the bench. The latch PMOS at ss_cold moved the offset by 0.375 mV each way, three steps of the bench, so that gain is coarse. An earlier run of the study on the single-ramp bench, with the latch NMOS shifted by 9 mV, gave the same gains within 0.007. The latch NMOS gains lie well below the 1.18 at tt of the earlier study (Sense amplifier offset study, section "Referral gains"), which was run before the tail was halved and the input fingers widened. The current-factor term of each pair still rests on estimated overdrives of 0.2 V, held in the record's [offset_beta], and adds less than 1% to the predicted sigma.
+The input fingers give 1 by construction, since INP drives nothing else, so their runs check the method. The latch PMOS at ss_cold moved the offset by 0.375 mV each way, three steps of the bench, so that gain is coarse. An earlier run of the study on the single-ramp bench, with the latch NMOS shifted by 9 mV, gave the same gains within 0.011. The latch NMOS gains lie well below the 1.18 at tt of the earlier study (Sense amplifier offset study, section "Referral gains"), which was run before the tail was halved and the input fingers widened. The current-factor term of each pair still rests on estimated overdrives of 0.2 V, held in the record's [offset_beta], and adds less than 1% to the predicted sigma.
 
-With these gains the equation predicts the sigma below, set against the extracted amplifier's 40 samples (section "Offset bench" below). sizing.py reads the gains at tt; the other corners were computed with the same equation, sizing.offset_terms, at each corner's gains by a scratch script. The prediction is 20 to 27% low at every corner, within the cross-check's 30% at tt. The schematic lacks the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
+With these gains the equation predicts the sigma below, set against the extracted amplifier's 40 samples (section "Offset bench" below). sizing.py reads the gains at tt; the other corners were computed with the same equation, sizing.offset_terms, at each corner's gains by a scratch script. The prediction is 21 to 27% low at every corner, within the cross-check's 30% at tt. The schematic lacks the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Predicted sigma (mV) | 5.62 | 4.27 | 6.03 | 5.62 | 7.90 |
+| Predicted sigma (mV) | 5.62 | 4.22 | 6.03 | 5.55 | 7.95 |
 | Extracted, 40 samples (mV) | 7.67 | 5.75 | 8.29 | 7.02 | 10.76 |
 
 ### Segment bench
@@ -125,7 +125,7 @@ A stage that cannot place its trip, that is a coarse ramp with no trip within pl
 
 A probe, not a planted fault, tried the case of the design review's R18 on the schematic: `signoff sim signoff/studies.toml referral --schematic --corner tt,ff_hot --samples 8 -D netlists=DIR`, where DIR was a scratch copy of build/netlists with one reset PMOS taken out of sense_amp.spice (2026-12-24). Without the reset of OUTP, all 16 runs were kept and printed 250 mV: in 11 the coarse ramp never went high, and in 5 the medium ramp went high on its first strobe, at 110 mV. Without the reset of DP the amplifier forgot its decisions (hysteresis 0 to 0.25 mV) but its offset lay at -112 to -83 mV, which the offset rows fail.
 
-The rows sa_offset_sigma and sa_offset_3sigma and the project row sa_hysteresis (at most 1 mV at every corner over 40 samples: the amplifier must forget its last decision before it evaluates again) were met at all five corners over 40 samples of the extracted amplifier in `signoff sim signoff/column.toml offset --samples 40` on 2026-12-24, as the table shows. No run was lost.
+The rows sa_offset_sigma and sa_offset_3sigma and the project row sa_hysteresis (at most 1 mV at every corner over 40 samples: the amplifier must forget its last decision before it evaluates again) were met at all five corners over 40 samples of the extracted amplifier in the signoff run of .ci/run on a clean clone on 2026-12-24, as the table shows. No run was lost. The same figures came from the plan's fine ramps in an earlier run that day.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -136,7 +136,7 @@ The rows sa_offset_sigma and sa_offset_3sigma and the project row sa_hysteresis 
 
 The single ramp gave the same sigmas within 0.01 mV in the faults check's clean copy before this bench replaced it. With SP and SN on Metal2 the amplifier had given a sigma of 10.57, 9.19, 11.45, 9.56 and 13.32 mV and a mean plus 3 sigma of 41.5 mV at ff_hot.
 
-The cross-checks hold the found offset against two strobes of one sample at tt, with the input held 2 mV above and below it, which must resolve opposite ways. The planted fault sa_input_half_width, with one input device at half width, moved the mean offset to 54 to 78 mV in the same faults check, and mean plus 3 sigma lay past the row's 45 mV at every corner, from 68.7 mV at ss_cold to 101.6 mV at ff_hot, 56.6 mV past it. The fault guard_ring_removed was caught by make layout-check, which said "guard ring missing".
+The cross-checks hold the found offset against two strobes of one sample at tt, with the input held 2 mV above and below it, which must resolve opposite ways. The planted fault sa_input_half_width, with one input device at half width, moved the mean offset to 54 to 78 mV in the same run's faults check, and mean plus 3 sigma lay past the row's 45 mV at every corner, from 68.7 mV at ss_cold to 101.6 mV at ff_hot, 56.6 mV past it. All 200 of its runs placed both fine trips; on the plan's fine ramps two had lost the falling one. The fault guard_ring_removed was caught by make layout-check, which said "guard ring missing".
 
 The guard rings are a closed loop of tap diffusion, contacts at the rule pitch and Metal1, and `ring()` in phabit/cells/guard_ring.py draws one around any box. signoff's LVS refuses a cell without devices, so the two ring cells stand in signoff/pending with a 'tool:' row.
 
@@ -156,25 +156,25 @@ Each bench is built to a measured cost. The tables give the user CPU time of one
 | read_current | 5 | 0.24 | none set |
 | reseed | 5 | 0.21 | none set |
 | segment | 5 | 7.8 | none set |
-| offset | 200 (5 corners, 40 mismatch samples), and 200 more in each of the faults check's clean and half-width runs | 2.44 to 2.90, the mean of each corner | 3 |
+| offset | 200 (5 corners, 40 mismatch samples), and 200 more in each of the faults check's clean and half-width runs | 2.48 to 2.82, the mean of each corner | 3 |
 
 The costs that this section gave before, except the offset bench's, were user times of ngspice runs with two threads, ngspice's default, and overstated the one-thread cost by 1.4 to 1.9 times. Signoff's own runs were on one thread throughout. The project's own runs (phabit/spicerun.py) now refuse a deck whose control section does not start with `set num_threads=1`, because ngspice's thread count overrides OMP_NUM_THREADS.
 
 ### The offset bench in three resolutions
 
-The offset bench costs 2.44 to 2.90 CPU seconds a run on the mean of each corner, within its budget of 3. The figures come from samples 1 to 8 at each corner of `signoff sim signoff/column.toml offset --samples 8 -j 4` on the committed deck (2026-12-24). Each run folder was copied to a scratch folder beside the kit's .spiceinit, with `set num_threads=1` after `.control` and `rusage traniter tranpoints` before `.endc`, and ngspice ran it alone, three times in each of two passes about ten minutes apart. The table gives the least user time of the six; the median of one pass lay up to 1.2 s above it on the same deck, which is the virtual machine's noise, not the deck's.
+The offset bench costs 2.48 to 2.82 CPU seconds a run on the mean of each corner, within its budget of 3. The figures come from samples 1 to 8 at each corner of `signoff sim signoff/column.toml offset --samples 8 -j 8` on the committed deck (2026-12-24). Each run folder was copied to a scratch folder beside the kit's .spiceinit, with `set num_threads=1` after `.control` and `rusage traniter tranpoints` before `.endc`, and ngspice ran it alone, three times in each of two passes. The table gives the least user time of the six. Two other jobs and a CI run shared the machine during part of the first pass, and the median of one pass lay up to 1.2 s above the least on the same deck, so the least is the deck's cost and the rest is the virtual machine's noise.
 
 | Corner | Mean CPU s | Largest CPU s | Newton iterations, mean (range) | Time points, mean | Counted strobes, mean (range) |
 |---|---|---|---|---|---|
-| tt | 2.70 | 3.28 | 8,585 (7,634 to 9,604) | 2,274 | 29.6 (26 to 33) |
-| ss_cold | 2.90 | 3.37 | 9,037 (8,451 to 9,979) | 2,379 | 31.0 (29 to 34) |
-| ss_hot | 2.44 | 2.88 | 8,028 (6,853 to 9,590) | 2,144 | 28.9 (24 to 35) |
-| ff_cold | 2.56 | 2.92 | 8,540 (7,187 to 9,987) | 2,275 | 29.0 (24 to 34) |
-| ff_hot | 2.53 | 2.94 | 8,168 (6,897 to 9,450) | 2,120 | 27.9 (23 to 33) |
+| tt | 2.71 | 3.08 | 8,586 (7,622 to 9,602) | 2,274 | 29.6 (26 to 33) |
+| ss_cold | 2.82 | 3.02 | 9,025 (8,454 to 9,947) | 2,376 | 31.0 (29 to 34) |
+| ss_hot | 2.50 | 2.97 | 8,021 (6,844 to 9,582) | 2,141 | 28.9 (24 to 35) |
+| ff_cold | 2.62 | 3.06 | 8,477 (7,171 to 9,987) | 2,258 | 28.8 (24 to 34) |
+| ff_hot | 2.48 | 2.79 | 8,177 (6,915 to 9,462) | 2,122 | 27.9 (23 to 33) |
 
-A run takes about 290 iterations and 77 time points a counted strobe, as the single ramp did, and 0.28 to 0.38 ms an iteration. In the 40 runs the strobes were 9 or 10 of the coarse ramp, 3 to 9 of the medium ramp, 6 to 14 of the rising fine ramp and 3 to 6 of the falling one, with one uncounted leading strobe a ramp. The cost follows the number of strobes, which depends on where the offset falls in the coarse and medium steps, so a single run with 33 to 35 strobes lies near or above 3 s while the mean of each corner meets the budget. ss_cold lies closest, 0.10 s under it, with the most strobes on the mean.
+A run takes about 290 iterations and 77 time points a counted strobe, as the single ramp did, and 0.29 to 0.36 ms an iteration. In the 40 runs the strobes were 9 or 10 of the coarse ramp, 3 to 9 of the medium ramp, 5 to 13 of the rising fine ramp and 4 to 7 of the falling one, with one uncounted leading strobe a ramp. The cost follows the number of strobes, which depends on where the offset falls in the coarse and medium steps, so a single run with 33 to 35 strobes costs about 3 s while the mean of each corner meets the budget.
 
-Two attempts were measured this way. The first, the deck before the leading strobe moved one coarse step outside each ramp, held the same strobes and gave a mean of 2.75 s at tt (5 samples), 2.94 at ss_cold, 2.86 at ss_hot, 2.53 at ff_cold and 2.33 at ff_hot, on a machine shared with another run; the second is the table above. Narrower fine ramps, the next lever, were not needed and not tried as a third: in the 40 runs the rising fine trip lay from 0.75 mV below to 1.25 mV above the middle of the medium step, and a rising ramp that starts nearer the middle than 2 mV saves a strobe for each 0.25 mV at the cost of that margin, with a first-strobe trip printing 250 mV.
+Three attempts were measured this way. The first, the deck before the leading strobe moved one coarse step outside each ramp, held the same strobes and gave a mean of 2.75 s at tt (5 samples), 2.94 at ss_cold, 2.86 at ss_hot, 2.53 at ff_cold and 2.33 at ff_hot, on a machine shared with another run. The second, the plan's fine ramps (the rising one from 2 mV below the middle of the medium step, the falling one from two fine steps above the rising trip), gave 2.70, 2.90, 2.44, 2.56 and 2.53 s on a quiet machine, at 8,585, 9,037, 8,028, 8,540 and 8,168 iterations. The third is the table above: one fine step moved from the start of the rising ramp to that of the falling one (section 4) leaves the strobes and iterations within 1% of the second. Narrower fine ramps, the lever that the budget would have called for next, were not needed.
 
 ### The single ramp it replaced
 
@@ -206,4 +206,4 @@ The following solver settings were tried on that deck, on eight runs, two at tt 
 
 The referral runs were timed as the offset bench was, on the raised latch NMOS decks at tt, ss_cold and ff_hot of the record's run, least of three, on the bench in three resolutions.
 
-The whole signoff run (DRC, LVS and extraction of twelve cells, seven benches, and the faults check, which runs the offset rows again on a clean copy and on the half-width copy) took 716 s of wall time and 3,707 s of user CPU time on 8 cores in .ci/run on a clean clone on 2026-12-24 (the faults check 481 s of it), most of it in the 600 offset runs. CI prints both figures after each signoff run. The cross-checks took 45 s in the same run.
+The whole signoff run (DRC, LVS and extraction of twelve cells, seven benches, and the faults check, which runs the offset rows again on a clean copy and on the half-width copy) took 325 s of wall time and 1,528 s of user CPU time on 8 cores in .ci/run on a clean clone on 2026-12-24 (the faults check 196 s of it), while two other jobs shared the machine; the run before the offset bench's three resolutions took 716 s and 3,707 s. CI prints both figures after each signoff run. The cross-checks took 37 s in the same run.
