@@ -110,20 +110,34 @@ if index gt 0
   alter vstep dc = {{ medium.step_mv / 1000 }}
   {{- ramp('medium', medium.cycles, true, lead_mv(medium)) | indent(2) }}
 
-  * Rising fine ramp about the middle of the medium step that tripped
+  * Rising fine ramp about the middle of the medium step that tripped,
+  * run again wider when it cannot place its trip. A trip kept for a later
+  * ramp is held in a variable, since each tran makes a new plot and a
+  * vector of the last one is out of reach.
   if index gt 0
-    let first_v = (trip_mv - {{ up_below_mv }}) / 1000
+    set medium_trip = "$&trip_mv"
+    let first_v = ($medium_trip - {{ up_below_mv }}) / 1000
     alter vfirst dc = $&first_v
     alter vstep dc = {{ up.step_mv / 1000 }}
     {{- ramp('up', up.cycles, true, lead_mv(up)) | indent(4) }}
+    if index le 0
+      let first_v = ($medium_trip - {{ up_wide_below_mv }}) / 1000
+      alter vfirst dc = $&first_v
+      {{- ramp('up_wide', up_wide.cycles, true, lead_mv(up_wide)) | indent(6) }}
+    end
 
-    * Falling fine ramp from above the rising trip
+    * Falling fine ramp from above the rising trip, and again wider
     if index gt 0
       set up_trip = "$&trip_mv"
-      let first_v = (trip_mv + {{ down_above_mv }}) / 1000
+      let first_v = ($up_trip + {{ down_above_mv }}) / 1000
       alter vfirst dc = $&first_v
       alter vstep dc = {{ down.step_mv / 1000 }}
       {{- ramp('down', down.cycles, false, lead_mv(down)) | indent(6) }}
+      if index le 0
+        let first_v = ($up_trip + {{ down_wide_above_mv }}) / 1000
+        alter vfirst dc = $&first_v
+        {{- ramp('down_wide', down_wide.cycles, false, lead_mv(down_wide)) | indent(8) }}
+      end
 {%- if check %}
 
       * Strobes either side of the offset

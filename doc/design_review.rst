@@ -274,7 +274,9 @@ row of signoff/pending that stands for it meanwhile.
        first strobe) prints an offset and a hysteresis of 250 mV with the
        coarse trip's sign and says why in the log. The falling fine ramp
        starts above the rising trip, three fine steps above rather than the
-       plan's two, which lost 2 of 200 half-width runs. The project row
+       plan's two, which lost 2 of 200 half-width runs, and a fine ramp
+       that cannot place its trip runs once more, wider, before the trip is
+       called unplaced. The project row
        sa_hysteresis holds the rising trip less the falling one at most
        1 mV at every corner over 40 samples. Each ramp is led by an
        uncounted strobe one coarse step outside its first input, since a
@@ -449,5 +451,11 @@ and falling fine trips. The following was found on the way.
   now starts 0.75 mV above the rising trip, and the rising ramp 1.75 mV
   rather than 2 mV below the middle of the medium step, at the same number
   of strobes (Sense amplifier offset study, section "Three resolutions").
-  A move of more than 0.5 mV is still lost as 250 mV, which fails the
-  rows rather than passing them.
+  With the neighbour's pair drawn over the amplifier, the draws changed
+  and 2 of 200 runs lost the falling trip on its first strobe again, with
+  the decision at one input moving by 0.75 mV between the first and the
+  second strobe of a ramp. A fine ramp that cannot place its trip now runs
+  once more, 4 mV either side of the middle of the medium step for the
+  rising one and from 2 mV above the rising trip for the falling one, and
+  both runs were placed so. The bench prints how many wide ramps a run
+  needed.

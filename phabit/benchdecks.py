@@ -263,7 +263,9 @@ def render_offset(sizing, check=False):
     medium = offset.medium_ramp(0.0)
     up = offset.up_ramp(0.0)
     down = offset.down_ramp(0.0)
-    cycles = max(ramp.cycles for ramp in (coarse, medium, up, down))
+    up_wide = offset.up_wide_ramp(0.0)
+    down_wide = offset.down_wide_ramp(0.0)
+    cycles = max(ramp.cycles for ramp in (coarse, medium, up, down, up_wide, down_wide))
     line, steps, lead = offset_sequence(cycles)
     period = OFFSET_RESET_NS + OFFSET_EVALUATE_NS
     return environment(BENCHES).get_template("offset.sp.j2").render(
@@ -271,9 +273,10 @@ def render_offset(sizing, check=False):
         lead_mv=offset.lead_mv,
         period=period, reset=OFFSET_RESET_NS, step_ns=OFFSET_STEP_NS, tail=GAP,
         stop_ns=lambda cycles: (cycles + 1) * period + GAP, resolved=offset.RESOLVED,
-        coarse=coarse, medium=medium, up=up, down=down, check_mv=offset.CHECK_MV,
-        medium_below_mv=-medium.first_mv, up_below_mv=-up.first_mv,
-        down_above_mv=down.first_mv, decision_level=OFFSET_DECISION_LEVEL,
+        coarse=coarse, medium=medium, up=up, down=down, up_wide=up_wide, down_wide=down_wide,
+        check_mv=offset.CHECK_MV, medium_below_mv=-medium.first_mv, up_below_mv=-up.first_mv,
+        up_wide_below_mv=-up_wide.first_mv, down_above_mv=down.first_mv,
+        down_wide_above_mv=down_wide.first_mv, decision_level=OFFSET_DECISION_LEVEL,
     )
 
 

@@ -26,6 +26,14 @@ FALL_BELOW_MV  = 4.0
 # their falling trip on its first strobe. One fine step moved from the start
 # of the rising ramp to that of the falling one leaves 0.75 mV beyond the
 # worst seen on each side at the same number of strobes.
+#
+# Near balance at the cold corners a decision can still move by about
+# 0.75 mV with the strobes before it, so a fine ramp that cannot place its
+# trip is run once more, wider. Only a wide ramp that fails as well leaves
+# the trip unplaced.
+WIDE_BELOW_MV = 4.0
+WIDE_ABOVE_MV = 4.0
+WIDE_FALL_MV  = 2.0
 
 # Offset and hysteresis of a sample whose trip a stage could not place
 UNPLACED_MV = 250.0
@@ -46,10 +54,11 @@ LEVEL_TOLERANCE_MV = 0.01
 INPUT_TOLERANCE_MV = 0.001
 
 STAGES     = ("coarse", "medium", "up", "down")
+WIDE       = {"up": "up_wide", "down": "down_wide"}
 STROBES    = ("above", "below")
-RAMP_NAMES = STAGES + STROBES
+RAMP_NAMES = STAGES + tuple(WIDE.values()) + STROBES
 FIGURES    = ("offset_mv", "hysteresis_mv", "coarse_trip_mv", "medium_trip_mv", "up_trip_mv",
-              "down_trip_mv", "unresolved")
+              "down_trip_mv", "unresolved", "wide")
 
 
 class OffsetError(Exception):
@@ -117,6 +126,16 @@ def fine_centre(medium_trip_mv):
 def up_ramp(medium_trip_mv):
     cycles = round((FINE_BELOW_MV + FINE_ABOVE_MV) / FINE_STEP_MV) + 1
     return Ramp("up", fine_centre(medium_trip_mv) - FINE_BELOW_MV, FINE_STEP_MV, cycles)
+
+
+def up_wide_ramp(medium_trip_mv):
+    cycles = round((WIDE_BELOW_MV + WIDE_ABOVE_MV) / FINE_STEP_MV) + 1
+    return Ramp("up_wide", fine_centre(medium_trip_mv) - WIDE_BELOW_MV, FINE_STEP_MV, cycles)
+
+
+def down_wide_ramp(up_trip_mv):
+    cycles = round((WIDE_FALL_MV + FALL_BELOW_MV) / FINE_STEP_MV) + 1
+    return Ramp("down_wide", up_trip_mv + WIDE_FALL_MV, -FINE_STEP_MV, cycles)
 
 
 def down_ramp(up_trip_mv):
@@ -249,22 +268,37 @@ def find_trip(ramp, cycles, supply_mv):
 
 def analyse(text):
     supply_mv, ramps = read_cycles(text)
-    plans = {"coarse": lambda trips: coarse_ramp(),
-             "medium": lambda trips: medium_ramp(trips["coarse"]),
-             "up":     lambda trips: up_ramp(trips["medium"]),
-             "down":   lambda trips: down_ramp(trips["up"])}
-    trips, analysed, why = {}, [], ""
+    plans = {"coarse":    lambda trips: coarse_ramp(),
+             "medium":    lambda trips: medium_ramp(trips["coarse"]),
+             "up":        lambda trips: up_ramp(trips["medium"]),
+             "up_wide":   lambda trips: up_wide_ramp(trips["medium"]),
+             "down":      lambda trips: down_ramp(trips["up"]),
+             "down_wide": lambda trips: down_wide_ramp(trips["up"])}
+    trips, run, why, wide = {}, [], "", 0
     for name in STAGES:
-        ramp = plans[name](trips)
-        trip = find_trip(ramp, ramps.get(name), supply_mv)
-        analysed.append(ramps[name])
+        trip = find_trip(plans[name](trips), ramps.get(name), supply_mv)
+        run.append(name)
+        retry = WIDE.get(name)
+        if retry and not trip.placed:
+            # the deck runs the wide ramp exactly when this one is not placed
+            if retry not in ramps:
+                raise OffsetError(f"{trip.why}, yet no {retry} ramp was run")
+            first = trip.why
+            trip = find_trip(plans[retry](trips), ramps[retry], supply_mv)
+            run.append(retry)
+            wide += 1
+            if not trip.placed:
+                trip = Trip(trip.value_mv, False, f"{first}, and {trip.why}")
+        elif retry in ramps:
+            raise OffsetError(f"the {name} ramp placed its trip, yet the {retry} ramp was run")
         if not trip.placed:
             why = trip.why
             break
         trips[name] = trip.value_mv
-    later = [name for name in STAGES[len(analysed):] + STROBES if name in ramps]
+    later = [name for name in RAMP_NAMES if name in ramps and name not in run]
     if why and later:
         raise OffsetError(f"{why}, yet the {later[0]} ramp was run")
+    analysed = [ramps[name] for name in run]
 
     if not why:
         up, down = trips["up"], trips["down"]
@@ -281,6 +315,7 @@ def analyse(text):
         figures[f"{name}_trip_mv"] = trips.get(name, figures["offset_mv"])
     figures["unresolved"] = sum(1 for cycles in analysed for cycle in cycles
                                 if cycle.decided(supply_mv) == 0)
+    figures["wide"] = wide
     figures["why"] = why
     return figures
 

@@ -118,10 +118,12 @@ def test_offset_common_mode_is_half_the_swing_below_vdd():
 
 
 def test_offset_deck_runs_four_ramps_and_check_adds_strobes():
+    # each fine ramp is followed by its wide ramp, run when it is not placed
     deck = benchdecks.render_offset(SIZING)
     check = benchdecks.render_offset(SIZING, check=True)
     ramps = re.compile(r'echo "strobe (\w+) ')
-    stages = [name for name in offset.STAGES for _ in (0, 1)]
+    order = ["coarse", "medium", "up", "up_wide", "down", "down_wide"]
+    stages = [name for name in order for _ in (0, 1)]
     assert ramps.findall(deck) == stages
     assert ramps.findall(check) == stages + ["above", "above", "below", "below"]
     assert 'echo "deck_offset_mv = $&offset_mv"' in check and "deck_offset_mv" not in deck
@@ -131,7 +133,7 @@ def test_offset_deck_runs_four_ramps_and_check_adds_strobes():
 def test_offset_runs_stop_after_their_last_strobe():
     deck = benchdecks.render_offset(SIZING, check=True)
     stops = re.findall(r"^\s*tran 7.0n ([\d.]+)n 0 0.5n$", deck, re.M)
-    cycles = [17, 11, 16, 20, 1, 1]
+    cycles = [17, 11, 16, 33, 20, 25, 1, 1]
     assert [float(stop) for stop in stops] == pytest.approx([(n + 1) * PERIOD + GAP for n in cycles])
 
 
@@ -141,7 +143,7 @@ def test_offset_decision_node_stays_far_from_zero():
     deck = benchdecks.render_offset(SIZING, check=True)
     level = benchdecks.OFFSET_DECISION_LEVEL
     stops = [float(x) for x in re.findall(r"stop when v\(decision\) [<>] ([-\d.]+)$", deck, re.M)]
-    assert stops == pytest.approx([level + offset.RESOLVED] * 3 + [level - offset.RESOLVED])
+    assert stops == pytest.approx([level + offset.RESOLVED] * 4 + [level - offset.RESOLVED] * 2)
     # DOUT less DOUTB over VDD lies within plus and minus 1
     assert level - 1 >= 1
 
@@ -194,7 +196,7 @@ def test_offset_leading_strobe_sits_a_coarse_step_outside_each_ramp():
     # input for the cross-check's strobes
     check = benchdecks.render_offset(SIZING, check=True)
     leads = re.findall(r"^\s*alter vlead dc = (\S+)$", check, re.M)
-    assert leads == ["-0.016", "-0.016", "-0.016", "0.016", "0.0", "0.0"]
+    assert leads == ["-0.016", "-0.016", "-0.016", "-0.016", "0.016", "0.016", "0.0", "0.0"]
     assert "vlead    lead      0  -0.016" in check
     assert "+ v(shape) * v(lead)) / 2" in check
 
@@ -206,13 +208,15 @@ def test_offset_steps_follow_the_plan():
     assert steps == ["0.002", "0.00025", "-0.00025"]
 
     # each later ramp starts this far from the trip before it, in mV
-    starts = re.findall(r"^\s*let first_v = \(trip_mv ([-+]) (\S+)\) / 1000$", deck, re.M)
-    assert starts == [("-", "18.0"), ("-", "2.75"), ("+", "0.75")]
+    starts = re.findall(r"^\s*let first_v = \((\$?\w+) ([-+]) (\S+)\) / 1000$", deck, re.M)
+    assert starts == [("trip_mv", "-", "18.0"), ("$medium_trip", "-", "2.75"),
+                      ("$medium_trip", "-", "5.0"), ("$up_trip", "+", "0.75"),
+                      ("$up_trip", "+", "2.0")]
 
-    # the count runs long enough for the longest ramp, the falling one
+    # the count runs long enough for the longest ramp, the wide rising one
     count = deck.split("vcount   count     0  pwl(")[1].split("+ )")[0]
     levels = [int(level) for level in re.findall(r"^\+ [\d.]+n (\d+)$", count, re.M)]
-    cycles = offset.down_ramp(0.0).cycles
+    cycles = offset.up_wide_ramp(0.0).cycles
     assert levels == [0] + [j + i for j in range(cycles - 1) for i in (0, 1)]
     assert levels[-1] == cycles - 1
 

@@ -9,8 +9,8 @@ from pathlib import Path
 import pytest
 
 from phabit import offset
-from phabit.offset import (OffsetError, analyse, coarse_ramp, down_ramp, fine_centre, medium_ramp,
-                           strobes, up_ramp)
+from phabit.offset import (OffsetError, analyse, coarse_ramp, down_ramp, down_wide_ramp,
+                           fine_centre, medium_ramp, strobes, up_ramp, up_wide_ramp)
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASE   = ROOT / "tests" / "cases" / "offset_tt" / "run.log"
@@ -44,15 +44,22 @@ def ramp_lines(ramp, level_mv):
 
 
 def run_text(level_mv, **stage_levels):
-    # stage_levels gives a stage a trip level of its own
+    # stage_levels gives a stage, or its wide second ramp, a trip level of
+    # its own; a fine stage that cannot place its trip runs its wide ramp
     plans = {"coarse": lambda trip: coarse_ramp(), "medium": medium_ramp,
              "up": up_ramp, "down": down_ramp}
+    wide = {"up": up_wide_ramp, "down": down_wide_ramp}
     lines, trip = [], None
     for stage, plan in plans.items():
-        found, index, trip = ramp_lines(plan(trip), stage_levels.get(stage, level_mv))
+        start = trip
+        found, index, trip = ramp_lines(plan(start), stage_levels.get(stage, level_mv))
         lines += found
         if stage == "coarse":
             lines.append(f"supply {SUPPLY:g}")
+        if not index and stage in wide:
+            name = f"{stage}_wide"
+            found, index, trip = ramp_lines(wide[stage](start), stage_levels.get(name, level_mv))
+            lines += found
         if not index:
             break
     return "Circuit: * run at tt\n" + "\n".join(lines) + "\n"
@@ -156,13 +163,17 @@ def test_hysteresis_of_a_memory_near_the_falling_ramps_end():
 @pytest.mark.parametrize("stage, stage_level, why", [
     ("medium", -1000.0, "the medium ramp went high on its first strobe, at -2 mV"),
     ("medium", 1000.0,  "the medium ramp did not go high from -2 to 18 mV"),
-    ("up",     -1000.0, "the up ramp went high on its first strobe, at 5.25 mV"),
-    ("up",     1000.0,  "the up ramp did not go high from 5.25 to 9 mV"),
-    ("down",   1000.0,  "the down ramp went low on its first strobe, at 8.75 mV"),
-    ("down",   -1000.0, "the down ramp did not go low from 8.75 to 4 mV"),
+    ("up",     -1000.0, "the up ramp went high on its first strobe, at 5.25 mV, and the "
+                        "up_wide ramp went high on its first strobe, at 3 mV"),
+    ("up",     1000.0,  "the up ramp did not go high from 5.25 to 9 mV, and the up_wide ramp "
+                        "did not go high from 3 to 11 mV"),
+    ("down",   1000.0,  "the down ramp went low on its first strobe, at 8.75 mV, and the "
+                        "down_wide ramp went low on its first strobe, at 10 mV"),
+    ("down",   -1000.0, "the down ramp did not go low from 8.75 to 4 mV, and the down_wide "
+                        "ramp did not go low from 10 to 4 mV"),
 ])
 def test_unplaced_stage_prints_250_mv_with_the_coarse_sign(stage, stage_level, why):
-    text = run_text(7.9, **{stage: stage_level})
+    text = run_text(7.9, **{stage: stage_level, f"{stage}_wide": stage_level})
     later = offset.STAGES[offset.STAGES.index(stage) + 1:]
     assert all(f"strobe {name} " not in text for name in later)
     figures = analyse(text)
@@ -174,8 +185,34 @@ def test_unplaced_stage_prints_250_mv_with_the_coarse_sign(stage, stage_level, w
 @pytest.mark.parametrize("level, coarse, side", [(-9.1, 0.0, -250.0), (0.1, 16.0, 250.0)])
 def test_unplaced_stage_takes_the_sign_of_the_coarse_step(level, coarse, side):
     # coarse trips at 0 and 16 mV, whose steps lie below and above 0 mV
-    figures = analyse(run_text(level, up=1000.0))
+    figures = analyse(run_text(level, up=1000.0, up_wide=1000.0))
     assert (figures["coarse_trip_mv"], figures["offset_mv"]) == (coarse, side)
+
+
+# A fine ramp whose first strobe went the far way, as a decision near
+# balance can by up to 0.75 mV, is placed by its wide ramp: up_wide from
+# 3 mV and down_wide from 2 mV above the rising trip.
+@pytest.mark.parametrize("levels, up, down, wide", [
+    ({"up": 5.0}, 8.0, 7.75, 1),
+    ({"up": 9.5}, 8.0, 7.75, 1),
+    ({"down": 9.0}, 8.0, 7.75, 1),
+    ({"down": 2.0}, 8.0, 7.75, 1),
+    ({"up": 5.0, "down": 9.0}, 8.0, 7.75, 2),
+    ({"up": 5.0, "up_wide": 7.4, "down": 9.0, "down_wide": 8.6}, 7.5, 8.5, 2),
+], ids=["up_first", "up_none", "down_first", "down_none", "both", "both_apart"])
+def test_fine_ramp_placed_by_its_wide_ramp(levels, up, down, wide):
+    figures = analyse(run_text(7.9, **levels))
+    assert (figures["up_trip_mv"], figures["down_trip_mv"], figures["wide"]) == (up, down, wide)
+    assert figures["offset_mv"] == pytest.approx((up + down) / 2)
+    assert figures["hysteresis_mv"] == pytest.approx(abs(up - down))
+    assert figures["why"] == ""
+
+
+def test_wide_ramps_follow_the_plan():
+    # about a medium trip at 8 mV and a rising trip at 8 mV
+    up, down = up_wide_ramp(8.0), down_wide_ramp(8.0)
+    assert (up.cycles, up.input_mv(0), up.input_mv(32), up.rising) == (33, 3.0, 11.0, True)
+    assert (down.cycles, down.input_mv(0), down.input_mv(24), down.rising) == (25, 10.0, 4.0, False)
 
 
 @pytest.mark.parametrize("level, edge, printed, why", [
@@ -270,8 +307,12 @@ GOOD = run_text(7.9)
                   "strobe down 5 7.5 0 900"), "runs on past its trip in cycle 4"),
     (run_text(300.0) + "strobe medium 0 126 0 900\n",
      "did not go high from -128 to 128 mV, yet the medium ramp was run"),
-    (run_text(7.9, up=-1000.0) + "strobe down 0 5.5 900 0\n",
-     "went high on its first strobe, at 5.25 mV, yet the down ramp was run"),
+    (run_text(7.9, up=-1000.0, up_wide=-1000.0) + "strobe down 0 5.5 900 0\n",
+     "went high on its first strobe, at 3 mV, yet the down ramp was run"),
+    (GOOD + "strobe up_wide 0 3 0 900\n", "the up ramp placed its trip, yet the up_wide ramp was run"),
+    (run_text(7.9, down=9.0).split("strobe down_wide")[0], "yet no down_wide ramp was run"),
+    (run_text(7.9, up=5.0).replace("strobe up_wide 2 3.5 0 900", "strobe up_wide 2 3.75 0 900"),
+     "up_wide cycle 2 has an input of 3.75 mV"),
 ])
 def test_garbled_output_fails(text, message):
     with pytest.raises(OffsetError, match=message):
@@ -327,7 +368,7 @@ def test_printed_run_matches_hand_values():
     figures = analyse(CASE.read_text())
     assert figures == {"offset_mv": -6.875, "hysteresis_mv": 0.25, "coarse_trip_mv": 0.0,
                        "medium_trip_mv": -6.0, "up_trip_mv": -6.75, "down_trip_mv": -7.0,
-                       "unresolved": 0, "why": ""}
+                       "unresolved": 0, "wide": 0, "why": ""}
 
 
 def test_truncated_printed_run_fails():

@@ -1,0 +1,43 @@
+* read_standin.sp.j2   writes and charge-share reads of the whole column
+* ---------------------------------------------------------------------------
+{%- macro t(name) %}{{ '%.4f' % marks[name] }}n{% endmacro %}
+* Stand-in for the read bench, timed before that bench is written. In each
+* segment row 0 is written with a 1 and row 1 with a 0, and row 0 is read;
+{%- if preset %}
+* here the rows start with that data by .ic instead, and only the reads run.
+{%- else %}
+* then row 2 is written with a 1 and row 1 is read.
+{%- endif %}
+* SAE fires at the sense instant of each read and holds the decision to
+* the end of the strobe window.
+
+vsupply  vdd     0  {vdd}
+{%- for name in controls %}
+v{{ name.ljust(7) }} {{ name.ljust(7) }} 0  {{ line.pwl(name) }}
+{%- endfor %}
+{%- for r in range(16) if 'wl%d' % r not in controls %}
+vwl{{ r }}{{ ' ' * (5 - (r|string)|length) }}wl{{ r }}{{ ' ' * (5 - (r|string)|length) }}0  0
+{%- endfor %}
+* the neighbour's pair, at the levels of a read on that column
+vpass    pass    0  {vdd}
+vpassx   passx   0  {vdd - {{ swing_v }}}
+
+xcol     {% for r in range(16) %}wl{{ r }} {% endfor %}preb preb gwl0 gwl1 preb_g sae we din dout doutb gbl gblx pass passx vdd 0 {{ cell }}
+
+.ic {% for node, level in initial %}v(xcol.{{ node }})={{ '{vdd}' if level else '0' }} {% endfor %}
+.options reltol=1e-4 abstol=1e-12 vntol=1e-7
+.tran 1p {{ '%.4f' % stop }}n 0 {{ step }}
+
+.control
+run
+let supply = v(vdd)[0]
+{%- for seg, row, sign in reads %}
+meas tran swing{{ seg }}_{{ row }} find v(gbl)-v(gblx) at={{ t('read%d_%d_sense' % (seg, row)) }}
+meas tran out{{ seg }}_{{ row }} find v(dout)-v(doutb) at={{ t('read%d_%d_decide' % (seg, row)) }}
+let swing{{ seg }}_{{ row }}_mv = {{ sign }} * 1000 * swing{{ seg }}_{{ row }}
+let decision{{ seg }}_{{ row }} = {{ sign }} * out{{ seg }}_{{ row }} / supply
+echo "swing{{ seg }}_{{ row }}_mv = $&swing{{ seg }}_{{ row }}_mv"
+echo "decision{{ seg }}_{{ row }} = $&decision{{ seg }}_{{ row }}"
+{%- endfor %}
+.endc
+.end

@@ -121,7 +121,7 @@ The offset bench steps V(INP) - V(INN) about the read's common mode (VDD less ha
 
 Each ramp is led by one uncounted strobe, one coarse step (16 mV) outside its first input on the side the ramp starts from. A strobe straight from the operating point finds the tail node near 0.74 V rather than the 0.49 V that an evaluation leaves, trips up to about 1 mV away, and the latch carries part of that decision into the next strobe. Led at the ramp's own first input, a falling fine ramp at ss_cold went low on its first counted strobe in 1 of 200 runs. The decision is read only after the first reset, since a falling ramp had stopped on the low decision that the leading strobe left on the outputs.
 
-A stage that cannot place its trip, that is a coarse ramp with no trip within plus and minus 128 mV or a later ramp that trips on its first strobe or never, gives an offset and a hysteresis of 250 mV with the sign of the coarse trip, and the log names the stage and why. Such a run fails its rows rather than being lost. With 1 ns of reset the extracted amplifier kept its last decision for several millivolts at ss_cold, so the reset was lengthened to 2 ns. The read's reset phase will need the same care.
+A fine ramp that trips on its first strobe or never is run once more, wider: the rising one from 4 mV below to 4 mV above the middle of the medium step, the falling one from 2 mV above the rising trip down to 4 mV below it. Near balance at the cold corners a decision can move by about 0.75 mV with the strobes before it, and with the neighbour's pair over the amplifier (section "Column") 2 of 200 runs lost their falling trip on its first strobe, at ss_cold and ff_cold, though the wide ramp then placed it with a hysteresis of 0.75 and 0.25 mV. The bench prints wide, the number of wide ramps a run needed. A stage that still cannot place its trip, that is a coarse ramp with no trip within plus and minus 128 mV, a medium ramp that trips on its first strobe or never, or a fine ramp whose wide ramp fails too, gives an offset and a hysteresis of 250 mV with the sign of the coarse trip, and the log names the stage and why. Such a run fails its rows rather than being lost. An amplifier that remembers its last decision by more than 1 mV fails sa_hysteresis, and by more than 4 mV it prints 250 mV. With 1 ns of reset the extracted amplifier kept its last decision for several millivolts at ss_cold, so the reset was lengthened to 2 ns. The read's reset phase will need the same care.
 
 A probe, not a planted fault, tried the case of the design review's R18 on the schematic: `signoff sim signoff/studies.toml referral --schematic --corner tt,ff_hot --samples 8 -D netlists=DIR`, where DIR was a scratch copy of build/netlists with one reset PMOS taken out of sense_amp.spice (2026-12-24). Without the reset of OUTP, all 16 runs were kept and printed 250 mV: in 11 the coarse ramp never went high, and in 5 the medium ramp went high on its first strobe, at 110 mV. Without the reset of DP the amplifier forgot its decisions (hysteresis 0 to 0.25 mV) but its offset lay at -112 to -83 mV, which the offset rows fail.
 

@@ -115,3 +115,5 @@ Both decks were run on the extracted amplifier at the five corners with 8 sample
 On the way, three of 40 runs of an earlier version of the new deck were lost, and a 200-sample run lost one more. The causes and their mends are in the design review (Design review of the charge-share read column, section 5): the decision was read before the leading strobe's reset, and a leading strobe at the ramp's first input from the operating point could decide the wrong way and carry that decision into the first counted strobe. The first-strobe failures in "Variants" above, there called a history effect, fit the second of these, but the variants were not run again on the present bench.
 
 The referral study (README, section "Referral gains") found one more way to lose a falling trip. On the schematic at ss_cold, with the gates of the OUTP latch NMOS shifted by 9 mV, the rising fine ramp tripped at 3.25 mV, and the falling ramp, started at 3.75 mV, went low on its first strobe. The same deck with the falling ramp started 1 mV above the rising trip placed the falling trip at 3.25 mV, and started 2 mV above, at 3.75 mV (copies of the run folder in a scratch folder, ngspice on one thread). Near balance at ss_cold the decision at one input so depends by about 0.5 mV on the strobes before it. The falling ramp of the plan, started two fine steps above the rising trip, places a falling trip at most 0.25 mV above the rising one, so a sample that shows this prints 250 mV and fails its rows, though its hysteresis may lie within the 1 mV of sa_hysteresis. The signoff run of 2026-12-24 on that plan showed the same on the extracted amplifier: 3 of its 200 clean runs placed the falling trip 0.25 mV above the rising one, and 2 of the 200 half-width runs lost it on the first strobe. The falling ramp now starts three fine steps above the rising trip, and the rising one 1.75 mV rather than 2 mV below the middle of the medium step, where 1.0 mV had been spare (README, section "Offset bench"). A decision that moves the other way by more than 0.5 mV is still lost as 250 mV, a failure and not a false pass. The referral study shifts the latch NMOS by 12 mV, which placed both trips at ss_cold on either plan.
+
+With the neighbour's global pair drawn over the amplifier as a feedthrough, the extracted netlist and so the draws changed, and 2 of 200 runs of `signoff sim signoff/column.toml offset --samples 40` lost the falling trip on its first strobe (ss_cold sample 15 and ff_cold sample 13). In ff_cold sample 13 the rising trip was 20.75 mV, the falling ramp's first strobe at 21.5 mV went low, and a falling ramp started 1 mV above the rising trip went high at 21.5 mV as its second strobe and tripped at 20.5 mV. In ss_cold sample 15 the strobe at 0.5 mV went low both as the first and as the second strobe of a falling ramp, while the rising ramp had gone high at -0.25 mV. A fine ramp that cannot place its trip is now run once more, wider (README, section "Offset bench"), and both runs were placed so, with a hysteresis of 0.25 and 0.75 mV.
