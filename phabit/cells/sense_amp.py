@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from phabit import rules as r
 from phabit.cells import input_pair, latch_pair
 from phabit.cells.guard_ring import GAP, TAP, ring
+from phabit.cells.segment import VDD_X, VSS_X
 from phabit.magic import Drawing
 
 TEMPLATE = "sense_amp.spice.j2"
@@ -40,6 +41,10 @@ DEFAULT = SenseAmp()
 # and the input pair, all inside one p ring. The left half carries DP, OUTP
 # and DOUT, the right half their mirror images. SAE runs up the centre line
 # on Metal3 from the reset gates to the tail gates.
+#
+# Supply stacks rise from the bottom sides of both rings to Metal5 pads
+# under the column's VSS and VDD straps, in both halves, so that the
+# amplifier sees the same supply metal on both sides of its centre line.
 #
 # Both rings must pass the latch pair's VSS edge, whose tap spans the full
 # width of the subcell. The n ring's sides narrow to a neck beside it, so
@@ -352,6 +357,38 @@ def layout(cell=DEFAULT):
     both("m2", DOUT_X[0], 0, DOUT_X[1], dout_top)
     d.port("DOUT", "m2", DOUT_X[0], 0, DOUT_X[1], dout_top, direction="output")
     d.port("DOUTB", "m2", WIDTH - DOUT_X[1], 0, WIDTH - DOUT_X[0], dout_top, direction="output")
+
+    # VSS stack on the p ring, stepped up so that its Metal3 stays clear of
+    # the INP and INN bars of an amplifier abutted below
+    x0, x1 = VSS_X
+    via1 = TAP / 2 - VIA / 2
+    m2_top = r.snap(via1 - r.VIA_ENDCAP + r.M2_AREA / (x1 - x0))
+    via2 = m2_top - r.VIA_ENDCAP - VIA
+    # The via keeps a Metal1 pad of its own, so that the stack stays legal
+    # in the guard_ring_removed fault, which draws no p ring.
+    rim = (x0 - r.M1_OVER_VIA1, x1 + r.M1_OVER_VIA1)
+    both("m1", rim[0], 0, rim[1], r.snap(r.M1_AREA / (rim[1] - rim[0]) + r.GRID))
+    both("via1", x0, via1, x1, via1 + VIA)
+    both("m2", x0, via1 - r.VIA_ENDCAP, x1, m2_top)
+    pad = r.snap(math.sqrt(r.M3_AREA) / 2 + r.GRID)
+    middle = (x0 + x1) / 2
+    for layer in ("via2", "via3", "via4"):
+        both(layer, x0, via2, x1, via2 + VIA)
+    for layer in ("m3", "m4"):
+        both(layer, middle - pad, via2 + VIA / 2 - pad, middle + pad, via2 + VIA / 2 + pad)
+    both("m5", x0, via2 - r.VIA_ENDCAP, x1, via2 - r.VIA_ENDCAP + M2_LONG)
+
+    # VDD stack on the n ring's bottom side, its Metal2 and Metal3 pads
+    # grown down, away from DOUT's upper via, and a Metal4 step over to VDD
+    via = n_tap + TAP / 2 - VIA / 2
+    low = via + VIA + r.VIA_ENDCAP - M2_LONG
+    for layer in ("via1", "via2", "via3"):
+        both(layer, x0, via, x1, via + VIA)
+    for layer in ("m2", "m3"):
+        both(layer, x0, low, x1, via + VIA + r.VIA_ENDCAP)
+    both("m4", x0, n_tap, VDD_X[1], n_tap + TAP)
+    both("via4", VDD_X[0], via, VDD_X[1], via + VIA)
+    both("m5", VDD_X[0], low, VDD_X[1], via + VIA + r.VIA_ENDCAP)
 
     # p ring round everything
     ring(d, "p", P_RING_X, P_RING_X, WIDTH - P_RING_X, pair_top)
