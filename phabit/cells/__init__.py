@@ -3,9 +3,9 @@
 # ---------------------------------------------------------------------------
 import dataclasses
 
-from phabit.cells import (bitcell, bitcell_array, guard_ring, guard_ring_n, input_pair,
-                          latch_pair, precharge, precharge_gbl, segment, sense_amp,
-                          transfer_gate, write_driver)
+from phabit.cells import (bitcell, bitcell_array, column, column_upper, guard_ring,
+                          guard_ring_n, input_pair, latch_pair, precharge, precharge_gbl,
+                          segment, sense_amp, transfer_gate, write_driver)
 
 CELLS = {
     "bitcell":       bitcell,
@@ -20,6 +20,8 @@ CELLS = {
     "input_pair":    input_pair,
     "latch_pair":    latch_pair,
     "sense_amp":     sense_amp,
+    "column":        column,
+    "column_upper":  column_upper,
 }
 
 

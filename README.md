@@ -51,6 +51,8 @@ The cells built so far are listed below. The bitcell array is a 3-row by 2-colum
 | input_pair | NMOS pair, 4 fingers of 1.84/0.40 a device in common centroid, 4 dummies | 2.86 um x 12.22 um |
 | latch_pair | cross-coupled NMOS and PMOS, 2 fingers of 0.50/0.50 a device, 8 dummies | 2.86 um x 9.79 um |
 | sense_amp | StrongARM latch of input_pair and latch_pair, tail 2 x 0.50/0.13, reset PMOS 1.00/0.13, output inverters 0.50 and 0.75/0.13, p and n guard rings | 5.72 um x 30.04 um |
+| column | two segments, precharge_gbl, write_driver and sense_amp at the lower of two amplifier levels | 5.72 um x 148.30 um |
+| column_upper | the same column with its sense_amp at the upper level | 5.72 um x 148.30 um |
 
 The bitcell is drawn to be mirrored in y and abutted in x. The VSS and VDD rails on Metal1, with their substrate and well taps, sit on the bottom and top edges. The bitlines run vertically on Metal2 and the word line horizontally on Metal3, which leaves Metal4 for the global pair of the column. Its Q and QB nodes are ports on Metal1, so that the SNM bench can force them.
 
@@ -64,7 +66,9 @@ The extracted bitcell gave the following figures in the signoff run of 2026-12-2
 | Read current into a bitline at VDD (uA) | 30.3 | 20.4 | 22.5 | 39.5 | 39.5 |
 | Low storage node during a read (mV) | 143.4 | 125.8 | 134.3 | 154.2 | 160.8 |
 
-The segment stacks, from the bottom, the transfer gate, the precharge trio and 8 bitcell rows with every other row mirrored. Each piece ends in a VSS edge, so segments stack directly. The global pair runs on Metal4 over the trio and the bitcells, and the VSS and VDD straps run on Metal5 between GBL and GBLX, tied by via stacks to every rail they cross. Without the straps the rails of the pieces met only through the substrate.
+The segment stacks, from the bottom, the transfer gate, the precharge trio and 8 bitcell rows with every other row mirrored. Each piece ends in a VSS edge, but the local bitlines reach both edges on Metal2, so two segments stand a Metal2 space apart. The global pair runs on Metal4 over the trio and the bitcells, and the VSS and VDD straps run on Metal5 between GBL and GBLX, tied by via stacks to every rail they cross. Without the straps the rails of the pieces met only through the substrate.
+
+The column stacks, from the bottom, a foot of two sense-amplifier levels, the write driver, the global trio and two segments. The foot is two pitches wide and holds the column's own amplifier at one level, so that a column and its neighbour mirrored in x share one foot, and column and column_upper are the two placements. GBL and GBLX run on Metal4 down the full height, where the neighbour's amplifier carries them as PASS and PASSX, and the straps continue over the foot together with their mirror images. The pieces stand apart where Metal2 or contacts would come within a space of the next piece (0.08 um above the driver, 0.21 um above the trio and between the segments), with the rails joined by tap and Metal1, and the two levels stand 0.22 um apart. The upper placement brings DOUT, DOUTB and SAE down to the bottom edge on Metal5, at x 0.105, 5.415 and 2.76 um. A pair of the two placements, the upper one mirrored, was checked clean in DRC and LVS outside the sign-off configuration. The write driver's WE and DIN bars reach both sides of the cell, so columns abutted in a tile share them.
 
 ### Sizing and the characterisation record
 
