@@ -211,7 +211,6 @@ def layout(column=DEFAULT):
 VIA         = r.VIA1_SIZE
 VIA_PAD     = VIA / 2 + r.VIA_ENDCAP
 STACK_REACH = 0.20
-M4_HALF     = r.snap(math.sqrt(r.M4_AREA) / 2 + r.GRID)
 
 
 def label(drawing, name):
@@ -230,14 +229,16 @@ def grid_up(value):
 
 def rail_stack(d, column, y, low, high):
     # Vias at y under the strap, Metal2 and Metal3 pads from low to high
-    # widened about the strap to the least area, a square Metal4 pad
+    # widened about the strap to the least area, and a Metal4 pad of the
+    # strap's width, as far from GBL as the VDD pads are from GBLX
     middle = (column[0] + column[1]) / 2
     half = max((column[1] - column[0]) / 2, grid_up(r.M2_AREA / (high - low) / 2))
     for layer in ("m2", "m3"):
         d.paint(layer, middle - half, low, middle + half, high)
     for layer in ("via1", "via2", "via3", "via4"):
         d.paint(layer, column[0], y - VIA / 2, column[1], y + VIA / 2)
-    d.paint("m4", middle - M4_HALF, y - M4_HALF, middle + M4_HALF, y + M4_HALF)
+    reach = r.M4_AREA / (column[1] - column[0]) / 2 + r.GRID
+    d.paint("m4", column[0], y - reach, column[1], y + reach)
 
 
 def down(d, name, x0, x1, track, via):

@@ -374,8 +374,11 @@ def layout(cell=DEFAULT):
     middle = (x0 + x1) / 2
     for layer in ("via2", "via3", "via4"):
         both(layer, x0, via2, x1, via2 + VIA)
-    for layer in ("m3", "m4"):
-        both(layer, middle - pad, via2 + VIA / 2 - pad, middle + pad, via2 + VIA / 2 + pad)
+    both("m3", middle - pad, via2 + VIA / 2 - pad, middle + pad, via2 + VIA / 2 + pad)
+    # The Metal4 pad keeps the strap's width and grows in y instead, which
+    # leaves INP the same space to it as INN has to the VDD pad.
+    reach = r.snap(r.M4_AREA / (x1 - x0) / 2 + r.GRID)
+    both("m4", x0, via2 + VIA / 2 - reach, x1, via2 + VIA / 2 + reach)
     both("m5", x0, via2 - r.VIA_ENDCAP, x1, via2 - r.VIA_ENDCAP + M2_LONG)
 
     # VDD stack on the n ring's bottom side, its Metal2 and Metal3 pads
