@@ -68,7 +68,7 @@ The extracted bitcell gave the following figures in the signoff run of 2026-12-2
 
 The segment stacks, from the bottom, the transfer gate, the precharge trio and 8 bitcell rows with every other row mirrored. Each piece ends in a VSS edge, but the local bitlines reach both edges on Metal2, so two segments stand a Metal2 space apart. The global pair runs on Metal4 over the trio and the bitcells, and the VSS and VDD straps run on Metal5 between GBL and GBLX, tied by via stacks to every rail they cross. Without the straps the rails of the pieces met only through the substrate.
 
-The column stacks, from the bottom, a foot of two sense-amplifier levels, the write driver, the global trio and two segments. The foot is two pitches wide and holds the column's own amplifier at one level, so that a column and its neighbour mirrored in x share one foot, and column and column_upper are the two placements. GBL and GBLX run on Metal4 down the full height, where the neighbour's amplifier carries them as PASS and PASSX, and the straps continue over the foot together with their mirror images. The pieces stand apart where Metal2 or contacts would come within a space of the next piece (0.08 um above the driver, 0.21 um above the trio and between the segments), with the rails joined by tap and Metal1, and the two levels stand 0.22 um apart. The upper placement brings DOUT, DOUTB and SAE down to the bottom edge on Metal5, at x 0.105, 5.415 and 2.76 um. A pair of the two placements, the upper one mirrored, was checked clean in DRC and LVS outside the sign-off configuration. The write driver's WE and DIN bars reach both sides of the cell, so columns abutted in a tile share them.
+The column stacks, from the bottom, a foot of two sense-amplifier levels, the write driver, the global trio and two segments. The foot is two pitches wide and holds the column's own amplifier at one level, so that a column and its neighbour mirrored in x share one foot, and column and column_upper are the two placements. GBL and GBLX run on Metal4 down the full height, where the neighbour's amplifier carries them as PASS and PASSX, and the straps continue over the foot together with their mirror images. The pieces stand apart where Metal2 or contacts would come within a space of the next piece (0.08 um above the driver, 0.21 um above the trio and between the segments), with the rails joined by tap and Metal1, and the two levels stand 0.22 um apart. The upper placement brings DOUT, DOUTB and SAE down to the bottom edge on Metal5, at x 0.105, 5.415 and 2.76 um. In the extraction of 2026-12-24 the upper placement's SAE track added 0.36 fF between SAE and GBLX to the 0.16 fF inside the amplifier, and its DOUT track 0.55 fF between DOUT and GBL, so the two placements differ by 0.57 fF of wiring on GBL. The write driver's WE and DIN bars reach both sides of the cell, so columns abutted in a tile share them.
 
 ### Sizing and the characterisation record
 
