@@ -31,9 +31,11 @@ xcol     {% for r in range(16) %}wl{{ r }} {% endfor %}preb preb gwl0 gwl1 preb_
 .control
 run
 let supply = v(vdd)[0]
+let pair   = v(gbl) - v(gblx)
+let output = v(dout) - v(doutb)
 {%- for seg, row, sign in reads %}
-meas tran swing{{ seg }}_{{ row }} find v(gbl)-v(gblx) at={{ t('read%d_%d_sense' % (seg, row)) }}
-meas tran out{{ seg }}_{{ row }} find v(dout)-v(doutb) at={{ t('read%d_%d_decide' % (seg, row)) }}
+meas tran swing{{ seg }}_{{ row }} find pair at={{ t('read%d_%d_sense' % (seg, row)) }}
+meas tran out{{ seg }}_{{ row }} find output at={{ t('read%d_%d_decide' % (seg, row)) }}
 let swing{{ seg }}_{{ row }}_mv = {{ sign }} * 1000 * swing{{ seg }}_{{ row }}
 let decision{{ seg }}_{{ row }} = {{ sign }} * out{{ seg }}_{{ row }} / supply
 echo "swing{{ seg }}_{{ row }}_mv = $&swing{{ seg }}_{{ row }}_mv"
