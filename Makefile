@@ -12,7 +12,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 
 .PHONY: all test unit crosscheck kitcheck sizing netlists layout layout-check benches signoff \
-        resize pending clean
+        predict resize pending clean
 
 all: signoff
 
@@ -56,6 +56,11 @@ signoff: netlists layout benches
 layout-check: layout
 	$(PY) -m phabit.layoutcheck phabit/cells/rings.toml build/gds
 
+# Capacitance totals of both extracted column placements against the
+# record, and the sizing rules on the record
+predict: netlists layout
+	$(PY) -m phabit.predict
+
 # ---------------------------------------------------------------------------
 # Characterisation, outside CI
 # ---------------------------------------------------------------------------
@@ -92,6 +97,7 @@ test:
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory all
 	$(MAKE) --no-print-directory layout-check
+	$(MAKE) --no-print-directory predict
 	$(MAKE) --no-print-directory crosscheck
 	$(MAKE) --no-print-directory pending
 

@@ -1,0 +1,43 @@
+* column_capacitance.sp.j2   bitline capacitances of the extracted column
+* ---------------------------------------------------------------------------
+{%- set start, ramp, stop = 0.1, 1.0, 1.5 %}
+{%- macro sweep(low) %}pwl(0 {vdd} {{ start }}n {vdd} {{ start + ramp }}n {{ low }} {{ stop }}n {{ low }}){% endmacro %}
+* The column sits in the read state: word lines, GWL, SAE and WE low and
+* both precharges off. Each instance sweeps one line by its own source,
+* with every other line held at VDD, and C = Q / dV from the source's
+* charge, as the capacitance study does on the segment. The local lines
+* are ports that the study added to its copy of the netlist.
+
+.lib {{ corner_lib }} mos_{{ process }}
+.temp {{ temp }}
+.param vdd={{ vdd }}
+.include {{ netlist }}
+
+vsupply  vdd  0  {vdd}
+{%- for line in lines %}
+v{{ line.node }}  {{ line.node }}  0  {{ sweep(line.low) }}
+x{{ line.node }}  {{ line.nodes | join(' ') }} {{ cell }}
+{%- endfor %}
+
+* Bench capacitors swept like LBL and like GBL check the method
+vcal_lbl  cal_lbl  0  {{ sweep('0') }}
+vcal_gbl  cal_gbl  0  {{ sweep(gbl_low) }}
+ccal_lbl  cal_lbl  0  {{ cal_ff }}f
+ccal_gbl  cal_gbl  0  {{ cal_ff }}f
+
+.options reltol=1e-4 abstol=1e-15 vntol=1e-7
+.tran 1p {{ stop }}n 0 {{ step_ps }}p
+
+.control
+set num_threads=1
+run
+{%- for line in lines + calibration %}
+meas tran q_{{ line.node }} integ i(v{{ line.node }}) from=0 to={{ stop }}n
+let step_{{ line.node }} = v({{ line.node }})[0] - v({{ line.node }})[length(time) - 1]
+let {{ line.figure }} = 1e15 * abs(q_{{ line.node }}) / step_{{ line.node }}
+{%- endfor %}
+{%- for line in lines + calibration %}
+echo "{{ line.figure }} = $&{{ line.figure }}"
+{%- endfor %}
+.endc
+.end

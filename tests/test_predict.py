@@ -1,0 +1,375 @@
+# ---------------------------------------------------------------------------
+# test_predict.py   extracted column capacitances against the record
+# ---------------------------------------------------------------------------
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from phabit import predict, sizing
+from phabit.predict import LINES, PredictError
+
+ROOT   = Path(__file__).resolve().parent.parent
+CASES  = ROOT / "tests" / "cases" / "predict"
+RECORD = ROOT / "phabit" / "characterisation.toml"
+
+RECORDED = {"c_lbl_ff": 11.0, "c_gbl_ff": 24.0, "swing_mv": 282.0}
+LOCAL    = ("c_lbl0_ff", "c_lblx0_ff", "c_lbl1_ff", "c_lblx1_ff")
+GLOBAL   = ("c_gbl_ff", "c_gblx_ff")
+
+
+def placement(lbl=11.0, gbl=24.0, **changed):
+    found = {figure: lbl for figure in LOCAL} | {figure: gbl for figure in GLOBAL}
+    return found | changed
+
+
+def measured(lower=None, upper=None):
+    return {"column": lower or placement(), "column_upper": upper or placement()}
+
+
+def write_log(path, **values):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["Circuit: * column_capacitance.sp.j2   bitline capacitances of the extracted column"]
+    lines += [f"{name} = {value}" for name, value in values.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Totals against the record
+
+def test_equal_totals_pass():
+    report, failures = predict.judge(RECORDED, measured())
+    assert failures == []
+    assert any("C_GBL  GBL" in line and "margin  10.0% of 10%" in line for line in report)
+
+
+@pytest.mark.parametrize("figure", LOCAL + GLOBAL)
+@pytest.mark.parametrize("factor", [0.901, 1.099])
+def test_totals_just_inside_pass(figure, factor):
+    reference = RECORDED["c_gbl_ff" if figure in GLOBAL else "c_lbl_ff"]
+    found = placement(**{figure: reference * factor})
+    assert predict.judge(RECORDED, measured(found, found))[1] == []
+
+
+@pytest.mark.parametrize("figure", LOCAL + GLOBAL)
+@pytest.mark.parametrize("factor, way", [(0.899, "below"), (1.101, "above")])
+def test_totals_just_outside_fail(figure, factor, way):
+    reference = RECORDED["c_gbl_ff" if figure in GLOBAL else "c_lbl_ff"]
+    found = placement(**{figure: reference * factor})
+    failures = predict.judge(RECORDED, measured(found, found))[1]
+    assert len(failures) == 2
+    assert all(f"10.1% {way} the record's" in failure for failure in failures)
+
+
+# One line off in one placement, the failure names that line and placement
+# alone, whichever placement holds it.
+
+NAMES = {
+    "c_lbl0_ff":  "C_LBL on LBL segment 0",
+    "c_lblx0_ff": "C_LBL on LBLX segment 0",
+    "c_lbl1_ff":  "C_LBL on LBL segment 1",
+    "c_lblx1_ff": "C_LBL on LBLX segment 1",
+    "c_gbl_ff":   "C_GBL on GBL",
+    "c_gblx_ff":  "C_GBL on GBLX",
+}
+
+
+@pytest.mark.parametrize("figure", LOCAL + GLOBAL)
+@pytest.mark.parametrize("cell", ["column", "column_upper"])
+def test_one_line_off_is_named(figure, cell):
+    reference = RECORDED["c_gbl_ff" if figure in GLOBAL else "c_lbl_ff"]
+    found = measured()
+    found[cell] = placement(**{figure: reference * 1.2})
+    if figure in GLOBAL:
+        # keep the placements together, so only the record is missed
+        found = {name: placement(**{figure: reference * 1.2}) for name in found}
+        failures = predict.judge(RECORDED, found)[1]
+        assert failures == [f"{name}: {NAMES[figure]} is {reference * 1.2:.3f} fF, 20.0% above "
+                            f"the record's {reference:.3f} fF, more than 10%" for name in found]
+    else:
+        failures = predict.judge(RECORDED, found)[1]
+        assert failures == [f"{cell}: {NAMES[figure]} is {reference * 1.2:.3f} fF, 20.0% above "
+                            f"the record's {reference:.3f} fF, more than 10%"]
+
+
+def test_local_off_leaves_global_unnamed():
+    found = placement(c_lbl0_ff=8.0)
+    failures = predict.judge(RECORDED, measured(found, found))[1]
+    assert failures and all("C_LBL on LBL segment 0" in failure for failure in failures)
+
+
+def test_global_off_leaves_local_unnamed():
+    found = placement(c_gbl_ff=31.0, c_gblx_ff=31.0)
+    failures = predict.judge(RECORDED, measured(found, found))[1]
+    assert len(failures) == 4 and all("C_GBL" in failure for failure in failures)
+
+
+# Placements
+
+@pytest.mark.parametrize("figure", GLOBAL)
+@pytest.mark.parametrize("lower, upper", [(24.0, 24.456), (24.456, 24.0)])
+def test_placements_inside_match_pass(figure, lower, upper):
+    found = measured(placement(**{figure: lower}), placement(**{figure: upper}))
+    assert predict.judge(RECORDED, found)[1] == []
+
+
+@pytest.mark.parametrize("figure, port", [("c_gbl_ff", "GBL"), ("c_gblx_ff", "GBLX")])
+@pytest.mark.parametrize("lower, upper", [(24.0, 24.504), (24.504, 24.0)])
+def test_placements_apart_fail(figure, port, lower, upper):
+    found = measured(placement(**{figure: lower}), placement(**{figure: upper}))
+    assert predict.judge(RECORDED, found)[1] == [
+        f"C_GBL on {port} differs by 2.10% between column and column_upper, more than 2%"]
+
+
+def test_swing_of_the_least_read_is_printed():
+    found = placement(c_lblx1_ff=10.0, c_gbl_ff=25.0)
+    report = predict.judge(RECORDED, measured(found, found))[0]
+    swing = 900 * 10.0 / (10.0 + 24.0)
+    assert any(line.startswith("column ") and f"swing, least read" in line
+               and f"{swing:7.1f} mV" in line for line in report)
+
+
+def test_record_values_follow_the_sizing_rules():
+    record = sizing.read_record(RECORD, drawn={})
+    values = predict.record_values(record)
+    c = record["capacitance"]
+    assert values["c_gbl_ff"] == pytest.approx(2 * c["c_gbl_segment_ff"] + c["c_gbl_precharge_ff"]
+                                               + c["c_gbl_driver_ff"] + c["c_gbl_rest_ff"])
+    assert values["c_lbl_ff"] == c["c_lbl_ff"]
+
+
+# Study logs
+
+def test_log_read(tmp_path):
+    line = LINES[4]
+    log = predict.log_path("column", line, tmp_path)
+    write_log(log, c_gbl_ff=31.2, cal_lbl_ff=10.0, cal_gbl_ff=10.01)
+    assert predict.read_log(log, line) == 31.2
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(PredictError, match="no study log, run make predict"):
+        predict.read_logs("column", tmp_path)
+
+
+def test_log_without_figure_fails(tmp_path):
+    line = LINES[0]
+    log = predict.log_path("column", line, tmp_path)
+    write_log(log, cal_lbl_ff=10.0, cal_gbl_ff=10.0)
+    with pytest.raises(PredictError, match="printed no c_lbl0_ff"):
+        predict.read_log(log, line)
+
+
+def test_garbled_log_fails(tmp_path):
+    line = LINES[0]
+    log = predict.log_path("column", line, tmp_path)
+    write_log(log, c_lbl0_ff="1.1e-14x", cal_lbl_ff=10.0, cal_gbl_ff=10.0)
+    with pytest.raises(PredictError, match="c_lbl0_ff is not a number"):
+        predict.read_log(log, line)
+
+
+def test_undecodable_log_fails(tmp_path):
+    line = LINES[0]
+    log = predict.log_path("column", line, tmp_path)
+    log.parent.mkdir(parents=True)
+    log.write_bytes(b"c_lbl0_ff = \xff\xfe\n")
+    with pytest.raises(PredictError, match="cannot read"):
+        predict.read_log(log, line)
+
+
+@pytest.mark.parametrize("cal", [9.89, 10.11])
+def test_bench_capacitor_off_fails(tmp_path, cal):
+    line = LINES[0]
+    log = predict.log_path("column", line, tmp_path)
+    write_log(log, c_lbl0_ff=11.0, cal_lbl_ff=10.0, cal_gbl_ff=cal)
+    with pytest.raises(PredictError, match="bench capacitor of cal_gbl_ff"):
+        predict.read_log(log, line)
+
+
+def test_negative_capacitance_fails(tmp_path):
+    line = LINES[5]
+    log = predict.log_path("column", line, tmp_path)
+    write_log(log, c_gblx_ff=-3.0, cal_lbl_ff=10.0, cal_gbl_ff=10.0)
+    with pytest.raises(PredictError, match="c_gblx_ff is -3.0, not positive"):
+        predict.read_log(log, line)
+
+
+# Extracted netlist and its local lines
+
+@pytest.fixture
+def column():
+    return predict.read_netlist(CASES / "column.spice")
+
+
+def test_local_lines_found(column):
+    assert predict.local_lines(column) == {
+        "LBL0": "segment_0/LBL", "LBLX0": "segment_0/LBLX",
+        "LBL1": "segment_1/LBL", "LBLX1": "segment_1/LBLX"}
+
+
+def test_probe_copy_adds_the_local_lines(column):
+    text, ports = predict.probe_copy(column, predict.local_lines(column))
+    assert ports == column.ports + ["segment_0/LBL", "segment_0/LBLX", "segment_1/LBL",
+                                    "segment_1/LBLX"]
+    assert f".subckt column {' '.join(ports)}\n" in text
+    assert "\n+ WL12" not in text
+    assert predict.parse_netlist(text, "copy").ports == ports
+
+
+def test_instance_holds_the_read_state(column):
+    lines = predict.local_lines(column)
+    _, ports = predict.probe_copy(column, lines)
+    nodes = dict(zip(ports, predict.instance_nodes(ports, lines, LINES[1])))
+    assert nodes["segment_0/LBLX"] == "lblx0"
+    assert nodes["segment_0/LBL"] == nodes["segment_1/LBLX"] == nodes["GBL"] == "vdd"
+    assert nodes["WL3"] == nodes["GWL1"] == nodes["SAE"] == nodes["WE"] == nodes["DIN"] == "0"
+    assert nodes["PREB_L0"] == nodes["PREB_G"] == nodes["PASSX"] == "vdd"
+    assert nodes["DOUT"] == "lblx0_dout"
+
+
+@pytest.mark.parametrize("line, din", [(LINES[4], "0"), (LINES[5], "vdd")])
+def test_data_device_of_the_swept_global_line_is_on(column, line, din):
+    lines = predict.local_lines(column)
+    _, ports = predict.probe_copy(column, lines)
+    nodes = dict(zip(ports, predict.instance_nodes(ports, lines, line)))
+    assert nodes["DIN"] == din
+
+
+def test_unknown_port_fails(column):
+    lines = predict.local_lines(column)
+    ports = column.ports + list(lines.values()) + ["TEST_MODE"]
+    with pytest.raises(PredictError, match="port TEST_MODE has no level in the read state"):
+        predict.instance_nodes(ports, lines, LINES[0])
+
+
+def edited(tmp_path, old, new, count=1):
+    text = (CASES / "column.spice").read_text()
+    assert text.count(old) >= count
+    path = tmp_path / "column.spice"
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(PredictError, match="no such netlist, run signoff extract "
+                                           "signoff/column.toml column"):
+        predict.read_netlist(tmp_path / "column.spice")
+
+
+def test_empty_netlist_fails(tmp_path):
+    path = tmp_path / "column.spice"
+    path.write_text("")
+    with pytest.raises(PredictError, match="no .subckt line"):
+        predict.read_netlist(path)
+
+
+def test_garbled_device_line_fails(tmp_path):
+    path = edited(tmp_path, "X3 segment_0/q0 WL0", "X3 segment_0/q0")
+    with pytest.raises(PredictError, match=r"column.spice:\d+: unparsed device line"):
+        predict.read_netlist(path)
+
+
+def test_unknown_line_fails(tmp_path):
+    path = edited(tmp_path, "X3 segment_0/q0", "L3 segment_0/q0")
+    with pytest.raises(PredictError, match=r"column.spice:\d+: unparsed line: L3"):
+        predict.read_netlist(path)
+
+
+def test_cut_netlist_fails(tmp_path):
+    path = edited(tmp_path, ".ends column", "")
+    with pytest.raises(PredictError, match="0 .ends lines, expected one"):
+        predict.read_netlist(path)
+
+
+def test_missing_port_fails(tmp_path):
+    path = edited(tmp_path, "GWL1 PREB_G", "PREB_G")
+    with pytest.raises(PredictError, match="column has no port GWL1"):
+        predict.local_lines(predict.read_netlist(path))
+
+
+def test_missing_access_device_fails(tmp_path):
+    path = edited(tmp_path, "segment_1/q5 WL13 segment_1/LBL__label0xt7",
+                  "segment_1/q5 WL13 segment_1/q5b")
+    with pytest.raises(PredictError, match="LBL of segment 1: meets access devices on WL10, "
+                                           "WL11, WL12, WL14, WL15, WL8, WL9, expected one on"):
+        predict.local_lines(predict.read_netlist(path))
+
+
+def test_pass_device_to_a_second_net_fails(tmp_path):
+    path = edited(tmp_path, ".ends column",
+                  "X99 GBLX GWL0 stray VSS sg13_lv_nmos w=1.3u l=0.13u\n.ends column")
+    with pytest.raises(PredictError, match="LBLX of segment 0: GWL0 opens 2 nets onto GBLX"):
+        predict.local_lines(predict.read_netlist(path))
+
+
+def test_segments_swapped_are_told_apart(tmp_path):
+    text = (CASES / "column.spice").read_text()
+    swapped = text.replace("segment_0/", "segment_a/").replace("segment_1/", "segment_0/") \
+                  .replace("segment_a/", "segment_1/")
+    path = tmp_path / "column.spice"
+    path.write_text(swapped)
+    found = predict.local_lines(predict.read_netlist(path))
+    assert found["LBL0"] == "segment_1/LBL" and found["LBL1"] == "segment_0/LBL"
+
+
+# Runs that cannot go ahead
+
+def test_extraction_that_cannot_start_fails(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise FileNotFoundError(2, "No such file or directory", "signoff")
+    monkeypatch.setattr(predict.subprocess, "run", refuse)
+    monkeypatch.setattr(predict, "EXTRACTED", Path("/nonexistent"))
+    with pytest.raises(PredictError, match="signoff extract signoff/column.toml column did not run"):
+        predict.extract("column")
+
+
+def test_extraction_time_out_fails(monkeypatch, tmp_path):
+    def slow(words, **kwargs):
+        raise subprocess.TimeoutExpired(words, kwargs["timeout"])
+    monkeypatch.setattr(predict.subprocess, "run", slow)
+    monkeypatch.setattr(predict, "EXTRACTED", tmp_path)
+    with pytest.raises(PredictError, match="did not run .*timed out"):
+        predict.extract("column")
+
+
+def test_extraction_that_writes_nothing_fails(monkeypatch, tmp_path):
+    stale = tmp_path / "column.spice"
+    stale.write_text("* an older extraction\n")
+    monkeypatch.setattr(predict.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, "", ""))
+    monkeypatch.setattr(predict, "EXTRACTED", tmp_path)
+    with pytest.raises(PredictError, match="wrote no"):
+        predict.extract("column")
+    assert not stale.exists()
+
+
+def test_failed_extraction_fails_the_check(monkeypatch, capsys):
+    def fail(cell):
+        raise PredictError(f"signoff extract signoff/column.toml {cell} exited with code 1")
+    monkeypatch.setattr(predict, "extract", fail)
+    assert predict.main() == 1
+    assert "exited with code 1" in capsys.readouterr().err
+
+
+# Timing rules
+
+def test_timing_rules_hold_on_the_record():
+    record, summary, failures = predict.timing_rules(RECORD)
+    assert failures == [] and record is not None
+    assert any(line.startswith("SAE delay") for line in summary)
+
+
+def test_broken_timing_rule_fails(tmp_path):
+    with open(RECORD, "rb") as f:
+        record = tomllib.load(f)
+    record["settle"]["ss_cold"]["share_ns"] = 1.5
+    path = tmp_path / "characterisation.toml"
+    sizing.write_record(path, record)
+    _, _, failures = predict.timing_rules(path)
+    assert len(failures) == 1
+    assert "transfer_gate n_width is drawn at 1.3 um but 1.95 um is required" in failures[0]
+
+
+def test_missing_record_fails(tmp_path):
+    _, _, failures = predict.timing_rules(tmp_path / "characterisation.toml")
+    assert failures and "no such record" in failures[0]
