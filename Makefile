@@ -65,7 +65,10 @@ predict: netlists layout
 # Characterisation, outside CI
 # ---------------------------------------------------------------------------
 # The studies run one after another, each on two cores, and take tens of
-# minutes, so CI does not run them. resize.py renders its own four decks
+# minutes, so CI does not run them. The part of C_GBL below the segments
+# comes from make predict's study of the extracted column placements, on
+# up to three cores, and the decks that depend on C_GBL are rendered again
+# after it. resize.py renders its own four decks
 # from the present record, because sizing.py writes no build/sizing.json
 # while the record disagrees with the drawn sizes. RESIZE_FLAGS=--schematic
 # makes an estimate record on the schematics, and RESIZE_FLAGS="--only

@@ -11,7 +11,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from phabit import benchdecks, offset, sizing
+from phabit import benchdecks, offset, predict, sizing
 from phabit.cells import input_pair
 from phabit.spicerun import SpiceError, figures
 
@@ -154,6 +154,46 @@ def capacitance(folder, corner="tt"):
             raise StudyError(f"{run}: {name} is {value}, not positive")
     return {key: found[key] for key in ("c_lbl_ff", "c_gbl_segment_ff", "c_gbl_precharge_ff",
                                         "c_gbl_driver_ff")}
+
+
+# ---------------------------------------------------------------------------
+# Column study
+# ---------------------------------------------------------------------------
+# The part of C_GBL below the segments is taken from make predict's study of
+# both extracted placements, as the largest C_GBL of either global line less
+# the segments, the GBL trio and the write driver of this run's capacitance
+# study, so that the record's total is the column's.
+
+COLUMN_RUN   = "the capacitance study of make predict (phabit/predict.py) on both placements"
+GLOBAL_LINES = {"c_gbl_ff": "GBL", "c_gblx_ff": "GBLX"}
+
+
+def measure_column():
+    try:
+        return predict.measure()
+    except predict.PredictError as error:
+        raise StudyError(f"column study: {error}") from None
+
+
+def column_rest(measured, table):
+    beside = sizing.capacitance_rule({"capacitance": {**table, "c_gbl_rest_ff": 0.0}})["c_gbl_ff"]
+    found = []
+    for cell, figures in measured.items():
+        for figure, line in GLOBAL_LINES.items():
+            if figure not in figures:
+                raise StudyError(f"column study: {cell} has no {figure}")
+            found.append((figures[figure], cell, line))
+    if not found:
+        raise StudyError("column study: no placement measured")
+    total, cell, line = max(found)
+    rest = round(total - beside, 6)
+    if rest <= 0:
+        raise StudyError(f"column study: C_GBL of {cell} on {line} is {total} fF, no more than "
+                         f"the {beside:.4f} fF of the segments, the GBL trio and the write driver")
+    return {"c_gbl_rest_ff": rest,
+            "rest": f"C_GBL of the extracted {cell} on {line}, {total:.4f} fF, the largest of "
+                    f"GBL and GBLX in {' and '.join(measured)}, from {COLUMN_RUN}, less two "
+                    f"segments, the GBL trio and the write driver of this run, {beside:.4f} fF"}
 
 
 # ---------------------------------------------------------------------------
@@ -381,11 +421,13 @@ def estimate_note(schematic):
     return "estimate on the schematics, without wiring: " if schematic else ""
 
 
-def collect(rest, simulate=simulate, sims=SIMS, schematic=False, samples=SAMPLES):
+def collect(rest, simulate=simulate, sims=SIMS, schematic=False, samples=SAMPLES, column=None,
+            redeck=None):
     """Runs every study in turn and gathers the record's tables.
 
-    No study measures the part of C_GBL that is not drawn yet, so rest
-    carries c_gbl_rest_ff and its reason over from the present record.
+    column measures the extracted column, whose C_GBL sets c_gbl_rest_ff,
+    and redeck then renders the decks that depend on C_GBL again. Without
+    it rest carries c_gbl_rest_ff and its reason over from the present record.
     """
     note = estimate_note(schematic)
     record = {"discharge": {}, "settle": {}, "write": {}}
@@ -395,6 +437,10 @@ def collect(rest, simulate=simulate, sims=SIMS, schematic=False, samples=SAMPLES
     record["capacitance"]["c_gbl_rest_ff"] = rest["c_gbl_rest_ff"]
     record["capacitance"]["run"] = run
     record["capacitance"]["rest"] = rest["rest"]
+    if column is not None:
+        record["capacitance"].update(column_rest(column(), record["capacitance"]))
+        if redeck is not None:
+            redeck(record["capacitance"])
 
     for corner in CORNERS:
         run = note + simulate("discharge", corner, samples, schematic=schematic)
@@ -450,7 +496,16 @@ def main(argv=None):
                       "status": "estimate" if args.schematic else "measured"}
             write_decks(values)
             sizes = sizing.drawn_sizes()
-            tables = collect(previous["capacitance"], schematic=args.schematic)
+
+            # The settle study's bench capacitor and the referral deck's
+            # common mode follow the column's C_GBL.
+            def redeck(table):
+                write_decks(study_sizing({**previous, "capacitance": table}),
+                            ("segment_study", REFERRAL))
+
+            column = None if args.schematic else measure_column
+            tables = collect(previous["capacitance"], schematic=args.schematic, column=column,
+                             redeck=redeck)
         note = estimate_note(True) if header["status"] == "estimate" else ""
         record = {
             "record": {"command": header["command"], "date": datetime.date.today().isoformat(),

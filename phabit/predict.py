@@ -359,6 +359,22 @@ def simulate(cell, line, deck, work=WORK):
     return read_log(log, line)
 
 
+def measure(cells=CELLS, work=WORK):
+    """Extracts each placement and runs its study, one line a run."""
+    for cell in cells:
+        extract(cell)
+    prepared = {cell: prepare(cell, work) for cell in cells}
+    for cell, (_, lines) in prepared.items():
+        print(f"predict: {cell} local lines "
+              f"{', '.join(f'{role} {net}' for role, net in lines.items())}", flush=True)
+    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
+        runs = {cell: {line.figure: pool.submit(simulate, cell, line, deck, work)
+                       for line, deck in decks.items()}
+                for cell, (decks, _) in prepared.items()}
+        return {cell: {figure: run.result() for figure, run in found.items()}
+                for cell, found in runs.items()}
+
+
 # ---------------------------------------------------------------------------
 # Judgement
 # ---------------------------------------------------------------------------
@@ -428,10 +444,13 @@ def timing_rules(path=RECORD):
     """sizing.py's rules on the record, with their summary."""
     try:
         record = sizing.read_record(path)
+    except sizing.SizingError as error:
+        return None, [], [f"timing rules: {error}"]
+    try:
         result = sizing.size(record)
         benchdecks.segment_timing(result, study=False)
     except (sizing.SizingError, benchdecks.BenchError, kit.KitError) as error:
-        return None, [], [f"timing rules: {error}"]
+        return record, [], [f"timing rules: {error}"]
     return record, sizing.summary(record, result), []
 
 
@@ -444,6 +463,7 @@ def main():
     record, summary, failures = timing_rules()
     for line in summary:
         print(f"predict: {line}")
+    # A record measured with other sizes still holds totals to compare
     if record is None:
         try:
             record = sizing.read_record(RECORD, drawn={})
@@ -453,18 +473,7 @@ def main():
     recorded = record_values(record)
 
     try:
-        for cell in CELLS:
-            extract(cell)
-        prepared = {cell: prepare(cell) for cell in CELLS}
-        for cell, (_, lines) in prepared.items():
-            print(f"predict: {cell} local lines "
-                  f"{', '.join(f'{role} {net}' for role, net in lines.items())}")
-        with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
-            runs = {cell: {line.figure: pool.submit(simulate, cell, line, deck)
-                           for line, deck in decks.items()}
-                    for cell, (decks, _) in prepared.items()}
-            measured = {cell: {figure: run.result() for figure, run in found.items()}
-                        for cell, found in runs.items()}
+        measured = measure()
     except PredictError as error:
         print(f"predict: {error}", file=sys.stderr)
         return 1

@@ -221,3 +221,82 @@ def test_collected_record_reads_back(tmp_path):
     read = sizing.read_record(path)
     assert read["discharge"]["ss_cold"]["crossed"] == sizing.LEAST_SAMPLES
     assert read["write"]["sf_hot"]["write_ns"] == SETTLE["write_ns"]
+
+
+# C_GBL below the segments from the extracted column
+
+TABLE = {"c_lbl_ff": 11.0, "c_gbl_segment_ff": 7.5, "c_gbl_precharge_ff": 1.7,
+         "c_gbl_driver_ff": 1.8, "c_gbl_rest_ff": 5.1, "run": "signoff sim", "rest": "estimate"}
+COLUMN = {"column": {"c_gbl_ff": 33.9, "c_gblx_ff": 34.7},
+          "column_upper": {"c_gbl_ff": 34.0, "c_gblx_ff": 34.75}}
+
+
+def test_rest_is_the_largest_column_total_less_the_parts():
+    found = resize.column_rest(COLUMN, TABLE)
+    assert found["c_gbl_rest_ff"] == pytest.approx(34.75 - (2 * 7.5 + 1.7 + 1.8))
+    assert found["rest"].startswith("C_GBL of the extracted column_upper on GBLX, 34.7500 fF, "
+                                    "the largest of GBL and GBLX in column and column_upper, "
+                                    "from the capacitance study of make predict")
+
+
+@pytest.mark.parametrize("lower, upper", [(34.75, 34.7), (34.7, 34.75)])
+def test_rest_takes_the_larger_placement_in_either_order(lower, upper):
+    found = resize.column_rest({"column": {"c_gbl_ff": lower, "c_gblx_ff": 30.0},
+                                "column_upper": {"c_gbl_ff": upper, "c_gblx_ff": 30.0}}, TABLE)
+    assert found["c_gbl_rest_ff"] == pytest.approx(34.75 - 18.5)
+
+
+def test_record_total_becomes_the_column_total():
+    table = {**TABLE, **resize.column_rest(COLUMN, TABLE)}
+    assert sizing.capacitance_rule({"capacitance": table})["c_gbl_ff"] == pytest.approx(34.75)
+
+
+def test_column_below_its_parts_fails():
+    with pytest.raises(StudyError, match="no more than the 18.5000 fF"):
+        resize.column_rest({"column": {"c_gbl_ff": 18.0, "c_gblx_ff": 18.5}}, TABLE)
+
+
+def test_column_without_a_global_figure_fails():
+    with pytest.raises(StudyError, match="column_upper has no c_gblx_ff"):
+        resize.column_rest({"column": COLUMN["column"],
+                            "column_upper": {"c_gbl_ff": 34.0}}, TABLE)
+
+
+def test_column_study_failure_stops_the_record(monkeypatch):
+    def fail():
+        raise resize.predict.PredictError("build/extracted/column.spice: no such netlist")
+    monkeypatch.setattr(resize.predict, "measure", fail)
+    with pytest.raises(StudyError, match="column study: build/extracted/column.spice"):
+        resize.measure_column()
+
+
+def test_collect_takes_the_column_and_renders_again(tmp_path):
+    simulate, calls = fake_sims(tmp_path)
+    rendered = []
+
+    def redeck(table):
+        # the settle study must not have run yet
+        assert not any(bench == "segment_study" for bench, _, _ in calls)
+        rendered.append(table["c_gbl_rest_ff"])
+
+    record = resize.collect(REST, simulate, tmp_path, samples=2, column=lambda: COLUMN,
+                            redeck=redeck)
+    c = record["capacitance"]
+    parts = 2 * CAPACITANCE["c_gbl_segment_ff"] + CAPACITANCE["c_gbl_precharge_ff"] \
+        + CAPACITANCE["c_gbl_driver_ff"]
+    assert c["c_gbl_rest_ff"] == pytest.approx(34.75 - parts)
+    assert rendered == [c["c_gbl_rest_ff"]]
+    assert "column_upper on GBLX" in c["rest"]
+    assert c["run"] == "signoff sim signoff/studies.toml capacitance --corner tt"
+
+
+def test_redeck_sets_the_settle_bench_capacitor(tmp_path):
+    record = sizing.read_record(ROOT / "phabit" / "characterisation.toml", drawn={})
+    table = {**record["capacitance"], **resize.column_rest(COLUMN, record["capacitance"])}
+    values = resize.study_sizing({**record, "capacitance": table})
+    resize.write_decks(values, ("segment_study",), tmp_path)
+    bench = 34.75 - record["capacitance"]["c_gbl_precharge_ff"] \
+        - record["capacitance"]["c_gbl_driver_ff"] - record["capacitance"]["c_gbl_segment_ff"]
+    assert values["capacitance"]["c_gbl_bench_ff"] == pytest.approx(bench)
+    assert f"cgbl     gbl   0  {values['capacitance']['c_gbl_bench_ff']}f" in \
+        (tmp_path / "segment_study.sp").read_text()
