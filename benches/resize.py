@@ -437,6 +437,8 @@ def collect(rest, simulate=simulate, sims=SIMS, schematic=False, samples=SAMPLES
     record["capacitance"]["c_gbl_rest_ff"] = rest["c_gbl_rest_ff"]
     record["capacitance"]["run"] = run
     record["capacitance"]["rest"] = rest["rest"]
+    if schematic and not rest["rest"].startswith("estimate"):
+        record["capacitance"]["rest"] = "estimate, carried over from the record: " + rest["rest"]
     if column is not None:
         record["capacitance"].update(column_rest(column(), record["capacitance"]))
         if redeck is not None:

@@ -300,3 +300,12 @@ def test_redeck_sets_the_settle_bench_capacitor(tmp_path):
     assert values["capacitance"]["c_gbl_bench_ff"] == pytest.approx(bench)
     assert f"cgbl     gbl   0  {values['capacitance']['c_gbl_bench_ff']}f" in \
         (tmp_path / "segment_study.sp").read_text()
+
+
+def test_schematic_run_marks_a_measured_rest_as_carried(tmp_path):
+    simulate, _ = fake_sims(tmp_path)
+    measured = {"c_gbl_rest_ff": 15.0, "rest": "C_GBL of the extracted column on GBL"}
+    record = resize.collect(measured, simulate, tmp_path, schematic=True, samples=2)
+    assert record["capacitance"]["rest"] == ("estimate, carried over from the record: "
+                                             "C_GBL of the extracted column on GBL")
+    assert record["capacitance"]["c_gbl_rest_ff"] == 15.0
