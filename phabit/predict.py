@@ -28,8 +28,8 @@ TOLERANCE       = 0.10
 PLACEMENT_MATCH = 0.02
 
 # Study conditions, those of the record's capacitance study except the
-# step limit. On a stand-in column of the extracted cells, 10 ps gave C_LBL
-# and C_GBL within 0.02% of the study's 2 ps at half the CPU time.
+# step limit. On the extracted column 10 ps gave C_LBL and C_GBL within
+# 0.01% of the study's 2 ps at a third to a half of the CPU time.
 PROCESS       = "tt"
 TEMP          = 27
 GBL_SWING_V   = 0.4

@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine, including the Python virtual 
 | Command | Does |
 |---|---|
 | `make` | renders the netlists, draws the layouts in Magic, and runs `signoff run signoff/column.toml` |
-| `make test` | unit tests, then `make`, then the cross-checks on that run's figures, then prints signoff/pending |
+| `make test` | unit tests, then `make`, then the layout check, `make predict` and the cross-checks on that run's figures, then prints signoff/pending |
 
 CI runs `.ci/run`, which checks that the tools below are present and calls `make test`.
 
@@ -72,9 +72,35 @@ The column stacks, from the bottom, a foot of two sense-amplifier levels, the wr
 
 ### Sizing and the characterisation record
 
-phabit/sizing.py sizes the transfer gate, both precharge trios and the write driver and derives the control timing from phabit/characterisation.toml, and writes build/sizing.json, which the templates, generators and benches read. It does arithmetic only. The record is written by `make resize`, outside CI, in about 15 minutes on 6 cores. It holds the capacitance totals of the extracted segment, the LBL full-discharge time at the five corners over 100 mismatch samples with the word line held open for 3 ns, and the share, precharge and write times of the settle study at the five corners and the four crossings. The rest of the global line below the segments (5.1 fF, the sense amplifier's input gates and foot wiring) is still an estimate. The record also holds the referral gains of the sense amplifier, described below.
+phabit/sizing.py sizes the transfer gate, both precharge trios and the write driver and derives the control timing from phabit/characterisation.toml, and writes build/sizing.json, which the templates, generators and benches read. It does arithmetic only. The record is written by `make resize`, outside CI, in about 15 minutes on 6 cores. It holds the capacitance totals of the extracted segment, the LBL full-discharge time at the five corners over 100 mismatch samples with the word line held open for 3 ns, and the share, precharge and write times of the settle study at the five corners and the four crossings. The rest of the global line below the segments (5.1 fF, the sense amplifier's input gates and foot wiring) is still an estimate in the present record, and the next `make resize` takes it from the extracted column (section "Capacitance prediction" below). The record also holds the referral gains of the sense amplifier, described below.
 
 The record of 2026-12-24 (make resize on this machine) gave the following values. C_LBL is 11.06 fF, and one segment adds 7.77 fF to GBL, the global trio 1.69 fF and the write driver 1.86 fF, so that C_GBL of a two-segment column is 24.18 fF and the predicted swing is 282.4 mV. The slowest corner is ss_cold for every rule. The worst discharge was 0.744 ns at ss_cold, which sets a word-line pulse of 0.93 ns, and the share settled to 2% in 0.855 ns at ss_cold, which sets the SAE delay at 0.86 ns. A first record with 0.6 um pass devices gave a share of 1.80 ns at ss_cold against the 1.0 ns GWL window, and the pass devices were widened to 1.3 um, of which the rule asks for 1.112 um.
+
+### Capacitance prediction
+
+`make predict` holds the capacitance totals of the drawn column against the record. It extracts both placements (column and column_upper) with `signoff extract` and measures each local and global line by charge integration in the read state, as the capacitance study does on the segment. The word lines, GWL, SAE and WE are low and both precharges are off, so the amplifier is in reset. Each line is swept by its own source in a run of its own, LBL from VDD to VSS and GBL down by 0.4 V, while the other lines, PASS and PASSX are held at VDD. The junctions, the gates and the coupling to the lines that stay high then count as they do in a read. DIN turns on the write driver's data device on the swept global line, as in the record's driver figure. Two 10 fF bench capacitors, swept like LBL and like GBL, check the method within 1% in every run.
+
+LBL is not a port of the column. The study finds each local line in the extracted netlist as the far side of the NMOS pass device that the segment's GWL opens onto GBL or GBLX, checks that the line meets one access device on each of the segment's eight word lines, and adds it to the ports of a copy of the netlist under build/predict. On a stand-in column built from the extracted cells, this gave C_LBL within 0.01% of the segment study.
+
+The check fails when a total lies more than 10% from the record, when C_GBL of the two placements differs by more than 2%, or when a rule of sizing.py fails on the record. C_LBL is compared with c_lbl_ff, and C_GBL with the record's total of two segments, the GBL trio, the write driver and c_gbl_rest_ff. Every figure is printed with the record's value and its margin, beside the swing of the least of the four reads at the measured totals. A missing tool, netlist or figure fails the check.
+
+On the column merged at b4edd3a of the predict branch (2026-12-24), `make predict` gave the figures below, in fF, and failed on all four C_GBL figures.
+
+| Figure | column | column_upper | Record |
+|---|---|---|---|
+| C_LBL, LBL of segment 0 | 11.139 | 11.139 | 11.056 |
+| C_LBL, LBLX of segment 0 | 11.039 | 11.039 | 11.056 |
+| C_LBL, LBL of segment 1 | 11.099 | 11.099 | 11.056 |
+| C_LBL, LBLX of segment 1 | 11.000 | 11.000 | 11.056 |
+| C_GBL, GBL | 37.974 | 38.550 | 24.184 |
+| C_GBL, GBLX | 38.971 | 39.256 | 24.184 |
+| Swing of the least read (mV) | 198.1 | 197.0 | 282.4 |
+
+The local lines lie within 0.8% of the record, and the placements 1.52% apart on GBL and 0.73% on GBLX. C_GBL lies 57 to 62% above the record, which still holds the estimate of 5.1 fF for the amplifier and the foot. The measured totals less the record's two segments, trio and driver leave 18.9 to 20.2 fF below the segments. `make resize` now takes c_gbl_rest_ff from this study, as the largest C_GBL of either global line in either placement less the parts that the capacitance study measures. It renders the settle and referral decks again at the new C_GBL before they run. The record has not been remade since, so `make predict` and with it `make test` fail until it is.
+
+The run took 15.8 s of wall time and 37 s of CPU time in extraction and ngspice, twelve ngspice runs on three cores, and 29 s with make's own steps. The step limit is 10 ps, against 2 ps in the capacitance study: on the extracted column the two gave C_GBL and C_LBL within 0.01%, at 1.8 to 2.7 s a run against 5.8 to 6.1 s.
+
+The cross-checks hold C_LBL of LBL in segment 0 of the lower placement against a hand count of 9.18 fF. The count holds 3.69 fF of Metal2 (39.54 um of 0.2 um line, its area, both fringes and the sidewall to LBLX from the extraction rules), 2.28 fF of drain junctions (the model's JUNCAP2 parameters over the swing from 0 to 0.9 V) and 3.21 fF of gate overlap and outer fringe of the same devices. The measured 11.14 fF lies 21% above it, within the 30% allowed. The count leaves out the line's Metal1 contact columns and the Metal3 and Metal4 lines that cross it, and without the overlap terms it comes to 5.97 fF, 46% low.
 
 ### Referral gains
 
