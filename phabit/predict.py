@@ -40,8 +40,8 @@ CAL_TOLERANCE = 0.01
 EXTRACT_TIMEOUT_S = 600
 SEGMENTS          = 2
 ROWS              = 8
-ACCESS_MODEL      = "sg13_lv_nmos"
-MODELS            = ("sg13_lv_nmos", "sg13_lv_pmos")
+NMOS              = "sg13_lv_nmos"
+MODELS            = (NMOS, "sg13_lv_pmos")
 
 
 class PredictError(Exception):
@@ -174,14 +174,14 @@ def local_lines(netlist):
             far = set()
             for device in netlist.devices:
                 ends = {node(device.drain), node(device.source)}
-                if device.model == "sg13_lv_nmos" and node(device.gate) == gwl and shared in ends:
+                if device.model == NMOS and node(device.gate) == gwl and shared in ends:
                     far |= ends - {shared}
             if len(far) != 1:
                 raise PredictError(f"{where}: GWL{k} opens {len(far)} nets onto {global_line}, "
                                    "expected one")
             (lbl,) = far
             met = sorted(rows[node(device.gate)] for device in netlist.devices
-                         if device.model == ACCESS_MODEL and node(device.gate) in rows
+                         if device.model == NMOS and node(device.gate) in rows
                          and lbl in (node(device.drain), node(device.source)))
             if met != sorted(rows.values()):
                 raise PredictError(f"{where}: meets access devices on {', '.join(met) or 'no row'}, "
@@ -432,8 +432,8 @@ def judge(recorded, measured):
         values = [measured[cell][line.figure] for cell in cells]
         apart = 100 * (max(values) - min(values)) / min(values)
         report.append(f"{'placements':<13} {LABELS[line.figure]:<22} "
-                      f"{' '.join(f'{v:.3f}' for v in values)} fF  {apart:.2f}% apart  "
-                      f"margin {match - apart:.2f}% of {match:g}%")
+                      f"{', '.join(f'{cell} {v:.3f} fF' for cell, v in zip(cells, values))}  "
+                      f"{apart:.2f}% apart  margin {match - apart:.2f}% of {match:g}%")
         if apart > match:
             failures.append(f"{LABELS[line.figure].split()[0]} on {line.port} differs by "
                             f"{apart:.2f}% between {' and '.join(cells)}, more than {match:g}%")
@@ -460,7 +460,7 @@ def timing_rules(path=RECORD):
 
 def main():
     start = time.monotonic()
-    record, summary, failures = timing_rules()
+    record, summary, failures = timing_rules(RECORD)
     for line in summary:
         print(f"predict: {line}")
     # A record measured with other sizes still holds totals to compare

@@ -373,3 +373,39 @@ def test_broken_timing_rule_fails(tmp_path):
 def test_missing_record_fails(tmp_path):
     _, _, failures = predict.timing_rules(tmp_path / "characterisation.toml")
     assert failures and "no such record" in failures[0]
+
+
+def test_record_without_capacitance_fails_the_check(monkeypatch, tmp_path, capsys):
+    with open(RECORD, "rb") as f:
+        record = tomllib.load(f)
+    del record["capacitance"]
+    path = tmp_path / "characterisation.toml"
+    sizing.write_record(path, record)
+    monkeypatch.setattr(predict, "RECORD", path)
+    monkeypatch.setattr(predict, "measure", lambda: pytest.fail("the study ran"))
+    assert predict.main() == 1
+    assert "lacks [capacitance]" in capsys.readouterr().err
+
+
+def test_ngspice_that_cannot_run_fails(monkeypatch, tmp_path):
+    def refuse(deck, workdir, name, outputs=()):
+        raise predict.spicerun.SpiceError("ngspice did not run (timed out after 300 seconds)")
+    monkeypatch.setattr(predict.spicerun, "run", refuse)
+    with pytest.raises(PredictError, match="column GBL: ngspice did not run .timed out"):
+        predict.simulate("column", LINES[4], "* deck\n", tmp_path)
+
+
+def test_failures_end_the_check_with_a_fail(monkeypatch, capsys):
+    found = placement(c_gbl_ff=31.0)
+    monkeypatch.setattr(predict, "measure", lambda: measured(found, found))
+    assert predict.main() == 1
+    err = capsys.readouterr().err
+    assert "FAIL column: C_GBL on GBL is 31.000 fF" in err
+
+
+def test_totals_at_the_record_pass_the_check(monkeypatch, capsys):
+    recorded = predict.record_values(sizing.read_record(RECORD))
+    found = placement(lbl=recorded["c_lbl_ff"], gbl=recorded["c_gbl_ff"])
+    monkeypatch.setattr(predict, "measure", lambda: measured(found, dict(found)))
+    assert predict.main() == 0
+    assert capsys.readouterr().out.rstrip().endswith("predict: PASS")

@@ -98,7 +98,7 @@ On the column merged at b4edd3a of the predict branch (2026-12-24), `make predic
 
 The local lines lie within 0.8% of the record, and the placements 1.52% apart on GBL and 0.73% on GBLX. C_GBL lies 57 to 62% above the record, which still holds the estimate of 5.1 fF for the amplifier and the foot. The measured totals less the record's two segments, trio and driver leave 18.9 to 20.2 fF below the segments. `make resize` now takes c_gbl_rest_ff from this study, as the largest C_GBL of either global line in either placement less the parts that the capacitance study measures. It renders the settle and referral decks again at the new C_GBL before they run. The record has not been remade since, so `make predict` and with it `make test` fail until it is.
 
-The run took 15.8 s of wall time and 37 s of CPU time in extraction and ngspice, twelve ngspice runs on three cores, and 29 s with make's own steps. The step limit is 10 ps, against 2 ps in the capacitance study: on the extracted column the two gave C_GBL and C_LBL within 0.01%, at 1.8 to 2.7 s a run against 5.8 to 6.1 s.
+Two runs took 15.8 and 18.5 s of wall time and 37 and 44 s of CPU time in extraction and ngspice, twelve ngspice runs on three cores, and 29 and 36 s with make's own steps, on a machine shared with other work. The step limit is 10 ps, against 2 ps in the capacitance study: on the extracted column the two gave C_GBL and C_LBL within 0.01%, at 1.8 to 2.7 s a run against 5.8 to 6.1 s.
 
 The cross-checks hold C_LBL of LBL in segment 0 of the lower placement against a hand count of 9.18 fF. The count holds 3.69 fF of Metal2 (39.54 um of 0.2 um line, its area, both fringes and the sidewall to LBLX from the extraction rules), 2.28 fF of drain junctions (the model's JUNCAP2 parameters over the swing from 0 to 0.9 V) and 3.21 fF of gate overlap and outer fringe of the same devices. The measured 11.14 fF lies 21% above it, within the 30% allowed. The count leaves out the line's Metal1 contact columns and the Metal3 and Metal4 lines that cross it, and without the overlap terms it comes to 5.97 fF, 46% low.
 
