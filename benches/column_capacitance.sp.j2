@@ -6,7 +6,8 @@
 * both precharges off. Each instance sweeps one line by its own source,
 * with every other line held at VDD, and C = Q / dV from the source's
 * charge, as the capacitance study does on the segment. The local lines
-* are ports that the study added to its copy of the netlist.
+* are ports that the study added to its copy of the netlist, and the
+* bitcells hold the segment bench's data.
 
 .lib {{ corner_lib }} mos_{{ process }}
 .temp {{ temp }}
@@ -17,6 +18,7 @@ vsupply  vdd  0  {vdd}
 {%- for line in lines %}
 v{{ line.node }}  {{ line.node }}  0  {{ sweep(line.low) }}
 x{{ line.node }}  {{ line.nodes | join(' ') }} {{ cell }}
+.ic {% for net, high in line.stored %}v(x{{ line.node }}.{{ net }})={{ '{vdd}' if high else '0' }} {% endfor %}
 {%- endfor %}
 
 * Bench capacitors swept like LBL and like GBL check the method

@@ -149,6 +149,11 @@ class Nodes:
             net = self.parent[net]
         return net
 
+    def name(self, root):
+        # the shortest of its nets, the trunk where the extraction named one
+        members = [net for net in self.parent if self.find(net) == root]
+        return min(members, key=lambda net: (len(net), net))
+
 
 # ---------------------------------------------------------------------------
 # Local bitlines
@@ -186,8 +191,32 @@ def local_lines(netlist):
             if met != sorted(rows.values()):
                 raise PredictError(f"{where}: meets access devices on {', '.join(met) or 'no row'}, "
                                    f"expected one on each of {', '.join(sorted(rows.values()))}")
-            members = [net for net in nodes.parent if node(net) == lbl]
-            found[f"{line}{k}"] = min(members, key=lambda net: (len(net), net))
+            found[f"{line}{k}"] = nodes.name(lbl)
+    return found
+
+
+# Left without a state, every bitcell settles at its metastable point near
+# 0.44 V and may flip during a sweep, which cost one run of the extracted
+# column 79 s against 2 s. Each cell is set to the segment bench's data.
+def storage_nodes(netlist, lines):
+    """Storage node of each access device on the local lines, and whether it is high."""
+    nodes = Nodes(netlist.joins)
+    node = nodes.find
+    rows = {node(f"WL{r}"): r for r in range(SEGMENTS * ROWS)}
+    local = {node(net): role for role, net in lines.items()}
+    found = {}
+    for device in netlist.devices:
+        row = rows.get(node(device.gate))
+        if device.model != NMOS or row is None:
+            continue
+        for near, far in ((device.drain, device.source), (device.source, device.drain)):
+            role = local.get(node(near))
+            if role is not None:
+                data = benchdecks.SEGMENT_DATA[row % ROWS]
+                found[nodes.name(node(far))] = bool(data) != role.startswith("LBLX")
+    if len(found) != 2 * SEGMENTS * ROWS:
+        raise PredictError(f"{netlist.path}: {len(found)} storage nodes on the local lines, "
+                           f"expected {2 * SEGMENTS * ROWS}")
     return found
 
 
@@ -269,11 +298,12 @@ def instance_nodes(ports, lines, swept):
     return nodes
 
 
-def render(cell, netlist_file, ports, lines, line):
+def render(cell, netlist_file, ports, lines, line, stored):
     gbl_low = f"{{vdd - {GBL_SWING_V}}}"
     swept = [{"node": line.port.lower(), "figure": line.figure,
               "low": gbl_low if line.global_line else "0",
-              "nodes": instance_nodes(ports, lines, line)}]
+              "nodes": instance_nodes(ports, lines, line),
+              "stored": sorted(stored.items())}]
     calibration = [{"node": figure[:-3], "figure": figure} for figure in CALIBRATION]
     return environment(DECK.parent).get_template(DECK.name).render(
         corner_lib=kit.corner_lib(), process=PROCESS, temp=TEMP, vdd=sizing.VDD,
@@ -346,7 +376,9 @@ def prepare(cell, work=WORK):
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / f"{cell}_lbl.spice"
     copy.write_text(text)
-    decks = {line: render(netlist.name, str(copy.resolve()), ports, lines, line) for line in LINES}
+    stored = storage_nodes(netlist, lines)
+    decks = {line: render(netlist.name, str(copy.resolve()), ports, lines, line, stored)
+             for line in LINES}
     return decks, lines
 
 

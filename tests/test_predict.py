@@ -235,6 +235,33 @@ def test_data_device_of_the_swept_global_line_is_on(column, line, din):
     assert nodes["DIN"] == din
 
 
+def test_bitcells_hold_the_segment_bench_data(column):
+    stored = predict.storage_nodes(column, predict.local_lines(column))
+    assert len(stored) == 32
+    # rows hold 0, 1, 0, 1 ..., with Q on LBL
+    assert stored["segment_0/q0"] is False and stored["segment_0/qb0"] is True
+    assert stored["segment_1/q7"] is True and stored["segment_1/qb7"] is False
+
+
+def test_storage_node_lost_fails(tmp_path):
+    path = edited(tmp_path, "segment_1/q5 WL13 segment_1/LBL__label0xt7",
+                  "segment_1/q4 WL13 segment_1/LBL__label0xt7")
+    netlist = predict.read_netlist(path)
+    with pytest.raises(PredictError, match="31 storage nodes on the local lines, expected 32"):
+        predict.storage_nodes(netlist, predict.local_lines(netlist))
+
+
+def test_deck_sets_every_cell_of_its_instance(column):
+    lines = predict.local_lines(column)
+    _, ports = predict.probe_copy(column, lines)
+    stored = predict.storage_nodes(column, lines)
+    deck = predict.render("column", "column_lbl.spice", ports, lines, LINES[3], stored)
+    (ic,) = [line for line in deck.splitlines() if line.startswith(".ic ")]
+    assert ic.count("v(xlblx1.segment_") == 32
+    assert "v(xlblx1.segment_1/qb2)={vdd}" in ic and "v(xlblx1.segment_1/q2)=0" in ic
+    assert "set num_threads=1" in deck
+
+
 def test_unknown_port_fails(column):
     lines = predict.local_lines(column)
     ports = column.ports + list(lines.values()) + ["TEST_MODE"]

@@ -84,7 +84,7 @@ LBL is not a port of the column. The study finds each local line in the extracte
 
 The check fails when a total lies more than 10% from the record, when C_GBL of the two placements differs by more than 2%, or when a rule of sizing.py fails on the record. C_LBL is compared with c_lbl_ff, and C_GBL with the record's total of two segments, the GBL trio, the write driver and c_gbl_rest_ff. Every figure is printed with the record's value and its margin, beside the swing of the least of the four reads at the measured totals. A missing tool, netlist or figure fails the check.
 
-On the column merged at b4edd3a of the predict branch (2026-12-24), `make predict` gave the figures below, in fF, and failed on all four C_GBL figures.
+On the column merged at c326816 of the predict branch (2026-12-24), `make predict` gave the figures below, in fF, and failed on all four C_GBL figures.
 
 | Figure | column | column_upper | Record |
 |---|---|---|---|
@@ -92,11 +92,11 @@ On the column merged at b4edd3a of the predict branch (2026-12-24), `make predic
 | C_LBL, LBLX of segment 0 | 11.039 | 11.039 | 11.056 |
 | C_LBL, LBL of segment 1 | 11.099 | 11.099 | 11.056 |
 | C_LBL, LBLX of segment 1 | 11.000 | 11.000 | 11.056 |
-| C_GBL, GBL | 37.974 | 38.550 | 24.184 |
-| C_GBL, GBLX | 38.971 | 39.256 | 24.184 |
-| Swing of the least read (mV) | 198.1 | 197.0 | 282.4 |
+| C_GBL, GBL | 38.002 | 38.577 | 24.184 |
+| C_GBL, GBLX | 38.983 | 39.268 | 24.184 |
+| Swing of the least read (mV) | 198.1 | 196.9 | 282.4 |
 
-The local lines lie within 0.8% of the record, and the placements 1.52% apart on GBL and 0.73% on GBLX. C_GBL lies 57 to 62% above the record, which still holds the estimate of 5.1 fF for the amplifier and the foot. The measured totals less the record's two segments, trio and driver leave 18.9 to 20.2 fF below the segments. `make resize` now takes c_gbl_rest_ff from this study, as the largest C_GBL of either global line in either placement less the parts that the capacitance study measures. It renders the settle and referral decks again at the new C_GBL before they run. The record has not been remade since, so `make predict` and with it `make test` fail until it is.
+The local lines lie within 0.8% of the record, and the placements 1.51% apart on GBL and 0.73% on GBLX. C_GBL lies 57 to 62% above the record, which still holds the estimate of 5.1 fF for the amplifier and the foot. The measured totals less the record's two segments, trio and driver leave 18.9 to 20.2 fF below the segments. `make resize` now takes c_gbl_rest_ff from this study, as the largest C_GBL of either global line in either placement less the parts that the capacitance study measures. It renders the settle and referral decks again at the new C_GBL before they run. The record has not been remade since, so `make predict` and with it `make test` fail until it is.
 
 Two runs took 15.8 and 18.5 s of wall time and 37 and 44 s of CPU time in extraction and ngspice, twelve ngspice runs on three cores, and 29 and 36 s with make's own steps, on a machine shared with other work. The step limit is 10 ps, against 2 ps in the capacitance study: on the extracted column the two gave C_GBL and C_LBL within 0.01%, at 1.8 to 2.7 s a run against 5.8 to 6.1 s.
 
