@@ -80,27 +80,27 @@ The record of 2026-12-24 (make resize on this machine) gave the following values
 
 `make predict` holds the capacitance totals of the drawn column against the record. It extracts both placements (column and column_upper) with `signoff extract` and measures each local and global line by charge integration in the read state, as the capacitance study does on the segment. The word lines, GWL, SAE and WE are low and both precharges are off, so the amplifier is in reset. Each line is swept by its own source in a run of its own, LBL from VDD to VSS and GBL down by 0.4 V, while the other lines, PASS and PASSX are held at VDD. The junctions, the gates and the coupling to the lines that stay high then count as they do in a read. DIN turns on the write driver's data device on the swept global line, as in the record's driver figure. Two 10 fF bench capacitors, swept like LBL and like GBL, check the method within 1% in every run.
 
-LBL is not a port of the column. The study finds each local line in the extracted netlist as the far side of the NMOS pass device that the segment's GWL opens onto GBL or GBLX, checks that the line meets one access device on each of the segment's eight word lines, and adds it to the ports of a copy of the netlist under build/predict. On a stand-in column built from the extracted cells, this gave C_LBL within 0.01% of the segment study.
+LBL is not a port of the column. The study finds each local line in the extracted netlist as the far side of the NMOS pass device that the segment's GWL opens onto GBL or GBLX, checks that the line meets one access device on each of the segment's eight word lines, and adds it to the ports of a copy of the netlist under build/predict. On a stand-in column built from the extracted cells, this gave C_LBL within 0.01% of the segment study. The bitcells hold the segment bench's data, set by .ic. Left without a state they settle at their metastable point near 0.44 V, as they do in the segment's capacitance study, and in one run of the extracted column they flipped during the sweep, which took 79 s against 2 s. The stored data raised C_LBL by 1.4%.
 
 The check fails when a total lies more than 10% from the record, when C_GBL of the two placements differs by more than 2%, or when a rule of sizing.py fails on the record. C_LBL is compared with c_lbl_ff, and C_GBL with the record's total of two segments, the GBL trio, the write driver and c_gbl_rest_ff. Every figure is printed with the record's value and its margin, beside the swing of the least of the four reads at the measured totals. A missing tool, netlist or figure fails the check.
 
-On the column merged at c326816 of the predict branch (2026-12-24), `make predict` gave the figures below, in fF, and failed on all four C_GBL figures.
+On the column merged at c326816 of the predict branch, `make predict` at f2820a5 (2026-12-24) gave the figures below, in fF, and failed on all four C_GBL figures.
 
 | Figure | column | column_upper | Record |
 |---|---|---|---|
-| C_LBL, LBL of segment 0 | 11.139 | 11.139 | 11.056 |
-| C_LBL, LBLX of segment 0 | 11.039 | 11.039 | 11.056 |
-| C_LBL, LBL of segment 1 | 11.099 | 11.099 | 11.056 |
-| C_LBL, LBLX of segment 1 | 11.000 | 11.000 | 11.056 |
-| C_GBL, GBL | 38.002 | 38.577 | 24.184 |
-| C_GBL, GBLX | 38.983 | 39.268 | 24.184 |
-| Swing of the least read (mV) | 198.1 | 196.9 | 282.4 |
+| C_LBL, LBL of segment 0 | 11.291 | 11.291 | 11.056 |
+| C_LBL, LBLX of segment 0 | 11.192 | 11.192 | 11.056 |
+| C_LBL, LBL of segment 1 | 11.252 | 11.252 | 11.056 |
+| C_LBL, LBLX of segment 1 | 11.152 | 11.152 | 11.056 |
+| C_GBL, GBL | 38.006 | 38.581 | 24.184 |
+| C_GBL, GBLX | 38.987 | 39.272 | 24.184 |
+| Swing of the least read (mV) | 200.2 | 199.1 | 282.4 |
 
-The local lines lie within 0.8% of the record, and the placements 1.51% apart on GBL and 0.73% on GBLX. C_GBL lies 57 to 62% above the record, which still holds the estimate of 5.1 fF for the amplifier and the foot. The measured totals less the record's two segments, trio and driver leave 18.9 to 20.2 fF below the segments. `make resize` now takes c_gbl_rest_ff from this study, as the largest C_GBL of either global line in either placement less the parts that the capacitance study measures. It renders the settle and referral decks again at the new C_GBL before they run. The record has not been remade since, so `make predict` and with it `make test` fail until it is.
+The local lines lie within 2.1% of the record, and the placements 1.51% apart on GBL and 0.73% on GBLX. C_GBL lies 57 to 62% above the record, which still holds the estimate of 5.1 fF for the amplifier and the foot. The measured totals less the record's two segments, trio and driver leave 18.9 to 20.2 fF below the segments. `make resize` now takes c_gbl_rest_ff from this study, as the largest C_GBL of either global line in either placement less the parts that the capacitance study measures. It renders the settle and referral decks again at the new C_GBL before they run. The record has not been remade since, so `make predict` and with it `make test` fail until it is.
 
-Two runs took 15.8 and 18.5 s of wall time and 37 and 44 s of CPU time in extraction and ngspice, twelve ngspice runs on three cores, and 29 and 36 s with make's own steps, on a machine shared with other work. The step limit is 10 ps, against 2 ps in the capacitance study: on the extracted column the two gave C_GBL and C_LBL within 0.01%, at 1.8 to 2.7 s a run against 5.8 to 6.1 s.
+The run took 16.7 s of wall time and 35 s of CPU time in extraction and ngspice, twelve ngspice runs on three cores, and 32 s with make's own steps. The step limit is 10 ps, against 2 ps in the capacitance study. On the extracted column the two gave every line tried (LBL of both segments, GBL and GBLX) within 0.01%, at 1.7 to 2.9 s a run against 5.8 to 7.1 s.
 
-The cross-checks hold C_LBL of LBL in segment 0 of the lower placement against a hand count of 9.18 fF. The count holds 3.69 fF of Metal2 (39.54 um of 0.2 um line, its area, both fringes and the sidewall to LBLX from the extraction rules), 2.28 fF of drain junctions (the model's JUNCAP2 parameters over the swing from 0 to 0.9 V) and 3.21 fF of gate overlap and outer fringe of the same devices. The measured 11.14 fF lies 21% above it, within the 30% allowed. The count leaves out the line's Metal1 contact columns and the Metal3 and Metal4 lines that cross it, and without the overlap terms it comes to 5.97 fF, 46% low.
+The cross-checks hold C_LBL of LBL in segment 0 of the lower placement against a hand count of 9.18 fF. The count holds 3.69 fF of Metal2 (39.54 um of 0.2 um line, its area, both fringes and the sidewall to LBLX from the extraction rules), 2.28 fF of drain junctions (the model's JUNCAP2 parameters over the swing from 0 to 0.9 V) and 3.21 fF of gate overlap and outer fringe of the same devices. The measured 11.29 fF lies 23% above it, within the 30% allowed. The count leaves out the line's Metal1 contact columns and the Metal3 and Metal4 lines that cross it, and without the overlap terms it comes to 5.97 fF, 47% low.
 
 ### Referral gains
 
