@@ -341,10 +341,6 @@ def read_log(path, line):
     return study_figures(text, path, line)
 
 
-def read_logs(cell, work=WORK):
-    return {line.figure: read_log(log_path(cell, line, work), line) for line in LINES}
-
-
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------

@@ -149,7 +149,7 @@ def test_log_read(tmp_path):
 
 def test_missing_log_fails(tmp_path):
     with pytest.raises(PredictError, match="no study log, run make predict"):
-        predict.read_logs("column", tmp_path)
+        predict.read_log(predict.log_path("column", LINES[2], tmp_path), LINES[2])
 
 
 def test_log_without_figure_fails(tmp_path):
