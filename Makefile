@@ -12,7 +12,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 
 .PHONY: all test unit crosscheck kitcheck sizing netlists layout layout-check benches signoff \
-        resize pending clean
+        predict resize pending clean
 
 all: signoff
 
@@ -56,11 +56,19 @@ signoff: netlists layout benches
 layout-check: layout
 	$(PY) -m phabit.layoutcheck phabit/cells/rings.toml build/gds
 
+# Capacitance totals of both extracted column placements against the
+# record, and the sizing rules on the record
+predict: netlists layout
+	$(PY) -m phabit.predict
+
 # ---------------------------------------------------------------------------
 # Characterisation, outside CI
 # ---------------------------------------------------------------------------
 # The studies run one after another, each on two cores, and take tens of
-# minutes, so CI does not run them. resize.py renders its own four decks
+# minutes, so CI does not run them. The part of C_GBL below the segments
+# comes from make predict's study of the extracted column placements, on
+# up to three cores, and the decks that depend on C_GBL are rendered again
+# after it. resize.py renders its own four decks
 # from the present record, because sizing.py writes no build/sizing.json
 # while the record disagrees with the drawn sizes. RESIZE_FLAGS=--schematic
 # makes an estimate record on the schematics, and RESIZE_FLAGS="--only
@@ -92,6 +100,7 @@ test:
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory all
 	$(MAKE) --no-print-directory layout-check
+	$(MAKE) --no-print-directory predict
 	$(MAKE) --no-print-directory crosscheck
 	$(MAKE) --no-print-directory pending
 
