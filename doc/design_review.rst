@@ -239,8 +239,11 @@ row of signoff/pending that stands for it meanwhile.
      - The budget table counts 200 runs for those rows and holds the whole
        run to about 11,500 CPU seconds, and the read step starts by timing a
        stand-in on the extracted column before the bench is written.
-     - Step 6: the read bench, its stand-in and its costed line in the
-       README. Not built yet (cells:column, column:spec:gbl_swing_min).
+     - The stand-in (benches/read_standin.py, bench read_standin of
+       signoff/studies.toml) ran the segment bench's writes and reads on
+       the extracted column at the five corners on 2026-12-24, and its cost
+       with each lever is in README, section 5. The read bench itself is
+       step 6 and not built yet (column:spec:gbl_swing_min).
    * - R16
      - The record's C_LBL and C_GBL come from charge integration and include
        junctions and gates, while a sum of an extracted netlist's
@@ -250,8 +253,14 @@ row of signoff/pending that stands for it meanwhile.
      - make predict runs the capacitance study on the extracted column in
        the read state, with the amplifier in reset, and compares those
        totals with the record.
-     - Step 5: make predict. Not built yet (cells:column, study:sizing,
-       whose reason says that make predict waits for the column).
+     - make predict (phabit/predict.py), run by make test after the
+       layout, with tests/test_predict.py (totals just inside and outside
+       10% on each side, each line off alone, placements 1.9% and 2.1%
+       apart, missing and garbled netlists and logs) and
+       tests/crosscheck/test_predict_crosscheck.py (C_LBL against a hand
+       count, within 30%). Its first run on the column found C_GBL 57 to
+       62% above the record, whose rest of the global line was an
+       estimate, and make resize now takes that rest from the column.
    * - R17
      - The second column of a pair runs its global pair about 30 um further
        over the first column's amplifier, about 3 fF more on C_GBL, which
@@ -262,8 +271,12 @@ row of signoff/pending that stands for it meanwhile.
        every amplifier carries the neighbour's pair as a feedthrough, driven
        by the read bench and held by the offset bench, and make predict
        holds C_GBL of the two placements within 2%.
-     - Step 5: the column with both placements. Not built yet
-       (cells:column).
+     - The cells column and column_upper, clean in signoff's DRC, LVS and
+       extraction, with tests/test_column.py (both placements from one
+       generator, the pair and straps over the full height, the
+       feedthrough tracks free of other Metal4). make predict holds C_GBL
+       of the two placements within 2% (1.51% apart on GBL in its first
+       run). The offset bench holds PASS and PASSX at a read's levels.
    * - R18
      - With one reset device removed, the falling fine ramp tripped on its
        first strobe in every run, so every run ended in an error, the rows
