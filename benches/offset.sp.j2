@@ -68,20 +68,26 @@ vlead    lead      0  {{ lead_mv(coarse) / 1000 }}
 binp     inp       0  v = common_mode + (v(first) + v(count) * v(step) + v(shape) * v(lead)) / 2
 binn     inn       0  v = common_mode - (v(first) + v(count) * v(step) + v(shape) * v(lead)) / 2
 
-* DOUT less DOUTB over VDD, held at 0 through the leading strobe, which
-* starts from the operating point rather than from an evaluation, and
-* through its reset, and raised by {{ decision_level }}. A gate that opened as the
-* leading strobe ended let a falling ramp stop on that strobe's low
-* decision while it was still being reset, and in ss_cold sample 5 the
-* falling fine ramp was lost so (2026-12-24). ngspice holds every node to reltol times its level plus
-* vntol, which for a node near 0 V is 10 nV. The difference of DOUT and
-* DOUTB, each held to about 4.5 uV, cannot meet that when the latch lies
-* near balance, and 2 of 200 runs of the half-width fault stopped on
-* "timestep too small" with trouble at this node (2026-12-24). At {{ decision_level }} the
-* node is held to 100 uV, and those two runs reached their trips. Gear's
-* rule lost a clean run at ss_cold with the node at 0 and at 10 alike, so
-* the trapezoidal rule stays.
-bdecision decision 0  v = {{ decision_level }} + (time > {{ period + reset }}n) * (v(dout) - v(doutb)) / v(vdd)
+* DOUT less DOUTB over VDD, read only in a window of {{ window }} ns at the end
+* of each counted evaluation and raised by {{ decision_level }}. Read at any time, a
+* slow latch at ss_cold stopped a ramp where DOUT overshot VDD before it
+* had resolved. The window stays shut through the leading strobe, which
+* starts from the operating point rather than from an evaluation, since a
+* falling ramp once stopped on that strobe's low decision. Its edges are
+* ramps, so that the node has no step. ngspice holds every node to reltol
+* times its level plus vntol, which for a node near 0 V is 10 nV. The
+* difference of DOUT and DOUTB, each held to about 4.5 uV, cannot meet
+* that when the latch lies near balance, and 2 of 200 runs of the
+* half-width fault stopped on "timestep too small" with trouble at this
+* node (2026-12-24). At {{ decision_level }} the node is held to 100 uV. Gear's rule lost a
+* clean run at ss_cold with the node at 0 and at 10 alike, so the
+* trapezoidal rule stays.
+vwindow  window    0  pwl(
+{%- for time, level in line.points['window'] %}
++ {{ '%.4f' % time }}n {{ level }}
+{%- endfor %}
++ )
+bdecision decision 0  v = {{ decision_level }} + v(window) * (v(dout) - v(doutb)) / v(vdd)
 
 * The neighbouring column's global pair crosses the amplifier on Metal4 as
 * PASS and PASSX. It is held at the levels of a read on that column, one

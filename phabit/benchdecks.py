@@ -34,6 +34,12 @@ OFFSET_STEP_NS     = 0.5
 # Level of the offset deck's decision node with DOUT and DOUTB equal
 OFFSET_DECISION_LEVEL = 10
 
+# The decision is read in this window at the end of each evaluation. Read
+# at any time, a ramp at ss_cold stopped where DOUT overshot VDD by 67 mV
+# before a slow latch had resolved, and its wide ramp then put the falling
+# trip 1.75 mV above the rising one.
+OFFSET_WINDOW_NS = 0.5
+
 
 class BenchError(Exception):
     pass
@@ -232,7 +238,7 @@ def offset_sequence(cycles):
     # an evaluation, and at tt its trip moved by more than 0.9 mV. The lead
     # shape is 1 through that strobe and 0 after, and the input steps once
     # SAE is low. The decision is read as SAE starts to fall.
-    line = Timeline({"sae": 0})
+    line = Timeline({"sae": 0, "window": 0})
     steps = [(0.0, 0)]
     lead = [(0.0, 1)]
     for strobe in range(cycles + 1):
@@ -245,7 +251,11 @@ def offset_sequence(cycles):
             steps.append((line.now + 2 * EDGE + GAP, strobe - 1))
         line.wait(OFFSET_RESET_NS)
         line.set("sae", 1)
-        line.wait(OFFSET_EVALUATE_NS)
+        line.wait(OFFSET_EVALUATE_NS - OFFSET_WINDOW_NS - EDGE)
+        if strobe:
+            line.set("window", 1)
+        line.wait(OFFSET_WINDOW_NS + EDGE)
+        line.set("window", 0)
         if strobe:
             line.mark(f"decide{strobe - 1}")
     return line, steps, lead
@@ -273,6 +283,7 @@ def render_offset(sizing, check=False):
         lead_mv=offset.lead_mv,
         period=period, reset=OFFSET_RESET_NS, step_ns=OFFSET_STEP_NS, tail=GAP,
         stop_ns=lambda cycles: (cycles + 1) * period + GAP, resolved=offset.RESOLVED,
+        window=OFFSET_WINDOW_NS,
         coarse=coarse, medium=medium, up=up, down=down, up_wide=up_wide, down_wide=down_wide,
         check_mv=offset.CHECK_MV, medium_below_mv=-medium.first_mv, up_below_mv=-up.first_mv,
         up_wide_below_mv=-up_wide.first_mv, down_above_mv=down.first_mv,

@@ -148,18 +148,28 @@ def test_offset_decision_node_stays_far_from_zero():
     assert level - 1 >= 1
 
 
-def test_offset_decision_opens_after_the_leading_strobes_reset():
-    # SAE rises for cycle 0 one period and one reset after time 0. The
-    # leading strobe's decision is still being reset before then, and a
-    # falling ramp would stop on it.
+def test_offset_decision_is_read_at_the_end_of_each_counted_evaluation():
+    # The window opens once a cycle, OFFSET_WINDOW_NS before SAE starts to
+    # fall, and stays shut through the leading strobe, whose decision is
+    # still being reset when the first counted cycle starts.
     deck = benchdecks.render_offset(SIZING)
     level = benchdecks.OFFSET_DECISION_LEVEL
-    opens = PERIOD + OFFSET_RESET_NS
-    assert f"bdecision decision 0  v = {level} + (time > {opens}n) * " in deck
-    line, _, _ = benchdecks.offset_sequence(3)
-    rises = [t for (t, old), (_, new) in zip(line.points["sae"], line.points["sae"][1:])
-             if old == 0 and new == 1]
-    assert rises[1] == pytest.approx(opens)
+    assert f"bdecision decision 0  v = {level} + v(window) * (v(dout) - v(doutb)) / v(vdd)" in deck
+    cycles = 4
+    line, _, _ = benchdecks.offset_sequence(cycles)
+    points = line.points["window"]
+    opens = [t for (t, old), (_, new) in zip(points, points[1:]) if old == 0 and new == 1]
+    shuts = [t for (t, old), (_, new) in zip(points, points[1:]) if old == 1 and new == 0]
+    window = benchdecks.OFFSET_WINDOW_NS
+    assert opens == pytest.approx([line.marks[f"decide{k}"] - window - EDGE for k in range(cycles)])
+    assert shuts == pytest.approx([line.marks[f"decide{k}"] for k in range(cycles)])
+    # SAE is high through every window, and the first opens after the
+    # leading strobe's evaluation
+    sae = line.points["sae"]
+    rises = [t for (t, old), (_, new) in zip(sae, sae[1:]) if old == 0 and new == 1]
+    for k, start in enumerate(opens):
+        assert rises[k + 1] + EDGE <= start
+    assert opens[0] > PERIOD + OFFSET_RESET_NS
 
 
 def test_offset_sequence_strobes_once_a_cycle():

@@ -72,9 +72,9 @@ The column stacks, from the bottom, a foot of two sense-amplifier levels, the wr
 
 ### Sizing and the characterisation record
 
-phabit/sizing.py sizes the transfer gate, both precharge trios and the write driver and derives the control timing from phabit/characterisation.toml, and writes build/sizing.json, which the templates, generators and benches read. It does arithmetic only. The record is written by `make resize`, outside CI, in about 15 minutes on 6 cores. It holds the capacitance totals of the extracted segment, the LBL full-discharge time at the five corners over 100 mismatch samples with the word line held open for 3 ns, and the share, precharge and write times of the settle study at the five corners and the four crossings. The rest of the global line below the segments (5.1 fF, the sense amplifier's input gates and foot wiring) is still an estimate in the present record, and the next `make resize` takes it from the extracted column (section "Capacitance prediction" below). The record also holds the referral gains of the sense amplifier, described below.
+phabit/sizing.py sizes the transfer gate, both precharge trios and the write driver and derives the control timing from phabit/characterisation.toml, and writes build/sizing.json, which the templates, generators and benches read. It does arithmetic only. The record is written by `make resize`, outside CI, in about 15 minutes on 6 cores. It holds the capacitance totals of the extracted segment, the LBL full-discharge time at the five corners over 100 mismatch samples with the word line held open for 3 ns, and the share, precharge and write times of the settle study at the five corners and the four crossings. The rest of the global line below the segments, the sense amplifier's input gates and the foot's wiring, comes from make predict's study of the extracted column (section "Capacitance prediction" below). The record also holds the referral gains of the sense amplifier, described below.
 
-The record of 2026-12-24 (make resize on this machine) gave the following values. C_LBL is 11.06 fF, and one segment adds 7.77 fF to GBL, the global trio 1.69 fF and the write driver 1.86 fF, so that C_GBL of a two-segment column is 24.18 fF and the predicted swing is 282.4 mV. The slowest corner is ss_cold for every rule. The worst discharge was 0.744 ns at ss_cold, which sets a word-line pulse of 0.93 ns, and the share settled to 2% in 0.855 ns at ss_cold, which sets the SAE delay at 0.86 ns. A first record with 0.6 um pass devices gave a share of 1.80 ns at ss_cold against the 1.0 ns GWL window, and the pass devices were widened to 1.3 um, of which the rule asks for 1.112 um.
+The record of 2026-12-24 (make resize on this machine, with the column drawn) gave the following values. C_LBL is 11.06 fF, and one segment adds 7.77 fF to GBL, the global trio 1.69 fF, the write driver 1.86 fF and the rest below the segments 20.19 fF, so that C_GBL is 39.27 fF, the largest of GBL and GBLX in either placement, and the predicted swing is 197.7 mV. The record before it held an estimate of 5.1 fF for that rest, made before the input fingers were widened to 1.84 um, which gave 24.18 fF and 282.4 mV. The slowest corner is ss_cold for every rule. The worst discharge was 0.744 ns at ss_cold, which sets a word-line pulse of 0.93 ns. The share settled to 2% in 0.508 ns at ss_cold, against 0.855 ns in the record before, which sets the SAE delay at 0.51 ns. Why the share settles faster with the larger global line was not studied. The GBL precharge now takes 0.919 ns at ss_cold, and the rule asks for 0.920 um of the 1.0 um drawn, 8% spare. The write took 0.931 ns at ss_cold. A first record with 0.6 um pass devices gave a share of 1.80 ns at ss_cold against the 1.0 ns GWL window, and the pass devices were widened to 1.3 um, of which the rule now asks for 0.660 um.
 
 ### Capacitance prediction
 
@@ -96,7 +96,7 @@ On the column merged at c326816 of the predict branch, `make predict` at f2820a5
 | C_GBL, GBLX | 38.987 | 39.272 | 24.184 |
 | Swing of the least read (mV) | 200.2 | 199.1 | 282.4 |
 
-The local lines lie within 2.1% of the record, and the placements 1.51% apart on GBL and 0.73% on GBLX. C_GBL lies 57 to 62% above the record, which still holds the estimate of 5.1 fF for the amplifier and the foot. The measured totals less the record's two segments, trio and driver leave 18.9 to 20.2 fF below the segments. `make resize` now takes c_gbl_rest_ff from this study, as the largest C_GBL of either global line in either placement less the parts that the capacitance study measures. It renders the settle and referral decks again at the new C_GBL before they run. The record has not been remade since, so `make predict` and with it `make test` fail until it is.
+The local lines lie within 2.1% of the record, and the placements 1.51% apart on GBL and 0.73% on GBLX. C_GBL lies 57 to 62% above the record, which still holds the estimate of 5.1 fF for the amplifier and the foot. The measured totals less the record's two segments, trio and driver leave 18.9 to 20.2 fF below the segments. `make resize` now takes c_gbl_rest_ff from this study, as the largest C_GBL of either global line in either placement less the parts that the capacitance study measures. It renders the settle and referral decks again at the new C_GBL before they run. `make resize` was then run on the merged column, and on the new record (C_GBL 39.27 fF) `make predict` passed on 2026-12-24 with the same figures: C_LBL within 2.1% of the record, C_GBL from 3.2% below it (GBL of the lower placement) to equal (GBLX of the upper one, which sets the record), and the least read's swing 200.2 and 199.1 mV against the predicted 197.7 mV.
 
 The run took 16.7 s of wall time and 35 s of CPU time in extraction and ngspice, twelve ngspice runs on three cores, and 32 s with make's own steps. The step limit is 10 ps, against 2 ps in the capacitance study. On the extracted column the two gave every line tried (LBL of both segments, GBL and GBLX) within 0.01%, at 1.7 to 2.9 s a run against 5.8 to 7.1 s.
 
