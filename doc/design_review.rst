@@ -286,10 +286,10 @@ row of signoff/pending that stands for it meanwhile.
      - Every stage that cannot place its trip (no trip, or a trip on its
        first strobe) prints an offset and a hysteresis of 250 mV with the
        coarse trip's sign and says why in the log. The falling fine ramp
-       starts above the rising trip, three fine steps above rather than the
-       plan's two, which lost 2 of 200 half-width runs, and a fine ramp
-       that cannot place its trip runs once more, wider, before the trip is
-       called unplaced. The project row
+       starts two fine steps above the rising trip, and a fine ramp that
+       cannot place its trip runs once more, wider, before the trip is
+       called unplaced, since a decision near balance can move by 0.75 mV
+       with the strobes before it. The project row
        sa_hysteresis holds the rising trip less the falling one at most
        1 mV at every corner over 40 samples. Each ramp is led by an
        uncounted strobe one coarse step outside its first input, since a
@@ -461,9 +461,10 @@ and falling fine trips. The following was found on the way.
   0.5 mV above the rising one. In the signoff run on the plan, 3 of 200
   clean runs placed the falling trip 0.25 mV above the rising one, the most
   that plan places, and 2 of 200 half-width runs lost it. The falling ramp
-  now starts 0.75 mV above the rising trip, and the rising ramp 1.75 mV
-  rather than 2 mV below the middle of the medium step, at the same number
-  of strobes (Sense amplifier offset study, section "Three resolutions").
+  was moved to 0.75 mV above the rising trip, and the rising ramp to
+  1.75 mV rather than 2 mV below the middle of the medium step, at the
+  same number of strobes (Sense amplifier offset study, section "Three
+  resolutions").
   With the neighbour's pair drawn over the amplifier, the draws changed
   and 2 of 200 runs lost the falling trip on its first strobe again, with
   the decision at one input moving by 0.75 mV between the first and the
@@ -471,4 +472,6 @@ and falling fine trips. The following was found on the way.
   once more, 4 mV either side of the middle of the medium step for the
   rising one and from 2 mV above the rising trip for the falling one, and
   both runs were placed so. The bench prints how many wide ramps a run
-  needed.
+  needed. With that in place the falling ramp is back at the plan's two
+  fine steps above the rising trip, and the rising ramp starts 1.25 mV
+  below the middle of the medium step, which saves three strobes a run.

@@ -13,24 +13,21 @@ COARSE_STEP_MV = 16.0
 MEDIUM_STEP_MV = 2.0
 MEDIUM_SPARE   = 1
 FINE_STEP_MV   = 0.25
-FINE_BELOW_MV  = 1.75
+FINE_BELOW_MV  = 1.25
 FINE_ABOVE_MV  = 2.0
-FALL_ABOVE     = 3
+FALL_ABOVE     = 2
 FALL_BELOW_MV  = 4.0
 
-# The plan's rising fine ramp starts 2 mV below the middle of the medium
-# step and its falling one two fine steps above the rising trip. In 400
-# runs of the extracted amplifier (clean and half-width) the rising trip lay
-# from 1.0 mV below to 1.25 mV above that middle, while the falling trip
-# lay up to 0.25 mV above the rising one, and two half-width runs lost
-# their falling trip on its first strobe. One fine step moved from the start
-# of the rising ramp to that of the falling one leaves 0.75 mV beyond the
-# worst seen on each side at the same number of strobes.
-#
-# Near balance at the cold corners a decision can still move by about
-# 0.75 mV with the strobes before it, so a fine ramp that cannot place its
-# trip is run once more, wider. Only a wide ramp that fails as well leaves
-# the trip unplaced.
+# The rising fine ramp starts 1.25 mV below the middle of the medium step,
+# nearer than the plan's 2 mV, and the falling one two fine steps above the
+# rising trip, as the plan has it. In 200 runs of the extracted amplifier
+# with the neighbour's pair over it, the rising trip lay 1.0 mV below that
+# middle at the lowest and the falling trip 0.5 mV above the rising one at
+# the highest, and a run took about 6% more Newton iterations there. A
+# decision near balance can move by about 0.75 mV with the strobes before
+# it, so a fine ramp that cannot place its trip is run once more, wider,
+# which costs a run about 12 strobes where it happens. Only a wide ramp
+# that fails as well leaves the trip unplaced.
 WIDE_BELOW_MV = 4.0
 WIDE_ABOVE_MV = 4.0
 WIDE_FALL_MV  = 2.0

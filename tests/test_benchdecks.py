@@ -133,7 +133,7 @@ def test_offset_deck_runs_four_ramps_and_check_adds_strobes():
 def test_offset_runs_stop_after_their_last_strobe():
     deck = benchdecks.render_offset(SIZING, check=True)
     stops = re.findall(r"^\s*tran 7.0n ([\d.]+)n 0 0.5n$", deck, re.M)
-    cycles = [17, 11, 16, 33, 20, 25, 1, 1]
+    cycles = [17, 11, 14, 33, 19, 25, 1, 1]
     assert [float(stop) for stop in stops] == pytest.approx([(n + 1) * PERIOD + GAP for n in cycles])
 
 
@@ -219,8 +219,8 @@ def test_offset_steps_follow_the_plan():
 
     # each later ramp starts this far from the trip before it, in mV
     starts = re.findall(r"^\s*let first_v = \((\$?\w+) ([-+]) (\S+)\) / 1000$", deck, re.M)
-    assert starts == [("trip_mv", "-", "18.0"), ("$medium_trip", "-", "2.75"),
-                      ("$medium_trip", "-", "5.0"), ("$up_trip", "+", "0.75"),
+    assert starts == [("trip_mv", "-", "18.0"), ("$medium_trip", "-", "2.25"),
+                      ("$medium_trip", "-", "5.0"), ("$up_trip", "+", "0.5"),
                       ("$up_trip", "+", "2.0")]
 
     # the count runs long enough for the longest ramp, the wide rising one

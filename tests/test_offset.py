@@ -85,17 +85,17 @@ def test_medium_ramp_crosses_the_coarse_step_with_a_spare_step_each_end():
     assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(10), ramp.step_mv) == (11, -2, 18, 2)
 
 
-def test_rising_fine_ramp_runs_from_1_75_mv_below_to_2_mv_above_the_middle():
+def test_rising_fine_ramp_runs_from_1_25_mv_below_to_2_mv_above_the_middle():
     # a medium trip at 8 mV follows a strobe at 6 mV, so the offset lies
     # between them and the fine ramp runs about 7 mV
     assert fine_centre(8.0) == 7.0
     ramp = up_ramp(8.0)
-    assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(15), ramp.rising) == (16, 5.25, 9.0, True)
+    assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(13), ramp.rising) == (14, 5.75, 9.0, True)
 
 
-def test_falling_fine_ramp_starts_three_steps_above_the_rising_trip():
+def test_falling_fine_ramp_starts_two_steps_above_the_rising_trip():
     ramp = down_ramp(8.0)
-    assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(19), ramp.rising) == (20, 8.75, 4.0, False)
+    assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(18), ramp.rising) == (19, 8.5, 4.0, False)
 
 
 def test_leading_strobe_lies_a_coarse_step_outside_the_first_input():
@@ -127,7 +127,7 @@ def test_each_stage_trips_from_printed_strobes(level, trips):
 def test_strobe_counts_of_a_run_near_zero():
     text = run_text(0.1)
     counts = [text.count(f"strobe {name} ") for name in offset.STAGES]
-    assert counts == [10, 3, 5, 5]
+    assert counts == [10, 3, 3, 4]
 
 
 @pytest.mark.parametrize("up, down, hysteresis", [
@@ -138,16 +138,16 @@ def test_strobe_counts_of_a_run_near_zero():
     (7.9, 8.1, 0.0),
 ], ids=["up_above", "just_past_1_mv", "down_above", "down_half_a_millivolt_above", "equal"])
 def test_hysteresis_is_the_magnitude_of_up_less_down(up, down, hysteresis):
-    # The rising trip is 8.5 or 8.0 mV and the down ramp starts 0.75 mV
-    # above it, so a falling level below that start still trips below it.
-    figures = analyse(run_text(7.9, up=up, down=down))
+    # The rising trip is 8.5 or 8.0 mV and the down ramp starts 0.5 mV above
+    # it; a falling level at or above that start is placed by the wide ramp.
+    figures = analyse(run_text(7.9, up=up, down=down, down_wide=down))
     assert figures["hysteresis_mv"] == pytest.approx(hysteresis)
     assert figures["offset_mv"] == pytest.approx((figures["up_trip_mv"]
                                                   + figures["down_trip_mv"]) / 2)
 
 
 def test_hysteresis_of_a_memory_near_the_falling_ramps_end():
-    # rising trip 8.5 mV, falling ramp from 9.25 mV down to 4.5 mV
+    # rising trip 8.5 mV, falling ramp from 9.0 mV down to 4.5 mV
     figures = analyse(run_text(7.9, up=8.4, down=4.6))
     assert (figures["up_trip_mv"], figures["down_trip_mv"]) == (8.5, 4.5)
     assert figures["hysteresis_mv"] == 4.0
@@ -163,13 +163,13 @@ def test_hysteresis_of_a_memory_near_the_falling_ramps_end():
 @pytest.mark.parametrize("stage, stage_level, why", [
     ("medium", -1000.0, "the medium ramp went high on its first strobe, at -2 mV"),
     ("medium", 1000.0,  "the medium ramp did not go high from -2 to 18 mV"),
-    ("up",     -1000.0, "the up ramp went high on its first strobe, at 5.25 mV, and the "
+    ("up",     -1000.0, "the up ramp went high on its first strobe, at 5.75 mV, and the "
                         "up_wide ramp went high on its first strobe, at 3 mV"),
-    ("up",     1000.0,  "the up ramp did not go high from 5.25 to 9 mV, and the up_wide ramp "
+    ("up",     1000.0,  "the up ramp did not go high from 5.75 to 9 mV, and the up_wide ramp "
                         "did not go high from 3 to 11 mV"),
-    ("down",   1000.0,  "the down ramp went low on its first strobe, at 8.75 mV, and the "
+    ("down",   1000.0,  "the down ramp went low on its first strobe, at 8.5 mV, and the "
                         "down_wide ramp went low on its first strobe, at 10 mV"),
-    ("down",   -1000.0, "the down ramp did not go low from 8.75 to 4 mV, and the down_wide "
+    ("down",   -1000.0, "the down ramp did not go low from 8.5 to 4 mV, and the down_wide "
                         "ramp did not go low from 10 to 4 mV"),
 ])
 def test_unplaced_stage_prints_250_mv_with_the_coarse_sign(stage, stage_level, why):
@@ -231,7 +231,7 @@ def test_no_coarse_trip_within_128_mv_gives_250_with_its_sign(level, edge, print
 
 def test_trips_on_the_second_and_last_strobes_are_placed():
     # coarse trip 16 mV; medium from -2 mV trips on its cycle 1 at 0 mV;
-    # up from -2.75 mV trips at -1.75 mV; down from -1 mV trips on its last
+    # up from -2.25 mV trips at -1.75 mV; down from -1.25 mV trips on its last
     # cycle at -5.75 mV
     figures = analyse(run_text(-1.9, coarse=0.1, down=-5.6))
     assert (figures["medium_trip_mv"], figures["up_trip_mv"], figures["down_trip_mv"]) == \
@@ -260,10 +260,10 @@ def test_trip_cycle_just_below_decision_level_is_no_trip():
 @pytest.mark.parametrize("stage, printed, passes", [
     ("coarse 3", "-79.9991", True), ("coarse 3", "-79.9989", False),
     ("coarse 3", "-80.0009", True), ("coarse 3", "-80.0011", False),
-    ("down 3", "8.0009", True), ("down 3", "8.0011", False),
+    ("down 2", "8.0009", True), ("down 2", "8.0011", False),
 ])
 def test_input_tolerance(stage, printed, passes):
-    planned = {"coarse 3": "-80", "down 3": "8"}[stage]
+    planned = {"coarse 3": "-80", "down 2": "8"}[stage]
     text = replace(run_text(7.9), f"strobe {stage} {planned} ", f"strobe {stage} {printed} ")
     if passes:
         analyse(text)
@@ -300,11 +300,11 @@ GOOD = run_text(7.9)
     (GOOD.split("strobe up")[0], "the up ramp printed no cycle"),
     (GOOD.split("strobe down")[0], "the down ramp printed no cycle"),
     (GOOD.split("strobe coarse 5")[0] + "supply 900\n", "stops after 5 of 17 cycles"),
-    (GOOD.split("strobe up 7")[0], "the up ramp stops after 7 of 16 cycles"),
+    (GOOD.split("strobe up 7")[0], "the up ramp stops after 7 of 14 cycles"),
     (GOOD.replace("strobe coarse 9 16 900 0", "strobe coarse 9 16 900 0\n"
                   "strobe coarse 10 32 900 0"), "runs on past its trip in cycle 9"),
-    (GOOD.replace("strobe down 4 7.75 0 900", "strobe down 4 7.75 0 900\n"
-                  "strobe down 5 7.5 0 900"), "runs on past its trip in cycle 4"),
+    (GOOD.replace("strobe down 3 7.75 0 900", "strobe down 3 7.75 0 900\n"
+                  "strobe down 4 7.5 0 900"), "runs on past its trip in cycle 3"),
     (run_text(300.0) + "strobe medium 0 126 0 900\n",
      "did not go high from -128 to 128 mV, yet the medium ramp was run"),
     (run_text(7.9, up=-1000.0, up_wide=-1000.0) + "strobe down 0 5.5 900 0\n",
@@ -321,9 +321,9 @@ def test_garbled_output_fails(text, message):
 
 def test_ramp_longer_than_planned_fails():
     text = run_text(7.9)
-    extra = "".join(f"strobe down {k} {8.75 - 0.25 * k:g} 900 0\n" for k in range(20))
-    text = text.split("strobe down")[0] + extra + "strobe down 20 3.75 0 900\n"
-    with pytest.raises(OffsetError, match="printed 21 cycles, expected at most 20"):
+    extra = "".join(f"strobe down {k} {8.5 - 0.25 * k:g} 900 0\n" for k in range(19))
+    text = text.split("strobe down")[0] + extra + "strobe down 19 3.75 0 900\n"
+    with pytest.raises(OffsetError, match="printed 20 cycles, expected at most 19"):
         analyse(text)
 
 
@@ -354,20 +354,20 @@ def test_missing_strobe_fails():
 # ---------------------------------------------------------------------------
 # Printed run, by hand
 # ---------------------------------------------------------------------------
-# tt sample 1 of the extracted amplifier, from the comparison run of the
-# three-resolution deck with the single ramp. The coarse ramp first lies
-# 720 mV apart the high way in cycle 8 at 0 mV (DOUT 893.233, DOUTB
-# 23.2168), after -16 mV was low. The medium ramp from -18 mV goes high in
-# cycle 6 at -6 mV (900.683, 26.0657), so the up ramp runs from -8.75 to
-# -5 mV about -7 mV and goes high in cycle 8 at -6.75 mV (900.483,
-# 18.5071). The down ramp from -6 mV goes low in cycle 4 at -7.00 mV
-# (12.5592, 897.916). The offset is (-6.75 - 7.00) / 2 = -6.875 mV and the
-# hysteresis 0.25 mV.
+# tt sample 1 of the extracted amplifier with the neighbour's pair over it,
+# from an 8-sample run of the committed deck. The coarse ramp first lies
+# 720 mV apart the high way in cycle 8 at 0 mV (DOUT 900, DOUTB 0.00145),
+# after -16 mV was low. The medium ramp from -18 mV goes high in cycle 4
+# at -10 mV (900.003, -0.0039), so the up ramp runs from -12.25 to -9 mV
+# about -11 mV and goes high in cycle 8 at -10.25 mV (899.992, 0.00166).
+# The down ramp from -9.75 mV goes low in cycle 3 at -10.50 mV (0.000408,
+# 900). The offset is (-10.25 - 10.50) / 2 = -10.375 mV and the hysteresis
+# 0.25 mV.
 
 def test_printed_run_matches_hand_values():
     figures = analyse(CASE.read_text())
-    assert figures == {"offset_mv": -6.875, "hysteresis_mv": 0.25, "coarse_trip_mv": 0.0,
-                       "medium_trip_mv": -6.0, "up_trip_mv": -6.75, "down_trip_mv": -7.0,
+    assert figures == {"offset_mv": -10.375, "hysteresis_mv": 0.25, "coarse_trip_mv": 0.0,
+                       "medium_trip_mv": -10.0, "up_trip_mv": -10.25, "down_trip_mv": -10.5,
                        "unresolved": 0, "wide": 0, "why": ""}
 
 
@@ -392,7 +392,7 @@ def test_post_prints_figures():
     result = post(CASE.parent)
     assert result.returncode == 0, result.stderr
     assert result.stdout == offset.report(analyse(CASE.read_text()))
-    assert result.stdout.splitlines()[:2] == ["offset_mv = -6.8750", "hysteresis_mv = 0.2500"]
+    assert result.stdout.splitlines()[:2] == ["offset_mv = -10.3750", "hysteresis_mv = 0.2500"]
 
 
 @pytest.mark.parametrize("content, message", [

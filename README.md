@@ -68,7 +68,7 @@ The extracted bitcell gave the following figures in the signoff run of 2026-12-2
 
 The segment stacks, from the bottom, the transfer gate, the precharge trio and 8 bitcell rows with every other row mirrored. Each piece ends in a VSS edge, but the local bitlines reach both edges on Metal2, so two segments stand a Metal2 space apart. The global pair runs on Metal4 over the trio and the bitcells, and the VSS and VDD straps run on Metal5 between GBL and GBLX, tied by via stacks to every rail they cross. Without the straps the rails of the pieces met only through the substrate.
 
-The column stacks, from the bottom, a foot of two sense-amplifier levels, the write driver, the global trio and two segments. The foot is two pitches wide and holds the column's own amplifier at one level, so that a column and its neighbour mirrored in x share one foot, and column and column_upper are the two placements. GBL and GBLX run on Metal4 down the full height, where the neighbour's amplifier carries them as PASS and PASSX, and the straps continue over the foot together with their mirror images. The pieces stand apart where Metal2 or contacts would come within a space of the next piece (0.08 um above the driver, 0.21 um above the trio and between the segments), with the rails joined by tap and Metal1, and the two levels stand 0.22 um apart. The upper placement brings DOUT, DOUTB and SAE down to the bottom edge on Metal5, at x 0.105, 5.415 and 2.76 um. In the extraction of 2026-12-24 the upper placement's SAE track added 0.36 fF between SAE and GBLX to the 0.16 fF inside the amplifier, and its DOUT track 0.55 fF between DOUT and GBL, so the two placements differ by 0.57 fF of wiring on GBL. The write driver's WE and DIN bars reach both sides of the cell, so columns abutted in a tile share them.
+The column stacks, from the bottom, a foot of two sense-amplifier levels, the write driver, the global trio and two segments. The foot is two pitches wide and holds the column's own amplifier at one level, so that a column and its neighbour mirrored in x share one foot, and column and column_upper are the two placements. GBL and GBLX run on Metal4 down the full height, where the neighbour's amplifier carries them as PASS and PASSX, and the straps continue over the foot together with their mirror images. The pieces stand apart where Metal2 or contacts would come within a space of the next piece (0.08 um above the driver, 0.21 um above the trio and between the segments), with the rails joined by tap and Metal1, and the two levels stand 0.22 um apart. The upper placement brings DOUT, DOUTB and SAE down to the bottom edge on Metal5, at x 0.105, 5.415 and 2.76 um. In the extraction of 2026-12-24 the upper placement's SAE track added 0.36 fF between SAE and GBLX to the 0.16 fF inside the amplifier, and its DOUT track 0.55 fF between DOUT and GBL, so the two placements differ by 0.57 fF of wiring on GBL. The write driver's WE and DIN bars reach both sides of the cell, so columns abutted in a tile share them. Each placement is 5.72 um by 148.30 um, 848.3 um2 drawn, or 53.0 um2 a bit, and signoff's area figure, which takes the GDS box with the implants' overhang, is 857.5 um2 for column and 857.4 um2 for column_upper. A column and its mirrored neighbour share one such box, so a column in a pair takes 424.1 um2, 26.5 um2 a bit; the stretch row column_area prints the cell's own area. In the clean-clone signoff run of 2026-12-24 both placements passed DRC, LVS (161 devices and 32 ports each, compared flat) and extraction (181.5 fF of wiring in column and 192.4 fF in column_upper); the drc, lvs and pex groups took 8, 2 and 3 s for all fourteen cells together, and signoff gives no time a cell. The upper placement's SAE track over the empty level couples 0.36 fF into GBLX and none into GBL, which with the 0.16 fF inside the amplifier puts 0.52 fF between SAE and GBLX. SAE rises at the decision, so this may move the upper placement's trip point; it is not simulated yet, and the read bench is where it will show.
 
 ### Sizing and the characterisation record
 
@@ -108,65 +108,74 @@ The offset equation needs the gain with which a threshold step on each pair of t
 
 The gain is the difference of the two offsets over twice the shift, counted positive in the direction that a threshold rise should move the offset. That is upward for the two NMOS groups, whose rise slows the fall of OUTP, and downward for the latch PMOS, whose rise weakens the pull-up of OUTP. The study stops without writing the record when a run fails, when the unshifted amplifier lies more than 0.125 mV (one step of the bench) from zero, or when either shift moves the offset the wrong way or by less than one step. `make resize RESIZE_FLAGS="--only offset" RESIZE_JOBS=3` runs this study alone, 35 runs in 53 s of wall time with RESIZE_JOBS=4, and keeps the other tables of the record.
 
-The record of 2026-12-24 holds the following gains, from `make resize RESIZE_FLAGS="--only offset" RESIZE_JOBS=4` on the bench in three resolutions.
+The record of 2026-12-24 holds the following gains, from the whole `make resize` with the drawn column, on the bench in three resolutions at the common mode of the predicted swing of 197.7 mV.
 
 | Group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Input fingers on INP | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Latch NMOS on OUTP | 0.583 | 0.344 | 0.646 | 0.573 | 0.922 |
-| Latch PMOS on OUTP | 0.020 | 0.008 | 0.028 | 0.015 | 0.058 |
+| Latch NMOS on OUTP | 0.729 | 0.443 | 0.771 | 0.719 | 1.115 |
+| Latch PMOS on OUTP | 0.025 | 0.008 | 0.030 | 0.018 | 0.068 |
 
-The input fingers give 1 by construction, since INP drives nothing else, so their runs check the method. The latch PMOS at ss_cold moved the offset by 0.375 mV each way, three steps of the bench, so that gain is coarse. An earlier run of the study on the single-ramp bench, with the latch NMOS shifted by 9 mV, gave the same gains within 0.011. The latch NMOS gains lie well below the 1.18 at tt of the earlier study (Sense amplifier offset study, section "Referral gains"), which was run before the tail was halved and the input fingers widened. The current-factor term of each pair still rests on estimated overdrives of 0.2 V, held in the record's [offset_beta], and adds less than 1% to the predicted sigma.
+The input fingers give 1 by construction, since INP drives nothing else, so their runs check the method. The latch PMOS at ss_cold moved the offset by 0.375 mV each way, three steps of the bench, so that gain is coarse. At the swing of 282.4 mV the same study gave the same gains on the single-ramp bench, with the latch NMOS shifted by 9 mV, and on the bench in three resolutions within 0.011. The latch NMOS gains lie well below the 1.18 at tt of the earlier study (Sense amplifier offset study, section "Referral gains"), which was run before the tail was halved and the input fingers widened. The current-factor term of each pair still rests on estimated overdrives of 0.2 V, held in the record's [offset_beta], and adds less than 1% to the predicted sigma.
 
-With these gains the equation predicts the sigma below, set against the extracted amplifier's 40 samples (section "Offset bench" below). sizing.py reads the gains at tt; the other corners were computed with the same equation, sizing.offset_terms, at each corner's gains by a scratch script. The prediction is 21 to 27% low at every corner, within the cross-check's 30% at tt. The schematic lacks the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
+With these gains the equation predicts the sigma below, set against the extracted amplifier's 40 samples (section "Offset bench" below). sizing.py reads the gains at tt; the other corners were computed with the same equation, sizing.offset_terms, at each corner's gains by a scratch script. The prediction is 25 to 33% low, and 28.9% at tt, just within the cross-check's 30% there. On the record before, at a common mode 42 mV lower, the gains were 0.34 to 0.92 for the latch NMOS and the prediction 21 to 27% low. The schematic lacks the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Predicted sigma (mV) | 5.62 | 4.22 | 6.03 | 5.55 | 7.95 |
-| Extracted, 40 samples (mV) | 7.67 | 5.75 | 8.29 | 7.02 | 10.76 |
+| Predicted sigma (mV) | 6.59 | 4.76 | 6.87 | 6.52 | 9.35 |
+| Extracted, 40 samples (mV) | 9.26 | 6.77 | 10.22 | 8.65 | 12.92 |
 
 ### Segment bench
 
-The segment bench writes a 1 and a 0 through the write driver, then reads each after a write of the opposite data, with the global trio and a capacitor of 12.87 fF on each global line for the rest of C_GBL. In the signoff run of 2026-12-24 it gave the figures below. The rows are the project's own, with the column's bounds.
+The segment bench writes a 1 and a 0 through the write driver, then reads each after a write of the opposite data, with the global trio and a capacitor of 27.95 fF on each global line for the rest of C_GBL. In the signoff run of .ci/run on a clean clone on 2026-12-24, on the record with the column, it gave the figures below. The rows are the project's own, with the column's bounds.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Swing reading a 1 (mV) | 279.3 | 276.1 | 280.5 | 277.7 | 278.1 |
-| Swing reading a 0 (mV) | 278.1 | 274.7 | 279.2 | 276.5 | 276.7 |
+| Swing reading a 1 (mV) | 197.7 | 194.1 | 198.4 | 196.2 | 196.7 |
+| Swing reading a 0 (mV) | 197.0 | 193.2 | 197.7 | 195.5 | 195.9 |
 | LBL discharged when the word line closes (%) | 102.5 | 102.2 | 102.1 | 102.7 | 102.6 |
 | Least LBL level after precharge (% of VDD) | 100.0 | 100.0 | 100.0 | 100.0 | 99.996 |
-| Least GBL level after precharge (% of VDD) | 99.987 | 99.985 | 99.977 | 99.992 | 99.988 |
+| Least GBL level after precharge (% of VDD) | 99.935 | 99.564 | 99.579 | 99.989 | 99.983 |
 
-A discharge above 100% means that the falling word line pulled the line below VSS. At tt the swing lies 1.1% and 1.5% below the prediction of 282.4 mV. The cross-checks also run the DC read current of the extracted bitcell from VDD to 5% of VDD and integrate C_LBL dV / I, which gave 0.414 ns against 0.468 ns from the transient of the nominal segment at tt. The transient counts from the middle of the word line's 50 ps edge, and the junction capacitance grows as the line falls.
+A discharge above 100% means that the falling word line pulled the line below VSS. At tt the swing lies 0.03% and 0.4% below the prediction of 197.7 mV. On the record before, with 12.87 fF for the rest, the swings were 274.7 to 280.5 mV against 282.4 mV. The GBL precharge now ends 0.44% below VDD at ss_cold, inside the row's 1%, as the rule's 0.92 um of the 1.0 um drawn leaves little spare. The cross-checks also run the DC read current of the extracted bitcell from VDD to 5% of VDD and integrate C_LBL dV / I, which gave 0.414 ns against 0.468 ns from the transient of the nominal segment at tt. The transient counts from the middle of the word line's 50 ps edge, and the junction capacitance grows as the line falls.
 
 ### Sense-amplifier parts
 
-The input pair stacks two vertical diffusion strips, read from the bottom as dummy, A, B, B, A, dummy and dummy, B, A, A, B, dummy, so the two devices share one centroid. The upper strip and its wiring are the lower one turned through 180 degrees, and at 0.75 um fingers the extraction gave equal wiring on both sides (3.82 fF on each drain, 3.06 fF on each gate). The latch pair is drawn as two mirrored halves. Its two cross-coupling links both cross the centre line and cannot be exact mirror images, which is listed as a miss. sizing.py checks the input pair by the offset equation against a target of 8 mV at tt. The equation refers the threshold mismatch of each pair to the input with the referral gains that make resize measures on the schematic (section "Referral gains" below). With the kit's mismatch coefficients it asks for 0.720 um2 of gate a device and predicts 5.62 mV for the drawn 2.94 um2. The signoff sim of the extracted amplifier measured 7.67 mV at tt (below the 8 mV target), so the prediction is about a quarter low, inside the 30% that the cross-check allows. The schematic does not hold the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
+The input pair stacks two vertical diffusion strips, read from the bottom as dummy, A, B, B, A, dummy and dummy, B, A, A, B, dummy, so the two devices share one centroid. The upper strip and its wiring are the lower one turned through 180 degrees, and at 0.75 um fingers the extraction gave equal wiring on both sides (3.82 fF on each drain, 3.06 fF on each gate). The latch pair is drawn as two mirrored halves. Its two cross-coupling links both cross the centre line and cannot be exact mirror images, which is listed as a miss. sizing.py checks the input pair by the offset equation against a target of 8 mV at tt. The equation refers the threshold mismatch of each pair to the input with the referral gains that make resize measures on the schematic (section "Referral gains" below). With the kit's mismatch coefficients and the record made with the drawn column it asks for 0.995 um2 of gate a device and predicts 6.59 mV for the drawn 2.94 um2. The extracted amplifier measured 9.26 mV at tt in the clean-clone signoff run of 2026-12-24, so the prediction is 28.9% low, just inside the 30% that the cross-check allows, and the amplifier lies above the 8 mV sizing target at tt, though inside the row's 15 mV. On the record before, with a swing of 282.4 mV, it measured 7.67 mV against a prediction of 5.62 mV. The sizing rule reads the prediction, so it does not see this. The schematic does not hold the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
 
 The sense amplifier is a StrongARM latch two column pitches wide, so that two amplifiers stacked in y can serve two columns. From the bottom it holds the output inverters' NMOS, an n ring round the inverter PMOS, the four reset PMOS and the latch pair, then the tail and the input pair, with one p ring round everything. INP and INN are Metal4 ports at one column's GBL and GBLX positions. A study of the schematic with a threshold step on one device at a time found the latch NMOS referred to the input with a gain of 1.61 at ff_hot, 1.18 at tt and 0.76 at ss_cold, against 1.0 for the input pair and below 0.2 for every other device. The offset was cut by lowering the tail current (tail fingers 1.0 to 0.5 um) and widening the input fingers (0.75 to 1.84 um), and the reset PMOS were widened to 1.0 um so that DP and DN are reset in time. After extraction the offset sigma at tt was 10.57 mV against 6.09 mV for the schematic over 40 samples each. The wiring capacitance between DP and OUTP (and DN and OUTN), 2.6 fF, from the SP and OUTP lines running side by side on Metal2 through the latch pair, made most of that difference. In a capacitance-only extraction of the amplifier, which gave 9.85 mV at tt, taking out only that coupling gave 6.59 mV and taking out all wiring capacitance 6.58 mV. SP and SN now run on Metal3 through the latch pair and past it in the amplifier, which cut the coupling to 0.96 fF and the sigma at tt to 7.67 mV (doc/offset_study.md, section "Wiring after extraction").
 
 ### Offset bench
 
-The offset bench steps V(INP) - V(INN) about the read's common mode (VDD less half the predicted swing), one strobe a 7 ns cycle with 2 ns of reset, in three resolutions (architecture, section 5). A coarse ramp of 16 mV a strobe rises from -128 mV until it trips. A medium ramp of 2 mV a strobe then rises across the 16 mV step that tripped, with one spare step beyond each end. A rising fine ramp of 0.25 mV a strobe runs from 1.75 mV below to 2 mV above the middle of the medium step that tripped, and a falling fine ramp starts three fine steps (0.75 mV) above the rising trip and runs down to 4 mV below it. The plan (architecture, section 5) starts the rising ramp 2 mV below the middle and the falling one two fine steps above the rising trip. In the 400 offset runs of a signoff run on that plan (the spec check and the half-width fault, 2026-12-24), the rising trip lay from 1.0 mV below to 1.25 mV above the middle, so 1.0 mV was spare, while the falling trip lay up to 0.25 mV above the rising one, the most that plan can place, and two half-width runs lost their falling trip on its first strobe. One fine step moved from the start of the rising ramp to that of the falling one leaves 0.75 mV beyond the worst seen on each side, at the same number of strobes. Each ramp stops at its trip, and the deck sets the next ramp's start from it as it runs. phabit/offset.py checks the printed strobes against this plan and gives the mean of the two fine trips as the offset, and the magnitude of the rising trip less the falling one as hysteresis_mv. A run holds 23 to 35 counted strobes, against about 95 for the single 4 mV coarse ramp over plus and minus 250 mV that came before; on 8 samples at each corner the two gave offsets within 0.125 mV of each other (Sense amplifier offset study, section "Three resolutions").
+The offset bench steps V(INP) - V(INN) about the read's common mode (VDD less half the predicted swing), one strobe a 7 ns cycle with 2 ns of reset, in three resolutions (architecture, section 5). A coarse ramp of 16 mV a strobe rises from -128 mV until it trips. A medium ramp of 2 mV a strobe then rises across the 16 mV step that tripped, with one spare step beyond each end. A rising fine ramp of 0.25 mV a strobe runs from 1.25 mV below to 2 mV above the middle of the medium step that tripped, and a falling fine ramp starts two fine steps (0.5 mV) above the rising trip and runs down to 4 mV below it. A fine ramp that cannot place its trip is run once more, wider (below). The plan (architecture, section 5) starts the rising ramp 2 mV below the middle. In the 200 offset runs of the clean-clone signoff run with the neighbour's pair over the amplifier (2026-12-24), the rising trip lay 1.0 mV below the middle at the lowest, and the pair's Metal4 had raised the Newton iterations of a run by about 6%, so the rising ramp starts 0.75 mV nearer than the plan has it. Before the wide ramp existed, the rising ramp started 1.75 mV below the middle and the falling one three fine steps above the rising trip, since on the plan's two steps 2 of 200 half-width runs lost their falling trip on its first strobe. Against that deck the present one saves three strobes a run, and a ramp that starts past its trip is placed by its wide ramp. Each ramp stops at its trip, and the deck sets the next ramp's start from it as it runs. phabit/offset.py checks the printed strobes against this plan and gives the mean of the two fine trips as the offset, and the magnitude of the rising trip less the falling one as hysteresis_mv. A run holds 23 to 35 counted strobes, against about 95 for the single 4 mV coarse ramp over plus and minus 250 mV that came before; on 8 samples at each corner the two gave offsets within 0.125 mV of each other (Sense amplifier offset study, section "Three resolutions").
 
-Each ramp is led by one uncounted strobe, one coarse step (16 mV) outside its first input on the side the ramp starts from. A strobe straight from the operating point finds the tail node near 0.74 V rather than the 0.49 V that an evaluation leaves, trips up to about 1 mV away, and the latch carries part of that decision into the next strobe. Led at the ramp's own first input, a falling fine ramp at ss_cold went low on its first counted strobe in 1 of 200 runs. The decision is read only after the first reset, since a falling ramp had stopped on the low decision that the leading strobe left on the outputs.
+Each ramp is led by one uncounted strobe, one coarse step (16 mV) outside its first input on the side the ramp starts from. A strobe straight from the operating point finds the tail node near 0.74 V rather than the 0.49 V that an evaluation leaves, trips up to about 1 mV away, and the latch carries part of that decision into the next strobe. Led at the ramp's own first input, a falling fine ramp at ss_cold went low on its first counted strobe in 1 of 200 runs. The decision, DOUT less DOUTB, is read only in a window of 0.5 ns at the end of each counted evaluation, and a ramp stops where it lies 80% of VDD apart there. The window stays shut through the leading strobe, since a falling ramp had stopped on the low decision that the leading strobe left on the outputs. Read at any time, a slow latch at ss_cold (sample 7 of the clean-clone run on the record with the column) stopped a rising ramp where DOUT overshot VDD by 67 mV before the latch had resolved, and the falling trip then lay 1.75 mV above the rising one, past sa_hysteresis. In the same run one half-width run at ff_hot stopped on "timestep too small" at the decision node, which then changed in a step as a gate opened. Read in the window, whose edges are ramps, the first gave a hysteresis of 0.5 mV and the second ran to its trips.
 
-A fine ramp that trips on its first strobe or never is run once more, wider: the rising one from 4 mV below to 4 mV above the middle of the medium step, the falling one from 2 mV above the rising trip down to 4 mV below it. Near balance at the cold corners a decision can move by about 0.75 mV with the strobes before it, and with the neighbour's pair over the amplifier (section "Column") 2 of 200 runs lost their falling trip on its first strobe, at ss_cold and ff_cold, though the wide ramp then placed it with a hysteresis of 0.75 and 0.25 mV. The bench prints wide, the number of wide ramps a run needed. A stage that still cannot place its trip, that is a coarse ramp with no trip within plus and minus 128 mV, a medium ramp that trips on its first strobe or never, or a fine ramp whose wide ramp fails too, gives an offset and a hysteresis of 250 mV with the sign of the coarse trip, and the log names the stage and why. Such a run fails its rows rather than being lost. An amplifier that remembers its last decision by more than 1 mV fails sa_hysteresis, and by more than 4 mV it prints 250 mV. With 1 ns of reset the extracted amplifier kept its last decision for several millivolts at ss_cold, so the reset was lengthened to 2 ns. The read's reset phase will need the same care.
+A fine ramp that trips on its first strobe or never is run once more, wider: the rising one from 4 mV below to 4 mV above the middle of the medium step, the falling one from 2 mV above the rising trip down to 4 mV below it. Near balance at the cold corners a decision can move by about 0.75 mV with the strobes before it, and with the neighbour's pair over the amplifier 2 of 200 runs lost their falling trip on its first strobe, at ss_cold and ff_cold, though the wide ramp then placed it with a hysteresis of 0.75 and 0.25 mV. The bench prints wide, the number of wide ramps a run needed. A stage that still cannot place its trip, that is a coarse ramp with no trip within plus and minus 128 mV, a medium ramp that trips on its first strobe or never, or a fine ramp whose wide ramp fails too, gives an offset and a hysteresis of 250 mV with the sign of the coarse trip, and the log names the stage and why. Such a run fails its rows rather than being lost. An amplifier that remembers its last decision by more than 1 mV fails sa_hysteresis, and by more than 4 mV it prints 250 mV. With 1 ns of reset the extracted amplifier kept its last decision for several millivolts at ss_cold, so the reset was lengthened to 2 ns. The read's reset phase will need the same care.
 
 A probe, not a planted fault, tried the case of the design review's R18 on the schematic: `signoff sim signoff/studies.toml referral --schematic --corner tt,ff_hot --samples 8 -D netlists=DIR`, where DIR was a scratch copy of build/netlists with one reset PMOS taken out of sense_amp.spice (2026-12-24). Without the reset of OUTP, all 16 runs were kept and printed 250 mV: in 11 the coarse ramp never went high, and in 5 the medium ramp went high on its first strobe, at 110 mV. Without the reset of DP the amplifier forgot its decisions (hysteresis 0 to 0.25 mV) but its offset lay at -112 to -83 mV, which the offset rows fail.
 
-The rows sa_offset_sigma and sa_offset_3sigma and the project row sa_hysteresis (at most 1 mV at every corner over 40 samples: the amplifier must forget its last decision before it evaluates again) were met at all five corners over 40 samples of the extracted amplifier in the signoff run of .ci/run on a clean clone on 2026-12-24, as the table shows. No run was lost. The same figures came from the plan's fine ramps in an earlier run that day.
+The rows sa_offset_sigma and sa_offset_3sigma and the project row sa_hysteresis (at most 1 mV at every corner over 40 samples: the amplifier must forget its last decision before it evaluates again) were met at all five corners over 40 samples of the extracted amplifier, with the neighbour's pair over it, in the signoff run of .ci/run on a clean clone on 2026-12-24, as the first table shows. No run was lost, and none needed a wide ramp.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Offset mean (mV) | 1.18 | 1.12 | 1.28 | 1.08 | 1.32 |
-| Offset sigma (mV), at most 15 | 7.67 | 5.75 | 8.29 | 7.02 | 10.76 |
-| Mean plus 3 sigma (mV), at most 45 | 24.2 | 18.4 | 26.2 | 22.1 | 33.6 |
-| Largest hysteresis (mV), at most 1 | 0.5 | 0.75 | 0.75 | 0.5 | 0.25 |
+| Offset mean (mV) | 1.35 | 1.24 | 1.43 | 1.27 | 1.50 |
+| Offset sigma (mV), at most 15 | 9.26 | 6.77 | 10.22 | 8.65 | 12.92 |
+| Mean plus 3 sigma (mV), at most 45 | 29.1 | 21.6 | 32.1 | 27.2 | 40.3 |
+| Largest hysteresis (mV), at most 1 | 0.75 | 0.5 | 0.75 | 0.5 | 0.5 |
 
-The single ramp gave the same sigmas within 0.01 mV in the faults check's clean copy before this bench replaced it. With SP and SN on Metal2 the amplifier had given a sigma of 10.57, 9.19, 11.45, 9.56 and 13.32 mV and a mean plus 3 sigma of 41.5 mV at ff_hot.
+The figures rose by about a fifth from the run before, because the record with the drawn column predicts a swing of 197.7 mV rather than 282.4 mV, so the bench's common mode, VDD less half the swing, rose from 759 to 801 mV. The input pair then runs at a higher overdrive and refers the latch NMOS to the input with more gain (section "Referral gains"). ff_hot keeps 4.7 mV of the 45 mV. The feedthrough itself moved the sigmas by at most 0.13 mV. The second table compares runs on the record before, with the swing of 282.4 mV: without the feedthrough (the clean-clone run on the plan's fine ramps), and with it (`signoff sim signoff/column.toml offset --samples 40` before the amplifier's supply stacks to Metal5 were drawn). The two draw different samples, since the extracted netlists differ.
 
-The cross-checks hold the found offset against two strobes of one sample at tt, with the input held 2 mV above and below it, which must resolve opposite ways. The planted fault sa_input_half_width, with one input device at half width, moved the mean offset to 54 to 78 mV in the same run's faults check, and mean plus 3 sigma lay past the row's 45 mV at every corner, from 68.7 mV at ss_cold to 101.6 mV at ff_hot, 56.6 mV past it. All 200 of its runs placed both fine trips; on the plan's fine ramps two had lost the falling one. The fault guard_ring_removed was caught by make layout-check, which said "guard ring missing".
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Sigma without the feedthrough (mV) | 7.67 | 5.75 | 8.29 | 7.02 | 10.76 |
+| Sigma with it (mV) | 7.65 | 5.81 | 8.20 | 6.92 | 10.63 |
+| Mean plus 3 sigma without (mV) | 24.2 | 18.4 | 26.2 | 22.1 | 33.6 |
+| Mean plus 3 sigma with (mV) | 24.1 | 18.5 | 25.9 | 21.9 | 33.3 |
+
+With SP and SN on Metal2 the amplifier had given a sigma of 10.57, 9.19, 11.45, 9.56 and 13.32 mV and a mean plus 3 sigma of 41.5 mV at ff_hot, on the first record.
+
+The cross-checks hold the found offset against two strobes of one sample at tt, with the input held 2 mV above and below it, which must resolve opposite ways. The planted fault sa_input_half_width, with one input device at half width, moved the mean offset to 55 to 81 mV in the same run's faults check, and mean plus 3 sigma lay past the row's 45 mV at every corner, from 71.1 mV at ss_cold to 109.0 mV at ff_hot. All 200 of its runs placed both fine trips, three of them with a wide ramp. The fault guard_ring_removed was caught by make layout-check, which said "guard ring missing".
 
 The guard rings are a closed loop of tap diffusion, contacts at the rule pitch and Metal1, and `ring()` in phabit/cells/guard_ring.py draws one around any box. signoff's LVS refuses a cell without devices, so the two ring cells stand in signoff/pending with a 'tool:' row.
 
@@ -236,4 +245,4 @@ The following solver settings were tried on that deck, on eight runs, two at tt 
 
 The referral runs were timed as the offset bench was, on the raised latch NMOS decks at tt, ss_cold and ff_hot of the record's run, least of three, on the bench in three resolutions.
 
-The whole signoff run (DRC, LVS and extraction of twelve cells, seven benches, and the faults check, which runs the offset rows again on a clean copy and on the half-width copy) took 325 s of wall time and 1,528 s of user CPU time on 8 cores in .ci/run on a clean clone on 2026-12-24 (the faults check 196 s of it), while two other jobs shared the machine; the run before the offset bench's three resolutions took 716 s and 3,707 s. CI prints both figures after each signoff run. The cross-checks took 37 s in the same run.
+The whole signoff run (DRC, LVS and extraction of fourteen cells, seven benches, and the faults check, which runs the offset rows again on a clean copy and on the half-width copy) took 352 s of wall time and 1,775 s of user CPU time on 8 cores in .ci/run on a clean clone on 2026-12-24 (the faults check 237 s of it), with the column drawn and the offset bench's decision read in its window. The run before the offset bench's three resolutions took 716 s and 3,707 s. CI prints both figures after each signoff run. In the same run make predict took 18.4 s of wall time (40.1 s of CPU in extraction and ngspice) and the cross-checks 48 s.

@@ -117,3 +117,5 @@ On the way, three of 40 runs of an earlier version of the new deck were lost, an
 The referral study (README, section "Referral gains") found one more way to lose a falling trip. On the schematic at ss_cold, with the gates of the OUTP latch NMOS shifted by 9 mV, the rising fine ramp tripped at 3.25 mV, and the falling ramp, started at 3.75 mV, went low on its first strobe. The same deck with the falling ramp started 1 mV above the rising trip placed the falling trip at 3.25 mV, and started 2 mV above, at 3.75 mV (copies of the run folder in a scratch folder, ngspice on one thread). Near balance at ss_cold the decision at one input so depends by about 0.5 mV on the strobes before it. The falling ramp of the plan, started two fine steps above the rising trip, places a falling trip at most 0.25 mV above the rising one, so a sample that shows this prints 250 mV and fails its rows, though its hysteresis may lie within the 1 mV of sa_hysteresis. The signoff run of 2026-12-24 on that plan showed the same on the extracted amplifier: 3 of its 200 clean runs placed the falling trip 0.25 mV above the rising one, and 2 of the 200 half-width runs lost it on the first strobe. The falling ramp now starts three fine steps above the rising trip, and the rising one 1.75 mV rather than 2 mV below the middle of the medium step, where 1.0 mV had been spare (README, section "Offset bench"). A decision that moves the other way by more than 0.5 mV is still lost as 250 mV, a failure and not a false pass. The referral study shifts the latch NMOS by 12 mV, which placed both trips at ss_cold on either plan.
 
 With the neighbour's global pair drawn over the amplifier as a feedthrough, the extracted netlist and so the draws changed, and 2 of 200 runs of `signoff sim signoff/column.toml offset --samples 40` lost the falling trip on its first strobe (ss_cold sample 15 and ff_cold sample 13). In ff_cold sample 13 the rising trip was 20.75 mV, the falling ramp's first strobe at 21.5 mV went low, and a falling ramp started 1 mV above the rising trip went high at 21.5 mV as its second strobe and tripped at 20.5 mV. In ss_cold sample 15 the strobe at 0.5 mV went low both as the first and as the second strobe of a falling ramp, while the rising ramp had gone high at -0.25 mV. A fine ramp that cannot place its trip is now run once more, wider (README, section "Offset bench"), and both runs were placed so, with a hysteresis of 0.25 and 0.75 mV.
+
+With the wide ramps in place, the fine ramps were set for cost rather than for the first strobe. The falling ramp is back at the plan's two fine steps above the rising trip, and the rising ramp starts 1.25 mV below the middle of the medium step, where the lowest rising trip of the 200 clean runs with the feedthrough lay 1.0 mV below it. That saves three strobes a run against the deck before, and a ramp that starts past its trip costs about 12 more strobes in its wide ramp. The decision is also read in a window at the end of each evaluation (README, section "Offset bench").
