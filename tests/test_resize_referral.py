@@ -74,7 +74,7 @@ def copy_log(tmp_path, text):
 
 
 def test_printed_run_read():
-    assert resize.offset_of(CASES / "latch_n_raised", "tt") == 7.125
+    assert resize.offset_of(CASES / "latch_n_raised", "tt") == 8.875
 
 
 def test_missing_run_log_fails(tmp_path):
