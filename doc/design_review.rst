@@ -93,7 +93,7 @@ row of signoff/pending that stands for it meanwhile.
        a cycle up and down about the medium trip. A sample with no coarse
        trip within plus and minus 128 mV prints 250 mV with its sign. The
        first version, a 4 mV coarse ramp over plus and minus 250 mV, took
-       about 95 strobes a run; the three resolutions take 23 to 35.
+       about 95 strobes a run; the three resolutions take 20 to 31.
      - benches/offset.sp.j2 and phabit/offset.py, with tests/test_offset.py
        (each stage's trip from printed strobes, a coarse ramp with no trip
        printing 250 mV with its sign, trips on the second and last strobe,
@@ -241,9 +241,11 @@ row of signoff/pending that stands for it meanwhile.
        stand-in on the extracted column before the bench is written.
      - The stand-in (benches/read_standin.py, bench read_standin of
        signoff/studies.toml) ran the segment bench's writes and reads on
-       the extracted column at the five corners on 2026-12-24, and its cost
-       with each lever is in README, section 5. The read bench itself is
-       step 6 and not built yet (column:spec:gbl_swing_min).
+       the extracted column at the five corners on 2026-12-25: 76 to 100 s
+       a run at the 5 ps limit, 16 to 18 s at 50 ps, 8 to 11 s with the
+       read cells set by .ic at 50 ps, and 3.2 s so with "c" at tt, every
+       swing within 0.4% of the first (README, section 5). The read bench
+       itself is step 6 and not built yet (column:spec:gbl_swing_min).
    * - R16
      - The record's C_LBL and C_GBL come from charge integration and include
        junctions and gates, while a sum of an extracted netlist's
@@ -435,10 +437,13 @@ and falling fine trips. The following was found on the way.
   strobe. The bench resets for 2 ns.
 - The single 4 mV coarse ramp cost 6.8 to 8.5 CPU seconds a run against
   the budget of 3, about 95 strobes a run, and no solver setting tried
-  brought it within budget. The ramp in three resolutions takes 23 to 35
+  brought it within budget. The ramp in three resolutions took 23 to 35
   strobes and gave the same offsets within 0.125 mV on 8 samples at each
-  corner (Sense amplifier offset study, section "Three resolutions"). Its
-  cost a run is in README, section 5.
+  corner (Sense amplifier offset study, section "Three resolutions"), and
+  met the budget at every corner. With the column's feedthrough over the
+  amplifier a run takes about 9% more iterations a strobe, and the
+  committed bench, at 20 to 31 strobes, costs 3.11 and 3.32 s at tt and
+  ss_cold, over the budget (README, section 5).
 - A strobe straight from the operating point finds the tail node near
   0.74 V rather than the 0.49 V that an evaluation leaves, and at tt its
   trip moved by more than 0.9 mV; the latch carries part of that decision
@@ -475,3 +480,12 @@ and falling fine trips. The following was found on the way.
   needed. With that in place the falling ramp is back at the plan's two
   fine steps above the rising trip, and the rising ramp starts 1.25 mV
   below the middle of the medium step, which saves three strobes a run.
+- With the record remade on the drawn column, the predicted swing fell
+  from 282.4 to 197.7 mV, the offset bench's common mode rose by 42 mV and
+  the sigma rose by about a fifth, to 12.92 mV and a mean plus 3 sigma of
+  40.3 mV at ff_hot. In that run a ramp at ss_cold stopped where DOUT
+  overshot VDD before a slow latch had resolved, and sa_hysteresis failed
+  at 1.75 mV, and one half-width run stopped on "timestep too small" at
+  the decision node. The decision is now read only in a window at the end
+  of each evaluation, with ramped edges; both runs were then placed, and
+  the next clean-clone run met every offset row.

@@ -68,7 +68,7 @@ The extracted bitcell gave the following figures in the signoff run of 2026-12-2
 
 The segment stacks, from the bottom, the transfer gate, the precharge trio and 8 bitcell rows with every other row mirrored. Each piece ends in a VSS edge, but the local bitlines reach both edges on Metal2, so two segments stand a Metal2 space apart. The global pair runs on Metal4 over the trio and the bitcells, and the VSS and VDD straps run on Metal5 between GBL and GBLX, tied by via stacks to every rail they cross. Without the straps the rails of the pieces met only through the substrate.
 
-The column stacks, from the bottom, a foot of two sense-amplifier levels, the write driver, the global trio and two segments. The foot is two pitches wide and holds the column's own amplifier at one level, so that a column and its neighbour mirrored in x share one foot, and column and column_upper are the two placements. GBL and GBLX run on Metal4 down the full height, where the neighbour's amplifier carries them as PASS and PASSX, and the straps continue over the foot together with their mirror images. The pieces stand apart where Metal2 or contacts would come within a space of the next piece (0.08 um above the driver, 0.21 um above the trio and between the segments), with the rails joined by tap and Metal1, and the two levels stand 0.22 um apart. The upper placement brings DOUT, DOUTB and SAE down to the bottom edge on Metal5, at x 0.105, 5.415 and 2.76 um. In the extraction of 2026-12-24 the upper placement's SAE track added 0.36 fF between SAE and GBLX to the 0.16 fF inside the amplifier, and its DOUT track 0.55 fF between DOUT and GBL, so the two placements differ by 0.57 fF of wiring on GBL. The write driver's WE and DIN bars reach both sides of the cell, so columns abutted in a tile share them. Each placement is 5.72 um by 148.30 um, 848.3 um2 drawn, or 53.0 um2 a bit, and signoff's area figure, which takes the GDS box with the implants' overhang, is 857.5 um2 for column and 857.4 um2 for column_upper. A column and its mirrored neighbour share one such box, so a column in a pair takes 424.1 um2, 26.5 um2 a bit; the stretch row column_area prints the cell's own area. In the clean-clone signoff run of 2026-12-24 both placements passed DRC, LVS (161 devices and 32 ports each, compared flat) and extraction (181.5 fF of wiring in column and 192.4 fF in column_upper); the drc, lvs and pex groups took 8, 2 and 3 s for all fourteen cells together, and signoff gives no time a cell. The upper placement's SAE track over the empty level couples 0.36 fF into GBLX and none into GBL, which with the 0.16 fF inside the amplifier puts 0.52 fF between SAE and GBLX. SAE rises at the decision, so this may move the upper placement's trip point; it is not simulated yet, and the read bench is where it will show.
+The column stacks, from the bottom, a foot of two sense-amplifier levels, the write driver, the global trio and two segments. The foot is two pitches wide and holds the column's own amplifier at one level, so that a column and its neighbour mirrored in x share one foot, and column and column_upper are the two placements. GBL and GBLX run on Metal4 down the full height, where the neighbour's amplifier carries them as PASS and PASSX, and the straps continue over the foot together with their mirror images. The pieces stand apart where Metal2 or contacts would come within a space of the next piece (0.08 um above the driver, 0.21 um above the trio and between the segments), with the rails joined by tap and Metal1, and the two levels stand 0.22 um apart. The upper placement brings DOUT, DOUTB and SAE down to the bottom edge on Metal5, at x 0.105, 5.415 and 2.76 um. In the extraction of 2026-12-24 the upper placement's SAE track added 0.36 fF between SAE and GBLX to the 0.16 fF inside the amplifier, and its DOUT track 0.55 fF between DOUT and GBL, so the two placements differ by 0.57 fF of wiring on GBL. The write driver's WE and DIN bars reach both sides of the cell, so columns abutted in a tile share them. Each placement is 5.72 um by 148.30 um, 848.3 um2 drawn, or 53.0 um2 a bit, and signoff's area figure, which takes the GDS box with the implants' overhang, is 857.5 um2 for column and 857.4 um2 for column_upper. A column and its mirrored neighbour share one such box, so a column in a pair takes 424.1 um2, 26.5 um2 a bit; the stretch row column_area prints the cell's own area. In the clean-clone signoff run of 2026-12-25 both placements passed DRC, LVS (161 devices and 32 ports each, compared flat) and extraction (181.5 fF of wiring in column and 192.4 fF in column_upper); the drc, lvs and pex groups took 9, 2 and 4 s for all fourteen cells together, and signoff gives no time a cell. SAE rises at the decision, so the 0.52 fF between SAE and GBLX in the upper placement, against almost none to GBL, may move that placement's trip point. It is not simulated yet, and the read bench is where it will show.
 
 ### Sizing and the characterisation record
 
@@ -108,21 +108,21 @@ The offset equation needs the gain with which a threshold step on each pair of t
 
 The gain is the difference of the two offsets over twice the shift, counted positive in the direction that a threshold rise should move the offset. That is upward for the two NMOS groups, whose rise slows the fall of OUTP, and downward for the latch PMOS, whose rise weakens the pull-up of OUTP. The study stops without writing the record when a run fails, when the unshifted amplifier lies more than 0.125 mV (one step of the bench) from zero, or when either shift moves the offset the wrong way or by less than one step. `make resize RESIZE_FLAGS="--only offset" RESIZE_JOBS=3` runs this study alone, 35 runs in 53 s of wall time with RESIZE_JOBS=4, and keeps the other tables of the record.
 
-The record of 2026-12-24 holds the following gains, from the whole `make resize` with the drawn column, on the bench in three resolutions at the common mode of the predicted swing of 197.7 mV.
+The record holds the following gains, from `make resize RESIZE_FLAGS="--only offset"` of 2026-12-25 on the record that the whole `make resize` with the drawn column made the day before, on the committed offset bench at the common mode of the predicted swing of 197.7 mV. The whole run had given the same gains within 0.006.
 
 | Group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Input fingers on INP | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Latch NMOS on OUTP | 0.729 | 0.443 | 0.771 | 0.719 | 1.115 |
+| Latch NMOS on OUTP | 0.734 | 0.448 | 0.771 | 0.719 | 1.115 |
 | Latch PMOS on OUTP | 0.025 | 0.008 | 0.030 | 0.018 | 0.068 |
 
 The input fingers give 1 by construction, since INP drives nothing else, so their runs check the method. The latch PMOS at ss_cold moved the offset by 0.375 mV each way, three steps of the bench, so that gain is coarse. At the swing of 282.4 mV the same study gave the same gains on the single-ramp bench, with the latch NMOS shifted by 9 mV, and on the bench in three resolutions within 0.011. The latch NMOS gains lie well below the 1.18 at tt of the earlier study (Sense amplifier offset study, section "Referral gains"), which was run before the tail was halved and the input fingers widened. The current-factor term of each pair still rests on estimated overdrives of 0.2 V, held in the record's [offset_beta], and adds less than 1% to the predicted sigma.
 
-With these gains the equation predicts the sigma below, set against the extracted amplifier's 40 samples (section "Offset bench" below). sizing.py reads the gains at tt; the other corners were computed with the same equation, sizing.offset_terms, at each corner's gains by a scratch script. The prediction is 25 to 33% low, and 28.9% at tt, just within the cross-check's 30% there. On the record before, at a common mode 42 mV lower, the gains were 0.34 to 0.92 for the latch NMOS and the prediction 21 to 27% low. The schematic lacks the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
+With these gains the equation predicts the sigma below, set against the extracted amplifier's 40 samples (section "Offset bench" below). sizing.py reads the gains at tt; the other corners were computed with the same equation, sizing.offset_terms, at each corner's gains by a scratch script. The prediction is 25 to 33% low, and 28.5% at tt, just within the cross-check's 30% there. On the record before, at a common mode 42 mV lower, the gains were 0.34 to 0.92 for the latch NMOS and the prediction 21 to 27% low. The schematic lacks the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Predicted sigma (mV) | 6.59 | 4.76 | 6.87 | 6.52 | 9.35 |
+| Predicted sigma (mV) | 6.62 | 4.79 | 6.87 | 6.52 | 9.35 |
 | Extracted, 40 samples (mV) | 9.26 | 6.77 | 10.22 | 8.65 | 12.92 |
 
 ### Segment bench
@@ -141,13 +141,13 @@ A discharge above 100% means that the falling word line pulled the line below VS
 
 ### Sense-amplifier parts
 
-The input pair stacks two vertical diffusion strips, read from the bottom as dummy, A, B, B, A, dummy and dummy, B, A, A, B, dummy, so the two devices share one centroid. The upper strip and its wiring are the lower one turned through 180 degrees, and at 0.75 um fingers the extraction gave equal wiring on both sides (3.82 fF on each drain, 3.06 fF on each gate). The latch pair is drawn as two mirrored halves. Its two cross-coupling links both cross the centre line and cannot be exact mirror images, which is listed as a miss. sizing.py checks the input pair by the offset equation against a target of 8 mV at tt. The equation refers the threshold mismatch of each pair to the input with the referral gains that make resize measures on the schematic (section "Referral gains" below). With the kit's mismatch coefficients and the record made with the drawn column it asks for 0.995 um2 of gate a device and predicts 6.59 mV for the drawn 2.94 um2. The extracted amplifier measured 9.26 mV at tt in the clean-clone signoff run of 2026-12-24, so the prediction is 28.9% low, just inside the 30% that the cross-check allows, and the amplifier lies above the 8 mV sizing target at tt, though inside the row's 15 mV. On the record before, with a swing of 282.4 mV, it measured 7.67 mV against a prediction of 5.62 mV. The sizing rule reads the prediction, so it does not see this. The schematic does not hold the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
+The input pair stacks two vertical diffusion strips, read from the bottom as dummy, A, B, B, A, dummy and dummy, B, A, A, B, dummy, so the two devices share one centroid. The upper strip and its wiring are the lower one turned through 180 degrees, and at 0.75 um fingers the extraction gave equal wiring on both sides (3.82 fF on each drain, 3.06 fF on each gate). The latch pair is drawn as two mirrored halves. Its two cross-coupling links both cross the centre line and cannot be exact mirror images, which is listed as a miss. sizing.py checks the input pair by the offset equation against a target of 8 mV at tt. The equation refers the threshold mismatch of each pair to the input with the referral gains that make resize measures on the schematic (section "Referral gains" below). With the kit's mismatch coefficients and the record made with the drawn column it asks for 1.010 um2 of gate a device and predicts 6.62 mV for the drawn 2.94 um2. The extracted amplifier measured 9.26 mV at tt in the clean-clone signoff run of 2026-12-25, so the prediction is 28.5% low, just inside the 30% that the cross-check allows, and the amplifier lies above the 8 mV sizing target at tt, though inside the row's 15 mV. On the record before, with a swing of 282.4 mV, it measured 7.67 mV against a prediction of 5.62 mV. The sizing rule reads the prediction, so it does not see this. The schematic does not hold the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
 
 The sense amplifier is a StrongARM latch two column pitches wide, so that two amplifiers stacked in y can serve two columns. From the bottom it holds the output inverters' NMOS, an n ring round the inverter PMOS, the four reset PMOS and the latch pair, then the tail and the input pair, with one p ring round everything. INP and INN are Metal4 ports at one column's GBL and GBLX positions. A study of the schematic with a threshold step on one device at a time found the latch NMOS referred to the input with a gain of 1.61 at ff_hot, 1.18 at tt and 0.76 at ss_cold, against 1.0 for the input pair and below 0.2 for every other device. The offset was cut by lowering the tail current (tail fingers 1.0 to 0.5 um) and widening the input fingers (0.75 to 1.84 um), and the reset PMOS were widened to 1.0 um so that DP and DN are reset in time. After extraction the offset sigma at tt was 10.57 mV against 6.09 mV for the schematic over 40 samples each. The wiring capacitance between DP and OUTP (and DN and OUTN), 2.6 fF, from the SP and OUTP lines running side by side on Metal2 through the latch pair, made most of that difference. In a capacitance-only extraction of the amplifier, which gave 9.85 mV at tt, taking out only that coupling gave 6.59 mV and taking out all wiring capacitance 6.58 mV. SP and SN now run on Metal3 through the latch pair and past it in the amplifier, which cut the coupling to 0.96 fF and the sigma at tt to 7.67 mV (doc/offset_study.md, section "Wiring after extraction").
 
 ### Offset bench
 
-The offset bench steps V(INP) - V(INN) about the read's common mode (VDD less half the predicted swing), one strobe a 7 ns cycle with 2 ns of reset, in three resolutions (architecture, section 5). A coarse ramp of 16 mV a strobe rises from -128 mV until it trips. A medium ramp of 2 mV a strobe then rises across the 16 mV step that tripped, with one spare step beyond each end. A rising fine ramp of 0.25 mV a strobe runs from 1.25 mV below to 2 mV above the middle of the medium step that tripped, and a falling fine ramp starts two fine steps (0.5 mV) above the rising trip and runs down to 4 mV below it. A fine ramp that cannot place its trip is run once more, wider (below). The plan (architecture, section 5) starts the rising ramp 2 mV below the middle. In the 200 offset runs of the clean-clone signoff run with the neighbour's pair over the amplifier (2026-12-24), the rising trip lay 1.0 mV below the middle at the lowest, and the pair's Metal4 had raised the Newton iterations of a run by about 6%, so the rising ramp starts 0.75 mV nearer than the plan has it. Before the wide ramp existed, the rising ramp started 1.75 mV below the middle and the falling one three fine steps above the rising trip, since on the plan's two steps 2 of 200 half-width runs lost their falling trip on its first strobe. Against that deck the present one saves three strobes a run, and a ramp that starts past its trip is placed by its wide ramp. Each ramp stops at its trip, and the deck sets the next ramp's start from it as it runs. phabit/offset.py checks the printed strobes against this plan and gives the mean of the two fine trips as the offset, and the magnitude of the rising trip less the falling one as hysteresis_mv. A run holds 23 to 35 counted strobes, against about 95 for the single 4 mV coarse ramp over plus and minus 250 mV that came before; on 8 samples at each corner the two gave offsets within 0.125 mV of each other (Sense amplifier offset study, section "Three resolutions").
+The offset bench steps V(INP) - V(INN) about the read's common mode (VDD less half the predicted swing), one strobe a 7 ns cycle with 2 ns of reset, in three resolutions (architecture, section 5). A coarse ramp of 16 mV a strobe rises from -128 mV until it trips. A medium ramp of 2 mV a strobe then rises across the 16 mV step that tripped, with one spare step beyond each end. A rising fine ramp of 0.25 mV a strobe runs from 1.25 mV below to 2 mV above the middle of the medium step that tripped, and a falling fine ramp starts two fine steps (0.5 mV) above the rising trip and runs down to 4 mV below it. A fine ramp that cannot place its trip is run once more, wider (below). The plan (architecture, section 5) starts the rising ramp 2 mV below the middle. In the 200 offset runs of the clean-clone signoff run with the neighbour's pair over the amplifier (2026-12-24), the rising trip lay 1.0 mV below the middle at the lowest, and the pair's Metal4 had raised the Newton iterations of a run by about 6%, so the rising ramp starts 0.75 mV nearer than the plan has it. Before the wide ramp existed, the rising ramp started 1.75 mV below the middle and the falling one three fine steps above the rising trip, since on the plan's two steps 2 of 200 half-width runs lost their falling trip on its first strobe. Against that deck the present one saves three strobes a run, and a ramp that starts past its trip is placed by its wide ramp. Each ramp stops at its trip, and the deck sets the next ramp's start from it as it runs. phabit/offset.py checks the printed strobes against this plan and gives the mean of the two fine trips as the offset, and the magnitude of the rising trip less the falling one as hysteresis_mv. A run holds 20 to 31 counted strobes, against about 95 for the single 4 mV coarse ramp over plus and minus 250 mV that came before; on 8 samples at each corner the two gave offsets within 0.125 mV of each other (Sense amplifier offset study, section "Three resolutions").
 
 Each ramp is led by one uncounted strobe, one coarse step (16 mV) outside its first input on the side the ramp starts from. A strobe straight from the operating point finds the tail node near 0.74 V rather than the 0.49 V that an evaluation leaves, trips up to about 1 mV away, and the latch carries part of that decision into the next strobe. Led at the ramp's own first input, a falling fine ramp at ss_cold went low on its first counted strobe in 1 of 200 runs. The decision, DOUT less DOUTB, is read only in a window of 0.5 ns at the end of each counted evaluation, and a ramp stops where it lies 80% of VDD apart there. The window stays shut through the leading strobe, since a falling ramp had stopped on the low decision that the leading strobe left on the outputs. Read at any time, a slow latch at ss_cold (sample 7 of the clean-clone run on the record with the column) stopped a rising ramp where DOUT overshot VDD by 67 mV before the latch had resolved, and the falling trip then lay 1.75 mV above the rising one, past sa_hysteresis. In the same run one half-width run at ff_hot stopped on "timestep too small" at the decision node, which then changed in a step as a gate opened. Read in the window, whose edges are ramps, the first gave a hysteresis of 0.5 mV and the second ran to its trips.
 
@@ -155,7 +155,7 @@ A fine ramp that trips on its first strobe or never is run once more, wider: the
 
 A probe, not a planted fault, tried the case of the design review's R18 on the schematic: `signoff sim signoff/studies.toml referral --schematic --corner tt,ff_hot --samples 8 -D netlists=DIR`, where DIR was a scratch copy of build/netlists with one reset PMOS taken out of sense_amp.spice (2026-12-24). Without the reset of OUTP, all 16 runs were kept and printed 250 mV: in 11 the coarse ramp never went high, and in 5 the medium ramp went high on its first strobe, at 110 mV. Without the reset of DP the amplifier forgot its decisions (hysteresis 0 to 0.25 mV) but its offset lay at -112 to -83 mV, which the offset rows fail.
 
-The rows sa_offset_sigma and sa_offset_3sigma and the project row sa_hysteresis (at most 1 mV at every corner over 40 samples: the amplifier must forget its last decision before it evaluates again) were met at all five corners over 40 samples of the extracted amplifier, with the neighbour's pair over it, in the signoff run of .ci/run on a clean clone on 2026-12-24, as the first table shows. No run was lost, and none needed a wide ramp.
+The rows sa_offset_sigma and sa_offset_3sigma and the project row sa_hysteresis (at most 1 mV at every corner over 40 samples: the amplifier must forget its last decision before it evaluates again) were met at all five corners over 40 samples of the extracted amplifier, with the neighbour's pair over it, in the signoff run of .ci/run on a clean clone on 2026-12-25, as the first table shows. No run was lost, and one of the 200 needed a wide ramp.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -175,7 +175,7 @@ The figures rose by about a fifth from the run before, because the record with t
 
 With SP and SN on Metal2 the amplifier had given a sigma of 10.57, 9.19, 11.45, 9.56 and 13.32 mV and a mean plus 3 sigma of 41.5 mV at ff_hot, on the first record.
 
-The cross-checks hold the found offset against two strobes of one sample at tt, with the input held 2 mV above and below it, which must resolve opposite ways. The planted fault sa_input_half_width, with one input device at half width, moved the mean offset to 55 to 81 mV in the same run's faults check, and mean plus 3 sigma lay past the row's 45 mV at every corner, from 71.1 mV at ss_cold to 109.0 mV at ff_hot. All 200 of its runs placed both fine trips, three of them with a wide ramp. The fault guard_ring_removed was caught by make layout-check, which said "guard ring missing".
+The cross-checks hold the found offset against two strobes of one sample at tt, with the input held 2 mV above and below it, which must resolve opposite ways. The planted fault sa_input_half_width, with one input device at half width, moved the mean offset to 55 to 81 mV in the same run's faults check, and mean plus 3 sigma lay past the row's 45 mV at every corner, from 71.1 mV at ss_cold to 109.0 mV at ff_hot. All 200 of its runs placed both fine trips, four of them with a wide ramp. The fault guard_ring_removed was caught by make layout-check, which said "guard ring missing".
 
 The guard rings are a closed loop of tap diffusion, contacts at the rule pitch and Metal1, and `ring()` in phabit/cells/guard_ring.py draws one around any box. signoff's LVS refuses a cell without devices, so the two ring cells stand in signoff/pending with a 'tool:' row.
 
@@ -195,25 +195,35 @@ Each bench is built to a measured cost. The tables give the user CPU time of one
 | read_current | 5 | 0.24 | none set |
 | reseed | 5 | 0.21 | none set |
 | segment | 5 | 7.8 | none set |
-| offset | 200 (5 corners, 40 mismatch samples), and 200 more in each of the faults check's clean and half-width runs | 2.48 to 2.82, the mean of each corner | 3 |
+| offset | 200 (5 corners, 40 mismatch samples), and 200 more in each of the faults check's clean and half-width runs | 2.63 to 3.32, the mean of each corner | 3 |
 
 The costs that this section gave before, except the offset bench's, were user times of ngspice runs with two threads, ngspice's default, and overstated the one-thread cost by 1.4 to 1.9 times. Signoff's own runs were on one thread throughout. The project's own runs (phabit/spicerun.py) now refuse a deck whose control section does not start with `set num_threads=1`, because ngspice's thread count overrides OMP_NUM_THREADS.
 
 ### The offset bench in three resolutions
 
-The offset bench costs 2.48 to 2.82 CPU seconds a run on the mean of each corner, within its budget of 3. The figures come from samples 1 to 8 at each corner of `signoff sim signoff/column.toml offset --samples 8 -j 8` on the committed deck (2026-12-24). Each run folder was copied to a scratch folder beside the kit's .spiceinit, with `set num_threads=1` after `.control` and `rusage traniter tranpoints` before `.endc`, and ngspice ran it alone, three times in each of two passes. The table gives the least user time of the six. Two other jobs and a CI run shared the machine during part of the first pass, and the median of one pass lay up to 1.2 s above the least on the same deck, so the least is the deck's cost and the rest is the virtual machine's noise.
+The committed offset bench costs 2.63 to 3.32 CPU seconds a run on the mean of each corner, against its budget of 3, and lies over it at tt and ss_cold. The figures come from samples 1 to 8 at each corner of `signoff sim signoff/column.toml offset --samples 8 -j 8` on the committed deck and amplifier (2026-12-25). Each run folder was copied to a scratch folder beside the kit's .spiceinit, with `set num_threads=1` after `.control` and `rusage traniter tranpoints` before `.endc`, and ngspice ran it alone, once in each of three passes. The table gives the least user time of the three. In the same passes the tt decks of the bench as it stood before the column (the second table's last attempt) took 2.97 s on the mean, where six runs each had given 2.71 s on the day before, so the machine ran about 10% slower than then; the median of one pass lay up to 1.2 s above the least on the same deck, which is the virtual machine's noise, not the deck's.
 
 | Corner | Mean CPU s | Largest CPU s | Newton iterations, mean (range) | Time points, mean | Counted strobes, mean (range) |
 |---|---|---|---|---|---|
-| tt | 2.71 | 3.08 | 8,586 (7,622 to 9,602) | 2,274 | 29.6 (26 to 33) |
-| ss_cold | 2.82 | 3.02 | 9,025 (8,454 to 9,947) | 2,376 | 31.0 (29 to 34) |
-| ss_hot | 2.50 | 2.97 | 8,021 (6,844 to 9,582) | 2,141 | 28.9 (24 to 35) |
-| ff_cold | 2.62 | 3.06 | 8,477 (7,171 to 9,987) | 2,258 | 28.8 (24 to 34) |
-| ff_hot | 2.48 | 2.79 | 8,177 (6,915 to 9,462) | 2,122 | 27.9 (23 to 33) |
+| tt | 3.11 | 3.55 | 8,242 (7,400 to 8,506) | 2,286 | 26.1 (23 to 27) |
+| ss_cold | 3.32 | 4.07 | 8,580 (7,455 to 10,026) | 2,363 | 26.5 (23 to 31) |
+| ss_hot | 2.76 | 3.18 | 7,807 (6,574 to 9,218) | 2,170 | 25.8 (21 to 31) |
+| ff_cold | 2.94 | 3.32 | 8,201 (6,839 to 9,327) | 2,278 | 25.9 (21 to 30) |
+| ff_hot | 2.63 | 3.30 | 7,880 (6,571 to 9,762) | 2,133 | 24.2 (20 to 31) |
 
-A run takes about 290 iterations and 77 time points a counted strobe, as the single ramp did, and 0.29 to 0.36 ms an iteration. In the 40 runs the strobes were 9 or 10 of the coarse ramp, 3 to 9 of the medium ramp, 5 to 13 of the rising fine ramp and 4 to 7 of the falling one, with one uncounted leading strobe a ramp. The cost follows the number of strobes, which depends on where the offset falls in the coarse and medium steps, so a single run with 33 to 35 strobes costs about 3 s while the mean of each corner meets the budget.
+A run takes about 315 iterations and 87 time points a counted strobe, against 290 and 77 before the column, and 0.32 to 0.46 ms an iteration. The neighbour's pair and the amplifier's own pair now cross the amplifier on Metal4, which added about 100 coupling capacitors to its extracted netlist, and with them iterations and time points; the strobes fell from about 30 to about 26 a run. In the 200 runs of the clean-clone signoff run of 2026-12-25 the strobes were on the mean 9.6 of the coarse ramp, 6.5 of the medium ramp, 6.5 of the rising fine ramp and 4.1 of the falling one, with one uncounted leading strobe a ramp, and one run in 200 ran a wide ramp.
 
-Three attempts were measured this way. The first, the deck before the leading strobe moved one coarse step outside each ramp, held the same strobes and gave a mean of 2.75 s at tt (5 samples), 2.94 at ss_cold, 2.86 at ss_hot, 2.53 at ff_cold and 2.33 at ff_hot, on a machine shared with another run. The second, the plan's fine ramps (the rising one from 2 mV below the middle of the medium step, the falling one from two fine steps above the rising trip), gave 2.70, 2.90, 2.44, 2.56 and 2.53 s on a quiet machine, at 8,585, 9,037, 8,028, 8,540 and 8,168 iterations. The third is the table above: one fine step moved from the start of the rising ramp to that of the falling one (section 4) leaves the strobes and iterations within 1% of the second. Narrower fine ramps, the lever that the budget would have called for next, were not needed.
+The attempts measured this way, each on samples 1 to 8 at the five corners, are listed below as the mean CPU seconds at each corner.
+
+| Attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 1. Three resolutions with the leading strobe at each ramp's first input, shared machine | 2.75 | 2.94 | 2.86 | 2.53 | 2.33 |
+| 2. The plan's fine ramps, quiet machine | 2.70 | 2.90 | 2.44 | 2.56 | 2.53 |
+| 3. Rising fine ramp 1.75 mV below the middle, falling ramp three steps above the rising trip | 2.71 | 2.82 | 2.50 | 2.62 | 2.48 |
+| 4. The same with the column's amplifier and record, wide ramps and the decision window, least of two, cut short | 3.90 | 3.30 | | | |
+| 5. Rising fine ramp 1.25 mV below the middle, falling ramp two steps above, wide ramps (committed) | 3.11 | 3.32 | 2.76 | 2.94 | 2.63 |
+
+Attempts 1 to 3 are on the amplifier without the feedthrough and on the record of 282.4 mV, and attempt 3 met the budget at every corner. Attempt 4 was cut short after tt and ss_cold, on a machine that ran slow that hour, and attempt 5 took three strobes out of the fine ramps. Scaled by the reference deck's 10%, attempt 5 would give 2.84 s at tt and 3.03 s at ss_cold. The budget is not met at ss_cold by this measurement. Narrower fine ramps are the next lever: a rising ramp that starts nearer the middle of the medium step saves a strobe for each 0.25 mV, and the wide ramp places the trips that it then misses, at about 12 strobes each.
 
 ### The single ramp it replaced
 
@@ -235,6 +245,23 @@ The following solver settings were tried on that deck, on eight runs, two at tt 
 | Capacitance-only extraction of the sense amplifier | 30% less | offsets moved by up to 1.4 mV, in six of eight runs towards zero; not the signed-off view |
 | Shorter evaluation (2.5 ns), an earlier trial | | lost resolution at ss_cold |
 
+### The read bench's stand-in
+
+The read bench is not written yet. Its stand-in, benches/read_standin.py with the bench read_standin of signoff/studies.toml, runs the segment bench's sequence on the extracted column (the lower placement) in each segment: a 1 written to row 0 and a 0 to row 1, row 0 read, a 1 written to row 2 and row 1 read, each after a full precharge. SAE fires at the sense instant of each read and holds for 1.5 ns, and the neighbour's pair is held at a read's levels. It prints the swing at each sense instant and DOUT less DOUTB over VDD at the end of each strobe. The variants are rendered with `.venv/bin/python benches/read_standin.py [--preset] [--step 50p] --out DECK` and run with `signoff sim signoff/studies.toml read_standin --corner ... -D standin=DECK`; "c" ran from a scratch copy of signoff/studies.toml with `parasitics = "c"`. The preset variants set the cells to be read by .ic and leave the writes out. The CPU times below were measured as for the offset bench, one run at a time and once each, on the record with the column, on 2026-12-25, on the machine that ran the offset bench's reference 10% slow.
+
+| Variant | tt | ss_cold | ss_hot | ff_cold | ff_hot | Largest swing change from the first row |
+|---|---|---|---|---|---|---|
+| Writes and reads, 5 ps step limit, "rc" | 77.1 | 99.7 | 93.3 | 84.6 | 76.4 | |
+| Reads alone by .ic, 5 ps | 41.7 | 43.4 | 39.5 | 43.2 | 44.4 | 0.33% |
+| Writes and reads, 50 ps | 15.9 | 17.9 | 18.0 | 17.4 | 16.6 | 0.21% |
+| Reads alone by .ic, 50 ps | 8.4 | 10.2 | 9.0 | 9.6 | 11.1 | 0.38% |
+| Writes and reads, 5 ps, "c" | 25.2 | | | | | 0.02% |
+| Reads alone by .ic, 50 ps, "c" | 3.2 | | | | | 0.24% |
+
+Every read of every variant decided the right way, with DOUT and DOUTB at least 99.8% of VDD apart, and the first row's time points (8,858) follow from its step limit. At the 5 ps limit a run takes 24,000 to 26,000 Newton iterations. The read bench's budget is 8 s a run. Reads alone at 50 ps with "c" meet it at tt, and with "c" the figures stayed within 2% of "rc" at tt as the plan asks; writes at 50 ps with "c" were not run, and the read bench needs its writes where the recovery after a write is what it measures. The read bench step therefore starts from 50 ps, "c" and .ic wherever a write is not under test.
+
+The stand-in's swing lay from 177.4 to 187.3 mV at the five corners (reading a 1 and a 0 in both segments), 5 to 10% below the 197.7 mV that the record predicts and below the segment bench's 193.2 to 198.4 mV. A 1 read gives about 5 mV less than a 0, and GBLX carries about 1 fF more than GBL in make predict. Where the rest of the gap comes from, the amplifier's input gates as SAE rises or the sense instant itself, was not studied. The project row swing_vs_equation holds that ratio between 0.9 and 1.1, so the read bench starts close to its lower bound.
+
 | Study, outside CI | Runs in make resize | CPU seconds a run |
 |---|---|---|
 | capacitance | 1 | 12.8 |
@@ -245,4 +272,4 @@ The following solver settings were tried on that deck, on eight runs, two at tt 
 
 The referral runs were timed as the offset bench was, on the raised latch NMOS decks at tt, ss_cold and ff_hot of the record's run, least of three, on the bench in three resolutions.
 
-The whole signoff run (DRC, LVS and extraction of fourteen cells, seven benches, and the faults check, which runs the offset rows again on a clean copy and on the half-width copy) took 352 s of wall time and 1,775 s of user CPU time on 8 cores in .ci/run on a clean clone on 2026-12-24 (the faults check 237 s of it), with the column drawn and the offset bench's decision read in its window. The run before the offset bench's three resolutions took 716 s and 3,707 s. CI prints both figures after each signoff run. In the same run make predict took 18.4 s of wall time (40.1 s of CPU in extraction and ngspice) and the cross-checks 48 s.
+The whole signoff run (DRC, LVS and extraction of fourteen cells, seven benches, and the faults check, which runs the offset rows again on a clean copy and on the half-width copy) took 333 s of wall time and 1,708 s of user CPU time on 8 cores in .ci/run on a clean clone on 2026-12-25 (the faults check 218 s of it), with the column drawn and the committed offset bench. The run before the offset bench's three resolutions took 716 s and 3,707 s. CI prints both figures after each signoff run. In the same run make predict took 14.9 s of wall time (33.8 s of CPU in extraction and ngspice) and the cross-checks 37 s.
