@@ -74,7 +74,7 @@ The column stacks, from the bottom, a foot of two sense-amplifier levels, the wr
 
 phabit/sizing.py sizes the transfer gate, both precharge trios and the write driver and derives the control timing from phabit/characterisation.toml, and writes build/sizing.json, which the templates, generators and benches read. It does arithmetic only. The record is written by `make resize`, outside CI, in about 15 minutes on 6 cores. It holds the capacitance totals of the extracted segment, the LBL full-discharge time at the five corners over 100 mismatch samples with the word line held open for 3 ns, and the share, precharge and write times of the settle study at the five corners and the four crossings. The rest of the global line below the segments, the sense amplifier's input gates and the foot's wiring, comes from make predict's study of the extracted column (section "Capacitance prediction" below). The record also holds the referral gains of the sense amplifier, described below.
 
-The record of 2026-12-24 (make resize on this machine, with the column drawn) gave the following values. C_LBL is 11.06 fF, and one segment adds 7.77 fF to GBL, the global trio 1.69 fF, the write driver 1.86 fF and the rest below the segments 20.19 fF, so that C_GBL is 39.27 fF, the largest of GBL and GBLX in either placement, and the predicted swing is 197.7 mV. The record before it held an estimate of 5.1 fF for that rest, made before the input fingers were widened to 1.84 um, which gave 24.18 fF and 282.4 mV. The slowest corner is ss_cold for every rule. The worst discharge was 0.744 ns at ss_cold, which sets a word-line pulse of 0.93 ns. The share settled to 2% in 0.508 ns at ss_cold, against 0.855 ns in the record before, which sets the SAE delay at 0.51 ns. Why the share settles faster with the larger global line was not studied. The GBL precharge now takes 0.919 ns at ss_cold, and the rule asks for 0.920 um of the 1.0 um drawn, 8% spare. The write took 0.931 ns at ss_cold. A first record with 0.6 um pass devices gave a share of 1.80 ns at ss_cold against the 1.0 ns GWL window, and the pass devices were widened to 1.3 um, of which the rule now asks for 0.660 um.
+The record that make resize wrote on this machine on 2026-12-24 with the column drawn, whose referral gains were remade on 2026-12-25, gives the following values. C_LBL is 11.06 fF, and one segment adds 7.77 fF to GBL, the global trio 1.69 fF, the write driver 1.86 fF and the rest below the segments 20.19 fF, so that C_GBL is 39.27 fF, the largest of GBL and GBLX in either placement, and the predicted swing is 197.7 mV. The record before it held an estimate of 5.1 fF for that rest, made before the input fingers were widened to 1.84 um, which gave 24.18 fF and 282.4 mV. The slowest corner is ss_cold for every rule. The worst discharge was 0.744 ns at ss_cold, which sets a word-line pulse of 0.93 ns. The share settled to 2% in 0.508 ns at ss_cold, against 0.855 ns in the record before, which sets the SAE delay at 0.51 ns. Why the share settles faster with the larger global line was not studied. The GBL precharge now takes 0.919 ns at ss_cold, and the rule asks for 0.920 um of the 1.0 um drawn, 8% spare. The write took 0.931 ns at ss_cold. A first record with 0.6 um pass devices gave a share of 1.80 ns at ss_cold against the 1.0 ns GWL window, and the pass devices were widened to 1.3 um, of which the rule now asks for 0.660 um.
 
 ### Capacitance prediction
 
