@@ -52,7 +52,8 @@ signoff: netlists layout benches
 	time signoff run signoff/column.toml
 
 # The kit's DRC does not see guard rings or dummy gates, so the cells in
-# rings.toml are checked for them on their GDS.
+# rings.toml are checked for them on their GDS. LU.b and the wide-line
+# spacing rules are measured again on every built cell.
 layout-check: layout
 	$(PY) -m phabit.layoutcheck phabit/cells/rings.toml build/gds
 

@@ -1,12 +1,16 @@
 # ---------------------------------------------------------------------------
-# layoutcheck.py   guard ring and dummy gate check on GDS
+# layoutcheck.py   guard rings, dummy gates and kit rules on GDS
 # ---------------------------------------------------------------------------
+import math
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+
+from phabit import kitrules
+from phabit.cells import CELLS
 
 # GDS layers as Magic writes them
 ACTIV   = (1, 0)
@@ -31,8 +35,26 @@ STACK = (
     ("via4",   (66, 0)),
     ("metal5", (67, 0)),
 )
+TOP_STACK = (
+    ("topvia1",   (125, 0)),
+    ("topmetal1", (126, 0)),
+    ("topvia2",   (133, 0)),
+    ("topmetal2", (134, 0)),
+)
 LAYERS = dict(STACK)
 METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
+NAMES  = {"metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "metal4": "Metal4",
+          "metal5": "Metal5", "topmetal1": "TopMetal1", "topmetal2": "TopMetal2"}
+PIN    = 2
+
+# Layer table
+# A shape on any other layer fails the read. A layer such as nSD:block or
+# PWell:block would change what counts as N+ or as PWell, and a renumbered
+# metal would drop out of the spacing rules unseen.
+KNOWN_LAYERS = frozenset(
+    [ACTIV, PSD, NWELL] + [layer for _, layer in STACK + TOP_STACK]
+    + [(layer, datatype) for name, (layer, _) in STACK + TOP_STACK if name in NAMES
+       for datatype in (PIN, TEXT)])
 
 # A ring contacted at the rule pitch of 0.34 um leaves 0.18 um between
 # contacts, so the 2 um limit flags about six missing contacts in a row.
@@ -239,7 +261,7 @@ class Geometry:
                 f"y {box.bottom * d:.2f}..{box.top * d:.2f}")
 
 
-def read_cell(gds_dir, name):
+def read_layout(gds_dir, name):
     path = Path(gds_dir) / f"{name}.gds"
     if not path.is_file():
         raise CheckError(f"{path}: no such file")
@@ -259,6 +281,18 @@ def read_cell(gds_dir, name):
         raise CheckError(f"{path}: holds no cell {name}")
     if source.bbox().empty():
         raise CheckError(f"{path}: cell {name} holds no shapes")
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) not in KNOWN_LAYERS \
+                and not source.begin_shapes_rec(index).at_end():
+            raise CheckError(f"{path}: layer {info.layer}/{info.datatype} is not in the "
+                             "layer table")
+    return layout, source
+
+
+def read_cell(gds_dir, name):
+    # The layout is held here, as the cell alone does not keep it alive.
+    layout, source = read_layout(gds_dir, name)
     return Geometry(name, source)
 
 
@@ -394,6 +428,116 @@ def check_pair(geometry, pair):
 
 
 # ---------------------------------------------------------------------------
+# Kit rules
+# ---------------------------------------------------------------------------
+def um(value):
+    return f"{value:.3f} um"
+
+
+def at(box):
+    return f"x {box.left:.2f}..{box.right:.2f}, y {box.bottom:.2f}..{box.top:.2f}"
+
+
+def kit_margins(gds_dir, name):
+    layout, source = read_layout(gds_dir, name)
+
+    def region(layer):
+        return db.Region(source.begin_shapes_rec(layout.layer(*layer))).merged()
+
+    activ, psd, nwell, cont = region(ACTIV), region(PSD), region(NWELL), region(CONT)
+    nplus = ((activ - psd) - nwell).merged()
+    taps = ((activ & psd) - nwell).merged().interacting(cont)
+    metals = {metal: region(LAYERS.get(metal) or dict(TOP_STACK)[metal])
+              for metal in kitrules.WIDE_RULES}
+    return kitrules.lu_b(nplus, taps, layout.dbu), kitrules.wide_spacings(metals, layout.dbu)
+
+
+def lu_b_lines(name, margin):
+    if margin.margin is None:
+        return [f"{name}: LU.b not reached, {margin.note}"], []
+    if margin.note:
+        return [f"{name}: LU.b margin none, {margin.note}"], [
+            f"{name}: LU.b fails, {margin.note} for the N+ at {at(margin.box)}"]
+    line = (f"{name}: LU.b margin {um(margin.margin)}, N+ at most {um(margin.found)} from a "
+            "contacted p tap")
+    if margin.margin >= 0:
+        return [line], []
+    return [line], [f"{name}: LU.b fails, the N+ at {at(margin.box)} lies {um(margin.found)} "
+                    f"from the nearest contacted p tap, more than {kitrules.LU_B:g} um"]
+
+
+def spacing_lines(name, margins):
+    rules = {spacing.rule: spacing for spacings in kitrules.WIDE_RULES.values()
+             for spacing in spacings}
+    measured, clear, bare, unreached, findings = [], [], [], [], []
+    for margin in margins:
+        spacing = rules[margin.rule]
+        if margin.margin is not None:
+            measured.append(f"{margin.rule} {um(margin.margin)}")
+            if margin.margin < 0:
+                findings.append(f"{name}: {margin.rule} fails, {um(margin.found)} between "
+                                f"{NAMES[margin.metal]} lines at {at(margin.box)}, "
+                                f"{um(spacing.space)} required beside a line wider than "
+                                f"{spacing.width:g} um over a run above {spacing.run:g} um")
+        elif margin.note.startswith("nothing"):
+            clear.append(margin.rule)
+        elif spacing.width < 1.0:
+            bare.append(margin.rule)
+        else:
+            unreached.append(margin.rule)
+
+    worst = kitrules.least(margins)
+    if worst is not None:
+        head = (f"wide spacing margin {um(worst.margin)} by {worst.rule} on "
+                f"{NAMES[worst.metal]} at {at(worst.box)}")
+    elif clear:
+        head = f"wide spacing margin above {um(kitrules.SEARCH)}"
+    else:
+        head = "wide spacing not reached"
+    parts = [", ".join(measured)] if measured else []
+    if clear:
+        parts.append(f"{', '.join(clear)} above {um(kitrules.SEARCH)}")
+    if bare:
+        parts.append(f"no wide line for {', '.join(bare)}")
+    lines = [f"{name}: {head}; " + "; ".join(parts)]
+    tens = [rule for rule in unreached if rule != "TM2.bR"]
+    if tens:
+        lines.append(f"{name}: no line reaches the 10 um case of {', '.join(tens)}")
+    if "TM2.bR" in unreached:
+        lines.append(f"{name}: no TopMetal2 line reaches TM2.bR")
+    return lines, findings
+
+
+def check_kit_rules(gds_dir, names):
+    lines, findings, problems = [], [], []
+    least = {"LU.b": None, "wide spacing": None}
+    for name in names:
+        try:
+            lu_b, spacings = kit_margins(gds_dir, name)
+        except CheckError as e:
+            problems.append(str(e))
+            continue
+        for found, more in (lu_b_lines(name, lu_b), spacing_lines(name, spacings)):
+            lines += found
+            findings += more
+        for rule, margin in (("LU.b", lu_b), ("wide spacing", kitrules.least(spacings))):
+            if margin is None or margin.margin is None:
+                continue
+            if least[rule] is None or margin.margin < least[rule][1].margin:
+                least[rule] = (name, margin)
+    if not names:
+        problems.append("no cell to measure the kit rules on")
+    summary = [f"least {rule} margin {um(margin.margin)} on {name}"
+               + (f" by {margin.rule}" if rule != "LU.b" else "")
+               for rule, (name, margin) in
+               ((rule, found) for rule, found in least.items() if found is not None)
+               if not math.isinf(margin.margin)]
+    if summary:
+        lines.append("kit rules: " + ", ".join(summary))
+    return lines, findings, problems
+
+
+# ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
 def check_cell(geometry, checks):
@@ -424,19 +568,23 @@ def check(list_path, gds_dir):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: python -m phabit.layoutcheck LIST GDS_FOLDER", file=sys.stderr)
+    if len(arguments) < 2:
+        print("usage: python -m phabit.layoutcheck LIST GDS_FOLDER [CELL ...]", file=sys.stderr)
         return 1
+    list_path, gds_dir, names = arguments[0], arguments[1], arguments[2:]
+    if not names:
+        names = list(CELLS)
     try:
-        passed, findings, problems = check(*arguments)
+        passed, findings, problems = check(list_path, gds_dir)
     except CheckError as e:
         print(f"layoutcheck: {e}", file=sys.stderr)
         return 1
-    for line in passed + findings:
+    measured, broken, unread = check_kit_rules(gds_dir, names)
+    for line in passed + findings + measured + broken:
         print(line)
-    for problem in problems:
+    for problem in problems + unread:
         print(f"layoutcheck: {problem}", file=sys.stderr)
-    return 1 if findings or problems else 0
+    return 1 if findings or problems or broken or unread else 0
 
 
 if __name__ == "__main__":

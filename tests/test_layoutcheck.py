@@ -283,9 +283,10 @@ def test_command_exit_codes(tmp_path):
     good_list.write_text(ring_entry("pair") + pair_entry("pair"))
     bad_list.write_text(pair_entry("pair") + pair_entry("bad") + pair_entry("absent"))
 
-    clean = command(good_list, gds)
-    assert (clean.returncode, clean.stdout) == (0, f"pair: {CLEAN_PAIR}\n")
-    dirty = command(bad_list, gds)
+    clean = command(good_list, gds, "pair")
+    assert clean.returncode == 0
+    assert clean.stdout.splitlines()[0] == f"pair: {CLEAN_PAIR}"
+    dirty = command(bad_list, gds, "pair")
     assert dirty.returncode == 1
     assert "bad: dummy missing at the top end" in dirty.stdout
     assert "layoutcheck: " in dirty.stderr and "absent.gds: no such file" in dirty.stderr
