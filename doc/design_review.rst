@@ -393,6 +393,19 @@ tell apart two rings of one kind in one cell, cuts the sides of a ring by
 the bounding box of its hole, so a ring that is not rectangular may be
 misread, and takes any text on a metal as a port.
 
+The same make layout-check measures two of the kit's rules on every built
+cell with the project's own code (phabit/kitrules.py): LU.b, as the
+distance from N+ outside NWell to the nearest contacted p+ tap, and the
+wide-line spacing of Metal1 to Metal5 and TopMetal2 with the rule's width,
+run and spacing terms. tests/test_kit_rules.py draws layouts just inside
+and just outside each bound with the wide line on either side, the 10 um
+and TopMetal2 cases, an N+ area 19.9 and 20.1 um from its tap, two cells
+with unequal margins in both orders, and a missing, truncated or foreign
+GDS and a stray layer, which fail. It compares the rule values with the
+kit deck's defaults. Each cell is measured alone, not as placed in the
+column, and a neighbour more than 1 um beyond the required spacing is not
+measured, so that margin prints as above 1 um.
+
 5. Sense amplifier
 ------------------
 
