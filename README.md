@@ -181,7 +181,7 @@ The guard rings are a closed loop of tap diffusion, contacts at the rule pitch a
 
 `make layout-check`, run by `make test` after the signoff run, reads the built GDS with KLayout and checks the rings and dummies that phabit/cells/rings.toml lists. It finds the input devices by tracing their gates to the input ports, and it fails when a row of the pair lacks a dummy tied to VSS at either end, or when a listed ring is not a closed loop of tap and Metal1, has a side without contacts or more than 2 um between two contacts, leaves a guarded gate outside, or does not reach its supply. The list is kept apart from the generators, so a change that stops drawing a ring cannot drop its entry.
 
-The same command measures two of the kit's rules on every built cell, with the values of the kit's KLayout DRC rule table (sections 5.16, 5.17, 5.25 and 7.2). For LU.b it finds the greatest distance from any N+ diffusion outside NWell to the nearest p+ tap with a contact, which must not pass 20 um. The kit's own deck counts a p+ tap without a contact too, so the project's reading is the stricter one. For the wide-line rules it takes the parts of each metal wider than the rule's width and measures the spacing beside them over a parallel run above the rule's run, as the kit's deck does. These are 0.22 um beside Metal1 wider than 0.3 um (M1.e), 0.24 um beside Metal2 to Metal5 wider than 0.39 um (M2.e to M5.e), both over a run above 1 um, 0.6 um where the line is wider than 10 um over a run above 10 um (M1.f to M5.f), and 5 um beside TopMetal2 wider than 5 um over a run above 50 um (TM2.bR). A negative margin, an unreadable GDS or a shape on a layer outside the check's layer table fails the command. No cell reaches M1.f to M5.f or TM2.bR, which the command states for each cell, so those bounds are held only by the layouts that tests/test_kit_rules.py draws. The run of `make layout && make layout-check` on 2026-12-25 gave the margins below. A wide-spacing margin given as above 1 um means that no metal lies within 1 um past the spacing beside a wide line.
+The same command measures two of the kit's rules on every built cell, with the values of the kit's KLayout DRC rule table (sections 5.16, 5.17, 5.25 and 7.2). For LU.b it finds the greatest distance from any N+ diffusion outside NWell to the nearest p+ tap with a contact, which must not pass 20 um. The kit's own deck counts a p+ tap without a contact too, so the project's reading is the stricter one. For the wide-line rules it takes the parts of each metal wider than the rule's width and measures the spacing beside them over a parallel run above the rule's run, as the kit's deck does. These are 0.22 um beside Metal1 wider than 0.3 um (M1.e), 0.24 um beside Metal2 to Metal5 wider than 0.39 um (M2.e to M5.e), both over a run above 1 um, 0.6 um where the line is wider than 10 um over a run above 10 um (M1.f to M5.f), and 5 um beside TopMetal2 wider than 5 um over a run above 50 um (TM2.bR). A negative margin, an unreadable GDS or a shape on a layer outside the check's layer table fails the command. No cell reaches M1.f to M5.f or TM2.bR, which the command states for each cell, so those bounds are held only by the layouts that tests/test_kit_rules.py draws. The run of `make layout && make layout-check` on 2026-12-25 gave the margins below. A wide-spacing margin given as above 1 um means that no metal lies within 1 um past the spacing beside a wide line. Each cell is measured alone, not as placed in a larger cell.
 
 | Cell | LU.b margin | Wide-spacing margin |
 |---|---|---|
