@@ -237,7 +237,8 @@ def offset_sequence(cycles):
     # operating point finds TAIL near 0.74 V rather than the 0.49 V left by
     # an evaluation, and at tt its trip moved by more than 0.9 mV. The lead
     # shape is 1 through that strobe and 0 after, and the input steps once
-    # SAE is low. The decision is read as SAE starts to fall.
+    # SAE is low. The decision is read in a window that closes as SAE
+    # starts to fall.
     line = Timeline({"sae": 0, "window": 0})
     steps = [(0.0, 0)]
     lead = [(0.0, 1)]

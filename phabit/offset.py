@@ -103,15 +103,20 @@ class Trip:
 # ---------------------------------------------------------------------------
 # Each stage after the coarse one starts from the trip of the stage before.
 
+def span_cycles(span_mv, step_mv):
+    # strobes at both ends of a span
+    return round(span_mv / step_mv) + 1
+
+
 def coarse_ramp():
-    cycles = round(2 * COARSE_SPAN_MV / COARSE_STEP_MV) + 1
+    cycles = span_cycles(2 * COARSE_SPAN_MV, COARSE_STEP_MV)
     return Ramp("coarse", -COARSE_SPAN_MV, COARSE_STEP_MV, cycles)
 
 
 def medium_ramp(coarse_trip_mv):
     # across the coarse step that tripped, one spare step beyond each end
     spare = MEDIUM_SPARE * MEDIUM_STEP_MV
-    cycles = round(COARSE_STEP_MV / MEDIUM_STEP_MV) + 1 + 2 * MEDIUM_SPARE
+    cycles = span_cycles(COARSE_STEP_MV + 2 * spare, MEDIUM_STEP_MV)
     return Ramp("medium", coarse_trip_mv - COARSE_STEP_MV - spare, MEDIUM_STEP_MV, cycles)
 
 
@@ -121,17 +126,17 @@ def fine_centre(medium_trip_mv):
 
 
 def up_ramp(medium_trip_mv):
-    cycles = round((FINE_BELOW_MV + FINE_ABOVE_MV) / FINE_STEP_MV) + 1
+    cycles = span_cycles(FINE_BELOW_MV + FINE_ABOVE_MV, FINE_STEP_MV)
     return Ramp("up", fine_centre(medium_trip_mv) - FINE_BELOW_MV, FINE_STEP_MV, cycles)
 
 
 def up_wide_ramp(medium_trip_mv):
-    cycles = round((WIDE_BELOW_MV + WIDE_ABOVE_MV) / FINE_STEP_MV) + 1
+    cycles = span_cycles(WIDE_BELOW_MV + WIDE_ABOVE_MV, FINE_STEP_MV)
     return Ramp("up_wide", fine_centre(medium_trip_mv) - WIDE_BELOW_MV, FINE_STEP_MV, cycles)
 
 
 def down_wide_ramp(up_trip_mv):
-    cycles = round((WIDE_FALL_MV + FALL_BELOW_MV) / FINE_STEP_MV) + 1
+    cycles = span_cycles(WIDE_FALL_MV + FALL_BELOW_MV, FINE_STEP_MV)
     return Ramp("down_wide", up_trip_mv + WIDE_FALL_MV, -FINE_STEP_MV, cycles)
 
 
@@ -141,7 +146,7 @@ def down_ramp(up_trip_mv):
     # and one whose decision near balance moves the other way by up to
     # 0.5 mV does too.
     above = FALL_ABOVE * FINE_STEP_MV
-    cycles = round((above + FALL_BELOW_MV) / FINE_STEP_MV) + 1
+    cycles = span_cycles(above + FALL_BELOW_MV, FINE_STEP_MV)
     return Ramp("down", up_trip_mv + above, -FINE_STEP_MV, cycles)
 
 
@@ -150,7 +155,7 @@ def lead_mv(ramp):
     # one that follows an evaluation, and the latch carries part of its
     # decision into the next strobe. A leading strobe at the first input
     # could so decide the wrong way and turn the first counted strobe with
-    # it, and the falling fine ramp, which then started 0.5 mV above its trip, was
+    # it, and a falling fine ramp that started 0.5 mV above its trip was
     # lost so in 1 of 200 runs. One coarse step outside, its decision is
     # known. A strobe of the cross-check has no side and is led at its own
     # input.
