@@ -4,7 +4,7 @@
 alter vlead dc = {{ lead / 1000 }}
 delete all
 {%- if rising is not none %}
-stop when v(decision) {{ '>' if rising else '<' }} {{ decision_level + resolved if rising else decision_level - resolved }}
+stop when v(decision) {{ '>' if rising else '<' }} {{ decision_level + margin if rising else decision_level - margin }}
 {%- endif %}
 tran {{ period }}n {{ '%.4f' % stop_ns(cycles) }}n 0 {{ step_ns }}n
 let last       = length(time) - 1
@@ -21,7 +21,7 @@ while k < count
   if k eq index
     echo "strobe {{ name }} $&k $&trip_mv $&trip_dout $&trip_doutb"
   else
-    let sample      = vecmax((time le ((k + 2) * {{ period }}e-9 + 1e-15)) * points)
+    let sample      = vecmax((time le ((k + 2) * {{ period }}e-9 - {{ read_ns }}e-9 + 1e-15)) * points)
     let cycle_input = 1000 * (v(inp)[sample] - v(inn)[sample])
     let cycle_dout  = 1000 * v(dout)[sample]
     let cycle_doutb = 1000 * v(doutb)[sample]
@@ -31,11 +31,13 @@ while k < count
 end
 {%- endmacro %}
 * Each cycle resets the latch with SAE low, steps V(INP) - V(INN) about the
-* read's common mode and strobes once, and DOUT and DOUTB are read as SAE
-* starts to fall. A ramp stops in the cycle where DOUT and DOUTB first lie
-* {{ resolved }} of VDD apart the way its trip turns them, and that cycle is
-* printed at the stop. The ramp is moved by alter rather than alterparam,
-* so nothing is parsed again between runs.
+* read's common mode and strobes once. The decision is read {{ read_ns }} ns
+* before SAE starts to fall: a strobe is high where DOUT then leads DOUTB by
+* {{ resolved }} of VDD, and every other strobe, unresolved ones included,
+* is low. A rising ramp stops at its first high strobe and a falling one at
+* its first low strobe, and that cycle is printed at the stop. The ramp is
+* moved by alter rather than alterparam, so nothing is parsed again between
+* runs.
 {%- if check %}
 * Cross-check. Two strobes follow the fine ramps, with the input held
 * {{ check_mv }} mV above and below the offset that they give.
@@ -68,26 +70,30 @@ vlead    lead      0  {{ lead_mv(coarse) / 1000 }}
 binp     inp       0  v = common_mode + (v(first) + v(count) * v(step) + v(shape) * v(lead)) / 2
 binn     inn       0  v = common_mode - (v(first) + v(count) * v(step) + v(shape) * v(lead)) / 2
 
-* DOUT less DOUTB over VDD, read only in a window of {{ window }} ns at the end
-* of each counted evaluation and raised by {{ decision_level }}. Read at any time, a
-* slow latch at ss_cold stopped a ramp where DOUT overshot VDD before it
-* had resolved. The window stays shut through the leading strobe, which
-* starts from the operating point rather than from an evaluation, since a
-* falling ramp once stopped on that strobe's low decision. Its edges are
-* ramps, so that the node has no step. ngspice holds every node to reltol
-* times its level plus vntol, which for a node near 0 V is 10 nV. The
-* difference of DOUT and DOUTB, each held to about 4.5 uV, cannot meet
-* that when the latch lies near balance, and 2 of 200 runs of the
-* half-width fault stopped on "timestep too small" with trouble at this
-* node (2026-12-24). At {{ decision_level }} the node is held to 100 uV. Gear's rule lost a
-* clean run at ss_cold with the node at 0 and at 10 alike, so the
-* trapezoidal rule stays.
-vwindow  window    0  pwl(
-{%- for time, level in line.points['window'] %}
+* DOUT less DOUTB over VDD, less the level, in a read pulse at the end of
+* each counted evaluation, raised by {{ decision_level }}. The pulse skips the
+* leading strobe, which starts from the operating point rather than from an
+* evaluation. ngspice holds every node to reltol times its level plus
+* vntol, which for a node near 0 V is 10 nV. The difference of DOUT and
+* DOUTB, each held to about 4.5 uV, cannot meet that near balance, and runs
+* stopped on "timestep too small" with trouble at such a node. At
+* {{ decision_level }} the node is held to 100 uV.
+vread    read      0  pwl(
+{%- for time, level in read %}
 + {{ '%.4f' % time }}n {{ level }}
 {%- endfor %}
 + )
-bdecision decision 0  v = {{ decision_level }} + v(window) * (v(dout) - v(doutb)) / v(vdd)
+bdecision decision 0  v = {{ decision_level }} + v(read) * ((v(dout) - v(doutb)) / v(vdd) - {{ resolved }})
+
+* Breakpoints in each reset. The step after each is a backward-Euler step,
+* which ends the trapezoidal rule's ringing on the fastest extracted nodes
+* before the next evaluation, so that no trace of the last decision
+* remains on OUTP and OUTN.
+vsettle  settle    0  pwl(
+{%- for time, level in settle %}
++ {{ '%.4f' % time }}n {{ level }}
+{%- endfor %}
++ )
 
 * The neighbouring column's global pair crosses the amplifier on Metal4 as
 * PASS and PASSX. It is held at the levels of a read on that column, one
@@ -100,7 +106,8 @@ xdut     inp inn pass passx sae dout doutb vdd 0 sense_amp
 * The decision rests on microvolts between DP and DN. At reltol=1e-4 the
 * trips moved by up to 1 mV from a run at 1e-5 with 0.1 ns steps, which
 * can leave a fine ramp without its trip. At 1e-5 with trtol=30 they kept
-* within 0.5 mV of it.
+* within 0.5 mV of it. The largest step is set by the latch's regeneration
+* near balance.
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 trtol=30
 
 .control

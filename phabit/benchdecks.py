@@ -24,21 +24,38 @@ SEGMENT_DATA = (0, 1, 0, 1, 0, 1, 0, 1)
 
 ROWS = 8
 
-# Offset bench cycle and the transient's largest step. On the schematic at
-# ss_cold, DP and DN are back within 1% of VDD 0.7 ns after SAE falls, and
-# a 0.25 mV input puts DOUT and DOUTB 80% of VDD apart 3.0 ns after SAE rises.
+# Offset bench cycle. On the schematic at ss_cold, DP and DN are back within
+# 1% of VDD 0.7 ns after SAE falls, and a 0.25 mV input puts DOUT and DOUTB
+# 80% of VDD apart 3.0 ns after SAE rises.
 OFFSET_RESET_NS    = 2.0
 OFFSET_EVALUATE_NS = 5.0
-OFFSET_STEP_NS     = 0.5
+
+# The largest step stays below the latch's regeneration time constant near
+# its metastable point, about 0.16 ns at ff_hot. The trapezoidal rule grows
+# such a mode by (1 + h/2T) / (1 - h/2T) a step: at h = 2T the matrix is
+# singular, and past it the mode changes sign every step. At 0.5 ns a
+# strobe near balance at ff_hot stopped on "timestep too small" at DOUT,
+# and decisions near balance turned with the history of the run.
+OFFSET_STEP_NS = 0.15
 
 # Level of the offset deck's decision node with DOUT and DOUTB equal
 OFFSET_DECISION_LEVEL = 10
 
-# The decision is read in this window at the end of each evaluation. Read
-# at any time, a ramp at ss_cold stopped where DOUT overshot VDD by 67 mV
-# before a slow latch had resolved, and its wide ramp then put the falling
-# trip 1.75 mV above the rising one.
-OFFSET_WINDOW_NS = 0.5
+# The decision is read in a pulse of twice this width whose apex lies this
+# far before SAE starts to fall, and a ramp stops where DOUT less DOUTB
+# passes the level in it. The stop thresholds sit ten times the node's
+# convergence tolerance (reltol times the level) from the level, since
+# with the pulse at 0 the node was seen 0.18 uV off its level.
+OFFSET_READ_NS      = 0.01
+OFFSET_STOP_MARGIN  = 1e-3
+
+# Breakpoints in each reset, ns after SAE starts to fall. Each restarts the
+# integration with one backward-Euler step, which clears the trapezoidal
+# rule's undamped ringing on the extracted wiring's fastest nodes. Left to
+# ring, OUTP and OUTN entered the next evaluation up to 0.35 mV apart at
+# ss_cold, the sign set by the last decision, and the rising and falling
+# trips of two samples in 200 lay 1.25 mV apart.
+OFFSET_SETTLE_NS = (1.0, 1.5)
 
 
 class BenchError(Exception):
@@ -237,13 +254,15 @@ def offset_sequence(cycles):
     # operating point finds TAIL near 0.74 V rather than the 0.49 V left by
     # an evaluation, and at tt its trip moved by more than 0.9 mV. The lead
     # shape is 1 through that strobe and 0 after, and the input steps once
-    # SAE is low. The decision is read in a window that closes as SAE
-    # starts to fall.
-    line = Timeline({"sae": 0, "window": 0})
+    # SAE is low. The read pulse skips the leading strobe.
+    line = Timeline({"sae": 0})
     steps = [(0.0, 0)]
     lead = [(0.0, 1)]
+    read = [(0.0, 0)]
+    settle = [(0.0, 0)]
     for strobe in range(cycles + 1):
         line.set("sae", 0)
+        settle += [(line.now + delay, 0) for delay in OFFSET_SETTLE_NS]
         if strobe == 1:
             lead.append((line.now + EDGE + GAP, 1))
             lead.append((line.now + 2 * EDGE + GAP, 0))
@@ -252,14 +271,12 @@ def offset_sequence(cycles):
             steps.append((line.now + 2 * EDGE + GAP, strobe - 1))
         line.wait(OFFSET_RESET_NS)
         line.set("sae", 1)
-        line.wait(OFFSET_EVALUATE_NS - OFFSET_WINDOW_NS - EDGE)
+        line.wait(OFFSET_EVALUATE_NS)
         if strobe:
-            line.set("window", 1)
-        line.wait(OFFSET_WINDOW_NS + EDGE)
-        line.set("window", 0)
-        if strobe:
-            line.mark(f"decide{strobe - 1}")
-    return line, steps, lead
+            apex = line.now - OFFSET_READ_NS
+            read += [(apex - OFFSET_READ_NS, 0), (apex, 1), (line.now, 0)]
+            line.marks[f"decide{strobe - 1}"] = apex
+    return line, steps, lead, read, settle
 
 
 def render_offset(sizing, check=False):
@@ -277,14 +294,14 @@ def render_offset(sizing, check=False):
     up_wide = offset.up_wide_ramp(0.0)
     down_wide = offset.down_wide_ramp(0.0)
     cycles = max(ramp.cycles for ramp in (coarse, medium, up, down, up_wide, down_wide))
-    line, steps, lead = offset_sequence(cycles)
+    line, steps, lead, read, settle = offset_sequence(cycles)
     period = OFFSET_RESET_NS + OFFSET_EVALUATE_NS
     return environment(BENCHES).get_template("offset.sp.j2").render(
         check=check, half_swing_v=round(swing_mv / 2000, 6), line=line, steps=steps, lead=lead,
-        lead_mv=offset.lead_mv,
+        read=read, settle=settle, lead_mv=offset.lead_mv,
         period=period, reset=OFFSET_RESET_NS, step_ns=OFFSET_STEP_NS, tail=GAP,
         stop_ns=lambda cycles: (cycles + 1) * period + GAP, resolved=offset.RESOLVED,
-        window=OFFSET_WINDOW_NS,
+        read_ns=OFFSET_READ_NS, margin=OFFSET_STOP_MARGIN,
         coarse=coarse, medium=medium, up=up, down=down, up_wide=up_wide, down_wide=down_wide,
         check_mv=offset.CHECK_MV, medium_below_mv=-medium.first_mv, up_below_mv=-up.first_mv,
         up_wide_below_mv=-up_wide.first_mv, down_above_mv=down.first_mv,

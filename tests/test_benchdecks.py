@@ -132,9 +132,15 @@ def test_offset_deck_runs_four_ramps_and_check_adds_strobes():
 
 def test_offset_runs_stop_after_their_last_strobe():
     deck = benchdecks.render_offset(SIZING, check=True)
-    stops = re.findall(r"^\s*tran 7.0n ([\d.]+)n 0 0.5n$", deck, re.M)
-    cycles = [17, 11, 14, 33, 19, 25, 1, 1]
+    step = benchdecks.OFFSET_STEP_NS
+    stops = re.findall(rf"^\s*tran 7.0n ([\d.]+)n 0 {step}n$", deck, re.M)
+    cycles = [17, 11, 13, 33, 18, 25, 1, 1]
     assert [float(stop) for stop in stops] == pytest.approx([(n + 1) * PERIOD + GAP for n in cycles])
+
+
+def test_offset_step_limit_lies_below_the_regeneration_time_constant():
+    # about 0.16 ns near balance at ff_hot, the fastest corner
+    assert benchdecks.OFFSET_STEP_NS <= 0.16
 
 
 def test_offset_decision_node_stays_far_from_zero():
@@ -142,50 +148,87 @@ def test_offset_decision_node_stays_far_from_zero():
     # the difference of DOUT and DOUTB cannot meet near balance.
     deck = benchdecks.render_offset(SIZING, check=True)
     level = benchdecks.OFFSET_DECISION_LEVEL
+    margin = benchdecks.OFFSET_STOP_MARGIN
     stops = [float(x) for x in re.findall(r"stop when v\(decision\) [<>] ([-\d.]+)$", deck, re.M)]
-    assert stops == pytest.approx([level + offset.RESOLVED] * 4 + [level - offset.RESOLVED] * 2)
-    # DOUT less DOUTB over VDD lies within plus and minus 1
-    assert level - 1 >= 1
+    assert stops == pytest.approx([level + margin] * 4 + [level - margin] * 2, abs=margin / 10)
+    assert stops[0] > level and stops[-1] < level
+    # DOUT less DOUTB over VDD, less the level, lies within plus and minus 2
+    assert level - 2 >= 1
 
 
-def test_offset_decision_is_read_at_the_end_of_each_counted_evaluation():
-    # The window opens once a cycle, OFFSET_WINDOW_NS before SAE starts to
-    # fall, and stays shut through the leading strobe, whose decision is
-    # still being reset when the first counted cycle starts.
+def test_offset_stop_margin_lies_between_convergence_and_the_post_tolerance():
+    # ten times the node's convergence tolerance, reltol 1e-5 of its level,
+    # and within the band that the post takes as the deck did, at 900 mV
+    deck = benchdecks.render_offset(SIZING)
+    reltol = float(re.search(r"^\.options reltol=(\S+)", deck, re.M)[1])
+    level = benchdecks.OFFSET_DECISION_LEVEL
+    assert benchdecks.OFFSET_STOP_MARGIN >= 10 * reltol * level
+    assert benchdecks.OFFSET_STOP_MARGIN * 900 <= offset.LEVEL_TOLERANCE_MV
+
+
+def test_offset_high_and_low_turn_at_the_same_level():
+    # a rising ramp stops where the difference passes the level upward and a
+    # falling one where it passes it downward, so an unresolved strobe is
+    # low in both
     deck = benchdecks.render_offset(SIZING)
     level = benchdecks.OFFSET_DECISION_LEVEL
-    assert f"bdecision decision 0  v = {level} + v(window) * (v(dout) - v(doutb)) / v(vdd)" in deck
+    resolved = offset.RESOLVED
+    assert (f"bdecision decision 0  v = {level} + v(read) * ((v(dout) - v(doutb)) / v(vdd) "
+            f"- {resolved})") in deck
+
+
+def test_offset_decision_is_read_just_before_sae_falls():
+    # One read pulse a counted cycle, its apex OFFSET_READ_NS before SAE
+    # starts to fall, and none through the leading strobe, whose decision
+    # is still being reset when the first counted cycle starts.
     cycles = 4
-    line, _, _ = benchdecks.offset_sequence(cycles)
-    points = line.points["window"]
-    opens = [t for (t, old), (_, new) in zip(points, points[1:]) if old == 0 and new == 1]
-    shuts = [t for (t, old), (_, new) in zip(points, points[1:]) if old == 1 and new == 0]
-    window = benchdecks.OFFSET_WINDOW_NS
-    assert opens == pytest.approx([line.marks[f"decide{k}"] - window - EDGE for k in range(cycles)])
-    assert shuts == pytest.approx([line.marks[f"decide{k}"] for k in range(cycles)])
-    # SAE is high through every window, and the first opens after the
-    # leading strobe's evaluation
+    line, _, _, read, _ = benchdecks.offset_sequence(cycles)
+    width = benchdecks.OFFSET_READ_NS
+    apexes = [t for t, level in read if level == 1]
+    assert apexes == pytest.approx([line.marks[f"decide{k}"] for k in range(cycles)])
+    assert apexes == pytest.approx([(k + 2) * PERIOD - width for k in range(cycles)])
+    assert read[0] == (0.0, 0)
+    assert [level for _, level in read[1:]] == [0, 1, 0] * cycles
+    times = [t for t, _ in read]
+    assert times == sorted(times) and len(set(times)) == len(times)
+
+    # SAE is high through every pulse
     sae = line.points["sae"]
     rises = [t for (t, old), (_, new) in zip(sae, sae[1:]) if old == 0 and new == 1]
-    for k, start in enumerate(opens):
-        assert rises[k + 1] + EDGE <= start
-    assert opens[0] > PERIOD + OFFSET_RESET_NS
+    falls = [t for (t, old), (_, new) in zip(sae, sae[1:]) if old == 1 and new == 0]
+    ends = falls[1:] + [line.now]
+    for k, apex in enumerate(apexes):
+        assert rises[k + 1] + EDGE <= apex - width
+        assert ends[k] == pytest.approx(apex + width)
+    assert apexes[0] > PERIOD + OFFSET_RESET_NS
+
+
+def test_offset_reset_carries_breakpoints_while_sae_is_low():
+    cycles = 4
+    line, _, _, _, settle = benchdecks.offset_sequence(cycles)
+    delays = benchdecks.OFFSET_SETTLE_NS
+    times = [t for t, _ in settle[1:]]
+    assert times == pytest.approx([s * PERIOD + d for s in range(cycles + 1) for d in delays])
+    assert all(level == 0 for _, level in settle)
+    for time in times:
+        within = time - (time // PERIOD) * PERIOD
+        assert EDGE < within < OFFSET_RESET_NS
 
 
 def test_offset_sequence_strobes_once_a_cycle():
     cycles = 5
-    line, steps, _ = benchdecks.offset_sequence(cycles)
+    line, steps, _, _, _ = benchdecks.offset_sequence(cycles)
     rises = [t for (t, old), (_, new) in zip(line.points["sae"], line.points["sae"][1:])
              if old == 0 and new == 1]
     assert rises == pytest.approx([s * PERIOD + OFFSET_RESET_NS for s in range(cycles + 1)])
     assert [line.marks[f"decide{k}"] for k in range(cycles)] == \
-        pytest.approx([(k + 2) * PERIOD for k in range(cycles)])
+        pytest.approx([(k + 2) * PERIOD - benchdecks.OFFSET_READ_NS for k in range(cycles)])
     assert line.now == pytest.approx((cycles + 1) * PERIOD)
 
 
 def test_offset_input_steps_while_sae_is_low():
     cycles = 5
-    line, steps, _ = benchdecks.offset_sequence(cycles)
+    line, steps, _, _, _ = benchdecks.offset_sequence(cycles)
     assert [level for _, level in steps] == [0, 0, 1, 1, 2, 2, 3, 3, 4]
     for time, _ in steps[1:]:
         strobe = int(time // PERIOD)
@@ -195,7 +238,7 @@ def test_offset_input_steps_while_sae_is_low():
 def test_offset_lead_moves_only_the_leading_strobe():
     # the lead shape drops with the first input step's timing, while SAE
     # is low after the leading strobe
-    line, steps, lead = benchdecks.offset_sequence(5)
+    line, steps, lead, _, _ = benchdecks.offset_sequence(5)
     assert lead == [(0.0, 1), (pytest.approx(PERIOD + EDGE + GAP), 1),
                     (pytest.approx(PERIOD + 2 * EDGE + GAP), 0)]
     assert lead[2][0] < PERIOD + OFFSET_RESET_NS
@@ -219,8 +262,8 @@ def test_offset_steps_follow_the_plan():
 
     # each later ramp starts this far from the trip before it, in mV
     starts = re.findall(r"^\s*let first_v = \((\$?\w+) ([-+]) (\S+)\) / 1000$", deck, re.M)
-    assert starts == [("trip_mv", "-", "18.0"), ("$medium_trip", "-", "2.25"),
-                      ("$medium_trip", "-", "5.0"), ("$up_trip", "+", "0.5"),
+    assert starts == [("trip_mv", "-", "18.0"), ("$medium_trip", "-", "2.0"),
+                      ("$medium_trip", "-", "5.0"), ("$up_trip", "+", "0.25"),
                       ("$up_trip", "+", "2.0")]
 
     # the count runs long enough for the longest ramp, the wide rising one

@@ -85,17 +85,17 @@ def test_medium_ramp_crosses_the_coarse_step_with_a_spare_step_each_end():
     assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(10), ramp.step_mv) == (11, -2, 18, 2)
 
 
-def test_rising_fine_ramp_runs_from_1_25_mv_below_to_2_mv_above_the_middle():
+def test_rising_fine_ramp_runs_from_1_mv_below_to_2_mv_above_the_middle():
     # a medium trip at 8 mV follows a strobe at 6 mV, so the offset lies
-    # between them and the fine ramp runs about 7 mV
+    # between them and the fine ramp runs about 7 mV, from that strobe's input
     assert fine_centre(8.0) == 7.0
     ramp = up_ramp(8.0)
-    assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(13), ramp.rising) == (14, 5.75, 9.0, True)
+    assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(12), ramp.rising) == (13, 6.0, 9.0, True)
 
 
-def test_falling_fine_ramp_starts_two_steps_above_the_rising_trip():
+def test_falling_fine_ramp_starts_a_step_above_the_rising_trip():
     ramp = down_ramp(8.0)
-    assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(18), ramp.rising) == (19, 8.5, 4.0, False)
+    assert (ramp.cycles, ramp.input_mv(0), ramp.input_mv(17), ramp.rising) == (18, 8.25, 4.0, False)
 
 
 def test_leading_strobe_lies_a_coarse_step_outside_the_first_input():
@@ -127,7 +127,7 @@ def test_each_stage_trips_from_printed_strobes(level, trips):
 def test_strobe_counts_of_a_run_near_zero():
     text = run_text(0.1)
     counts = [text.count(f"strobe {name} ") for name in offset.STAGES]
-    assert counts == [10, 3, 3, 4]
+    assert counts == [10, 3, 2, 3]
 
 
 @pytest.mark.parametrize("up, down, hysteresis", [
@@ -138,8 +138,8 @@ def test_strobe_counts_of_a_run_near_zero():
     (7.9, 8.1, 0.0),
 ], ids=["up_above", "just_past_1_mv", "down_above", "down_half_a_millivolt_above", "equal"])
 def test_hysteresis_is_the_magnitude_of_up_less_down(up, down, hysteresis):
-    # The rising trip is 8.5 or 8.0 mV and the down ramp starts 0.5 mV above
-    # it; a falling level at or above that start is placed by the wide ramp.
+    # The rising trip is 8.5 or 8.0 mV and the down ramp starts 0.25 mV
+    # above it; a falling level above that start is placed by the wide ramp.
     figures = analyse(run_text(7.9, up=up, down=down, down_wide=down))
     assert figures["hysteresis_mv"] == pytest.approx(hysteresis)
     assert figures["offset_mv"] == pytest.approx((figures["up_trip_mv"]
@@ -147,7 +147,7 @@ def test_hysteresis_is_the_magnitude_of_up_less_down(up, down, hysteresis):
 
 
 def test_hysteresis_of_a_memory_near_the_falling_ramps_end():
-    # rising trip 8.5 mV, falling ramp from 9.0 mV down to 4.5 mV
+    # rising trip 8.5 mV, falling ramp from 8.75 mV down to 4.5 mV
     figures = analyse(run_text(7.9, up=8.4, down=4.6))
     assert (figures["up_trip_mv"], figures["down_trip_mv"]) == (8.5, 4.5)
     assert figures["hysteresis_mv"] == 4.0
@@ -163,13 +163,13 @@ def test_hysteresis_of_a_memory_near_the_falling_ramps_end():
 @pytest.mark.parametrize("stage, stage_level, why", [
     ("medium", -1000.0, "the medium ramp went high on its first strobe, at -2 mV"),
     ("medium", 1000.0,  "the medium ramp did not go high from -2 to 18 mV"),
-    ("up",     -1000.0, "the up ramp went high on its first strobe, at 5.75 mV, and the "
+    ("up",     -1000.0, "the up ramp went high on its first strobe, at 6 mV, and the "
                         "up_wide ramp went high on its first strobe, at 3 mV"),
-    ("up",     1000.0,  "the up ramp did not go high from 5.75 to 9 mV, and the up_wide ramp "
+    ("up",     1000.0,  "the up ramp did not go high from 6 to 9 mV, and the up_wide ramp "
                         "did not go high from 3 to 11 mV"),
-    ("down",   1000.0,  "the down ramp went low on its first strobe, at 8.5 mV, and the "
+    ("down",   1000.0,  "the down ramp went low on its first strobe, at 8.25 mV, and the "
                         "down_wide ramp went low on its first strobe, at 10 mV"),
-    ("down",   -1000.0, "the down ramp did not go low from 8.5 to 4 mV, and the down_wide "
+    ("down",   -1000.0, "the down ramp did not go low from 8.25 to 4 mV, and the down_wide "
                         "ramp did not go low from 10 to 4 mV"),
 ])
 def test_unplaced_stage_prints_250_mv_with_the_coarse_sign(stage, stage_level, why):
@@ -242,28 +242,81 @@ def test_trips_on_the_second_and_last_strobes_are_placed():
 # ---------------------------------------------------------------------------
 # Decision level and input tolerance
 # ---------------------------------------------------------------------------
-# DOUT and DOUTB must lie 720 mV apart at 900 mV, less 0.01 mV of print
-# rounding.
+# DOUT and DOUTB must lie 720 mV apart at 900 mV, less the 1 mV band in
+# which the deck's stop and the post may disagree.
 
-@pytest.mark.parametrize("apart, unresolved", [(719.991, 0), (719.989, 1)])
+@pytest.mark.parametrize("apart, unresolved", [(719.001, 0), (718.999, 1)])
 def test_decision_level_before_trip(apart, unresolved):
     text = replace(run_text(7.9), "strobe coarse 3 -80 0 900", f"strobe coarse 3 -80 0 {apart}")
     assert analyse(text)["unresolved"] == unresolved
 
 
 def test_trip_cycle_just_below_decision_level_is_no_trip():
-    text = replace(run_text(7.9), "strobe coarse 9 16 900 0", "strobe coarse 9 16 719.989 0")
+    text = replace(run_text(7.9), "strobe coarse 9 16 900 0", "strobe coarse 9 16 718.999 0")
     with pytest.raises(OffsetError, match="stops after 10 of 17 cycles without a trip"):
         analyse(text)
+
+
+# An unresolved strobe is low in every ramp, so a falling ramp stops on it
+# while a rising one runs on past it.
+
+def test_falling_ramp_trips_on_an_unresolved_strobe():
+    text = run_text(7.9)
+    text = replace(text, "strobe down 1 8 900 0\nstrobe down 2 7.75 0 900\n",
+                   "strobe down 1 8 450 450\n")
+    figures = analyse(text)
+    assert (figures["up_trip_mv"], figures["down_trip_mv"]) == (8.0, 8.0)
+    assert (figures["hysteresis_mv"], figures["unresolved"]) == (0.0, 1)
+
+
+def test_rising_ramp_runs_on_past_an_unresolved_strobe():
+    text = replace(run_text(7.9), "strobe up 7 7.75 0 900", "strobe up 7 7.75 450 450")
+    figures = analyse(text)
+    assert (figures["up_trip_mv"], figures["unresolved"]) == (8.0, 1)
+
+
+def test_falling_ramp_cannot_run_on_past_an_unresolved_strobe():
+    text = replace(run_text(7.9), "strobe down 0 8.25 900 0", "strobe down 0 8.25 450 450")
+    with pytest.raises(OffsetError, match="down ramp runs on past its trip in cycle 0"):
+        analyse(text)
+
+
+# A cycle within 1 mV of the level counts as the deck took it: the trip
+# where it ends a ramp that stopped early, no trip elsewhere.
+
+@pytest.mark.parametrize("apart", ["720.999 0", "719.001 0"])
+def test_cycle_at_the_level_ending_a_ramp_is_its_trip(apart):
+    rising = replace(run_text(7.9), "strobe up 8 8 900 0", f"strobe up 8 8 {apart}")
+    assert analyse(rising)["up_trip_mv"] == 8.0
+    falling = replace(run_text(7.9), "strobe down 2 7.75 0 900", f"strobe down 2 7.75 {apart}")
+    assert analyse(falling)["down_trip_mv"] == 7.75
+
+
+@pytest.mark.parametrize("apart", ["720.999 0", "719.001 0"])
+def test_cycle_at_the_level_within_a_ramp_is_no_trip(apart):
+    rising = replace(run_text(7.9), "strobe up 7 7.75 0 900", f"strobe up 7 7.75 {apart}")
+    assert analyse(rising)["up_trip_mv"] == 8.0
+    falling = replace(run_text(7.9), "strobe down 1 8 900 0", f"strobe down 1 8 {apart}")
+    assert analyse(falling)["down_trip_mv"] == 7.75
+
+
+@pytest.mark.parametrize("apart, trip", [("721.001 0", None), ("718.999 0", 8.0)])
+def test_falling_trip_either_side_of_the_tolerance(apart, trip):
+    text = replace(run_text(7.9), "strobe down 1 8 900 0", f"strobe down 1 8 {apart}")
+    if trip is None:
+        assert analyse(text)["down_trip_mv"] == 7.75
+    else:
+        with pytest.raises(OffsetError, match="down ramp runs on past its trip in cycle 1"):
+            analyse(text)
 
 
 @pytest.mark.parametrize("stage, printed, passes", [
     ("coarse 3", "-79.9991", True), ("coarse 3", "-79.9989", False),
     ("coarse 3", "-80.0009", True), ("coarse 3", "-80.0011", False),
-    ("down 2", "8.0009", True), ("down 2", "8.0011", False),
+    ("down 1", "8.0009", True), ("down 1", "8.0011", False),
 ])
 def test_input_tolerance(stage, printed, passes):
-    planned = {"coarse 3": "-80", "down 2": "8"}[stage]
+    planned = {"coarse 3": "-80", "down 1": "8"}[stage]
     text = replace(run_text(7.9), f"strobe {stage} {planned} ", f"strobe {stage} {printed} ")
     if passes:
         analyse(text)
@@ -300,11 +353,11 @@ GOOD = run_text(7.9)
     (GOOD.split("strobe up")[0], "the up ramp printed no cycle"),
     (GOOD.split("strobe down")[0], "the down ramp printed no cycle"),
     (GOOD.split("strobe coarse 5")[0] + "supply 900\n", "stops after 5 of 17 cycles"),
-    (GOOD.split("strobe up 7")[0], "the up ramp stops after 7 of 14 cycles"),
+    (GOOD.split("strobe up 7")[0], "the up ramp stops after 7 of 13 cycles"),
     (GOOD.replace("strobe coarse 9 16 900 0", "strobe coarse 9 16 900 0\n"
                   "strobe coarse 10 32 900 0"), "runs on past its trip in cycle 9"),
-    (GOOD.replace("strobe down 3 7.75 0 900", "strobe down 3 7.75 0 900\n"
-                  "strobe down 4 7.5 0 900"), "runs on past its trip in cycle 3"),
+    (GOOD.replace("strobe down 2 7.75 0 900", "strobe down 2 7.75 0 900\n"
+                  "strobe down 3 7.5 0 900"), "runs on past its trip in cycle 2"),
     (run_text(300.0) + "strobe medium 0 126 0 900\n",
      "did not go high from -128 to 128 mV, yet the medium ramp was run"),
     (run_text(7.9, up=-1000.0, up_wide=-1000.0) + "strobe down 0 5.5 900 0\n",
@@ -321,9 +374,9 @@ def test_garbled_output_fails(text, message):
 
 def test_ramp_longer_than_planned_fails():
     text = run_text(7.9)
-    extra = "".join(f"strobe down {k} {8.5 - 0.25 * k:g} 900 0\n" for k in range(19))
-    text = text.split("strobe down")[0] + extra + "strobe down 19 3.75 0 900\n"
-    with pytest.raises(OffsetError, match="printed 20 cycles, expected at most 19"):
+    extra = "".join(f"strobe down {k} {8.25 - 0.25 * k:g} 900 0\n" for k in range(18))
+    text = text.split("strobe down")[0] + extra + "strobe down 18 3.75 0 900\n"
+    with pytest.raises(OffsetError, match="printed 19 cycles, expected at most 18"):
         analyse(text)
 
 
@@ -355,14 +408,15 @@ def test_missing_strobe_fails():
 # Printed run, by hand
 # ---------------------------------------------------------------------------
 # tt sample 1 of the extracted amplifier with the neighbour's pair over it,
-# from an 8-sample run of the committed deck. The coarse ramp first lies
-# 720 mV apart the high way in cycle 8 at 0 mV (DOUT 900, DOUTB 0.00145),
-# after -16 mV was low. The medium ramp from -18 mV goes high in cycle 4
-# at -10 mV (900.003, -0.0039), so the up ramp runs from -12.25 to -9 mV
-# about -11 mV and goes high in cycle 8 at -10.25 mV (899.992, 0.00166).
-# The down ramp from -9.75 mV goes low in cycle 3 at -10.50 mV (0.000408,
-# 900). The offset is (-10.25 - 10.50) / 2 = -10.375 mV and the hysteresis
-# 0.25 mV.
+# from `signoff sim signoff/column.toml offset --samples 8` on the deck
+# with the 0.15 ns step limit and the read instant. The coarse ramp first
+# lies 720 mV apart the high way in cycle 8 at 0 mV (DOUT 899.986, DOUTB
+# -0.0298), after -16 mV was low. The medium ramp from -18 mV goes high in
+# cycle 4 at -10 mV (899.981, -0.589), so the up ramp runs from -12 to
+# -9 mV about -11 mV and goes high in cycle 7 at -10.25 mV (900.043,
+# 1.558). The down ramp from -10 mV goes low in cycle 2 at -10.50 mV
+# (0.289, 900.006). The offset is (-10.25 - 10.50) / 2 = -10.375 mV and the
+# hysteresis 0.25 mV.
 
 def test_printed_run_matches_hand_values():
     figures = analyse(CASE.read_text())
