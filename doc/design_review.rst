@@ -5,8 +5,9 @@ Design review of the charge-share read column
 -----------
 
 Each finding of the design review of the charge-share read column (R1 to
-R14), each case of the second review (S1 to S3) and each finding of the
-third review (R15 to R19) has one row in the table below. The severity is high where a row could pass on a failing design or a
+R14), each case of the second review (S1 to S3), each finding of the
+third review (R15 to R19) and the findings R20, R21 and R24 of the fourth
+review have one row in the table below. The severity is high where a row could pass on a failing design or a
 block would not work, medium where a figure would be wrong or a budget
 missed, and low for clarity or cost. Where the part is not built yet, the
 last column names the step of the order of work that will cover it and the
@@ -300,8 +301,8 @@ row of signoff/pending that stands for it meanwhile.
      - tests/test_offset.py (an unplaced trip at each stage, its sign, a
        hysteresis just past 1 mV, a rising trip below and above the falling
        one, a memory near the falling ramp's end) and
-       tests/test_benchdecks.py (the leading strobe's place and the opening
-       of the decision). The row sa_hysteresis was met at every corner in
+       tests/test_benchdecks.py (the leading strobe's place and the read
+       instant of the decision). The row sa_hysteresis was met at every corner in
        the run of 2026-12-24 (README, section 4). A removed reset device was
        run as a probe only (README, section 4); it is not a planted fault.
    * - R19
@@ -315,6 +316,56 @@ row of signoff/pending that stands for it meanwhile.
        and the 40 mV margin all hold.
      - Step 9: VDDmin. Not built yet. vddmin is a stretch row, which fails
        nothing, so no pending row stands for it.
+   * - R20
+     - The plan held CI to 120 minutes and the whole run to about 11,500
+       CPU seconds, about 100 minutes on 2 cores, against the
+       specification's 60.
+     - medium
+     - A whole CI run is held to about 5,700 CPU seconds (architecture,
+       section 9), and the read bench's budget falls from 8 to 4 CPU
+       seconds a run.
+     - make signoff prints the wall and CPU time of every signoff run, and
+       README section 5 gives each bench's measured cost and the CPU total
+       of the clean-clone CI run. The offset bench stays on the pending
+       list as study:offset_cost, since by Newton iterations it takes 9 to
+       14% more than the deck that measured 2.63 to 3.32 s a run against
+       its 3 s. The read bench is step 6 and not built yet.
+   * - R21
+     - In 200 fresh samples at ff_hot one run stopped on "timestep too
+       small" at DOUT, and the three offset rows of the draw read "not
+       measured". In 200 at ss_cold two samples placed their trips 1.25 mV
+       apart against the 1 mV of sa_hysteresis.
+     - high
+     - The stop was the trapezoidal rule at a step of 0.2 to 0.3 ns, near
+       twice the latch's regeneration time constant as it left its
+       metastable point, where the circuit matrix turns singular. The
+       carried decision was the same rule's undamped ringing through the
+       reset, which left OUTP and OUTN up to 0.35 mV apart after a high and
+       a low decision; it was not a node of the amplifier, so the amplifier
+       and its reset are unchanged. The deck's largest step is 0.15 ns, two
+       breakpoints in each reset restart the integration with a
+       backward-Euler step, and the decision is read at one instant before
+       SAE falls, where an unresolved strobe is low in every ramp, the rule
+       that the read bench's bisection is to take.
+     - tests/crosscheck/test_offset_cases.py holds the three samples, each
+       rebuilt from its seed, to a clean end and sa_hysteresis, and finds
+       one sample's trip at ff_hot by bisection to run strobes at it; all
+       four fail on the deck of ab1e9a1. tests/test_benchdecks.py holds the
+       step limit, the breakpoints and the read instant, and
+       tests/test_offset.py the rule for unresolved strobes in both ramps.
+       Fresh draws of 200 at each corner after the mend lost no run and
+       gave a hysteresis of at most 0.5 mV (README, section 5).
+   * - R24
+     - signoff runs a row with samples and no corners at tt alone, so the
+       stretch rows vddmin and the two swing spreads, and a project row
+       written without corners, never see ss_cold.
+     - high
+     - Every sampled row names its corners. The locked stretch rows run at
+       tt, ss_cold and ff_hot, and make mc500 is to pass --corner.
+     - signoff/column.limits.toml is the locked copy, and
+       tests/test_signoff_rows.py holds every sampled row of it and of
+       signoff/column.toml to named corners, with a row without corners
+       that must be found. make mc500 is not built yet (study:mc500).
 
 2. Bitcell
 ----------
@@ -502,3 +553,20 @@ and falling fine trips. The following was found on the way.
   the decision node. The decision is now read only in a window at the end
   of each evaluation, with ramped edges; both runs were then placed, and
   the next clean-clone run met every offset row.
+- Fresh draws at review lost a run at ff_hot on "timestep too small" and
+  placed two trips at ss_cold 1.25 mV apart. Both came from the
+  integration, not the amplifier. As the latch leaves its metastable point
+  near balance, OUTP less OUTN grows with a time constant of about 0.16 ns
+  at ff_hot, and the trapezoidal rule at the steps of 0.2 to 0.3 ns that
+  the 0.5 ns limit allowed grows such a mode wrongly, with a singular
+  matrix at twice the time constant. Through the reset the same rule rang
+  undamped on the extracted wiring's fastest nodes (DOUTB by 4 mV, OUTN by
+  0.4 mV at ss_cold), so OUTP less OUTN entered the next evaluation with
+  the sign of the last decision. The deck's largest step is now 0.15 ns and
+  two breakpoints in each reset restart the integration with a
+  backward-Euler step. The earlier findings above of a decision that moves
+  by 0.5 to 0.75 mV with the strobes before it, and of a memory at ss_cold
+  with 1 ns of reset, were made with that integration. With the mend the
+  fine ramps start a step nearer (the rising one at the medium ramp's last
+  low strobe, the falling one a step above the rising trip), and no fresh
+  run of 1,400 needed a wide ramp.

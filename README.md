@@ -147,22 +147,24 @@ The sense amplifier is a StrongARM latch two column pitches wide, so that two am
 
 ### Offset bench
 
-The offset bench steps V(INP) - V(INN) about the read's common mode (VDD less half the predicted swing), one strobe a 7 ns cycle with 2 ns of reset, in three resolutions (architecture, section 5). A coarse ramp of 16 mV a strobe rises from -128 mV until it trips. A medium ramp of 2 mV a strobe then rises across the 16 mV step that tripped, with one spare step beyond each end. A rising fine ramp of 0.25 mV a strobe runs from 1.25 mV below to 2 mV above the middle of the medium step that tripped, and a falling fine ramp starts two fine steps (0.5 mV) above the rising trip and runs down to 4 mV below it. A fine ramp that cannot place its trip is run once more, wider (below). The plan (architecture, section 5) starts the rising ramp 2 mV below the middle. In the 200 offset runs of the clean-clone signoff run with the neighbour's pair over the amplifier (2026-12-24), the rising trip lay 1.0 mV below the middle at the lowest, and the pair's Metal4 had raised the Newton iterations of a run by about 6%, so the rising ramp starts 0.75 mV nearer than the plan has it. Before the wide ramp existed, the rising ramp started 1.75 mV below the middle and the falling one three fine steps above the rising trip, since on the plan's two steps 2 of 200 half-width runs lost their falling trip on its first strobe. Against that deck the present one saves three strobes a run, and a ramp that starts past its trip is placed by its wide ramp. Each ramp stops at its trip, and the deck sets the next ramp's start from it as it runs. phabit/offset.py checks the printed strobes against this plan and gives the mean of the two fine trips as the offset, and the magnitude of the rising trip less the falling one as hysteresis_mv. A run holds 20 to 31 counted strobes, against about 95 for the single 4 mV coarse ramp over plus and minus 250 mV that came before; on 8 samples at each corner the two gave offsets within 0.125 mV of each other (Sense amplifier offset study, section "Three resolutions").
+The offset bench steps V(INP) - V(INN) about the read's common mode (VDD less half the predicted swing), one strobe a 7 ns cycle with 2 ns of reset, in three resolutions (architecture, section 5). A coarse ramp of 16 mV a strobe rises from -128 mV until it trips. A medium ramp of 2 mV a strobe then rises across the 16 mV step that tripped, with one spare step beyond each end. A rising fine ramp of 0.25 mV a strobe runs from 1.0 mV below to 2 mV above the middle of the medium step that tripped, so that it starts at the medium ramp's last low strobe, and a falling fine ramp starts one fine step above the rising trip and runs down to 4 mV below it. The plan (architecture, section 5) starts the rising ramp 2 mV below the middle and the falling one two fine steps above the rising trip. Its spare strobes were kept for decisions near balance that moved by up to 0.75 mV with the strobes before them. That movement came from the integration of the latch (below), and once it was mended the nearer starts gave the same figures as the plan's on 40 runs and saved two strobes a run (section 5). A fine ramp that cannot place its trip is run once more, wider (below). Each ramp stops at its trip, and the deck sets the next ramp's start from it as it runs. phabit/offset.py checks the printed strobes against this plan and gives the mean of the two fine trips as the offset, and the magnitude of the rising trip less the falling one as hysteresis_mv. A run holds about 20 to 29 counted strobes, against about 95 for the single 4 mV coarse ramp over plus and minus 250 mV that came before; on 8 samples at each corner the two gave offsets within 0.125 mV of each other (Sense amplifier offset study, section "Three resolutions").
 
-Each ramp is led by one uncounted strobe, one coarse step (16 mV) outside its first input on the side the ramp starts from. A strobe straight from the operating point finds the tail node near 0.74 V rather than the 0.49 V that an evaluation leaves, trips up to about 1 mV away, and the latch carries part of that decision into the next strobe. Led at the ramp's own first input, a falling fine ramp at ss_cold went low on its first counted strobe in 1 of 200 runs. The decision, DOUT less DOUTB, is read only in a window of 0.5 ns at the end of each counted evaluation, and a ramp stops where it lies 80% of VDD apart there. The window stays shut through the leading strobe, since a falling ramp had stopped on the low decision that the leading strobe left on the outputs. Read at any time, a slow latch at ss_cold (sample 7 of the clean-clone run on the record with the column) stopped a rising ramp where DOUT overshot VDD by 67 mV before the latch had resolved, and the falling trip then lay 1.75 mV above the rising one, past sa_hysteresis. In the same run one half-width run at ff_hot stopped on "timestep too small" at the decision node, which then changed in a step as a gate opened. Read in the window, whose edges are ramps, the first gave a hysteresis of 0.5 mV and the second ran to its trips.
+Each ramp is led by one uncounted strobe, one coarse step (16 mV) outside its first input on the side the ramp starts from. A strobe straight from the operating point finds the tail node near 0.74 V rather than the 0.49 V that an evaluation leaves, and trips up to about 1 mV away. The decision, DOUT less DOUTB, is read 10 ps before SAE starts to fall in each counted evaluation, in a pulse 20 ps wide that skips the leading strobe. A strobe is high where DOUT then leads DOUTB by 80% of VDD, and every other strobe, an unresolved one included, is low, in the rising and the falling ramps alike. The read bench's bisection is to take the same rule. A rising ramp stops at its first high strobe and a falling one at its first low strobe. The stop thresholds lie 0.1% of VDD from the level, ten times the convergence tolerance of the decision node, and phabit/offset.py takes a strobe within 1 mV of the level as the deck took it. Before this, the decision was read in a window of 0.5 ns and a falling ramp stopped only on a strobe resolved low, so an unresolved strobe counted as high in a falling ramp and as low in a rising one, and each unresolved strobe at the trip widened the hysteresis by a step. Read at any time, a slow latch at ss_cold (sample 7 of the clean-clone run on the record with the column) had stopped a rising ramp where DOUT overshot VDD by 67 mV before the latch had resolved, which is why the decision is read at the end of the evaluation.
 
-A fine ramp that trips on its first strobe or never is run once more, wider: the rising one from 4 mV below to 4 mV above the middle of the medium step, the falling one from 2 mV above the rising trip down to 4 mV below it. Near balance at the cold corners a decision can move by about 0.75 mV with the strobes before it, and with the neighbour's pair over the amplifier 2 of 200 runs lost their falling trip on its first strobe, at ss_cold and ff_cold, though the wide ramp then placed it with a hysteresis of 0.75 and 0.25 mV. The bench prints wide, the number of wide ramps a run needed. A stage that still cannot place its trip, that is a coarse ramp with no trip within plus and minus 128 mV, a medium ramp that trips on its first strobe or never, or a fine ramp whose wide ramp fails too, gives an offset and a hysteresis of 250 mV with the sign of the coarse trip, and the log names the stage and why. Such a run fails its rows rather than being lost. An amplifier that remembers its last decision by more than 1 mV fails sa_hysteresis, and by more than 4 mV it prints 250 mV. With 1 ns of reset the extracted amplifier kept its last decision for several millivolts at ss_cold, so the reset was lengthened to 2 ns. The read's reset phase will need the same care.
+The transient's largest step is 0.15 ns, and two breakpoints fall in each reset, 1.0 and 1.5 ns after SAE starts to fall. Near balance the latch leaves its metastable point with a time constant of about 0.16 ns at ff_hot, read from the growth of OUTP less OUTN in ff_hot sample 225010107. The trapezoidal rule grows such a mode by (1 + h/2T) / (1 - h/2T) a step of length h. At h = 2T the circuit matrix is singular, and past it the mode changes sign every step. With the former limit of 0.5 ns the solver took steps of 0.2 to 0.3 ns there, and in a fresh draw of 200 samples at ff_hot one run stopped on "timestep too small" at DOUT, 1.67 ns into the evaluation of a strobe at -20.5 mV, as OUTP and OUTN left 0.37 V together. DOUT and DOUTB printed 873 and 886 mV because the run stopped there, not because a strobe had ended unresolved. Single strobes of that sample with the former deck ended the same way at isolated inputs (at -20.1875 mV, one of 33 inputs tried from -20.30 to -20.15 mV). Each breakpoint starts the integration again with one backward-Euler step, which ends the trapezoidal rule's undamped ringing on the fastest nodes of the extracted wiring. With the former deck DOUTB rang by 4 mV and OUTN by 0.4 mV through the whole reset at ss_cold, and OUTP less OUTN entered the next evaluation 0.14 mV above zero after a high decision and 0.21 mV below it after a low one (ss_cold sample 225020026, input -2.75 mV, 20 ps before SAE rose). With the step limit and the breakpoints the two differ by 0.0003 mV. That carried difference, a product of the integration and not a node of the amplifier, gave the hysteresis of 1.25 mV that 2 of 200 samples showed at ss_cold. The tail node, which floats through the reset, still ends it 1.7 mV apart between the two histories, against 0.2 mV with the former step at trtol=7, and the fresh draws below show no hysteresis above 0.5 mV with it. No longer or stronger reset was needed, so the read timing in build/sizing.json carries none.
+
+A fine ramp that trips on its first strobe or never is run once more, wider: the rising one from 4 mV below to 4 mV above the middle of the medium step, the falling one from 2 mV above the rising trip down to 4 mV below it. The bench prints wide, the number of wide ramps a run needed. With the former integration 2 of 200 runs lost their falling trip on its first strobe, at ss_cold and ff_cold, and no run of the 1,400 fresh runs of section 5 on the mended deck needed a wide ramp. A stage that still cannot place its trip, that is a coarse ramp with no trip within plus and minus 128 mV, a medium ramp that trips on its first strobe or never, or a fine ramp whose wide ramp fails too, gives an offset and a hysteresis of 250 mV with the sign of the coarse trip, and the log names the stage and why. Such a run fails its rows rather than being lost. An amplifier that remembers its last decision by more than 1 mV fails sa_hysteresis, and by more than 4 mV it prints 250 mV. With 1 ns of reset the extracted amplifier kept its last decision for several millivolts at ss_cold, so the reset was lengthened to 2 ns. That was seen with the former integration and 1 ns was not tried again.
 
 A probe, not a planted fault, tried the case of the design review's R18 on the schematic: `signoff sim signoff/studies.toml referral --schematic --corner tt,ff_hot --samples 8 -D netlists=DIR`, where DIR was a scratch copy of build/netlists with one reset PMOS taken out of sense_amp.spice (2026-12-24). Without the reset of OUTP, all 16 runs were kept and printed 250 mV: in 11 the coarse ramp never went high, and in 5 the medium ramp went high on its first strobe, at 110 mV. Without the reset of DP the amplifier forgot its decisions (hysteresis 0 to 0.25 mV) but its offset lay at -112 to -83 mV, which the offset rows fail.
 
-The rows sa_offset_sigma and sa_offset_3sigma and the project row sa_hysteresis (at most 1 mV at every corner over 40 samples: the amplifier must forget its last decision before it evaluates again) were met at all five corners over 40 samples of the extracted amplifier, with the neighbour's pair over it, in the signoff run of .ci/run on a clean clone on 2026-12-25, as the first table shows. No run was lost, and one of the 200 needed a wide ramp.
+The rows sa_offset_sigma and sa_offset_3sigma and the project row sa_hysteresis (at most 1 mV at every corner over 40 samples: the amplifier must forget its last decision before it evaluates again) were met at all five corners over 40 samples of the extracted amplifier, with the neighbour's pair over it, as the first table shows. The figures after the mend come from `signoff sim signoff/column.toml offset -j 7` on the mended deck (2026-12-25), which draws the samples that CI draws, and those before it from the signoff run of .ci/run on a clean clone at ab1e9a1. No run was lost in either, and none needed a wide ramp after the mend, against one of 200 before.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Offset mean (mV) | 1.35 | 1.24 | 1.43 | 1.27 | 1.50 |
-| Offset sigma (mV), at most 15 | 9.26 | 6.77 | 10.22 | 8.65 | 12.92 |
-| Mean plus 3 sigma (mV), at most 45 | 29.1 | 21.6 | 32.1 | 27.2 | 40.3 |
-| Largest hysteresis (mV), at most 1 | 0.75 | 0.5 | 0.75 | 0.5 | 0.5 |
+| Offset mean (mV), before / after | 1.35 / 1.35 | 1.24 / 1.27 | 1.43 / 1.47 | 1.27 / 1.26 | 1.50 / 1.51 |
+| Offset sigma (mV), at most 15, before / after | 9.26 / 9.27 | 6.77 / 6.76 | 10.22 / 10.23 | 8.65 / 8.64 | 12.92 / 12.91 |
+| Mean plus 3 sigma (mV), at most 45, before / after | 29.1 / 29.2 | 21.6 / 21.5 | 32.1 / 32.2 | 27.2 / 27.2 | 40.3 / 40.2 |
+| Largest hysteresis (mV), at most 1, before / after | 0.75 / 0.25 | 0.5 / 0.25 | 0.75 / 0.25 | 0.5 / 0.25 | 0.5 / 0.25 |
 
 The figures rose by about a fifth from the run before, because the record with the drawn column predicts a swing of 197.7 mV rather than 282.4 mV, so the bench's common mode, VDD less half the swing, rose from 759 to 801 mV. The input pair then runs at a higher overdrive and refers the latch NMOS to the input with more gain (section "Referral gains"). ff_hot keeps 4.7 mV of the 45 mV. The feedthrough itself moved the sigmas by at most 0.13 mV. The second table compares runs on the record before, with the swing of 282.4 mV: without the feedthrough (the clean-clone run on the plan's fine ramps), and with it (`signoff sim signoff/column.toml offset --samples 40` before the amplifier's supply stacks to Metal5 were drawn). The two draw different samples, since the extracted netlists differ.
 
@@ -214,25 +216,23 @@ Each bench is built to a measured cost. The tables give the user CPU time of one
 | read_current | 5 | 0.24 | none set |
 | reseed | 5 | 0.21 | none set |
 | segment | 5 | 7.8 | none set |
-| offset | 200 (5 corners, 40 mismatch samples), and 200 more in each of the faults check's clean and half-width runs | 2.63 to 3.32, the mean of each corner | 3 |
+| offset | 200 (5 corners, 40 mismatch samples), and 200 more in each of the faults check's clean and half-width runs | 2.04 to 2.23, the mean of each corner, measured when the deck of ab1e9a1 took 1.95 to 2.23 (below) | 3 |
 
 The costs that this section gave before, except the offset bench's, were user times of ngspice runs with two threads, ngspice's default, and overstated the one-thread cost by 1.4 to 1.9 times. Signoff's own runs were on one thread throughout. The project's own runs (phabit/spicerun.py) now refuse a deck whose control section does not start with `set num_threads=1`, because ngspice's thread count overrides OMP_NUM_THREADS.
 
 ### The offset bench in three resolutions
 
-The committed offset bench costs 2.63 to 3.32 CPU seconds a run on the mean of each corner, against its budget of 3, and lies over it at tt and ss_cold. The figures come from samples 1 to 8 at each corner of `signoff sim signoff/column.toml offset --samples 8 -j 8` on the committed deck and amplifier (2026-12-25). Each run folder was copied to a scratch folder beside the kit's .spiceinit, with `set num_threads=1` after `.control` and `rusage traniter tranpoints` before `.endc`, and ngspice ran it alone, once in each of three passes. The table gives the least user time of the three. In the same passes the tt decks of the bench as it stood before the column (the second table's last attempt) took 2.97 s on the mean, where six runs each had given 2.71 s on the day before, so the machine ran about 10% slower than then; the median of one pass lay up to 1.2 s above the least on the same deck, which is the virtual machine's noise, not the deck's.
+The offset bench costs 2.04 to 2.23 CPU seconds a run on the mean of each corner, measured on 2026-12-25 on a machine that ran the deck of ab1e9a1 (the bench before the mend of the integration) at 1.95 to 2.23 s in the same passes. That deck had measured 2.63 to 3.32 s earlier the same day, so the machine ran about a third faster in this session. By Newton iterations, which do not depend on the machine, the bench takes 9 to 14% more than that deck, and at that earlier speed it would take about 2.9 to 3.6 s against its budget of 3. It stays on the pending list as study:offset_cost for that reason. The figures come from samples 1 to 8 at each corner, whose decks were built as signoff builds them (the corner's mismatch library, the sample's seed and the extracted amplifier behind the bench), checked against `signoff sim signoff/column.toml offset --samples 8`. ngspice ran each alone beside the kit's .spiceinit, with `set num_threads=1` after `.control` and `rusage traniter tranpoints` before `.endc`, once in each of three passes, and the table gives the least user time of the three.
 
-| Corner | Mean CPU s | Largest CPU s | Newton iterations, mean (range) | Time points, mean | Counted strobes, mean (range) |
-|---|---|---|---|---|---|
-| tt | 3.11 | 3.55 | 8,242 (7,400 to 8,506) | 2,286 | 26.1 (23 to 27) |
-| ss_cold | 3.32 | 4.07 | 8,580 (7,455 to 10,026) | 2,363 | 26.5 (23 to 31) |
-| ss_hot | 2.76 | 3.18 | 7,807 (6,574 to 9,218) | 2,170 | 25.8 (21 to 31) |
-| ff_cold | 2.94 | 3.32 | 8,201 (6,839 to 9,327) | 2,278 | 25.9 (21 to 30) |
-| ff_hot | 2.63 | 3.30 | 7,880 (6,571 to 9,762) | 2,133 | 24.2 (20 to 31) |
+| Corner | Mean CPU s | Largest CPU s | Newton iterations, mean | Time points, mean | Counted strobes, mean | Deck of ab1e9a1 in the same passes, mean CPU s and iterations |
+|---|---|---|---|---|---|---|
+| tt | 2.10 | 2.32 | 9,374 | 2,749 | 24.2 | 1.95, 8,242 |
+| ss_cold | 2.21 | 2.57 | 9,351 | 2,752 | 24.0 | 2.23, 8,580 |
+| ss_hot | 2.04 | 2.46 | 8,938 | 2,621 | 23.4 | 1.96, 7,807 |
+| ff_cold | 2.23 | 2.76 | 9,382 | 2,761 | 23.9 | 2.12, 8,201 |
+| ff_hot | 2.04 | 2.83 | 8,888 | 2,579 | 22.5 | 2.13, 7,880 |
 
-A run takes about 315 iterations and 87 time points a counted strobe, against 290 and 77 before the column, and 0.32 to 0.46 ms an iteration. The neighbour's pair and the amplifier's own pair now cross the amplifier on Metal4, which added about 100 coupling capacitors to its extracted netlist, and with them iterations and time points; the strobes fell from about 30 to about 26 a run. In the 200 runs of the clean-clone signoff run of 2026-12-25 the strobes were on the mean 9.6 of the coarse ramp, 6.5 of the medium ramp, 6.5 of the rising fine ramp and 4.1 of the falling one, with one uncounted leading strobe a ramp, and one run in 200 ran a wide ramp.
-
-The attempts measured this way, each on samples 1 to 8 at the five corners, are listed below as the mean CPU seconds at each corner.
+A run takes about 110 time points and 390 iterations a counted strobe, against 87 and 315 before the mend, since the step limit of 0.15 ns sets about 47 time points in each 7 ns cycle. The attempts measured this way, each on samples 1 to 8 at the five corners, are listed below as the mean CPU seconds at each corner. Attempts 1 to 5 were measured on the days and machines that their rows name in the earlier record of this section, and attempts 6 to 8 in the passes of 2026-12-25 above, when the deck of attempt 5 took 1.95, 2.23, 1.96, 2.12 and 2.13 s.
 
 | Attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -240,9 +240,30 @@ The attempts measured this way, each on samples 1 to 8 at the five corners, are 
 | 2. The plan's fine ramps, quiet machine | 2.70 | 2.90 | 2.44 | 2.56 | 2.53 |
 | 3. Rising fine ramp 1.75 mV below the middle, falling ramp three steps above the rising trip | 2.71 | 2.82 | 2.50 | 2.62 | 2.48 |
 | 4. The same with the column's amplifier and record, wide ramps and the decision window, least of two, cut short | 3.90 | 3.30 | | | |
-| 5. Rising fine ramp 1.25 mV below the middle, falling ramp two steps above, wide ramps (committed) | 3.11 | 3.32 | 2.76 | 2.94 | 2.63 |
+| 5. Rising fine ramp 1.25 mV below the middle, falling ramp two steps above, wide ramps (deck of ab1e9a1) | 3.11 | 3.32 | 2.76 | 2.94 | 2.63 |
+| 6. Attempt 5 with the 0.15 ns step limit, the breakpoints in the reset and the read instant | 2.39 | 2.40 | 2.21 | 2.18 | 2.23 |
+| 7. Attempt 6 with the rising fine ramp 1.0 mV below the middle and the falling one a step above the rising trip (committed) | 2.10 | 2.21 | 2.04 | 2.23 | 2.04 |
+| 8. Attempt 7 with one breakpoint in the reset, at 1.5 ns | 2.10 | 1.97 | 1.90 | 2.12 | 1.94 |
 
-Attempts 1 to 3 are on the amplifier without the feedthrough and on the record of 282.4 mV, and attempt 3 met the budget at every corner. Attempt 4 was cut short after tt and ss_cold, on a machine that ran slow that hour, and attempt 5 took three strobes out of the fine ramps. Scaled by the reference deck's 10%, attempt 5 would give 2.84 s at tt and 3.03 s at ss_cold. The budget is not met at ss_cold by this measurement. Narrower fine ramps are the next lever: a rising ramp that starts nearer the middle of the medium step saves a strobe for each 0.25 mV, and the wide ramp places the trips that it then misses, at about 12 strobes each.
+Attempt 6 took 10,083 Newton iterations at tt against 8,242 for attempt 5. Attempt 7 gave the same offsets and hysteresis as attempt 6 on all 40 runs and saves two strobes a run. Attempt 8 saves 2% of the iterations (9,141 at tt) and was not taken, since one breakpoint left OUTP and OUTN 0.0044 mV apart at the start of an evaluation between a high and a low history at ss_cold, against 0.0003 mV with two, and its gain would not cover a fresh draw of its own. The levers left are a lead strobe with a shorter evaluation, which saves up to 6% but breaks the uniform cycle that the deck's stop arithmetic rests on, and a shorter reset, which the read timing would have to follow.
+
+### Fresh draws
+
+Fresh draws of 200 samples at each corner, with seeds that CI does not use, were run with `signoff sim signoff/column.toml offset --corner C --samples 200 --seed S -j 7` on the committed deck (2026-12-25). The table gives them, with the review's draws before the mend and those same draws run again after it.
+
+| Corner | Seed | Deck | Sigma (mV) | Mean plus or minus 3 sigma, the larger (mV) | Largest hysteresis (mV) | Lost runs | Wide ramps |
+|---|---|---|---|---|---|---|---|
+| tt | 122511 | mended | 8.08 | 24.9 | 0.25 | 0 | 0 |
+| ss_cold | 122512 | mended | 6.05 | 18.3 | 0.5 | 0 | 0 |
+| ss_hot | 122513 | mended | 9.20 | 28.3 | 0.5 | 0 | 0 |
+| ff_cold | 122514 | mended | 7.89 | 23.9 | 0.25 | 0 | 0 |
+| ff_hot | 122515 | mended | 11.22 | 34.2 | 0.25 | 0 | 0 |
+| ff_hot | 122501 | ab1e9a1 | 11.31 over 199 runs | 34.7 | 0.5 | 1, sample 225010107 | 0 |
+| ff_hot | 122501 | mended | 11.38 | 34.8 | 0.25 | 0 | 0 |
+| ss_cold | 122502 | ab1e9a1 | 5.85 | 18.0 | 1.25, samples 225020026 and 225020086 | 0 | 4 |
+| ss_cold | 122502 | mended | 5.85 | 18.0 | 0.5 | 0 | 0 |
+
+No survivor was found in the mended draws. The three survivors of the review's draws are cases in tests/crosscheck/test_offset_cases.py, each rebuilt from its seed as signoff builds it, which reproduced signoff's printed strobes exactly. On the deck of ab1e9a1 the ff_hot case stops on "timestep too small" and the ss_cold cases place their trips 1.25 mV apart; on the mended deck they give a hysteresis of 0.25 mV. The same file finds the trip of ff_hot sample 225010107 by 28 bisections of single strobes, split on the sign of DOUT less DOUTB, between the ramp's two trips, and runs three strobes at -20.2740072 mV, where the latch is still balanced (0.48 mV apart) as SAE falls. Every run ends without an ngspice error on the mended deck, and the ramps of that sample already stop on "timestep too small" on the deck of ab1e9a1.
 
 ### The single ramp it replaced
 
