@@ -12,20 +12,23 @@ from phabit.magic import Drawing
 
 TEMPLATE = "column.spice.j2"
 
-# cell name for each level of the column's own amplifier
+# cell name for each level of the column's own amplifier, plain and with
+# the VSS shield between GBL and GBLX
 LEVELS   = {"lower": "column", "upper": "column_upper"}
+SHIELDED = {"lower": "column_shield", "upper": "column_upper_shield"}
 SEGMENTS = 2
 ROWS     = SEGMENTS * segment.DEFAULT.rows
 
 
 @dataclass(frozen=True)
 class Column:
-    level: str = "lower"
+    level:  str  = "lower"
+    shield: bool = False
 
     @property
     def name(self):
         check(self)
-        return LEVELS[self.level]
+        return (SHIELDED if self.shield else LEVELS)[self.level]
 
     def params(self):
         return {"name": self.name, "segments": SEGMENTS, "rows": segment.DEFAULT.rows}
@@ -44,6 +47,8 @@ DEFAULT = Column()
 def check(column):
     if not isinstance(column.level, str) or column.level not in LEVELS:
         raise ValueError(f"column: level {column.level!r} is neither 'lower' nor 'upper'")
+    if not isinstance(column.shield, bool):
+        raise ValueError(f"column: shield {column.shield!r} is neither True nor False")
 
 
 # ---------------------------------------------------------------------------
@@ -64,6 +69,11 @@ def check(column):
 # top, so the pieces above the foot stand a Metal2 space apart. The ring
 # contacts of two abutted amplifiers would lie 0.14 um apart, so the levels
 # stand apart too.
+#
+# The shielded placements add a VSS line on Metal4 under the VSS strap, from
+# the bottom edge to the top, and under the strap's mirror image over the
+# foot. It merges with the Metal4 pads of the VSS stacks. The line stands
+# 0.315 um from GBL but 0.745 um from GBLX, so it loads GBL the more.
 #
 # The lower placement's DOUT, DOUTB and SAE reach the bottom edge on their
 # own lines. The upper placement brings them down across the empty level on
@@ -130,6 +140,11 @@ def layout(column=DEFAULT):
     for x0, x1 in (VSS_X, VDD_X):
         d.paint("m5", x0, 0, x1, height)
         d.paint("m5", foot_width - x1, 0, foot_width - x0, foot)
+
+    # Shield under the VSS straps
+    if column.shield:
+        for layer, x0, y0, x1, y1 in shield(amp, y[:2], foot, height, foot_width):
+            d.paint(layer, x0, y0, x1, y1)
 
     # Driver's bottom rail: pads between the amplifier's INP and INN bars
     # below the edge and the driver's line pads above it
@@ -239,6 +254,34 @@ def rail_stack(d, column, y, low, high):
         d.paint(layer, column[0], y - VIA / 2, column[1], y + VIA / 2)
     reach = r.M4_AREA / (column[1] - column[0]) / 2 + r.GRID
     d.paint("m4", column[0], y - reach, column[1], y + reach)
+
+
+def shield(amp, levels, foot, height, foot_width):
+    # The amplifier's VDD stack steps across the VSS column on Metal4, and
+    # there is no room beside GBL or GBLX to pass it, so the line breaks a
+    # Metal4 space clear of the step. The empty level keeps the same break,
+    # because the neighbour's amplifier lies there in the tile.
+    step = next((y0, y1) for layer, x0, y0, x1, y1 in amp.shapes
+                if layer == "m4" and (x0, x1) == (VSS_X[0], VDD_X[1]))
+    tie = next((y0, y1) for layer, x0, y0, x1, y1 in amp.shapes
+               if layer == "via4" and (x0, x1) == VSS_X)
+    breaks = [(r.snap(base + step[0] - r.M4_SPACE), r.snap(base + step[1] + r.M4_SPACE))
+              for base in levels]
+    mirrored = (round(foot_width - VSS_X[1], 4), round(foot_width - VSS_X[0], 4))
+    shapes = []
+    for (x0, x1), top in ((VSS_X, height), (mirrored, foot)):
+        low = 0.0
+        for y0, y1 in breaks + [(top, top)]:
+            shapes.append(("m4", x0, low, x1, y0))
+            low = y1
+        # Pieces over the empty level and the mirrored one above the upper
+        # step meet no stack, so every piece gets via4 to the strap, at the
+        # amplifier's VSS via below each step and just past it above.
+        for base, (_, above) in zip(levels, breaks):
+            shapes.append(("via4", x0, r.snap(base + tie[0]), x1, r.snap(base + tie[1])))
+            via = r.snap(above + r.VIA_ENDCAP)
+            shapes.append(("via4", x0, via, x1, r.snap(via + r.VIA4_SIZE)))
+    return shapes
 
 
 def down(d, name, x0, x1, track, via):
