@@ -5,7 +5,9 @@
 * The column sits in the read state: word lines, GWL, SAE and WE low and
 * both precharges off. Each instance sweeps one line by its own source,
 * with every other line held at VDD, and C = Q / dV from the source's
-* charge, as the capacitance study does on the segment. The local lines
+* charge, as the capacitance study does on the segment. A swept global
+* line's partner is held by a source of its own, whose charge gives the
+* coupling between the two. The local lines
 * are ports that the study added to its copy of the netlist, and the
 * bitcells hold the segment bench's data.
 
@@ -17,6 +19,9 @@
 vsupply  vdd  0  {vdd}
 {%- for line in lines %}
 v{{ line.node }}  {{ line.node }}  0  {{ sweep(line.low) }}
+{%- if line.held %}
+v{{ line.held }}  {{ line.held }}  0  {vdd}
+{%- endif %}
 x{{ line.node }}  {{ line.nodes | join(' ') }} {{ cell }}
 .ic {% for net, high in line.stored %}v(x{{ line.node }}.{{ net }})={{ '{vdd}' if high else '0' }} {% endfor %}
 {%- endfor %}
@@ -38,8 +43,15 @@ meas tran q_{{ line.node }} integ i(v{{ line.node }}) from=0 to={{ stop }}n
 let step_{{ line.node }} = v({{ line.node }})[0] - v({{ line.node }})[length(time) - 1]
 let {{ line.figure }} = 1e15 * abs(q_{{ line.node }}) / step_{{ line.node }}
 {%- endfor %}
+{%- for line in lines if line.held %}
+meas tran q_{{ line.held }} integ i(v{{ line.held }}) from=0 to={{ stop }}n
+let {{ line.coupling }} = 1e15 * abs(q_{{ line.held }}) / step_{{ line.node }}
+{%- endfor %}
 {%- for line in lines + calibration %}
 echo "{{ line.figure }} = $&{{ line.figure }}"
+{%- endfor %}
+{%- for line in lines if line.held %}
+echo "{{ line.coupling }} = $&{{ line.coupling }}"
 {%- endfor %}
 .endc
 .end

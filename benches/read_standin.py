@@ -20,7 +20,7 @@ WRITES = ((0, 1), (1, 0), (2, 1))
 READS  = ((0, 1), (1, -1))
 
 
-def sequence(timing, preset):
+def sequence(timing, preset, hold_sae=False):
     rows = [f"wl{8 * seg + row}" for seg in (0, 1) for row, _ in WRITES]
     line = Timeline({"preb": 0, "preb_g": 0, "gwl0": 0, "gwl1": 0, "we": 0, "din": 0, "sae": 0,
                      **{wl: 0 for wl in rows}})
@@ -61,8 +61,13 @@ def sequence(timing, preset):
         line.marks[f"read{seg}_{row}_sense"] = sense
         line.set(f"gwl{seg}", 1)
         line.wait(timing["sae_delay_ns"])
-        line.set("sae", 1)
+        # the swing is read as SAE starts to rise, before its edge couples
+        # into the pair; SAE's 50% point comes a half edge later
+        line.mark(f"read{seg}_{row}_swing")
+        if not hold_sae:
+            line.set("sae", 1)
         line.wait(EDGE + timing["gwl_window_ns"] - timing["sae_delay_ns"])
+        line.mark(f"read{seg}_{row}_share_end")
         line.set(f"gwl{seg}", 0)
         line.wait(STROBE_NS - (line.now - sense))
         line.mark(f"read{seg}_{row}_decide")
@@ -104,14 +109,15 @@ def initial_nodes(q_name, qb_name, preset):
     return nodes
 
 
-def render(values, cell, step, preset, q_name, qb_name):
+def render(values, cell, step, preset, q_name, qb_name, hold_sae=False):
     timing = segment_timing(values, False)
-    line = sequence(timing, preset)
+    line = sequence(timing, preset, hold_sae)
     controls = [name for name in line.points if line.points[name] != [(0.0, 0)]]
     swing_v = round(benchdecks.lookup(values, "predicted", "swing_mv") / 1000, 6)
     return environment(ROOT / "benches").get_template("read_standin.sp.j2").render(
         controls=controls, line=line, marks=line.marks, stop=line.now, step=step, cell=cell,
         preset=preset, initial=initial_nodes(q_name, qb_name, preset), swing_v=swing_v,
+        hold_sae=hold_sae,
         reads=[(seg, row, sign) for seg in (0, 1) for row, sign in READS],
     )
 
@@ -121,13 +127,15 @@ def main(argv=None):
     parser.add_argument("--cell", default="column")
     parser.add_argument("--step", default="5p", help="largest time step")
     parser.add_argument("--preset", action="store_true", help="read cells set by .ic, no writes")
+    parser.add_argument("--hold-sae", action="store_true",
+                        help="SAE held low, and the swing printed again as GWL closes")
     parser.add_argument("--q", default="xseg{seg}_q{row}", help="flat name of a cell's Q")
     parser.add_argument("--qb", default="xseg{seg}_qb{row}", help="flat name of a cell's QB")
     parser.add_argument("--out", default=str(DECKS / "read_standin.sp"))
     args = parser.parse_args(argv)
     try:
         values = sizing.load(ROOT / "build" / "sizing.json")
-        deck = render(values, args.cell, args.step, args.preset, args.q, args.qb)
+        deck = render(values, args.cell, args.step, args.preset, args.q, args.qb, args.hold_sae)
     except (BenchError, sizing.SizingError) as error:
         sys.exit(f"read_standin: {error}")
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

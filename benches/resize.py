@@ -130,7 +130,8 @@ def discharge(folder, corner, samples):
 # VDD and which leaks back at ff_hot long after the charge has been shared.
 def settle(folder, corner):
     (run,) = run_folders(folder, corner)
-    found = read_run(run, ("share_low_ns", "lbl_precharge_ns", "gbl_precharge_ns", "write_ns"))
+    found = read_run(run, ("share_low_ns", "lbl_precharge_ns", "gbl_precharge_ns", "write_ns",
+                           "dv_l0_mv"))
     for name, value in found.items():
         if value <= 0:
             raise StudyError(f"{run}: {name} is {value}, not positive")
@@ -141,7 +142,8 @@ def settle(folder, corner):
 def capacitance(folder, corner="tt"):
     (run,) = run_folders(folder, corner)
     found = read_run(run, ("c_lbl_ff", "c_lblx_ff", "c_gbl_segment_ff", "c_gbl_precharge_ff",
-                           "c_gbl_driver_ff", "cal_ff"))
+                           "c_gbl_driver_ff", "c_c_segment_ff", "c_c_precharge_ff",
+                           "c_c_driver_ff", "cal_ff"))
     if abs(found["cal_ff"] - CAL_FF) > CAL_TOLERANCE * CAL_FF:
         raise StudyError(f"{run}: the {CAL_FF:g} fF bench capacitor reads {found['cal_ff']} fF, "
                          f"more than {100 * CAL_TOLERANCE:g}% off")
@@ -153,7 +155,8 @@ def capacitance(folder, corner="tt"):
         if value <= 0:
             raise StudyError(f"{run}: {name} is {value}, not positive")
     return {key: found[key] for key in ("c_lbl_ff", "c_gbl_segment_ff", "c_gbl_precharge_ff",
-                                        "c_gbl_driver_ff")}
+                                        "c_gbl_driver_ff", "c_c_segment_ff", "c_c_precharge_ff",
+                                        "c_c_driver_ff")}
 
 
 # ---------------------------------------------------------------------------
@@ -166,6 +169,7 @@ def capacitance(folder, corner="tt"):
 
 COLUMN_RUN   = "the capacitance study of make predict (phabit/predict.py) on both placements"
 GLOBAL_LINES = {"c_gbl_ff": "GBL", "c_gblx_ff": "GBLX"}
+COUPLINGS    = {"c_c_gbl_ff": "GBL", "c_c_gblx_ff": "GBLX"}
 
 
 def measure_column():
@@ -190,10 +194,24 @@ def column_rest(measured, table):
     if rest <= 0:
         raise StudyError(f"column study: C_GBL of {cell} on {line} is {total} fF, no more than "
                          f"the {beside:.4f} fF of the segments, the GBL trio and the write driver")
+
+    # The coupling is the charge drawn from the held line while the other
+    # falls, the largest of both sweeps in both placements.
+    couplings = []
+    for cell_name, figures in measured.items():
+        for figure, swept in COUPLINGS.items():
+            if figure not in figures:
+                raise StudyError(f"column study: {cell_name} has no {figure}")
+            couplings.append((figures[figure], cell_name, swept))
+    c_c, c_cell, c_line = max(couplings)
     return {"c_gbl_rest_ff": rest,
             "rest": f"C_GBL of the extracted {cell} on {line}, {total:.4f} fF, the largest of "
                     f"GBL and GBLX in {' and '.join(measured)}, from {COLUMN_RUN}, less two "
-                    f"segments, the GBL trio and the write driver of this run, {beside:.4f} fF"}
+                    f"segments, the GBL trio and the write driver of this run, {beside:.4f} fF",
+            "c_c_ff": round(c_c, 6),
+            "coupling": f"charge drawn from the held other line as {c_line} of the extracted "
+                        f"{c_cell} fell, the largest of both global lines in "
+                        f"{' and '.join(measured)}, from {COLUMN_RUN}"}
 
 
 # ---------------------------------------------------------------------------
@@ -379,27 +397,32 @@ def referral(simulate=simulate_referral, root=ROOT, cells=NETLISTS, out=REFERRAL
 # Record
 # ---------------------------------------------------------------------------
 
-def study_sizing(record):
+def study_sizing(record, coupling=True):
     """Bench values of the current record, without its size checks.
 
     The study decks are rendered from the record itself, not from
     build/sizing.json, because sizing.py refuses a record measured with
-    other sizes, and only a new study can mend that.
+    other sizes, and only a new study can mend that. Without the coupling
+    and the local difference there is no predicted swing, which only the
+    referral deck reads.
     """
     try:
-        sizing.check_record(record, offset=False)
+        sizing.check_record(record, offset=False, coupling=coupling)
         wl_pulse_ns, _ = sizing.wl_pulse_rule(record)
         sae_delay_ns, _ = sizing.sae_delay_rule(record)
         capacitance = sizing.capacitance_rule(record)
+        values = {
+            "capacitance": capacitance,
+            "timing": {"precharge_ns": sizing.PRECHARGE_NS, "write_ns": sizing.WRITE_NS,
+                       "wl_pulse_ns": wl_pulse_ns, "gwl_window_ns": sizing.GWL_WINDOW_NS,
+                       "sae_delay_ns": sae_delay_ns},
+        }
+        if coupling:
+            dv_l0 = record["settle"][sizing.OFFSET_CORNER][sizing.SETTLE_DV_KEY]
+            values["predicted"] = {"swing_mv": sizing.swing_rule(capacitance, dv_l0)}
     except (sizing.SizingError, KeyError) as error:
         raise StudyError(f"the record cannot set the study benches: {error}") from None
-    return {
-        "capacitance": capacitance,
-        "timing": {"precharge_ns": sizing.PRECHARGE_NS, "write_ns": sizing.WRITE_NS,
-                   "wl_pulse_ns": wl_pulse_ns, "gwl_window_ns": sizing.GWL_WINDOW_NS,
-                   "sae_delay_ns": sae_delay_ns},
-        "predicted": {"swing_mv": sizing.swing_rule(capacitance)},
-    }
+    return values
 
 
 # The referral study runs the column's offset bench under its own name
@@ -443,6 +466,15 @@ def collect(rest, simulate=simulate, sims=SIMS, schematic=False, samples=SAMPLES
         record["capacitance"].update(column_rest(column(), record["capacitance"]))
         if redeck is not None:
             redeck(record["capacitance"])
+    else:
+        if "c_c_ff" not in rest or "coupling" not in rest:
+            raise StudyError("the present record holds no coupling between GBL and GBLX to "
+                             "carry over; run make resize on the extracted column first")
+        record["capacitance"]["c_c_ff"] = rest["c_c_ff"]
+        record["capacitance"]["coupling"] = rest["coupling"]
+        if schematic and not rest["coupling"].startswith("estimate"):
+            record["capacitance"]["coupling"] = ("estimate, carried over from the record: "
+                                                 + rest["coupling"])
 
     for corner in CORNERS:
         run = note + simulate("discharge", corner, samples, schematic=schematic)
@@ -453,7 +485,8 @@ def collect(rest, simulate=simulate, sims=SIMS, schematic=False, samples=SAMPLES
         run = note + simulate("segment_study", corner, schematic=schematic)
         found = settle(bench_dir("segment_study", sims), corner)
         record["settle"][corner] = {key: found[key] for key in
-                                    ("share_ns", "lbl_precharge_ns", "gbl_precharge_ns")}
+                                    ("share_ns", "lbl_precharge_ns", "gbl_precharge_ns",
+                                     "dv_l0_mv")}
         record["settle"][corner]["run"] = run
         record["write"][corner] = {"write_ns": found["write_ns"], "run": run}
     return record
@@ -487,27 +520,32 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         # The sizes are not checked here, since remaking the record is the mend.
-        # The offset tables are not read either, as the referral study replaces them.
-        previous = sizing.read_record(RECORD, drawn={}, offset=False)
-        values = study_sizing(previous)
+        # The offset tables are not read either, as the referral study
+        # replaces them, and a whole run replaces the coupling too.
+        whole = not args.only
+        previous = sizing.read_record(RECORD, drawn={}, offset=False, coupling=not whole)
+        values = study_sizing(previous, coupling=not whole)
         if args.only:
             header, sizes, tables = partial_record(previous, args.schematic)
             write_decks(values, (REFERRAL,))
         else:
             header = {"command": "make resize",
                       "status": "estimate" if args.schematic else "measured"}
-            write_decks(values)
+            write_decks(values, STUDIES)
             sizes = sizing.drawn_sizes()
 
-            # The settle study's bench capacitor and the referral deck's
-            # common mode follow the column's C_GBL.
+            # The settle study's bench capacitor follows the column's C_GBL
             def redeck(table):
-                write_decks(study_sizing({**previous, "capacitance": table}),
-                            ("segment_study", REFERRAL))
+                write_decks(study_sizing({**previous, "capacitance": table}, coupling=False),
+                            ("segment_study",))
 
             column = None if args.schematic else measure_column
             tables = collect(previous["capacitance"], schematic=args.schematic, column=column,
                              redeck=redeck)
+
+            # The referral deck's common mode follows the swing that the new
+            # tables predict
+            write_decks(study_sizing({**previous, **tables}), (REFERRAL,))
         note = estimate_note(True) if header["status"] == "estimate" else ""
         record = {
             "record": {"command": header["command"], "date": datetime.date.today().isoformat(),

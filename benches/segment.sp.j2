@@ -110,6 +110,15 @@ let share_low{{ row }} = low_settled{{ row }} - {{ marks['read%d_gwl' % row] }}e
 {{- pick('share_low_worst', 'gt', ['share_low0', 'share_low1']) }}
 let share_low_ns = 1e9 * share_low_worst
 
+* Local pair's difference as GWL rises, the high line less the low one
+meas tran lbl_at0  find v(lbl)  at={{ t('read0_gwl') }}
+meas tran lblx_at0 find v(lblx) at={{ t('read0_gwl') }}
+meas tran lbl_at1  find v(lbl)  at={{ t('read1_gwl') }}
+meas tran lblx_at1 find v(lblx) at={{ t('read1_gwl') }}
+let dv_l0_one_mv  = 1000 * (lbl_at0 - lblx_at0)
+let dv_l0_zero_mv = 1000 * (lblx_at1 - lbl_at1)
+{{- pick('dv_l0_mv', 'lt', ['dv_l0_one_mv', 'dv_l0_zero_mv']) }}
+
 * Precharge of the line that the write left at VSS, to within 1% of VDD
 let band_pre = 0.99 * supply
 {%- set lbl_pre = [] %}{% set gbl_pre = [] %}
@@ -137,6 +146,9 @@ echo "share_low_ns = $&share_low_ns"
 echo "lbl_precharge_ns = $&lbl_precharge_ns"
 echo "gbl_precharge_ns = $&gbl_precharge_ns"
 echo "write_ns = $&write_ns"
+echo "dv_l0_one_mv = $&dv_l0_one_mv"
+echo "dv_l0_zero_mv = $&dv_l0_zero_mv"
+echo "dv_l0_mv = $&dv_l0_mv"
 {%- endif %}
 .endc
 .end

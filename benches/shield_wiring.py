@@ -80,8 +80,7 @@ def table():
     for cell in CELLS:
         path = EXTRACTED / f"{cell}.spice"
         if not path.is_file():
-            print(f"{cell:<21} no {path.relative_to(ROOT)}")
-            continue
+            raise ValueError(f"no {path}, run signoff extract for {cell}")
         pair, to_vss, total = sums(path)
         figures = [pair, to_vss["GBL"], to_vss["GBLX"], total["GBL"], total["GBLX"]]
         print(f"{cell:<21} " + " ".join(f"{1e15 * value:9.3f}" for value in figures))

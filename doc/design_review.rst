@@ -6,8 +6,8 @@ Design review of the charge-share read column
 
 Each finding of the design review of the charge-share read column (R1 to
 R14), each case of the second review (S1 to S3), each finding of the
-third review (R15 to R19) and the findings R20, R21 and R24 of the fourth
-review have one row in the table below. The severity is high where a row could pass on a failing design or a
+third review (R15 to R19) and the findings R20 to R24 and R27 of the
+fourth review have one row in the table below. The severity is high where a row could pass on a failing design or a
 block would not work, medium where a figure would be wrong or a budget
 missed, and low for clarity or cost. Where the part is not built yet, the
 last column names the step of the order of work that will cover it and the
@@ -355,6 +355,39 @@ row of signoff/pending that stands for it meanwhile.
        tests/test_offset.py the rule for unresolved strobes in both ramps.
        Fresh draws of 200 at each corner after the mend lost no run and
        gave a hysteresis of at most 0.5 mV (README, section 5).
+   * - R22
+     - make predict held the opposite global line with a source and so
+       counted the 6.61 fF between GBL and GBLX once, as capacitance to
+       ground, while in a read that line floats and follows the falling one.
+       The read stand-in swung 177.4 to 187.3 mV against 197.7 mV predicted,
+       a ratio of 0.897 at ss_cold, below the 0.9 of swing_vs_equation.
+     - high
+     - The differential swing dV_diff = dV_L0 * C_LBL / (C_LBL + C_GBL +
+       C_c), with C_c measured on the column as the charge drawn from the
+       held line and dV_L0 the local difference at GWL rise, measured in
+       the segment study at each corner. Both are in the record, make
+       predict holds C_c, and a Metal4 VSS shield between the pair was
+       drawn as a variant and not kept, since it loaded GBL with 13.9 fF and
+       lowered the least swing from 178.6 to 162.9 mV.
+     - phabit/chargeshare.py diff_swing with tests/test_chargeshare.py
+       (hand points, no coupling giving the GBL drop, a missing or negative
+       term). make predict compares C_c with the record within 10% and the
+       placements within 2% (tests/test_predict.py). The stand-in on the
+       extracted column gave 0.985 to 1.009 of dV_diff at the five corners
+       (README, section 5). tests/crosscheck/test_segment_crosscheck.py
+       holds the segment bench to the same equation with its own coupling.
+   * - R23
+     - SAE fired at the share's 2% settle time, 0.508 ns after GWL at
+       ss_cold, where 3.6 to 4.3 mV of the swing was still to come at SAE's
+       50% point, and Monte Carlo samples straddle that instant.
+     - medium
+     - The SAE delay is 1.25 times the settle time at the slowest corner,
+       0.64 ns, and sizing.py fails a delay that does not fall inside the
+       GWL window. The stand-in reads the swing as SAE starts to rise.
+     - tests/test_sizing.py (the hand point, a delay just inside and just
+       past the window). With SAE held low the stand-in's swing at the new
+       sense instant lay 0.5 mV below the settled swing at ss_cold and
+       within 0.01 mV of it at tt (README, section 5).
    * - R24
      - signoff runs a row with samples and no corners at tt alone, so the
        stretch rows vddmin and the two swing spreads, and a project row
@@ -366,6 +399,17 @@ row of signoff/pending that stands for it meanwhile.
        tests/test_signoff_rows.py holds every sampled row of it and of
        signoff/column.toml to named corners, with a row without corners
        that must be found. make mc500 is not built yet (study:mc500).
+   * - R27
+     - C_LBL 8% low and C_GBL 8% high each pass make predict's 10%, but
+       together they put the swing at 0.886 of the record's, and
+       swing_vs_equation would fail at 0.876 to 0.925.
+     - high
+     - make predict recomputes dV_diff of the least read from the
+       capacitances just measured, at the record's local difference, and
+       fails when it lies more than 3% from the record's.
+     - tests/test_predict.py (the swing 2.9% and 3.1% off on either side,
+       the least read taken from either global line). make predict on the
+       drawn column gave 181.2 and 180.3 mV against the record's 181.0 mV.
 
 2. Bitcell
 ----------

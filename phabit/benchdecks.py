@@ -242,7 +242,8 @@ def render_discharge(sizing):
 
 def render_capacitance(sizing):
     # The cells are measured as drawn, so no sizing value enters this deck.
-    return environment(BENCHES).get_template("capacitance.sp.j2").render(rows=ROWS)
+    return environment(BENCHES).get_template("capacitance.sp.j2").render(rows=ROWS,
+                                                                        data=SEGMENT_DATA)
 
 
 # ---------------------------------------------------------------------------

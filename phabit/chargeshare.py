@@ -25,6 +25,17 @@ def gbl_drop(vdd, c_lbl, c_gbl):
     return vdd * c_lbl / (c_lbl + c_gbl)
 
 
+def diff_swing(dv_l0, c_lbl, c_gbl, c_c):
+    # c_gbl is the global line's total with the other line held, which
+    # holds the coupling c_c once. In a read the other line floats and
+    # follows the falling one, so c_c counts once more in the difference.
+    _check("dv_l0", dv_l0)
+    _check("c_lbl", c_lbl)
+    _check("c_gbl", c_gbl)
+    _check("c_c", c_c, strict=False)
+    return dv_l0 * c_lbl / (c_lbl + c_gbl + c_c)
+
+
 # ---------------------------------------------------------------------------
 # Latch offset
 # ---------------------------------------------------------------------------

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from phabit import benchdecks, kit, sizing, spicerun
-from phabit.chargeshare import gbl_drop
+from phabit.chargeshare import diff_swing
 from phabit.netlist import ROOT, environment
 
 CONFIG    = "signoff/column.toml"
@@ -23,9 +23,12 @@ RECORD    = ROOT / "phabit" / "characterisation.toml"
 DECK      = ROOT / "benches" / "column_capacitance.sp.j2"
 JOBS      = int(os.environ.get("PREDICT_JOBS", "3"))
 
-# Limits
+# Limits. The three capacitances may each lie 10% off, which alone would
+# let the predicted swing drift by 16%, so the swing that they give is
+# held within 3% of the record's as well.
 TOLERANCE       = 0.10
 PLACEMENT_MATCH = 0.02
+SWING_MATCH     = 0.03
 
 # Study conditions, those of the record's capacitance study except the
 # step limit. On the extracted column 10 ps gave C_LBL and C_GBL within
@@ -247,16 +250,21 @@ class Line:
     figure: str
     port:   str
     global_line: bool
+    coupling: str = ""
+    other:    str = ""
 
 
+# Each global line's sweep holds the other by a source of its own, whose
+# charge gives the coupling between them.
 LINES = (
     Line("c_lbl0_ff",  "LBL0",  False),
     Line("c_lblx0_ff", "LBLX0", False),
     Line("c_lbl1_ff",  "LBL1",  False),
     Line("c_lblx1_ff", "LBLX1", False),
-    Line("c_gbl_ff",   "GBL",   True),
-    Line("c_gblx_ff",  "GBLX",  True),
+    Line("c_gbl_ff",   "GBL",   True, "c_c_gbl_ff", "GBLX"),
+    Line("c_gblx_ff",  "GBLX",  True, "c_c_gblx_ff", "GBL"),
 )
+COUPLINGS = tuple(line.coupling for line in LINES if line.coupling)
 CALIBRATION = ("cal_lbl_ff", "cal_gbl_ff")
 
 READ_STATE = {
@@ -283,6 +291,8 @@ def instance_nodes(ports, lines, swept):
         role = local.get(port, port)
         if role == swept.port:
             nodes.append(node)
+        elif swept.global_line and port == swept.other:
+            nodes.append(f"{node}_held")
         elif role in lines:
             nodes.append("vdd")
         elif port in OUTPUTS:
@@ -303,7 +313,9 @@ def render(cell, netlist_file, ports, lines, line, stored):
     swept = [{"node": line.port.lower(), "figure": line.figure,
               "low": gbl_low if line.global_line else "0",
               "nodes": instance_nodes(ports, lines, line),
-              "stored": sorted(stored.items())}]
+              "stored": sorted(stored.items()),
+              "held": f"{line.port.lower()}_held" if line.coupling else "",
+              "coupling": line.coupling}]
     calibration = [{"node": figure[:-3], "figure": figure} for figure in CALIBRATION]
     return environment(DECK.parent).get_template(DECK.name).render(
         corner_lib=kit.corner_lib(), process=PROCESS, temp=TEMP, vdd=sizing.VDD,
@@ -312,18 +324,19 @@ def render(cell, netlist_file, ports, lines, line, stored):
 
 
 def study_figures(text, where, line):
-    names = (line.figure,) + CALIBRATION
+    measured = (line.figure,) + ((line.coupling,) if line.coupling else ())
     try:
-        found = spicerun.figures(text, names)
+        found = spicerun.figures(text, measured + CALIBRATION)
     except spicerun.SpiceError as error:
         raise PredictError(f"{where}: {error}") from None
     for figure in CALIBRATION:
         if abs(found[figure] - CAL_FF) > CAL_TOLERANCE * CAL_FF:
             raise PredictError(f"{where}: the {CAL_FF:g} fF bench capacitor of {figure} reads "
                                f"{found[figure]} fF, more than {100 * CAL_TOLERANCE:g}% off")
-    if found[line.figure] <= 0:
-        raise PredictError(f"{where}: {line.figure} is {found[line.figure]}, not positive")
-    return found[line.figure]
+    for figure in measured:
+        if found[figure] <= 0:
+            raise PredictError(f"{where}: {figure} is {found[figure]}, not positive")
+    return {figure: found[figure] for figure in measured}
 
 
 def log_path(cell, line, work=WORK):
@@ -345,11 +358,11 @@ def read_log(path, line):
 # Runs
 # ---------------------------------------------------------------------------
 
-def extract(cell):
+def extract(cell, config=CONFIG):
     target = EXTRACTED / f"{cell}.spice"
     target.unlink(missing_ok=True)
     env = dict(os.environ, PDK=kit.KIT)
-    words = ["signoff", "extract", CONFIG, cell]
+    words = ["signoff", "extract", config, cell]
     try:
         result = subprocess.run(words, cwd=ROOT, env=env, capture_output=True, text=True,
                                 timeout=EXTRACT_TIMEOUT_S)
@@ -387,19 +400,19 @@ def simulate(cell, line, deck, work=WORK):
     return read_log(log, line)
 
 
-def measure(cells=CELLS, work=WORK):
+def measure(cells=CELLS, work=WORK, config=CONFIG):
     """Extracts each placement and runs its study, one line a run."""
     for cell in cells:
-        extract(cell)
+        extract(cell, config)
     prepared = {cell: prepare(cell, work) for cell in cells}
     for cell, (_, lines) in prepared.items():
         print(f"predict: {cell} local lines "
               f"{', '.join(f'{role} {net}' for role, net in lines.items())}", flush=True)
     with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
-        runs = {cell: {line.figure: pool.submit(simulate, cell, line, deck, work)
-                       for line, deck in decks.items()}
+        runs = {cell: [pool.submit(simulate, cell, line, deck, work)
+                       for line, deck in decks.items()]
                 for cell, (decks, _) in prepared.items()}
-        return {cell: {figure: run.result() for figure, run in found.items()}
+        return {cell: {figure: value for run in found for figure, value in run.result().items()}
                 for cell, found in runs.items()}
 
 
@@ -409,8 +422,10 @@ def measure(cells=CELLS, work=WORK):
 
 def record_values(record):
     capacitance = sizing.capacitance_rule(record)
+    dv_l0_mv = record["settle"][sizing.OFFSET_CORNER][sizing.SETTLE_DV_KEY]
     return {"c_lbl_ff": capacitance["c_lbl_ff"], "c_gbl_ff": capacitance["c_gbl_ff"],
-            "swing_mv": sizing.swing_rule(capacitance)}
+            "c_c_ff": capacitance["c_c_ff"], "dv_l0_mv": dv_l0_mv,
+            "swing_mv": sizing.swing_rule(capacitance, dv_l0_mv)}
 
 
 LABELS = {
@@ -420,11 +435,22 @@ LABELS = {
     "c_lblx1_ff": "C_LBL  LBLX segment 1",
     "c_gbl_ff":   "C_GBL  GBL",
     "c_gblx_ff":  "C_GBL  GBLX",
+    "c_c_gbl_ff":  "C_c    GBL swept",
+    "c_c_gblx_ff": "C_c    GBLX swept",
 }
 
-# Each read shares one local line with the global line of its side
-READS = (("c_lbl0_ff", "c_gbl_ff"), ("c_lblx0_ff", "c_gblx_ff"),
-         ("c_lbl1_ff", "c_gbl_ff"), ("c_lblx1_ff", "c_gblx_ff"))
+# Each read shares one local line with the global line of its side, which
+# the other line follows through their coupling
+READS = (("c_lbl0_ff", "c_gbl_ff", "c_c_gbl_ff"), ("c_lblx0_ff", "c_gblx_ff", "c_c_gblx_ff"),
+         ("c_lbl1_ff", "c_gbl_ff", "c_c_gbl_ff"), ("c_lblx1_ff", "c_gblx_ff", "c_c_gblx_ff"))
+
+
+def reference(recorded, figure):
+    if figure in COUPLINGS:
+        return recorded["c_c_ff"]
+    if figure in ("c_gbl_ff", "c_gblx_ff"):
+        return recorded["c_gbl_ff"]
+    return recorded["c_lbl_ff"]
 
 
 def judge(recorded, measured):
@@ -434,37 +460,49 @@ def judge(recorded, measured):
     """
     report, failures = [], []
     limit = 100 * TOLERANCE
+    figures = [line.figure for line in LINES] + list(COUPLINGS)
     for cell, found in measured.items():
-        for line in LINES:
-            value = found[line.figure]
-            reference = recorded["c_gbl_ff" if line.global_line else "c_lbl_ff"]
-            off = 100 * (value / reference - 1)
-            report.append(f"{cell:<13} {LABELS[line.figure]:<22} {value:7.3f} fF  record "
-                          f"{reference:7.3f} fF  {off:+6.1f}%  margin {limit - abs(off):5.1f}% "
+        for figure in figures:
+            value, wanted = found[figure], reference(recorded, figure)
+            off = 100 * (value / wanted - 1)
+            report.append(f"{cell:<13} {LABELS[figure]:<22} {value:7.3f} fF  record "
+                          f"{wanted:7.3f} fF  {off:+6.1f}%  margin {limit - abs(off):5.1f}% "
                           f"of {limit:g}%")
             if abs(off) > limit:
                 way = "above" if off > 0 else "below"
-                failures.append(f"{cell}: {LABELS[line.figure].split()[0]} on "
-                                f"{' '.join(LABELS[line.figure].split()[1:])} is {value:.3f} fF, "
-                                f"{abs(off):.1f}% {way} the record's {reference:.3f} fF, "
+                failures.append(f"{cell}: {LABELS[figure].split()[0]} on "
+                                f"{' '.join(LABELS[figure].split()[1:])} is {value:.3f} fF, "
+                                f"{abs(off):.1f}% {way} the record's {wanted:.3f} fF, "
                                 f"more than {limit:g}%")
-        swing = min(1000 * gbl_drop(sizing.VDD, found[local], found[shared])
-                    for local, shared in READS)
+
+        # differential swing of the least read at the record's local difference
+        swing = min(diff_swing(recorded["dv_l0_mv"], found[local], found[shared], found[coupling])
+                    for local, shared, coupling in READS)
+        off = 100 * (swing / recorded["swing_mv"] - 1)
+        match = 100 * SWING_MATCH
         report.append(f"{cell:<13} {'swing, least read':<22} {swing:7.1f} mV  record "
-                      f"{recorded['swing_mv']:7.1f} mV  {100 * (swing / recorded['swing_mv'] - 1):+6.1f}%")
+                      f"{recorded['swing_mv']:7.1f} mV  {off:+6.1f}%  margin "
+                      f"{match - abs(off):5.1f}% of {match:g}%")
+        if abs(off) > match:
+            way = "above" if off > 0 else "below"
+            failures.append(f"{cell}: the least read's swing is {swing:.1f} mV at the measured "
+                            f"capacitances, {abs(off):.1f}% {way} the record's "
+                            f"{recorded['swing_mv']:.1f} mV, more than {match:g}%")
 
     # placements
     cells = list(measured)
     match = 100 * PLACEMENT_MATCH
     for line in (line for line in LINES if line.global_line):
-        values = [measured[cell][line.figure] for cell in cells]
-        apart = 100 * (max(values) - min(values)) / min(values)
-        report.append(f"{'placements':<13} {LABELS[line.figure]:<22} "
-                      f"{', '.join(f'{cell} {v:.3f} fF' for cell, v in zip(cells, values))}  "
-                      f"{apart:.2f}% apart  margin {match - apart:.2f}% of {match:g}%")
-        if apart > match:
-            failures.append(f"{LABELS[line.figure].split()[0]} on {line.port} differs by "
-                            f"{apart:.2f}% between {' and '.join(cells)}, more than {match:g}%")
+        for figure in (line.figure, line.coupling):
+            values = [measured[cell][figure] for cell in cells]
+            apart = 100 * (max(values) - min(values)) / min(values)
+            report.append(f"{'placements':<13} {LABELS[figure]:<22} "
+                          f"{', '.join(f'{cell} {v:.3f} fF' for cell, v in zip(cells, values))}  "
+                          f"{apart:.2f}% apart  margin {match - apart:.2f}% of {match:g}%")
+            if apart > match:
+                failures.append(f"{LABELS[figure].split()[0]} on {line.port} "
+                                f"{'' if figure == line.figure else 'swept '}differs by "
+                                f"{apart:.2f}% between {' and '.join(cells)}, more than {match:g}%")
     return report, failures
 
 

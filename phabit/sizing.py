@@ -13,7 +13,7 @@ from pathlib import Path
 from phabit import kit
 from phabit.cells import (bitcell, input_pair, latch_pair, precharge, precharge_gbl, sense_amp,
                           transfer_gate, write_driver)
-from phabit.chargeshare import Pair, gbl_drop, offset_sigma, pair_sigma
+from phabit.chargeshare import Pair, diff_swing, offset_sigma, pair_sigma
 
 VDD = 0.9
 
@@ -22,6 +22,7 @@ PRECHARGE_NS  = 1.0
 GWL_WINDOW_NS = 1.0
 WRITE_NS      = 2.0
 WL_MARGIN     = 1.25
+SAE_MARGIN    = 1.25
 OFFSET_MV     = 8.0
 
 # Rounding and tolerances
@@ -56,6 +57,12 @@ RECORD_KEYS      = ("command", "date", "status")
 CAPACITANCE_KEYS = ("c_lbl_ff", "c_gbl_segment_ff", "c_gbl_precharge_ff", "c_gbl_driver_ff",
                     "c_gbl_rest_ff")
 CAPACITANCE_TEXT = ("run", "rest")
+
+# Coupling between GBL and GBLX and the local difference at GWL rise, which
+# make resize measures in the same run that reads the record's other tables
+COUPLING_KEYS = ("c_c_segment_ff", "c_c_precharge_ff", "c_c_driver_ff", "c_c_ff")
+COUPLING_TEXT = ("coupling",)
+SETTLE_DV_KEY = "dv_l0_mv"
 GAIN_KEYS        = ("input_pair_gain", "latch_n_gain", "latch_p_gain")
 BETA_KEYS        = ("input_vov_v", "latch_vov_v")
 STUDIES = {
@@ -77,7 +84,7 @@ REQUIRED_FIELDS = {
     "input_pair":    ("gate_area_um2",),
 }
 SIZING_FIELDS = {
-    "capacitance": ("c_lbl_ff", "c_gbl_ff", "c_gbl_bench_ff"),
+    "capacitance": ("c_lbl_ff", "c_gbl_ff", "c_gbl_bench_ff", "c_c_ff", "c_c_bench_ff"),
     "timing":      ("precharge_ns", "write_ns", "wl_pulse_ns", "gwl_window_ns", "sae_delay_ns"),
 }
 SLOWEST_FIELDS = ("discharge", "share", "lbl_precharge", "gbl_precharge", "write")
@@ -147,9 +154,10 @@ def _text(table, key, where):
 # Record
 # ---------------------------------------------------------------------------
 
-def check_record(record, offset=True):
+def check_record(record, offset=True, coupling=True):
     # offset=False leaves out the offset tables and the sense amplifier's
-    # sizes, which make resize reads this way because it replaces them.
+    # sizes, and coupling=False the coupling and the local difference,
+    # which make resize reads this way because it replaces them.
     header = _table(record, "record", "record")
     for key in RECORD_KEYS:
         _text(header, key, "[record]")
@@ -176,6 +184,11 @@ def check_record(record, offset=True):
         _number(capacitance, key, "[capacitance]")
     for key in CAPACITANCE_TEXT:
         _text(capacitance, key, "[capacitance]")
+    if coupling:
+        for key in COUPLING_KEYS:
+            _number(capacitance, key, "[capacitance]")
+        for key in COUPLING_TEXT:
+            _text(capacitance, key, "[capacitance]")
 
     # current-factor term of the offset model
     if offset:
@@ -200,16 +213,20 @@ def check_record(record, offset=True):
             table = _table(tables, corner, f"{study}.{corner}")
             for key in keys:
                 _number(table, key, where)
+            if study == "settle" and coupling:
+                _number(table, SETTLE_DV_KEY, where)
             _text(table, "run", where)
             if study == "discharge":
                 _check_crossings(table, corner, where)
     if header["status"] == "estimate":
-        _check_estimates(record, offset)
+        _check_estimates(record, offset, coupling)
 
 
-def _check_estimates(record, offset=True):
+def _check_estimates(record, offset=True, coupling=True):
     runs = [("[capacitance] run", record["capacitance"]["run"]),
             ("[capacitance] rest", record["capacitance"]["rest"])]
+    if coupling:
+        runs.append(("[capacitance] coupling", record["capacitance"]["coupling"]))
     if offset:
         runs.append(("[offset_beta] run", record["offset_beta"]["run"]))
     for study in STUDIES:
@@ -252,7 +269,7 @@ def check_sizes(record, drawn=None, offset=True):
                                   "other sizes, remake it with make resize")
 
 
-def read_record(path, drawn=None, offset=True):
+def read_record(path, drawn=None, offset=True, coupling=True):
     path = Path(path)
     try:
         with open(path, "rb") as f:
@@ -264,7 +281,7 @@ def read_record(path, drawn=None, offset=True):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
         raise SizingError(f"{path}: not valid TOML ({e})") from None
     try:
-        check_record(record, offset)
+        check_record(record, offset, coupling)
         check_sizes(record, drawn, offset)
     except SizingError as e:
         raise SizingError(f"{path}: {e}") from None
@@ -330,8 +347,15 @@ def wl_pulse_rule(record):
 
 
 def sae_delay_rule(record):
+    # SAE waits 1.25 times the settle time, since at the settle time itself
+    # 4 mV of the swing was still to come at ss_cold.
     corner, share_ns = slowest(record["settle"], "share_ns")
-    return round_up(share_ns, SAE_STEP_NS), corner
+    delay_ns = round_up(SAE_MARGIN * share_ns, SAE_STEP_NS)
+    if delay_ns >= GWL_WINDOW_NS:
+        raise SizingError(f"the SAE delay of {delay_ns} ns ({SAE_MARGIN} x the share's "
+                          f"{share_ns} ns at {corner}) does not fall inside the GWL window of "
+                          f"{GWL_WINDOW_NS} ns; widen the transfer gate and run make resize")
+    return delay_ns, corner
 
 
 def sense_sizes():
@@ -379,18 +403,32 @@ def offset_rule(record, sense, mismatch):
 
 
 def capacitance_rule(record):
+    # The segment bench holds one segment, the GBL trio and the write
+    # driver beside its bench capacitor, so its coupling is theirs alone.
     c = record["capacitance"]
     beside = c["c_gbl_segment_ff"] + c["c_gbl_precharge_ff"] + c["c_gbl_driver_ff"]
     c_gbl = c["c_gbl_segment_ff"] + beside + c["c_gbl_rest_ff"]
-    return {
+    rule = {
         "c_lbl_ff":       c["c_lbl_ff"],
         "c_gbl_ff":       round(c_gbl, 6),
         "c_gbl_bench_ff": round(c_gbl - beside, 6),
     }
+    if "c_c_ff" in c:
+        rule["c_c_ff"] = c["c_c_ff"]
+        rule["c_c_bench_ff"] = round(c["c_c_segment_ff"] + c["c_c_precharge_ff"]
+                                     + c["c_c_driver_ff"], 6)
+    return rule
 
 
-def swing_rule(capacitance):
-    return round(1000 * gbl_drop(VDD, capacitance["c_lbl_ff"], capacitance["c_gbl_ff"]), 2)
+def swing_rule(capacitance, dv_l0_mv, coupling="c_c_ff", c_gbl="c_gbl_ff"):
+    # differential swing at sense, in mV
+    return round(diff_swing(dv_l0_mv, capacitance["c_lbl_ff"], capacitance[c_gbl],
+                            capacitance[coupling]), 2)
+
+
+def swing_corners(record, capacitance):
+    return {corner: swing_rule(capacitance, record["settle"][corner][SETTLE_DV_KEY])
+            for corner in CORNERS}
 
 
 def size(record, drawn=None, sense=None, mismatch=None):
@@ -408,6 +446,7 @@ def size(record, drawn=None, sense=None, mismatch=None):
     wl_pulse_ns, slow["discharge"] = wl_pulse_rule(record)
     sae_delay_ns, _ = sae_delay_rule(record)
     capacitance = capacitance_rule(record)
+    swings = swing_corners(record, capacitance)
     return {
         "status":   record["record"]["status"],
         "cells":    drawn,
@@ -421,7 +460,8 @@ def size(record, drawn=None, sense=None, mismatch=None):
             "sae_delay_ns":  sae_delay_ns,
         },
         "predicted": {
-            "swing_mv":        swing_rule(capacitance),
+            "swing_mv":        swings[OFFSET_CORNER],
+            "swing_corners":   swings,
             "offset_sigma_mv": sigma_mv,
             "slowest":         {name: slow[name] for name in SLOWEST_FIELDS},
         },
@@ -451,11 +491,13 @@ def summary(record, sizing):
         f"WL pulse       {timing['wl_pulse_ns']} ns "
         f"({WL_MARGIN} x {discharge[slow['discharge']]['worst_ns']} ns at {slow['discharge']})",
         f"SAE delay      {timing['sae_delay_ns']} ns after GWL "
-        f"(share {settle[slow['share']]['share_ns']} ns at {slow['share']})",
+        f"({SAE_MARGIN} x share {settle[slow['share']]['share_ns']} ns at {slow['share']})",
         f"input pair     {required['input_pair']['gate_area_um2']:.3f} um2 of gate a device "
         f"required (offset sigma {sizing['predicted']['offset_sigma_mv']} mV at tt)",
-        f"swing          {sizing['predicted']['swing_mv']} mV "
-        f"(C_LBL {c['c_lbl_ff']} fF, C_GBL {c['c_gbl_ff']} fF, bench {c['c_gbl_bench_ff']} fF)",
+        f"swing          {sizing['predicted']['swing_mv']} mV at {OFFSET_CORNER}, "
+        f"{min(sizing['predicted']['swing_corners'].values())} mV least over the corners "
+        f"(C_LBL {c['c_lbl_ff']} fF, C_GBL {c['c_gbl_ff']} fF, C_c {c['c_c_ff']} fF, "
+        f"bench {c['c_gbl_bench_ff']} fF)",
     ]
 
 
@@ -485,6 +527,9 @@ def check_sizing(data, drawn=None):
             _number(table, field, group)
     predicted = _table(data, "predicted", "predicted")
     _number(predicted, "swing_mv", "predicted")
+    swings = _table(predicted, "swing_corners", "predicted.swing_corners")
+    for corner in CORNERS:
+        _number(swings, corner, "predicted.swing_corners")
     _number(predicted, "offset_sigma_mv", "predicted")
     slow = _table(predicted, "slowest", "predicted.slowest")
     for field in SLOWEST_FIELDS:

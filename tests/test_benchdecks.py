@@ -19,7 +19,8 @@ SIZING = {
 
 SEGMENT_FIGURES = ["swing_one_mv", "swing_zero_mv", "lbl_discharged_pct",
                    "lbl_precharged_pct", "gbl_precharged_pct"]
-STUDY_FIGURES = ["share_ns", "share_low_ns", "lbl_precharge_ns", "gbl_precharge_ns", "write_ns"]
+STUDY_FIGURES = ["share_ns", "share_low_ns", "lbl_precharge_ns", "gbl_precharge_ns", "write_ns",
+                 "dv_l0_one_mv", "dv_l0_zero_mv", "dv_l0_mv"]
 
 
 def printed(deck):
@@ -60,7 +61,40 @@ def test_discharge_and_capacitance_figures():
     decks = benchdecks.render_all(SIZING)
     assert printed(decks["discharge"]) == ["discharge_ns", "crossed"]
     assert printed(decks["capacitance"]) == ["c_lbl_ff", "c_lblx_ff", "c_gbl_segment_ff",
-                                             "c_gbl_precharge_ff", "c_gbl_driver_ff", "cal_ff"]
+                                             "c_gbl_precharge_ff", "c_gbl_driver_ff",
+                                             "c_c_segment_ff", "c_c_precharge_ff",
+                                             "c_c_driver_ff", "cal_ff"]
+
+
+def test_local_difference_is_taken_as_gwl_rises():
+    # the high local line less the low one: LBLX is low reading a 1
+    deck = benchdecks.render_segment(SIZING, study=True)
+    line = benchdecks.segment_sequence(benchdecks.segment_timing(SIZING, True))
+    for row in (0, 1):
+        at = f"{line.marks[f'read{row}_gwl']:.4f}n"
+        assert f"meas tran lbl_at{row}  find v(lbl)  at={at}" in deck
+        assert f"meas tran lblx_at{row} find v(lblx) at={at}" in deck
+    assert "let dv_l0_one_mv  = 1000 * (lbl_at0 - lblx_at0)" in deck
+    assert "let dv_l0_zero_mv = 1000 * (lblx_at1 - lbl_at1)" in deck
+
+
+def test_coupling_is_the_charge_that_holds_the_other_line():
+    deck = benchdecks.render_all(SIZING)["capacitance"]
+    assert "xseg_g   vdd    vdd    gbl_s gblx_s" in deck
+    assert "xpre_g   gbl_p  gblx_p vdd   vdd 0 precharge_gbl" in deck
+    assert "xdriver  gbl_d  gblx_d 0     0   vdd 0 write_driver" in deck
+    for node in ("gblx_s", "gblx_p", "gblx_d"):
+        assert f"v{node}  {node}  0  {{vdd}}" in deck
+    assert "let c_c_segment_ff = 1e15 * abs(q_vgblx_s) / step_gbl_s" in deck
+
+
+def test_capacitance_study_sets_every_bitcell():
+    deck = benchdecks.render_all(SIZING)["capacitance"]
+    (ic,) = [line for line in deck.splitlines() if line.startswith(".ic ")]
+    for inst in ("xseg_l", "xseg_lx", "xseg_g"):
+        for row, data in enumerate(benchdecks.SEGMENT_DATA):
+            high, low = ("{vdd}", "0") if data else ("0", "{vdd}")
+            assert f"v({inst}.q{row})={high} v({inst}.qb{row})={low}" in ic
 
 
 # Sequence

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from phabit.chargeshare import Pair, gbl_drop, offset_sigma, pair_sigma
+from phabit.chargeshare import Pair, diff_swing, gbl_drop, offset_sigma, pair_sigma
 from phabit.kit import Pelgrom
 
 NMOS = Pelgrom(a_vt=0.0039, a_beta=0.005)
@@ -38,6 +38,46 @@ def test_gbl_drop_swapped_caps():
 def test_gbl_drop_rejects(vdd, c_lbl, c_gbl):
     with pytest.raises(ValueError):
         gbl_drop(vdd, c_lbl, c_gbl)
+
+
+# ---------------------------------------------------------------------------
+# Differential swing at sense
+# ---------------------------------------------------------------------------
+
+def test_diff_swing_hand_point():
+    # 0.93 V * 11 fF / (11 fF + 39 fF + 6.6 fF) = 180.74 mV
+    assert diff_swing(0.93, 11.0, 39.0, 6.6) == pytest.approx(0.180742, rel=1e-5)
+
+
+def test_diff_swing_swapped_caps():
+    # 0.93 V * 39 fF / (39 fF + 11 fF + 6.6 fF) = 640.81 mV
+    assert diff_swing(0.93, 39.0, 11.0, 6.6) == pytest.approx(0.640813, rel=1e-5)
+
+
+def test_diff_swing_without_coupling_is_the_gbl_drop():
+    assert diff_swing(0.9, 6e-15, 18e-15, 0.0) == pytest.approx(gbl_drop(0.9, 6e-15, 18e-15),
+                                                                rel=1e-12)
+
+
+def test_diff_swing_counts_the_coupling_once_beyond_the_held_total():
+    # moving 6.6 fF from C_GBL to C_c changes nothing, adding it lowers the swing
+    assert diff_swing(0.93, 11.0, 32.4, 6.6) == pytest.approx(diff_swing(0.93, 11.0, 39.0, 0.0))
+    assert diff_swing(0.93, 11.0, 39.0, 6.6) < diff_swing(0.93, 11.0, 39.0, 0.0)
+
+
+@pytest.mark.parametrize("dv_l0, c_lbl, c_gbl, c_c", [
+    (0.0, 11.0, 39.0, 6.6),
+    (-0.93, 11.0, 39.0, 6.6),
+    (0.93, 0.0, 39.0, 6.6),
+    (0.93, 11.0, -39.0, 6.6),
+    (0.93, 11.0, 39.0, -0.1),
+    (0.93, 11.0, 39.0, math.nan),
+    (0.93, math.inf, 39.0, 6.6),
+    (0.93, 11.0, None, 6.6),
+])
+def test_diff_swing_rejects(dv_l0, c_lbl, c_gbl, c_c):
+    with pytest.raises((ValueError, TypeError)):
+        diff_swing(dv_l0, c_lbl, c_gbl, c_c)
 
 
 # ---------------------------------------------------------------------------

@@ -8,20 +8,33 @@ from pathlib import Path
 import pytest
 
 from phabit import predict, sizing
+from phabit.chargeshare import diff_swing
 from phabit.predict import LINES, PredictError
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests" / "cases" / "predict"
 RECORD = ROOT / "phabit" / "characterisation.toml"
 
-RECORDED = {"c_lbl_ff": 11.0, "c_gbl_ff": 24.0, "swing_mv": 282.0}
+# 930 mV * 11 / (11 + 24 + 6.6) = 245.913 mV
+RECORDED = {"c_lbl_ff": 11.0, "c_gbl_ff": 24.0, "c_c_ff": 6.6, "dv_l0_mv": 930.0,
+            "swing_mv": 245.913}
 LOCAL    = ("c_lbl0_ff", "c_lblx0_ff", "c_lbl1_ff", "c_lblx1_ff")
 GLOBAL   = ("c_gbl_ff", "c_gblx_ff")
+COUPLING = ("c_c_gbl_ff", "c_c_gblx_ff")
 
 
-def placement(lbl=11.0, gbl=24.0, **changed):
+def placement(lbl=11.0, gbl=24.0, c_c=6.6, **changed):
     found = {figure: lbl for figure in LOCAL} | {figure: gbl for figure in GLOBAL}
-    return found | changed
+    return found | {figure: c_c for figure in COUPLING} | changed
+
+
+def reference(figure):
+    return RECORDED["c_c_ff" if figure in COUPLING else
+                    "c_gbl_ff" if figure in GLOBAL else "c_lbl_ff"]
+
+
+def capacitance_failures(failures):
+    return [failure for failure in failures if "swing" not in failure]
 
 
 def measured(lower=None, upper=None):
@@ -43,20 +56,18 @@ def test_equal_totals_pass():
     assert any("C_GBL  GBL" in line and "margin  10.0% of 10%" in line for line in report)
 
 
-@pytest.mark.parametrize("figure", LOCAL + GLOBAL)
+@pytest.mark.parametrize("figure", LOCAL + GLOBAL + COUPLING)
 @pytest.mark.parametrize("factor", [0.901, 1.099])
 def test_totals_just_inside_pass(figure, factor):
-    reference = RECORDED["c_gbl_ff" if figure in GLOBAL else "c_lbl_ff"]
-    found = placement(**{figure: reference * factor})
-    assert predict.judge(RECORDED, measured(found, found))[1] == []
+    found = placement(**{figure: reference(figure) * factor})
+    assert capacitance_failures(predict.judge(RECORDED, measured(found, found))[1]) == []
 
 
-@pytest.mark.parametrize("figure", LOCAL + GLOBAL)
+@pytest.mark.parametrize("figure", LOCAL + GLOBAL + COUPLING)
 @pytest.mark.parametrize("factor, way", [(0.899, "below"), (1.101, "above")])
 def test_totals_just_outside_fail(figure, factor, way):
-    reference = RECORDED["c_gbl_ff" if figure in GLOBAL else "c_lbl_ff"]
-    found = placement(**{figure: reference * factor})
-    failures = predict.judge(RECORDED, measured(found, found))[1]
+    found = placement(**{figure: reference(figure) * factor})
+    failures = capacitance_failures(predict.judge(RECORDED, measured(found, found))[1])
     assert len(failures) == 2
     assert all(f"10.1% {way} the record's" in failure for failure in failures)
 
@@ -71,36 +82,38 @@ NAMES = {
     "c_lblx1_ff": "C_LBL on LBLX segment 1",
     "c_gbl_ff":   "C_GBL on GBL",
     "c_gblx_ff":  "C_GBL on GBLX",
+    "c_c_gbl_ff":  "C_c on GBL swept",
+    "c_c_gblx_ff": "C_c on GBLX swept",
 }
 
 
-@pytest.mark.parametrize("figure", LOCAL + GLOBAL)
+@pytest.mark.parametrize("figure", LOCAL + GLOBAL + COUPLING)
 @pytest.mark.parametrize("cell", ["column", "column_upper"])
 def test_one_line_off_is_named(figure, cell):
-    reference = RECORDED["c_gbl_ff" if figure in GLOBAL else "c_lbl_ff"]
+    wanted = reference(figure)
     found = measured()
-    found[cell] = placement(**{figure: reference * 1.2})
-    if figure in GLOBAL:
+    found[cell] = placement(**{figure: wanted * 1.2})
+    if figure in GLOBAL + COUPLING:
         # keep the placements together, so only the record is missed
-        found = {name: placement(**{figure: reference * 1.2}) for name in found}
-        failures = predict.judge(RECORDED, found)[1]
-        assert failures == [f"{name}: {NAMES[figure]} is {reference * 1.2:.3f} fF, 20.0% above "
-                            f"the record's {reference:.3f} fF, more than 10%" for name in found]
+        found = {name: placement(**{figure: wanted * 1.2}) for name in found}
+        failures = capacitance_failures(predict.judge(RECORDED, found)[1])
+        assert failures == [f"{name}: {NAMES[figure]} is {wanted * 1.2:.3f} fF, 20.0% above "
+                            f"the record's {wanted:.3f} fF, more than 10%" for name in found]
     else:
         failures = predict.judge(RECORDED, found)[1]
-        assert failures == [f"{cell}: {NAMES[figure]} is {reference * 1.2:.3f} fF, 20.0% above "
-                            f"the record's {reference:.3f} fF, more than 10%"]
+        assert failures == [f"{cell}: {NAMES[figure]} is {wanted * 1.2:.3f} fF, 20.0% above "
+                            f"the record's {wanted:.3f} fF, more than 10%"]
 
 
 def test_local_off_leaves_global_unnamed():
     found = placement(c_lbl0_ff=8.0)
-    failures = predict.judge(RECORDED, measured(found, found))[1]
+    failures = capacitance_failures(predict.judge(RECORDED, measured(found, found))[1])
     assert failures and all("C_LBL on LBL segment 0" in failure for failure in failures)
 
 
 def test_global_off_leaves_local_unnamed():
     found = placement(c_gbl_ff=31.0, c_gblx_ff=31.0)
-    failures = predict.judge(RECORDED, measured(found, found))[1]
+    failures = capacitance_failures(predict.judge(RECORDED, measured(found, found))[1])
     assert len(failures) == 4 and all("C_GBL" in failure for failure in failures)
 
 
@@ -110,7 +123,7 @@ def test_global_off_leaves_local_unnamed():
 @pytest.mark.parametrize("lower, upper", [(24.0, 24.456), (24.456, 24.0)])
 def test_placements_inside_match_pass(figure, lower, upper):
     found = measured(placement(**{figure: lower}), placement(**{figure: upper}))
-    assert predict.judge(RECORDED, found)[1] == []
+    assert capacitance_failures(predict.judge(RECORDED, found)[1]) == []
 
 
 @pytest.mark.parametrize("figure, port", [("c_gbl_ff", "GBL"), ("c_gblx_ff", "GBLX")])
@@ -121,10 +134,56 @@ def test_placements_apart_fail(figure, port, lower, upper):
         f"C_GBL on {port} differs by 2.10% between column and column_upper, more than 2%"]
 
 
+@pytest.mark.parametrize("figure, port", [("c_c_gbl_ff", "GBL"), ("c_c_gblx_ff", "GBLX")])
+@pytest.mark.parametrize("lower, upper, fails", [(6.6, 6.7386, True), (6.7386, 6.6, True),
+                                                 (6.6, 6.7254, False), (6.7254, 6.6, False)])
+def test_placements_couplings_apart(figure, port, lower, upper, fails):
+    # 2.1% and 1.9% apart
+    found = measured(placement(**{figure: lower}), placement(**{figure: upper}))
+    failures = predict.judge(RECORDED, found)[1]
+    if fails:
+        assert failures == [f"C_c on {port} swept differs by 2.10% between column and "
+                            "column_upper, more than 2%"]
+    else:
+        assert failures == []
+
+
+# The swing at the measured capacitances against the record's, 930 mV *
+# 11 / (11 + 24 + 6.6). C_GBL on GBLX at 25.24 fF puts the least read 2.9%
+# low and at 25.34 fF 3.1% low; every C_LBL at 11.44 fF puts it 2.9% high
+# and at 11.47 fF 3.1% high.
+
+@pytest.mark.parametrize("changed, off, fails", [
+    ({"c_gblx_ff": 25.24}, -2.9, False),
+    ({"c_gblx_ff": 25.34}, -3.1, True),
+    ({figure: 11.44 for figure in LOCAL}, 2.9, False),
+    ({figure: 11.47 for figure in LOCAL}, 3.1, True),
+])
+def test_swing_just_inside_and_outside_3_percent(changed, off, fails):
+    found = placement(**changed)
+    least = min(diff_swing(930.0, found[local], found[shared], found[coupling])
+                for local, shared, coupling in predict.READS)
+    assert 100 * (least / RECORDED["swing_mv"] - 1) == pytest.approx(off, abs=0.05)
+    failures = [f for f in predict.judge(RECORDED, measured(found, found))[1] if "swing" in f]
+    if fails:
+        way = "above" if off > 0 else "below"
+        assert len(failures) == 2 and all(f"{abs(off):.1f}% {way} the record's 245.9 mV" in f
+                                          for f in failures)
+    else:
+        assert failures == []
+
+
+@pytest.mark.parametrize("side", ["c_gbl_ff", "c_gblx_ff"])
+def test_swing_takes_the_least_read_of_either_side(side):
+    found = placement(**{side: 25.34})
+    failures = [f for f in predict.judge(RECORDED, measured(found, found))[1] if "swing" in f]
+    assert len(failures) == 2 and all("3.1% below" in f for f in failures)
+
+
 def test_swing_of_the_least_read_is_printed():
     found = placement(c_lblx1_ff=10.0, c_gbl_ff=25.0)
     report = predict.judge(RECORDED, measured(found, found))[0]
-    swing = 900 * 10.0 / (10.0 + 24.0)
+    swing = 930 * 10.0 / (10.0 + 24.0 + 6.6)
     assert any(line.startswith("column ") and f"swing, least read" in line
                and f"{swing:7.1f} mV" in line for line in report)
 
@@ -136,6 +195,10 @@ def test_record_values_follow_the_sizing_rules():
     assert values["c_gbl_ff"] == pytest.approx(2 * c["c_gbl_segment_ff"] + c["c_gbl_precharge_ff"]
                                                + c["c_gbl_driver_ff"] + c["c_gbl_rest_ff"])
     assert values["c_lbl_ff"] == c["c_lbl_ff"]
+    assert values["c_c_ff"] == c["c_c_ff"]
+    dv_l0 = record["settle"]["tt"]["dv_l0_mv"]
+    assert values["swing_mv"] == pytest.approx(
+        dv_l0 * c["c_lbl_ff"] / (c["c_lbl_ff"] + values["c_gbl_ff"] + c["c_c_ff"]), abs=0.01)
 
 
 # Study logs
@@ -143,8 +206,31 @@ def test_record_values_follow_the_sizing_rules():
 def test_log_read(tmp_path):
     line = LINES[4]
     log = predict.log_path("column", line, tmp_path)
-    write_log(log, c_gbl_ff=31.2, cal_lbl_ff=10.0, cal_gbl_ff=10.01)
-    assert predict.read_log(log, line) == 31.2
+    write_log(log, c_gbl_ff=31.2, c_c_gbl_ff=6.4, cal_lbl_ff=10.0, cal_gbl_ff=10.01)
+    assert predict.read_log(log, line) == {"c_gbl_ff": 31.2, "c_c_gbl_ff": 6.4}
+
+
+def test_local_log_holds_no_coupling(tmp_path):
+    line = LINES[0]
+    log = predict.log_path("column", line, tmp_path)
+    write_log(log, c_lbl0_ff=11.2, cal_lbl_ff=10.0, cal_gbl_ff=10.0)
+    assert predict.read_log(log, line) == {"c_lbl0_ff": 11.2}
+
+
+def test_global_log_without_coupling_fails(tmp_path):
+    line = LINES[5]
+    log = predict.log_path("column", line, tmp_path)
+    write_log(log, c_gblx_ff=31.2, cal_lbl_ff=10.0, cal_gbl_ff=10.0)
+    with pytest.raises(PredictError, match="printed no c_c_gblx_ff"):
+        predict.read_log(log, line)
+
+
+def test_negative_coupling_fails(tmp_path):
+    line = LINES[4]
+    log = predict.log_path("column", line, tmp_path)
+    write_log(log, c_gbl_ff=31.2, c_c_gbl_ff=-6.4, cal_lbl_ff=10.0, cal_gbl_ff=10.0)
+    with pytest.raises(PredictError, match="c_c_gbl_ff is -6.4, not positive"):
+        predict.read_log(log, line)
 
 
 def test_missing_log_fails(tmp_path):
@@ -189,7 +275,7 @@ def test_bench_capacitor_off_fails(tmp_path, cal):
 def test_negative_capacitance_fails(tmp_path):
     line = LINES[5]
     log = predict.log_path("column", line, tmp_path)
-    write_log(log, c_gblx_ff=-3.0, cal_lbl_ff=10.0, cal_gbl_ff=10.0)
+    write_log(log, c_gblx_ff=-3.0, c_c_gblx_ff=6.0, cal_lbl_ff=10.0, cal_gbl_ff=10.0)
     with pytest.raises(PredictError, match="c_gblx_ff is -3.0, not positive"):
         predict.read_log(log, line)
 
@@ -225,6 +311,29 @@ def test_instance_holds_the_read_state(column):
     assert nodes["WL3"] == nodes["GWL1"] == nodes["SAE"] == nodes["WE"] == nodes["DIN"] == "0"
     assert nodes["PREB_L0"] == nodes["PREB_G"] == nodes["PASSX"] == "vdd"
     assert nodes["DOUT"] == "lblx0_dout"
+
+
+@pytest.mark.parametrize("line, held", [(LINES[4], "GBLX"), (LINES[5], "GBL")])
+def test_swept_global_line_holds_the_other_by_its_own_source(column, line, held):
+    lines = predict.local_lines(column)
+    _, ports = predict.probe_copy(column, lines)
+    nodes = dict(zip(ports, predict.instance_nodes(ports, lines, line)))
+    node = line.port.lower()
+    assert nodes[line.port] == node and nodes[held] == f"{node}_held"
+    stored = predict.storage_nodes(column, lines)
+    deck = predict.render("column", "column_lbl.spice", ports, lines, line, stored)
+    assert f"v{node}_held  {node}_held  0  {{vdd}}" in deck
+    assert f"meas tran q_{node}_held integ i(v{node}_held)" in deck
+    assert f"let {line.coupling} = 1e15 * abs(q_{node}_held) / step_{node}" in deck
+    assert f'echo "{line.coupling} = $&{line.coupling}"' in deck
+
+
+def test_local_sweep_has_no_held_source(column):
+    lines = predict.local_lines(column)
+    _, ports = predict.probe_copy(column, lines)
+    deck = predict.render("column", "column_lbl.spice", ports, lines, LINES[0],
+                          predict.storage_nodes(column, lines))
+    assert "_held" not in deck
 
 
 @pytest.mark.parametrize("line, din", [(LINES[4], "0"), (LINES[5], "vdd")])
@@ -371,8 +480,8 @@ def test_extraction_that_writes_nothing_fails(monkeypatch, tmp_path):
 
 
 def test_failed_extraction_fails_the_check(monkeypatch, capsys):
-    def fail(cell):
-        raise PredictError(f"signoff extract signoff/column.toml {cell} exited with code 1")
+    def fail(cell, config):
+        raise PredictError(f"signoff extract {config} {cell} exited with code 1")
     monkeypatch.setattr(predict, "extract", fail)
     assert predict.main() == 1
     assert "exited with code 1" in capsys.readouterr().err
@@ -432,7 +541,7 @@ def test_failures_end_the_check_with_a_fail(monkeypatch, capsys):
 
 def test_totals_at_the_record_pass_the_check(monkeypatch, capsys):
     recorded = predict.record_values(sizing.read_record(RECORD))
-    found = placement(lbl=recorded["c_lbl_ff"], gbl=recorded["c_gbl_ff"])
+    found = placement(lbl=recorded["c_lbl_ff"], gbl=recorded["c_gbl_ff"], c_c=recorded["c_c_ff"])
     monkeypatch.setattr(predict, "measure", lambda: measured(found, dict(found)))
     assert predict.main() == 0
     assert capsys.readouterr().out.rstrip().endswith("predict: PASS")

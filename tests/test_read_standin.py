@@ -40,6 +40,7 @@ def test_sae_fires_at_each_sense_instant_inside_the_gwl_window(preset):
     for k, (seg, row) in enumerate(READS):
         sense = line.marks[f"read{seg}_{row}_sense"]
         assert rises[k] + EDGE / 2 == pytest.approx(sense)
+        assert rises[k] == pytest.approx(line.marks[f"read{seg}_{row}_swing"])
         assert falls[k] == pytest.approx(line.marks[f"read{seg}_{row}_decide"])
         assert line.marks[f"read{seg}_{row}_decide"] - sense == pytest.approx(read_standin.STROBE_NS)
         gwl_open = [t for t in edges(line, f"gwl{seg}", 0, 1) if t < sense][-1]
@@ -67,6 +68,10 @@ def test_cells_start_with_the_opposite_or_the_read_data(preset, row0, row1):
 
 def test_deck_reads_four_swings_and_decisions():
     deck = read_standin.render(SIZING, "column", "50p", False, *NAMES)
+    line = read_standin.sequence(segment_timing(SIZING, False), False)
+    for seg, row in READS:
+        at = line.marks[f"read{seg}_{row}_swing"]
+        assert f"meas tran swing{seg}_{row} find pair at={at:.4f}n" in deck
     assert re.findall(r'^echo "(swing\d_\d_mv|decision\d_\d) ', deck, re.M) == \
         [name for seg, row in READS for name in (f"swing{seg}_{row}_mv", f"decision{seg}_{row}")]
     assert ".tran 1p " in deck and deck.split(".tran 1p ")[1].split()[2] == "50p"
@@ -79,3 +84,27 @@ def test_missing_timing_fails():
     del sizing["timing"]["sae_delay_ns"]
     with pytest.raises(BenchError, match="sizing has no timing.sae_delay_ns"):
         read_standin.render(sizing, "column", "5p", False, *NAMES)
+
+
+def test_held_sae_reads_the_settled_swing_as_gwl_closes():
+    timing = segment_timing(SIZING, False)
+    line = read_standin.sequence(timing, True, hold_sae=True)
+    assert edges(line, "sae", 0, 1) == []
+    deck = read_standin.render(SIZING, "column", "50p", True, *NAMES, hold_sae=True)
+    for seg, row in READS:
+        close = edges(line, f"gwl{seg}", 1, 0)[row]
+        assert line.marks[f"read{seg}_{row}_share_end"] == pytest.approx(close)
+        assert (f"meas tran settled{seg}_{row} find pair "
+                f"at={line.marks[f'read{seg}_{row}_share_end']:.4f}n") in deck
+        assert f'echo "settled{seg}_{row}_mv = $&settled{seg}_{row}_mv"' in deck
+    assert 'echo "decision' not in deck
+
+
+@pytest.mark.parametrize("hold_sae", [False, True])
+def test_every_control_of_the_column_is_driven(hold_sae):
+    # a control that never moves is held at 0 V, not left floating
+    deck = read_standin.render(SIZING, "column", "50p", True, *NAMES, hold_sae=hold_sae)
+    instance = next(line for line in deck.splitlines() if line.startswith("xcol "))
+    driven = {line.split()[1] for line in deck.splitlines() if line.startswith("v")}
+    for node in instance.split()[1:-1]:
+        assert node in driven or node in ("gbl", "gblx", "dout", "doutb", "0"), node

@@ -23,20 +23,23 @@ def write_log(folder, **values):
 
 
 CAPACITANCE = {"c_lbl_ff": 4.9, "c_lblx_ff": 4.9, "c_gbl_segment_ff": 1.04,
-               "c_gbl_precharge_ff": 0.84, "c_gbl_driver_ff": 1.06, "cal_ff": 10.0}
-REST = {"c_gbl_rest_ff": 5.1, "rest": "estimate, sense amplifier not drawn"}
+               "c_gbl_precharge_ff": 0.84, "c_gbl_driver_ff": 1.06, "c_c_segment_ff": 0.9,
+               "c_c_precharge_ff": 0.05, "c_c_driver_ff": 0.02, "cal_ff": 10.0}
+REST = {"c_gbl_rest_ff": 5.1, "rest": "estimate, sense amplifier not drawn",
+        "c_c_ff": 6.6, "coupling": "estimate, sense amplifier not drawn"}
 OFFSET = {corner: {"input_pair_gain": 1.0, "latch_n_gain": 0.58, "latch_p_gain": 0.02,
                    "run": "signoff sim signoff/studies.toml referral --schematic"}
           for corner in resize.CORNERS}
-SETTLE = {"share_low_ns": 0.27, "lbl_precharge_ns": 0.20, "gbl_precharge_ns": 0.49, "write_ns": 0.28}
+SETTLE = {"share_low_ns": 0.27, "lbl_precharge_ns": 0.20, "gbl_precharge_ns": 0.49, "write_ns": 0.28,
+          "dv_l0_mv": 930.0}
 
 
 # Figures of one run
 
 def test_settle_figures_read():
     found = resize.settle(CASES / "settle", "tt")
-    assert found == {"share_ns": 0.26412, "lbl_precharge_ns": 0.20229,
-                     "gbl_precharge_ns": 0.4854, "write_ns": 0.27725}
+    assert found == {"share_ns": 0.30231, "lbl_precharge_ns": 0.35779,
+                     "gbl_precharge_ns": 0.69485, "write_ns": 0.58345, "dv_l0_mv": 921.737}
 
 
 def test_run_without_figure_fails():
@@ -96,8 +99,10 @@ def test_one_sample_never_crossed_is_counted(tmp_path):
 
 def test_capacitance_read():
     found = resize.capacitance(CASES / "capacitance")
-    assert found == {"c_lbl_ff": 4.8999, "c_gbl_segment_ff": 1.0403,
-                     "c_gbl_precharge_ff": 0.83713, "c_gbl_driver_ff": 1.0634}
+    assert found == {"c_lbl_ff": 11.2087, "c_gbl_segment_ff": 7.76779,
+                     "c_gbl_precharge_ff": 1.69489, "c_gbl_driver_ff": 1.8577,
+                     "c_c_segment_ff": 1.35076, "c_c_precharge_ff": 0.212087,
+                     "c_c_driver_ff": 0.227325}
 
 
 @pytest.mark.parametrize("cal", [9.89, 10.11])
@@ -111,6 +116,19 @@ def test_bench_capacitor_past_tolerance_fails(tmp_path, cal):
 def test_bench_capacitor_inside_tolerance_passes(tmp_path, cal):
     write_log(tmp_path / "tt", **dict(CAPACITANCE, cal_ff=cal))
     assert resize.capacitance(tmp_path)["c_lbl_ff"] == 4.9
+
+
+@pytest.mark.parametrize("figure", ["c_c_segment_ff", "c_c_precharge_ff", "c_c_driver_ff"])
+def test_capacitance_without_a_coupling_fails(tmp_path, figure):
+    write_log(tmp_path / "tt", **{k: v for k, v in CAPACITANCE.items() if k != figure})
+    with pytest.raises(StudyError, match=f"printed no {figure}"):
+        resize.capacitance(tmp_path)
+
+
+def test_settle_without_the_local_difference_fails(tmp_path):
+    write_log(tmp_path / "tt", **{k: v for k, v in SETTLE.items() if k != "dv_l0_mv"})
+    with pytest.raises(StudyError, match="printed no dv_l0_mv"):
+        resize.settle(tmp_path, "tt")
 
 
 @pytest.mark.parametrize("lbl, lblx", [(4.9, 5.15), (5.15, 4.9)])
@@ -195,9 +213,21 @@ def test_referral_deck_is_the_offset_bench_at_the_record_swing(tmp_path):
     values = resize.study_sizing(record)
     resize.write_decks(values, (resize.REFERRAL,), tmp_path)
     assert [p.name for p in tmp_path.iterdir()] == ["referral.sp"]
-    swing = sizing.swing_rule(sizing.capacitance_rule(record))
+    swing = sizing.swing_rule(sizing.capacitance_rule(record), record["settle"]["tt"]["dv_l0_mv"])
     assert (tmp_path / "referral.sp").read_text() == \
         benchdecks.render_offset({"predicted": {"swing_mv": swing}})
+
+
+def test_whole_run_renders_no_referral_deck_before_its_tables(tmp_path):
+    # without the coupling there is no predicted swing, which only the
+    # referral deck reads
+    record = sizing.read_record(ROOT / "phabit" / "characterisation.toml", drawn={})
+    del record["capacitance"]["c_c_ff"]
+    values = resize.study_sizing(record, coupling=False)
+    assert "predicted" not in values
+    resize.write_decks(values, resize.STUDIES, tmp_path)
+    with pytest.raises(StudyError, match="sizing has no predicted"):
+        resize.write_decks(values, (resize.REFERRAL,), tmp_path)
 
 
 def test_study_decks_without_capacitance_fail():
@@ -226,9 +256,11 @@ def test_collected_record_reads_back(tmp_path):
 # C_GBL below the segments from the extracted column
 
 TABLE = {"c_lbl_ff": 11.0, "c_gbl_segment_ff": 7.5, "c_gbl_precharge_ff": 1.7,
-         "c_gbl_driver_ff": 1.8, "c_gbl_rest_ff": 5.1, "run": "signoff sim", "rest": "estimate"}
-COLUMN = {"column": {"c_gbl_ff": 33.9, "c_gblx_ff": 34.7},
-          "column_upper": {"c_gbl_ff": 34.0, "c_gblx_ff": 34.75}}
+         "c_gbl_driver_ff": 1.8, "c_gbl_rest_ff": 5.1, "c_c_segment_ff": 1.3,
+         "c_c_precharge_ff": 0.2, "c_c_driver_ff": 0.2, "run": "signoff sim", "rest": "estimate"}
+COLUMN = {"column": {"c_gbl_ff": 33.9, "c_gblx_ff": 34.7, "c_c_gbl_ff": 6.55, "c_c_gblx_ff": 6.5},
+          "column_upper": {"c_gbl_ff": 34.0, "c_gblx_ff": 34.75, "c_c_gbl_ff": 6.6,
+                           "c_c_gblx_ff": 6.61}}
 
 
 def test_rest_is_the_largest_column_total_less_the_parts():
@@ -241,9 +273,33 @@ def test_rest_is_the_largest_column_total_less_the_parts():
 
 @pytest.mark.parametrize("lower, upper", [(34.75, 34.7), (34.7, 34.75)])
 def test_rest_takes_the_larger_placement_in_either_order(lower, upper):
-    found = resize.column_rest({"column": {"c_gbl_ff": lower, "c_gblx_ff": 30.0},
-                                "column_upper": {"c_gbl_ff": upper, "c_gblx_ff": 30.0}}, TABLE)
+    couplings = {"c_c_gbl_ff": 6.0, "c_c_gblx_ff": 6.0}
+    found = resize.column_rest({"column": {"c_gbl_ff": lower, "c_gblx_ff": 30.0, **couplings},
+                                "column_upper": {"c_gbl_ff": upper, "c_gblx_ff": 30.0,
+                                                 **couplings}}, TABLE)
     assert found["c_gbl_rest_ff"] == pytest.approx(34.75 - 18.5)
+
+
+def test_coupling_is_the_largest_of_both_sweeps_in_both_placements():
+    found = resize.column_rest(COLUMN, TABLE)
+    assert found["c_c_ff"] == 6.61
+    assert found["coupling"].startswith("charge drawn from the held other line as GBLX of the "
+                                        "extracted column_upper fell")
+
+
+@pytest.mark.parametrize("lower, upper", [(6.71, 6.7), (6.7, 6.71)])
+def test_coupling_takes_the_larger_placement_in_either_order(lower, upper):
+    column = {"column": {**COLUMN["column"], "c_c_gbl_ff": lower},
+              "column_upper": {**COLUMN["column_upper"], "c_c_gbl_ff": upper}}
+    assert resize.column_rest(column, TABLE)["c_c_ff"] == 6.71
+
+
+def test_column_without_a_coupling_fails():
+    column = {"column": COLUMN["column"],
+              "column_upper": {key: value for key, value in COLUMN["column_upper"].items()
+                               if key != "c_c_gblx_ff"}}
+    with pytest.raises(StudyError, match="column_upper has no c_c_gblx_ff"):
+        resize.column_rest(column, TABLE)
 
 
 def test_record_total_becomes_the_column_total():
@@ -253,7 +309,8 @@ def test_record_total_becomes_the_column_total():
 
 def test_column_below_its_parts_fails():
     with pytest.raises(StudyError, match="no more than the 18.5000 fF"):
-        resize.column_rest({"column": {"c_gbl_ff": 18.0, "c_gblx_ff": 18.5}}, TABLE)
+        resize.column_rest({"column": {"c_gbl_ff": 18.0, "c_gblx_ff": 18.5, "c_c_gbl_ff": 6.0,
+                                       "c_c_gblx_ff": 6.0}}, TABLE)
 
 
 def test_column_without_a_global_figure_fails():
@@ -304,8 +361,19 @@ def test_redeck_sets_the_settle_bench_capacitor(tmp_path):
 
 def test_schematic_run_marks_a_measured_rest_as_carried(tmp_path):
     simulate, _ = fake_sims(tmp_path)
-    measured = {"c_gbl_rest_ff": 15.0, "rest": "C_GBL of the extracted column on GBL"}
+    measured = {"c_gbl_rest_ff": 15.0, "rest": "C_GBL of the extracted column on GBL",
+                "c_c_ff": 6.6, "coupling": "charge drawn from the held other line"}
     record = resize.collect(measured, simulate, tmp_path, schematic=True, samples=2)
     assert record["capacitance"]["rest"] == ("estimate, carried over from the record: "
                                              "C_GBL of the extracted column on GBL")
     assert record["capacitance"]["c_gbl_rest_ff"] == 15.0
+    assert record["capacitance"]["coupling"] == ("estimate, carried over from the record: "
+                                                 "charge drawn from the held other line")
+    assert record["capacitance"]["c_c_ff"] == 6.6
+
+
+def test_schematic_run_without_a_coupling_to_carry_fails(tmp_path):
+    simulate, _ = fake_sims(tmp_path)
+    rest = {"c_gbl_rest_ff": 15.0, "rest": "C_GBL of the extracted column on GBL"}
+    with pytest.raises(StudyError, match="holds no coupling between GBL and GBLX to carry over"):
+        resize.collect(rest, simulate, tmp_path, schematic=True, samples=2)

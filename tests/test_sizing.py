@@ -46,7 +46,8 @@ GAINS["ff_hot"]["latch_n_gain"] = 2.0
 
 def good_record():
     discharge = {"tt": 0.62, "ss_cold": 0.83, "ss_hot": 0.70, "ff_cold": 0.40, "ff_hot": 0.45}
-    share = {"tt": 0.41, "ss_cold": 0.874, "ss_hot": 0.62, "ff_cold": 0.30, "ff_hot": 0.32}
+    share = {"tt": 0.41, "ss_cold": 0.674, "ss_hot": 0.62, "ff_cold": 0.30, "ff_hot": 0.32}
+    dv_l0 = {"tt": 930.0, "ss_cold": 925.0, "ss_hot": 935.0, "ff_cold": 940.0, "ff_hot": 945.0}
     lbl = {"tt": 0.30, "ss_cold": 0.52, "ss_hot": 0.47, "ff_cold": 0.20, "ff_hot": 0.22}
     gbl = {"tt": 0.45, "ss_cold": 0.71, "ss_hot": 0.66, "ff_cold": 0.31, "ff_hot": 0.33}
     write = {"ss_cold": 0.8, "sf_cold": 1.3, "sf_hot": 1.1}
@@ -58,6 +59,8 @@ def good_record():
             "c_gbl_driver_ff": 0.9, "c_gbl_rest_ff": 3.0,
             "run": "signoff sim signoff/studies.toml capacitance --corner tt",
             "rest": "sense-amp input gates and foot wiring",
+            "c_c_segment_ff": 1.2, "c_c_precharge_ff": 0.2, "c_c_driver_ff": 0.2, "c_c_ff": 5.0,
+            "coupling": "charge drawn from the held other line of the column",
         },
         "offset": {corner: dict(gains, run=corner_run("referral", corner) + " --schematic")
                    for corner, gains in GAINS.items()},
@@ -67,7 +70,7 @@ def good_record():
                                "run": corner_run("discharge", corner) + " --samples 100"}
                       for corner, worst in discharge.items()},
         "settle": {corner: {"share_ns": share[corner], "lbl_precharge_ns": lbl[corner],
-                            "gbl_precharge_ns": gbl[corner],
+                            "gbl_precharge_ns": gbl[corner], "dv_l0_mv": dv_l0[corner],
                             "run": corner_run("segment_study", corner)}
                    for corner in share},
         "write": {corner: {"write_ns": time, "run": corner_run("write_study", corner)}
@@ -90,9 +93,9 @@ def sized(tmp_path, record):
 # ---------------------------------------------------------------------------
 
 def test_transfer_gate_hand_point(tmp_path):
-    # 1.3 um * 0.874 ns (ss_cold) / 1.0 ns = 1.1362 um, 1.137 rounded up
+    # 1.3 um * 0.674 ns (ss_cold) / 1.0 ns = 0.8762 um, 0.877 rounded up
     result = sized(tmp_path, good_record())
-    assert result["required"]["transfer_gate"] == {"n_width": 1.137, "p_width": 1.137}
+    assert result["required"]["transfer_gate"] == {"n_width": 0.877, "p_width": 0.877}
     assert result["predicted"]["slowest"]["share"] == "ss_cold"
 
 
@@ -118,8 +121,21 @@ def test_wl_pulse_hand_point(tmp_path):
 
 
 def test_sae_delay_hand_point(tmp_path):
-    # 0.874 ns rounded up to 10 ps is 0.88 ns
-    assert sized(tmp_path, good_record())["timing"]["sae_delay_ns"] == 0.88
+    # 1.25 * 0.674 ns = 0.8425 ns, rounded up to 10 ps is 0.85 ns
+    assert sized(tmp_path, good_record())["timing"]["sae_delay_ns"] == 0.85
+
+
+@pytest.mark.parametrize("share, passes", [(0.79, True), (0.793, False)])
+def test_sae_delay_inside_the_gwl_window(tmp_path, share, passes):
+    # 1.25 * 0.79 ns rounds up to 0.99 ns, 1.25 * 0.793 ns to 1.0 ns
+    record = good_record()
+    record["settle"]["ss_cold"]["share_ns"] = share
+    if passes:
+        assert sized(tmp_path, record)["timing"]["sae_delay_ns"] == 0.99
+    else:
+        with pytest.raises(SizingError, match=r"SAE delay of 1.0 ns \(1.25 x the share's 0.793 ns "
+                                              r"at ss_cold\) does not fall inside the GWL window"):
+            sized(tmp_path, record)
 
 
 def test_timing_budgets(tmp_path):
@@ -131,11 +147,55 @@ def test_timing_budgets(tmp_path):
 
 def test_capacitance_and_swing_hand_point(tmp_path):
     # C_GBL = 2 * 6.2 + 1.1 + 0.9 + 3.0 = 17.4 fF
-    # bench = 17.4 - (6.2 + 1.1 + 0.9) = 9.2 fF
-    # swing = 900 mV * 9.1 / (9.1 + 17.4) = 309.06 mV
+    # bench = 17.4 - (6.2 + 1.1 + 0.9) = 9.2 fF, its coupling 1.2 + 0.2 + 0.2 = 1.6 fF
+    # swing = 930 mV * 9.1 / (9.1 + 17.4 + 5.0) = 268.67 mV at tt
+    # and 945 mV * 9.1 / 31.5 = 273.0 mV at ff_hot
     result = sized(tmp_path, good_record())
-    assert result["capacitance"] == {"c_lbl_ff": 9.1, "c_gbl_ff": 17.4, "c_gbl_bench_ff": 9.2}
-    assert result["predicted"]["swing_mv"] == 309.06
+    assert result["capacitance"] == {"c_lbl_ff": 9.1, "c_gbl_ff": 17.4, "c_gbl_bench_ff": 9.2,
+                                     "c_c_ff": 5.0, "c_c_bench_ff": 1.6}
+    assert result["predicted"]["swing_mv"] == 268.67
+    assert result["predicted"]["swing_corners"]["tt"] == 268.67
+    assert result["predicted"]["swing_corners"]["ff_hot"] == 273.0
+    assert set(result["predicted"]["swing_corners"]) == set(sizing.CORNERS)
+
+
+@pytest.mark.parametrize("low, high", [("ss_cold", "ff_hot"), ("ff_hot", "ss_cold")])
+def test_least_swing_follows_the_least_local_difference(tmp_path, low, high):
+    record = good_record()
+    record["settle"][low]["dv_l0_mv"] = 900.0
+    record["settle"][high]["dv_l0_mv"] = 950.0
+    swings = sized(tmp_path, record)["predicted"]["swing_corners"]
+    assert min(swings, key=swings.get) == low
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda record: record["capacitance"].pop("c_c_ff"), r"\[capacitance\] lacks c_c_ff"),
+    (lambda record: record["capacitance"].pop("c_c_driver_ff"),
+     r"\[capacitance\] lacks c_c_driver_ff"),
+    (lambda record: record["capacitance"].update(c_c_ff=-1.0), "not a positive finite number"),
+    (lambda record: record["capacitance"].pop("coupling"), r"\[capacitance\] lacks coupling"),
+    (lambda record: record["settle"]["ff_cold"].pop("dv_l0_mv"),
+     r"\[settle.ff_cold\] lacks dv_l0_mv"),
+    (lambda record: record["settle"]["tt"].update(dv_l0_mv="930"), "is not a number"),
+], ids=["no_coupling", "no_driver_coupling", "negative_coupling", "no_coupling_run",
+        "no_local_difference", "garbled_local_difference"])
+def test_record_without_coupling_or_local_difference_fails(tmp_path, change, message):
+    record = good_record()
+    change(record)
+    with pytest.raises(SizingError, match=message):
+        sizing.read_record(written(tmp_path, record))
+
+
+def test_record_without_coupling_reads_for_a_whole_resize(tmp_path):
+    record = good_record()
+    for key in sizing.COUPLING_KEYS + sizing.COUPLING_TEXT:
+        del record["capacitance"][key]
+    for table in record["settle"].values():
+        del table["dv_l0_mv"]
+    path = written(tmp_path, record)
+    sizing.read_record(path, coupling=False)
+    with pytest.raises(SizingError, match="lacks c_c_segment_ff"):
+        sizing.read_record(path)
 
 
 def test_offset_hand_point(tmp_path):
@@ -236,20 +296,22 @@ def test_round_up_never_down():
     ("write", "write_ns", "write", "ss_cold", "sf_hot"),
 ])
 def test_slowest_corner_sets_rule(tmp_path, study, key, slowest, slow_corner, fast_corner):
+    # the share stays short enough that SAE falls inside the GWL window
+    slow, fast = (0.75, 0.7) if key == "share_ns" else (0.95, 0.9)
     record = good_record()
     for corner in record[study]:
         record[study][corner][key] = 0.1
-    record[study][slow_corner][key] = 0.95
-    record[study][fast_corner][key] = 0.9
+    record[study][slow_corner][key] = slow
+    record[study][fast_corner][key] = fast
     result = sized(tmp_path, record)
     assert result["predicted"]["slowest"][slowest] == slow_corner
     if slowest == "discharge":
         # 1.25 * 0.95 ns = 1.1875 ns, rounded up to 1.188 ns
         assert result["timing"]["wl_pulse_ns"] == 1.188
     elif slowest == "share":
-        # 1.3 um * 0.95 ns / 1.0 ns = 1.235 um, SAE 0.95 ns
-        assert result["required"]["transfer_gate"]["n_width"] == 1.235
-        assert result["timing"]["sae_delay_ns"] == 0.95
+        # 1.3 um * 0.75 ns / 1.0 ns = 0.975 um, SAE 1.25 * 0.75 ns = 0.9375 ns, 0.94 ns
+        assert result["required"]["transfer_gate"]["n_width"] == 0.975
+        assert result["timing"]["sae_delay_ns"] == 0.94
     elif slowest == "lbl_precharge":
         # 0.5 um * 0.95 ns / 1.0 ns = 0.475 um
         assert result["required"]["precharge"]["width"] == 0.475
@@ -286,16 +348,24 @@ def test_time_just_past_budget_fails(tmp_path, cell, field, study, corner, key, 
 
 @pytest.mark.parametrize("cell, field, study, corner, key, budget", TIME_CASES, ids=TIME_IDS)
 def test_time_just_inside_budget_passes(tmp_path, cell, field, study, corner, key, budget):
+    # A share inside its budget puts SAE past the GWL window, which that rule
+    # reports; the width rule itself is met.
     record = good_record()
     record[study][corner][key] = budget * (1 - 1e-6)
+    if key == "share_ns":
+        required, _ = sizing.transfer_gate_rule(record, sizing.drawn_sizes())
+        assert required[field] <= record["sizes"][cell][field]
+        with pytest.raises(SizingError, match="does not fall inside the GWL window"):
+            sized(tmp_path, record)
+        return
     result = sized(tmp_path, record)
     assert result["required"][cell][field] <= record["sizes"][cell][field]
 
 
 # Required widths of good_record(), from the hand points above
 REQUIRED = [
-    ("transfer_gate", "n_width", 1.1362),
-    ("transfer_gate", "p_width", 1.1362),
+    ("transfer_gate", "n_width", 0.8762),
+    ("transfer_gate", "p_width", 0.8762),
     ("precharge", "width", 0.26),
     ("precharge_gbl", "width", 0.71),
     ("write_driver", "width", 0.65),
@@ -571,10 +641,13 @@ def good_sizing(tmp_path):
     (lambda data: data["timing"].update(sae_delay_ns="0.88"), "is not a number"),
     (lambda data: data["predicted"]["slowest"].update(share="slow"), "is not a corner"),
     (lambda data: data["predicted"].pop("offset_sigma_mv"), "lacks offset_sigma_mv"),
+    (lambda data: data["predicted"]["swing_corners"].pop("ss_hot"),
+     "predicted.swing_corners lacks ss_hot"),
+    (lambda data: data["capacitance"].pop("c_c_ff"), "capacitance lacks c_c_ff"),
     (lambda data: data.update(status="draft"), "is neither"),
     (lambda data: data["cells"]["transfer_gate"].update(n_width=0.7), "differs from the drawn"),
 ], ids=["text", "list", "no_timing", "no_pulse", "no_p_width", "no_cell", "negative",
-        "string", "corner", "offset", "status", "stale_cells"])
+        "string", "corner", "offset", "swing_corner", "coupling", "status", "stale_cells"])
 def test_load_garbled_fails(tmp_path, garble, message):
     data = good_sizing(tmp_path)
     text = garble(data)
@@ -587,7 +660,7 @@ def test_load_garbled_fails(tmp_path, garble, message):
 def test_load_nan_fails(tmp_path):
     data = good_sizing(tmp_path)
     path = tmp_path / "sizing.json"
-    path.write_text(json.dumps(data).replace('"swing_mv": 309.06', '"swing_mv": NaN'))
+    path.write_text(json.dumps(data).replace('"swing_mv": 268.67', '"swing_mv": NaN', 1))
     with pytest.raises(SizingError, match="swing_mv = nan is not a positive finite number"):
         sizing.load(path)
 
@@ -648,7 +721,8 @@ def test_estimate_run_that_does_not_say_so_fails(tmp_path):
     for study in ("discharge", "settle", "write", "offset"):
         for table in record[study].values():
             table["run"] = "estimate from C * VDD / I"
-    record["capacitance"].update(run="estimate of wire", rest="estimate of the rest")
+    record["capacitance"].update(run="estimate of wire", rest="estimate of the rest",
+                                 coupling="estimate of the coupling")
     sizing.read_record(written(tmp_path, record))
     record["write"]["sf_hot"]["run"] = corner_run("write_study", "sf_hot")
     with pytest.raises(SizingError, match=r"\[write.sf_hot\] run .* does not say it is an estimate"):
@@ -661,7 +735,8 @@ def test_estimate_gains_that_do_not_say_so_fail(tmp_path):
     for study in ("discharge", "settle", "write"):
         for table in record[study].values():
             table["run"] = "estimate from C * VDD / I"
-    record["capacitance"].update(run="estimate of wire", rest="estimate of the rest")
+    record["capacitance"].update(run="estimate of wire", rest="estimate of the rest",
+                                 coupling="estimate of the coupling")
     with pytest.raises(SizingError, match=r"\[offset.tt\] run .* does not say it is an estimate"):
         sizing.read_record(written(tmp_path, record))
 

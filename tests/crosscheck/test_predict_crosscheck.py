@@ -112,7 +112,7 @@ def test_mean_junction_lies_between_its_end_values():
 
 def test_extracted_lbl_matches_the_hand_count():
     line = predict.LINES[0]
-    measured = predict.read_log(predict.log_path("column", line), line)
+    measured = predict.read_log(predict.log_path("column", line), line)[line.figure]
     counted = hand_count()
     parts = ", ".join(f"{name} {junction:.2f} + {overlap:.2f}"
                       for name, junction, overlap in devices())

@@ -11,6 +11,7 @@ from phabit import sizing, spicerun
 from phabit.values import ROOT, VALUES, signed_off
 
 SIZING           = ROOT / "build" / "sizing.json"
+RECORD           = ROOT / "phabit" / "characterisation.toml"
 STUDIES          = "signoff/studies.toml"
 SWING_TOLERANCE  = 0.10
 PRECHARGED_PCT   = 99.0
@@ -21,12 +22,23 @@ def predicted():
     return sizing.load(SIZING)["predicted"]
 
 
+# The segment bench's rest of the global line is a bench capacitor, so the
+# pair couples only through the segment, the GBL trio and the write
+# driver, and the differential swing takes that coupling alone.
+@pytest.fixture(scope="module")
+def bench_swing_mv():
+    record = sizing.read_record(RECORD)
+    capacitance = sizing.capacitance_rule(record)
+    return sizing.swing_rule(capacitance, record["settle"]["tt"]["dv_l0_mv"],
+                             coupling="c_c_bench_ff")
+
+
 @pytest.mark.parametrize("row", ["segment_swing_one", "segment_swing_zero"])
-def test_swing_follows_the_capacitance_ratio(predicted, row):
+def test_swing_follows_the_capacitance_ratio(bench_swing_mv, row):
     swing_mv = signed_off(VALUES, row, "mV")
-    assert abs(swing_mv / predicted["swing_mv"] - 1) <= SWING_TOLERANCE, (
-        f"{row} at tt is {swing_mv:.1f} mV, the extracted capacitances predict "
-        f"{predicted['swing_mv']:.1f} mV")
+    assert abs(swing_mv / bench_swing_mv - 1) <= SWING_TOLERANCE, (
+        f"{row} at tt is {swing_mv:.1f} mV, the segment bench's capacitances predict "
+        f"{bench_swing_mv:.1f} mV")
 
 
 # The signoff run holds the precharge rows at the five corners. The record
