@@ -179,17 +179,22 @@ def measure_column():
         raise StudyError(f"column study: {error}") from None
 
 
-def column_rest(measured, table):
-    beside = sizing.capacitance_rule({"capacitance": {**table, "c_gbl_rest_ff": 0.0}})["c_gbl_ff"]
+def largest(measured, figures):
+    # the largest of the named figures over both placements, with its place
     found = []
-    for cell, figures in measured.items():
-        for figure, line in GLOBAL_LINES.items():
-            if figure not in figures:
+    for cell, values in measured.items():
+        for figure, line in figures.items():
+            if figure not in values:
                 raise StudyError(f"column study: {cell} has no {figure}")
-            found.append((figures[figure], cell, line))
+            found.append((values[figure], cell, line))
     if not found:
         raise StudyError("column study: no placement measured")
-    total, cell, line = max(found)
+    return max(found)
+
+
+def column_rest(measured, table):
+    beside = sizing.capacitance_rule({"capacitance": {**table, "c_gbl_rest_ff": 0.0}})["c_gbl_ff"]
+    total, cell, line = largest(measured, GLOBAL_LINES)
     rest = round(total - beside, 6)
     if rest <= 0:
         raise StudyError(f"column study: C_GBL of {cell} on {line} is {total} fF, no more than "
@@ -197,13 +202,7 @@ def column_rest(measured, table):
 
     # The coupling is the charge drawn from the held line while the other
     # falls, the largest of both sweeps in both placements.
-    couplings = []
-    for cell_name, figures in measured.items():
-        for figure, swept in COUPLINGS.items():
-            if figure not in figures:
-                raise StudyError(f"column study: {cell_name} has no {figure}")
-            couplings.append((figures[figure], cell_name, swept))
-    c_c, c_cell, c_line = max(couplings)
+    c_c, c_cell, c_line = largest(measured, COUPLINGS)
     return {"c_gbl_rest_ff": rest,
             "rest": f"C_GBL of the extracted {cell} on {line}, {total:.4f} fF, the largest of "
                     f"GBL and GBLX in {' and '.join(measured)}, from {COLUMN_RUN}, less two "

@@ -33,8 +33,10 @@ row of signoff/pending that stands for it meanwhile.
      - The swing rows alone do not catch it, since the NMOS gate still
        gives more than their 100 mV. What catches it is
        tests/crosscheck/test_segment_crosscheck.py::test_swing_follows_the_capacitance_ratio,
-       which holds the segment's swing at tt within 10% of the swing that
-       the charge-share equation predicts from the record (282.4 mV).
+       which holds the segment's swing at tt within 10% of the differential
+       swing that the record predicts for the segment bench, with its own
+       coupling (197.65 mV on the record of 2026-12-25; the NMOS study below
+       ran against 282.4 mV, the GBL drop of the record of its day).
        benches/nmos_gate_study.py runs the segment bench on the schematics
        with and without the pass PMOS devices. Its run of 2026-12-24 gave
        261.1 mV of swing (reading a 1 and a 0) at tt, 261.4 and 261.5 mV
@@ -368,12 +370,12 @@ row of signoff/pending that stands for it meanwhile.
        the segment study at each corner. Both are in the record, make
        predict holds C_c, and a Metal4 VSS shield between the pair was
        drawn as a variant and not kept, since it loaded GBL with 13.9 fF and
-       lowered the least swing from 178.6 to 162.9 mV.
+       lowered the least swing from 180.2 to 160.1 mV at ff_cold.
      - phabit/chargeshare.py diff_swing with tests/test_chargeshare.py
        (hand points, no coupling giving the GBL drop, a missing or negative
        term). make predict compares C_c with the record within 10% and the
        placements within 2% (tests/test_predict.py). The stand-in on the
-       extracted column gave 0.985 to 1.009 of dV_diff at the five corners
+       extracted column gave 0.994 to 1.018 of dV_diff at the five corners
        (README, section 5). tests/crosscheck/test_segment_crosscheck.py
        holds the segment bench to the same equation with its own coupling.
    * - R23
@@ -386,8 +388,8 @@ row of signoff/pending that stands for it meanwhile.
        GWL window. The stand-in reads the swing as SAE starts to rise.
      - tests/test_sizing.py (the hand point, a delay just inside and just
        past the window). With SAE held low the stand-in's swing at the new
-       sense instant lay 0.5 mV below the settled swing at ss_cold and
-       within 0.01 mV of it at tt (README, section 5).
+       sense instant lay 0.76 to 0.96 mV below the settled swing at ss_cold
+       and within 0.01 mV of it at tt (README, section 5).
    * - R24
      - signoff runs a row with samples and no corners at tt alone, so the
        stretch rows vddmin and the two swing spreads, and a project row

@@ -74,7 +74,11 @@ The column stacks, from the bottom, a foot of two sense-amplifier levels, the wr
 
 phabit/sizing.py sizes the transfer gate, both precharge trios and the write driver and derives the control timing from phabit/characterisation.toml, and writes build/sizing.json, which the templates, generators and benches read. It does arithmetic only. The record is written by `make resize`, outside CI, in about 15 minutes on 6 cores. It holds the capacitance totals of the extracted segment, the LBL full-discharge time at the five corners over 100 mismatch samples with the word line held open for 3 ns, and the share, precharge and write times of the settle study at the five corners and the four crossings. The rest of the global line below the segments, the sense amplifier's input gates and the foot's wiring, comes from make predict's study of the extracted column (section "Capacitance prediction" below). The record also holds the referral gains of the sense amplifier, described below.
 
-The record that make resize wrote on this machine on 2026-12-24 with the column drawn, whose referral gains were remade on 2026-12-25, gives the following values. C_LBL is 11.06 fF, and one segment adds 7.77 fF to GBL, the global trio 1.69 fF, the write driver 1.86 fF and the rest below the segments 20.19 fF, so that C_GBL is 39.27 fF, the largest of GBL and GBLX in either placement, and the predicted swing is 197.7 mV. The record before it held an estimate of 5.1 fF for that rest, made before the input fingers were widened to 1.84 um, which gave 24.18 fF and 282.4 mV. The slowest corner is ss_cold for every rule. The worst discharge was 0.744 ns at ss_cold, which sets a word-line pulse of 0.93 ns. The share settled to 2% in 0.508 ns at ss_cold, against 0.855 ns in the record before, which sets the SAE delay at 0.51 ns. Why the share settles faster with the larger global line was not studied. The GBL precharge now takes 0.919 ns at ss_cold, and the rule asks for 0.920 um of the 1.0 um drawn, 8% spare. The write took 0.931 ns at ss_cold. A first record with 0.6 um pass devices gave a share of 1.80 ns at ss_cold against the 1.0 ns GWL window, and the pass devices were widened to 1.3 um, of which the rule now asks for 0.660 um.
+The record that `make resize` wrote on this machine on 2026-12-25 (9.9 minutes of wall time with RESIZE_JOBS=5) gives the following values. C_LBL is 11.21 fF, with the bitcells of the capacitance study now holding the segment bench's data, as make predict's study does; left without a state they sit at their metastable point, and once the opposite line had a source of its own they parted during the sweep and the run crawled at femtosecond steps for over three minutes. One segment adds 7.77 fF to GBL, the global trio 1.69 fF, the write driver 1.86 fF and the rest below the segments 20.18 fF, so that C_GBL is 39.27 fF, the largest of GBL and GBLX in either placement. The coupling C_c between GBL and GBLX is 6.60 fF on the column, the largest of both sweeps in both placements of make predict's study, and 1.79 fF within the segment bench's own parts (1.35 fF in the segment, 0.21 fF in the trio and 0.23 fF in the driver). The local difference at GWL rise, dV_L0, is 911.9 to 924.0 mV at the five corners (921.7 mV at tt), the lesser of the segment study's two reads at each corner. The predicted differential swing is then 179.1 to 181.4 mV at the five corners and 181.0 mV at tt, against 197.7 mV from the GBL drop of the record before. The slowest corner is ss_cold for every rule. The worst discharge was 0.744 ns at ss_cold, which sets a word-line pulse of 0.93 ns. The share settled to 2% in 0.508 ns at ss_cold, and the SAE delay is now 1.25 times that, 0.64 ns, against 0.51 ns before (section "Differential swing at sense"). The GBL precharge takes 0.919 ns at ss_cold, and the rule asks for 0.919 um of the 1.0 um drawn, 8% spare. The write took 0.931 ns at ss_cold. A first record with 0.6 um pass devices gave a share of 1.80 ns at ss_cold against the 1.0 ns GWL window, and the pass devices were widened to 1.3 um, of which the rule now asks for 0.660 um.
+
+### Differential swing at sense
+
+phabit/chargeshare.py gives the differential swing at sense as dV_diff = dV_L0 * C_LBL / (C_LBL + C_GBL + C_c), beside the specification's GBL drop, VDD * C_LBL / (C_LBL + C_GBL), which stays as it is written. C_GBL is the global line's total with the other line held, which holds the coupling once. In a read the other line floats and follows the falling one, so C_c counts once more in the difference. dV_L0 is the high local line less the low one as GWL rises. At tt in the segment study the high line then stands 23.7 mV above VDD, lifted when the precharge lets go, and the low one 1.2 mV above VSS, back from the 22.8 mV below VSS where the falling word line left it, so dV_L0 exceeds VDD by 12 to 24 mV over the corners. A lift of both global lines by the same amount cancels in the difference. sizing.py writes dV_diff at each corner to build/sizing.json as predicted.swing_corners, and its tt value as predicted.swing_mv, which sets the offset bench's common mode. The SAE delay after GWL is 1.25 times the share's 2% settle time at the slowest corner, as the word-line pulse is 1.25 times the discharge time, and sizing.py fails a delay that does not fall inside the GWL window.
 
 ### Capacitance prediction
 
@@ -82,21 +86,23 @@ The record that make resize wrote on this machine on 2026-12-24 with the column 
 
 LBL is not a port of the column. The study finds each local line in the extracted netlist as the far side of the NMOS pass device that the segment's GWL opens onto GBL or GBLX, checks that the line meets one access device on each of the segment's eight word lines, and adds it to the ports of a copy of the netlist under build/predict. On a stand-in column built from the extracted cells, this gave C_LBL within 0.01% of the segment study. The bitcells hold the segment bench's data, set by .ic. Left without a state they settle at their metastable point near 0.44 V, as they do in the segment's capacitance study, and in one run of the extracted column they flipped during the sweep, which took 79 s against 2 s. The stored data raised C_LBL by 1.4%.
 
-The check fails when a total lies more than 10% from the record, when C_GBL of the two placements differs by more than 2%, or when a rule of sizing.py fails on the record. C_LBL is compared with c_lbl_ff, and C_GBL with the record's total of two segments, the GBL trio, the write driver and c_gbl_rest_ff. Every figure is printed with the record's value and its margin, beside the swing of the least of the four reads at the measured totals. A missing tool, netlist or figure fails the check.
+Each sweep of a global line holds the other by a source of its own, and the charge that source delivers over the sweep gives C_c. The check fails when a total or C_c lies more than 10% from the record, when C_GBL or C_c of the two placements differs by more than 2%, when dV_diff of the least of the four reads, at the measured capacitances and the record's dV_L0 at tt, lies more than 3% from the record's, or when a rule of sizing.py fails on the record. The 10% bounds alone would let the predicted swing drift by 16%. C_LBL is compared with c_lbl_ff, C_GBL with the record's total of two segments, the GBL trio, the write driver and c_gbl_rest_ff, and C_c with c_c_ff. Every figure is printed with the record's value and its margin. A missing tool, netlist or figure fails the check.
 
-On the column merged at c326816 of the predict branch, `make predict` at f2820a5 (2026-12-24) gave the figures below, in fF, and failed on all four C_GBL figures.
+`make predict` on the record of 2026-12-25 gave the figures below, in fF, and passed.
 
 | Figure | column | column_upper | Record |
 |---|---|---|---|
-| C_LBL, LBL of segment 0 | 11.291 | 11.291 | 11.056 |
-| C_LBL, LBLX of segment 0 | 11.192 | 11.192 | 11.056 |
-| C_LBL, LBL of segment 1 | 11.252 | 11.252 | 11.056 |
-| C_LBL, LBLX of segment 1 | 11.152 | 11.152 | 11.056 |
-| C_GBL, GBL | 38.006 | 38.581 | 24.184 |
-| C_GBL, GBLX | 38.987 | 39.272 | 24.184 |
-| Swing of the least read (mV) | 200.2 | 199.1 | 282.4 |
+| C_LBL, LBL of segment 0 | 11.291 | 11.291 | 11.209 |
+| C_LBL, LBLX of segment 0 | 11.192 | 11.192 | 11.209 |
+| C_LBL, LBL of segment 1 | 11.252 | 11.252 | 11.209 |
+| C_LBL, LBLX of segment 1 | 11.152 | 11.152 | 11.209 |
+| C_GBL, GBL | 38.006 | 38.581 | 39.272 |
+| C_GBL, GBLX | 38.987 | 39.272 | 39.272 |
+| C_c, GBL swept | 6.601 | 6.602 | 6.602 |
+| C_c, GBLX swept | 6.602 | 6.602 | 6.602 |
+| dV_diff of the least read (mV) | 181.2 | 180.3 | 181.0 |
 
-The local lines lie within 2.1% of the record, and the placements 1.51% apart on GBL and 0.73% on GBLX. C_GBL lies 57 to 62% above the record, which still holds the estimate of 5.1 fF for the amplifier and the foot. The measured totals less the record's two segments, trio and driver leave 18.9 to 20.2 fF below the segments. `make resize` now takes c_gbl_rest_ff from this study, as the largest C_GBL of either global line in either placement less the parts that the capacitance study measures. It renders the settle and referral decks again at the new C_GBL before they run. `make resize` was then run on the merged column, and on the new record (C_GBL 39.27 fF) `make predict` passed on 2026-12-24 with the same figures: C_LBL within 2.1% of the record, C_GBL from 3.2% below it (GBL of the lower placement) to equal (GBLX of the upper one, which sets the record), and the least read's swing 200.2 and 199.1 mV against the predicted 197.7 mV.
+The local lines lie within 0.9% of the record, and the placements 1.51% apart on GBL, 0.73% on GBLX and 0.01% on C_c. The first run of the study on the column, on the record of 2026-12-24, had found C_GBL 57 to 62% above the record, which then held an estimate of 5.1 fF for the amplifier and the foot, and `make resize` has taken that rest from the column since.
 
 The run took 16.7 s of wall time and 35 s of CPU time in extraction and ngspice, twelve ngspice runs on three cores, and 32 s with make's own steps. The step limit is 10 ps, against 2 ps in the capacitance study. On the extracted column the two gave every line tried (LBL of both segments, GBL and GBLX) within 0.01%, at 1.7 to 2.9 s a run against 5.8 to 7.1 s.
 
@@ -108,46 +114,46 @@ The offset equation needs the gain with which a threshold step on each pair of t
 
 The gain is the difference of the two offsets over twice the shift, counted positive in the direction that a threshold rise should move the offset. That is upward for the two NMOS groups, whose rise slows the fall of OUTP, and downward for the latch PMOS, whose rise weakens the pull-up of OUTP. The study stops without writing the record when a run fails, when the unshifted amplifier lies more than 0.125 mV (one step of the bench) from zero, or when either shift moves the offset the wrong way or by less than one step. `make resize RESIZE_FLAGS="--only offset" RESIZE_JOBS=3` runs this study alone, 35 runs in 53 s of wall time with RESIZE_JOBS=4, and keeps the other tables of the record.
 
-The record holds the following gains, from `make resize RESIZE_FLAGS="--only offset"` of 2026-12-25 on the record that the whole `make resize` with the drawn column made the day before, on the committed offset bench at the common mode of the predicted swing of 197.7 mV. The whole run had given the same gains within 0.006.
+The record holds the following gains, from the whole `make resize` of 2026-12-25, on the committed offset bench at the common mode of the predicted differential swing of 181.0 mV at tt. On the record before, at the common mode of 197.7 mV, `make resize RESIZE_FLAGS="--only offset"` on the bench with the mended integration gave 0.729, 0.438, 0.771, 0.719 and 1.115 for the latch NMOS, and on the bench before that 0.734 and 0.448 at tt and ss_cold and the same elsewhere.
 
 | Group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Input fingers on INP | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Latch NMOS on OUTP | 0.734 | 0.448 | 0.771 | 0.719 | 1.115 |
-| Latch PMOS on OUTP | 0.025 | 0.008 | 0.030 | 0.018 | 0.068 |
+| Latch NMOS on OUTP | 0.760 | 0.479 | 0.802 | 0.740 | 1.167 |
+| Latch PMOS on OUTP | 0.025 | 0.008 | 0.033 | 0.018 | 0.068 |
 
 The input fingers give 1 by construction, since INP drives nothing else, so their runs check the method. The latch PMOS at ss_cold moved the offset by 0.375 mV each way, three steps of the bench, so that gain is coarse. At the swing of 282.4 mV the same study gave the same gains on the single-ramp bench, with the latch NMOS shifted by 9 mV, and on the bench in three resolutions within 0.011. The latch NMOS gains lie well below the 1.18 at tt of the earlier study (Sense amplifier offset study, section "Referral gains"), which was run before the tail was halved and the input fingers widened. The current-factor term of each pair still rests on estimated overdrives of 0.2 V, held in the record's [offset_beta], and adds less than 1% to the predicted sigma.
 
-With these gains the equation predicts the sigma below, set against the extracted amplifier's 40 samples (section "Offset bench" below). sizing.py reads the gains at tt; the other corners were computed with the same equation, sizing.offset_terms, at each corner's gains by a scratch script. The prediction is 25 to 33% low, and 28.5% at tt, just within the cross-check's 30% there. On the record before, at a common mode 42 mV lower, the gains were 0.34 to 0.92 for the latch NMOS and the prediction 21 to 27% low. The schematic lacks the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
+With these gains the equation predicts the sigma below, set against the extracted amplifier's 40 samples of the clean-clone run at 1fa375c (section "Offset bench" below). sizing.py reads the gains at tt; the other corners were computed with the same equation, sizing.offset_terms, at each corner's gains by a scratch script. The prediction is 26 to 34% low, and 29.8% at tt, just within the cross-check's 30% there. On the record of 2026-12-24 it was 25 to 33% low, and 28.5% at tt. The schematic lacks the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Predicted sigma (mV) | 6.62 | 4.79 | 6.87 | 6.52 | 9.35 |
-| Extracted, 40 samples (mV) | 9.26 | 6.77 | 10.22 | 8.65 | 12.92 |
+| Predicted sigma (mV) | 6.80 | 4.97 | 7.09 | 6.66 | 9.73 |
+| Extracted, 40 samples (mV) | 9.70 | 6.99 | 10.68 | 9.05 | 13.45 |
 
 ### Segment bench
 
-The segment bench writes a 1 and a 0 through the write driver, then reads each after a write of the opposite data, with the global trio and a capacitor of 27.95 fF on each global line for the rest of C_GBL. In the signoff run of .ci/run on a clean clone on 2026-12-24, on the record with the column, it gave the figures below. The rows are the project's own, with the column's bounds.
+The segment bench writes a 1 and a 0 through the write driver, then reads each after a write of the opposite data, with the global trio and a capacitor of 27.95 fF on each global line for the rest of C_GBL. In the signoff run of .ci/run on a clean clone at 1fa375c (2026-12-25), on the present record, it gave the figures below. The rows are the project's own, with the column's bounds.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Swing reading a 1 (mV) | 197.7 | 194.1 | 198.4 | 196.2 | 196.7 |
-| Swing reading a 0 (mV) | 197.0 | 193.2 | 197.7 | 195.5 | 195.9 |
+| Swing reading a 1 (mV) | 197.7 | 197.2 | 199.0 | 196.2 | 196.6 |
+| Swing reading a 0 (mV) | 197.0 | 196.5 | 198.3 | 195.5 | 195.9 |
 | LBL discharged when the word line closes (%) | 102.5 | 102.2 | 102.1 | 102.7 | 102.6 |
 | Least LBL level after precharge (% of VDD) | 100.0 | 100.0 | 100.0 | 100.0 | 99.996 |
-| Least GBL level after precharge (% of VDD) | 99.935 | 99.564 | 99.579 | 99.989 | 99.983 |
+| Least GBL level after precharge (% of VDD) | 99.935 | 99.564 | 99.580 | 99.989 | 99.983 |
 
-A discharge above 100% means that the falling word line pulled the line below VSS. At tt the swing lies 0.03% and 0.4% below the prediction of 197.7 mV. On the record before, with 12.87 fF for the rest, the swings were 274.7 to 280.5 mV against 282.4 mV. The GBL precharge now ends 0.44% below VDD at ss_cold, inside the row's 1%, as the rule's 0.92 um of the 1.0 um drawn leaves little spare. The cross-checks also run the DC read current of the extracted bitcell from VDD to 5% of VDD and integrate C_LBL dV / I, which gave 0.414 ns against 0.468 ns from the transient of the nominal segment at tt. The transient counts from the middle of the word line's 50 ps edge, and the junction capacitance grows as the line falls.
+A discharge above 100% means that the falling word line pulled the line below VSS. The bench's rest of the global line is a capacitor, so the pair couples only through the segment, the trio and the driver (1.79 fF), and dV_diff with that coupling and dV_L0 at tt is 197.65 mV, which the swing reading a 1 meets within 0.01% and reading a 0 within 0.33%. The cross-checks hold it within 10%. The sense instant moved from 0.51 to 0.64 ns after GWL with the new SAE rule, which raised the swing at ss_cold by 3.1 to 3.3 mV against the run of 2026-12-24 and left the other corners within 0.6 mV. The GBL precharge ends 0.44% below VDD at ss_cold, inside the row's 1%, as the rule's 0.92 um of the 1.0 um drawn leaves little spare. The cross-checks also run the DC read current of the extracted bitcell from VDD to 5% of VDD and integrate C_LBL dV / I, which gave 0.414 ns against 0.468 ns from the transient of the nominal segment at tt. The transient counts from the middle of the word line's 50 ps edge, and the junction capacitance grows as the line falls.
 
 ### Sense-amplifier parts
 
-The input pair stacks two vertical diffusion strips, read from the bottom as dummy, A, B, B, A, dummy and dummy, B, A, A, B, dummy, so the two devices share one centroid. The upper strip and its wiring are the lower one turned through 180 degrees, and at 0.75 um fingers the extraction gave equal wiring on both sides (3.82 fF on each drain, 3.06 fF on each gate). The latch pair is drawn as two mirrored halves. Its two cross-coupling links both cross the centre line and cannot be exact mirror images, which is listed as a miss. sizing.py checks the input pair by the offset equation against a target of 8 mV at tt. The equation refers the threshold mismatch of each pair to the input with the referral gains that make resize measures on the schematic (section "Referral gains" below). With the kit's mismatch coefficients and the record made with the drawn column it asks for 1.010 um2 of gate a device and predicts 6.62 mV for the drawn 2.94 um2. The extracted amplifier measured 9.26 mV at tt in the clean-clone signoff run of 2026-12-25, so the prediction is 28.5% low, just inside the 30% that the cross-check allows, and the amplifier lies above the 8 mV sizing target at tt, though inside the row's 15 mV. On the record before, with a swing of 282.4 mV, it measured 7.67 mV against a prediction of 5.62 mV. The sizing rule reads the prediction, so it does not see this. The schematic does not hold the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
+The input pair stacks two vertical diffusion strips, read from the bottom as dummy, A, B, B, A, dummy and dummy, B, A, A, B, dummy, so the two devices share one centroid. The upper strip and its wiring are the lower one turned through 180 degrees, and at 0.75 um fingers the extraction gave equal wiring on both sides (3.82 fF on each drain, 3.06 fF on each gate). The latch pair is drawn as two mirrored halves. Its two cross-coupling links both cross the centre line and cannot be exact mirror images, which is listed as a miss. sizing.py checks the input pair by the offset equation against a target of 8 mV at tt. The equation refers the threshold mismatch of each pair to the input with the referral gains that make resize measures on the schematic (section "Referral gains" below). With the kit's mismatch coefficients and the record of 2026-12-25 it asks for 1.096 um2 of gate a device and predicts 6.80 mV for the drawn 2.94 um2. The extracted amplifier measured 9.70 mV at tt in the clean-clone signoff run at 1fa375c, so the prediction is 29.8% low, just inside the 30% that the cross-check allows, and the amplifier lies above the 8 mV sizing target at tt, though inside the row's 15 mV. On the record of 2026-12-24 it measured 9.26 mV against a prediction of 6.62 mV, and on the one before, with a swing of 282.4 mV, 7.67 mV against 5.62 mV. The sizing rule reads the prediction, so it does not see this. The schematic does not hold the coupling between DP and OUTP across each latch NMOS, which raised the extracted sigma (Sense amplifier offset study, section "Wiring after extraction").
 
 The sense amplifier is a StrongARM latch two column pitches wide, so that two amplifiers stacked in y can serve two columns. From the bottom it holds the output inverters' NMOS, an n ring round the inverter PMOS, the four reset PMOS and the latch pair, then the tail and the input pair, with one p ring round everything. INP and INN are Metal4 ports at one column's GBL and GBLX positions. A study of the schematic with a threshold step on one device at a time found the latch NMOS referred to the input with a gain of 1.61 at ff_hot, 1.18 at tt and 0.76 at ss_cold, against 1.0 for the input pair and below 0.2 for every other device. The offset was cut by lowering the tail current (tail fingers 1.0 to 0.5 um) and widening the input fingers (0.75 to 1.84 um), and the reset PMOS were widened to 1.0 um so that DP and DN are reset in time. After extraction the offset sigma at tt was 10.57 mV against 6.09 mV for the schematic over 40 samples each. The wiring capacitance between DP and OUTP (and DN and OUTN), 2.6 fF, from the SP and OUTP lines running side by side on Metal2 through the latch pair, made most of that difference. In a capacitance-only extraction of the amplifier, which gave 9.85 mV at tt, taking out only that coupling gave 6.59 mV and taking out all wiring capacitance 6.58 mV. SP and SN now run on Metal3 through the latch pair and past it in the amplifier, which cut the coupling to 0.96 fF and the sigma at tt to 7.67 mV (doc/offset_study.md, section "Wiring after extraction").
 
 ### Offset bench
 
-The offset bench steps V(INP) - V(INN) about the read's common mode (VDD less half the predicted swing), one strobe a 7 ns cycle with 2 ns of reset, in three resolutions (architecture, section 5). A coarse ramp of 16 mV a strobe rises from -128 mV until it trips. A medium ramp of 2 mV a strobe then rises across the 16 mV step that tripped, with one spare step beyond each end. A rising fine ramp of 0.25 mV a strobe runs from 1.0 mV below to 2 mV above the middle of the medium step that tripped, so that it starts at the medium ramp's last low strobe, and a falling fine ramp starts one fine step above the rising trip and runs down to 4 mV below it. The plan (architecture, section 5) starts the rising ramp 2 mV below the middle and the falling one two fine steps above the rising trip. Its spare strobes were kept for decisions near balance that moved by up to 0.75 mV with the strobes before them. That movement came from the integration of the latch (below), and once it was mended the nearer starts gave the same figures as the plan's on 40 runs and saved two strobes a run (section 5). A fine ramp that cannot place its trip is run once more, wider (below). Each ramp stops at its trip, and the deck sets the next ramp's start from it as it runs. phabit/offset.py checks the printed strobes against this plan and gives the mean of the two fine trips as the offset, and the magnitude of the rising trip less the falling one as hysteresis_mv. A run holds about 20 to 29 counted strobes, against about 95 for the single 4 mV coarse ramp over plus and minus 250 mV that came before; on 8 samples at each corner the two gave offsets within 0.125 mV of each other (Sense amplifier offset study, section "Three resolutions").
+The offset bench steps V(INP) - V(INN) about the read's common mode (VDD less half the predicted swing), one strobe a 7 ns cycle with 2 ns of reset, in three resolutions (architecture, section 5). A coarse ramp of 16 mV a strobe rises from -128 mV until it trips. A medium ramp of 2 mV a strobe then rises across the 16 mV step that tripped, with one spare step beyond each end. A rising fine ramp of 0.25 mV a strobe runs from 1.0 mV below to 2 mV above the middle of the medium step that tripped, so that it starts at the medium ramp's last low strobe, and a falling fine ramp starts one fine step above the rising trip and runs down to 4 mV below it. The plan (architecture, section 5) starts the rising ramp 2 mV below the middle and the falling one two fine steps above the rising trip. Its spare strobes were kept for decisions near balance that moved by up to 0.75 mV with the strobes before them. That movement came from the integration of the latch (below), and once it was mended the nearer starts gave the same figures as the plan's on 40 runs and saved two strobes a run (section 5). A fine ramp that cannot place its trip is run once more, wider (below). Each ramp stops at its trip, and the deck sets the next ramp's start from it as it runs. phabit/offset.py checks the printed strobes against this plan and gives the mean of the two fine trips as the offset, and the magnitude of the rising trip less the falling one as hysteresis_mv. A run holds 18 to 33 counted strobes, 24.6 on the mean, in the 200 offset runs of the clean-clone run at 1fa375c, against about 95 for the single 4 mV coarse ramp over plus and minus 250 mV that came before; on 8 samples at each corner the two gave offsets within 0.125 mV of each other (Sense amplifier offset study, section "Three resolutions").
 
 Each ramp is led by one uncounted strobe, one coarse step (16 mV) outside its first input on the side the ramp starts from. A strobe straight from the operating point finds the tail node near 0.74 V rather than the 0.49 V that an evaluation leaves, and trips up to about 1 mV away. The decision, DOUT less DOUTB, is read 10 ps before SAE starts to fall in each counted evaluation, in a pulse 20 ps wide that skips the leading strobe. A strobe is high where DOUT then leads DOUTB by 80% of VDD, and every other strobe, an unresolved one included, is low, in the rising and the falling ramps alike. The read bench's bisection is to take the same rule. A rising ramp stops at its first high strobe and a falling one at its first low strobe. The stop thresholds lie 0.1% of VDD from the level, ten times the convergence tolerance of the decision node, and phabit/offset.py takes a strobe within 1 mV of the level as the deck took it. Before this, the decision was read in a window of 0.5 ns and a falling ramp stopped only on a strobe resolved low, so an unresolved strobe counted as high in a falling ramp and as low in a rising one, and each unresolved strobe at the trip widened the hysteresis by a step. Read at any time, a slow latch at ss_cold (sample 7 of the clean-clone run on the record with the column) had stopped a rising ramp where DOUT overshot VDD by 67 mV before the latch had resolved, which is why the decision is read at the end of the evaluation.
 
@@ -157,16 +163,18 @@ A fine ramp that trips on its first strobe or never is run once more, wider: the
 
 A probe, not a planted fault, tried the case of the design review's R18 on the schematic: `signoff sim signoff/studies.toml referral --schematic --corner tt,ff_hot --samples 8 -D netlists=DIR`, where DIR was a scratch copy of build/netlists with one reset PMOS taken out of sense_amp.spice (2026-12-24). Without the reset of OUTP, all 16 runs were kept and printed 250 mV: in 11 the coarse ramp never went high, and in 5 the medium ramp went high on its first strobe, at 110 mV. Without the reset of DP the amplifier forgot its decisions (hysteresis 0 to 0.25 mV) but its offset lay at -112 to -83 mV, which the offset rows fail.
 
-The rows sa_offset_sigma and sa_offset_3sigma and the project row sa_hysteresis (at most 1 mV at every corner over 40 samples: the amplifier must forget its last decision before it evaluates again) were met at all five corners over 40 samples of the extracted amplifier, with the neighbour's pair over it, as the first table shows. The figures after the mend come from `signoff sim signoff/column.toml offset -j 7` on the mended deck (2026-12-25), which draws the samples that CI draws, and those before it from the signoff run of .ci/run on a clean clone at ab1e9a1. No run was lost in either, and none needed a wide ramp after the mend, against one of 200 before.
+The rows sa_offset_sigma and sa_offset_3sigma and the project row sa_hysteresis (at most 1 mV at every corner over 40 samples: the amplifier must forget its last decision before it evaluates again) were met at all five corners over 40 samples of the extracted amplifier, with the neighbour's pair over it, as the table shows. Its three sets of figures come from the samples that CI draws: before the mend, the signoff run of .ci/run on a clean clone at ab1e9a1; after the mend of the integration, `signoff sim signoff/column.toml offset -j 7` on the record of 2026-12-24 (common mode VDD less 98.9 mV); and on the present record, whose differential swing of 181.0 mV puts the common mode at VDD less 90.5 mV, the signoff run of .ci/run on a clean clone at 1fa375c (2026-12-25). No run was lost in any of them, and none needed a wide ramp after the mend, against one of 200 before.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Offset mean (mV), before / after | 1.35 / 1.35 | 1.24 / 1.27 | 1.43 / 1.47 | 1.27 / 1.26 | 1.50 / 1.51 |
-| Offset sigma (mV), at most 15, before / after | 9.26 / 9.27 | 6.77 / 6.76 | 10.22 / 10.23 | 8.65 / 8.64 | 12.92 / 12.91 |
-| Mean plus 3 sigma (mV), at most 45, before / after | 29.1 / 29.2 | 21.6 / 21.5 | 32.1 / 32.2 | 27.2 / 27.2 | 40.3 / 40.2 |
-| Largest hysteresis (mV), at most 1, before / after | 0.75 / 0.25 | 0.5 / 0.25 | 0.75 / 0.25 | 0.5 / 0.25 | 0.5 / 0.25 |
+| Offset mean (mV), before / mended / present record | 1.35 / 1.35 / 1.36 | 1.24 / 1.27 / 1.31 | 1.43 / 1.47 / 1.52 | 1.27 / 1.26 / 1.31 | 1.50 / 1.51 / 1.51 |
+| Offset sigma (mV), at most 15 | 9.26 / 9.27 / 9.70 | 6.77 / 6.76 / 6.99 | 10.22 / 10.23 / 10.68 | 8.65 / 8.64 / 9.05 | 12.92 / 12.91 / 13.45 |
+| Mean plus 3 sigma (mV), at most 45 | 29.1 / 29.2 / 30.4 | 21.6 / 21.5 / 22.3 | 32.1 / 32.2 / 33.6 | 27.2 / 27.2 / 28.5 | 40.3 / 40.2 / 41.9 |
+| Largest hysteresis (mV), at most 1 | 0.75 / 0.25 / 0.25 | 0.5 / 0.25 / 0.5 | 0.75 / 0.25 / 0.5 | 0.5 / 0.25 / 0.5 | 0.5 / 0.25 / 0.25 |
 
-The figures rose by about a fifth from the run before, because the record with the drawn column predicts a swing of 197.7 mV rather than 282.4 mV, so the bench's common mode, VDD less half the swing, rose from 759 to 801 mV. The input pair then runs at a higher overdrive and refers the latch NMOS to the input with more gain (section "Referral gains"). ff_hot keeps 4.7 mV of the 45 mV. The feedthrough itself moved the sigmas by at most 0.13 mV. The second table compares runs on the record before, with the swing of 282.4 mV: without the feedthrough (the clean-clone run on the plan's fine ramps), and with it (`signoff sim signoff/column.toml offset --samples 40` before the amplifier's supply stacks to Metal5 were drawn). The two draw different samples, since the extracted netlists differ.
+With the common mode 8.4 mV higher the sigma rose by 3 to 5%, and ff_hot keeps 3.1 mV of the 45 mV. An earlier change of the same kind is described next.
+
+On the record of 2026-12-24 the figures had risen by about a fifth from the run before, because the record with the drawn column predicted a swing of 197.7 mV rather than 282.4 mV, so the bench's common mode, VDD less half the swing, rose from 759 to 801 mV. The input pair then runs at a higher overdrive and refers the latch NMOS to the input with more gain (section "Referral gains"). ff_hot keeps 4.7 mV of the 45 mV. The feedthrough itself moved the sigmas by at most 0.13 mV. The second table compares runs on the record before, with the swing of 282.4 mV: without the feedthrough (the clean-clone run on the plan's fine ramps), and with it (`signoff sim signoff/column.toml offset --samples 40` before the amplifier's supply stacks to Metal5 were drawn). The two draw different samples, since the extracted netlists differ.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -222,7 +230,7 @@ The costs that this section gave before, except the offset bench's, were user ti
 
 ### The offset bench in three resolutions
 
-The offset bench costs 2.04 to 2.23 CPU seconds a run on the mean of each corner, measured on 2026-12-25 on a machine that ran the deck of ab1e9a1 (the bench before the mend of the integration) at 1.95 to 2.23 s in the same passes. That deck had measured 2.63 to 3.32 s earlier the same day, so the machine ran about a third faster in this session. By Newton iterations, which do not depend on the machine, the bench takes 9 to 14% more than that deck, and at that earlier speed it would take about 2.9 to 3.6 s against its budget of 3. It stays on the pending list as study:offset_cost for that reason. The figures come from samples 1 to 8 at each corner, whose decks were built as signoff builds them (the corner's mismatch library, the sample's seed and the extracted amplifier behind the bench), checked against `signoff sim signoff/column.toml offset --samples 8`. ngspice ran each alone beside the kit's .spiceinit, with `set num_threads=1` after `.control` and `rusage traniter tranpoints` before `.endc`, once in each of three passes, and the table gives the least user time of the three.
+The offset bench costs 2.04 to 2.23 CPU seconds a run on the mean of each corner, measured on 2026-12-25 on a machine that ran the deck of ab1e9a1 (the bench before the mend of the integration) at 1.95 to 2.23 s in the same passes. That deck had measured 2.63 to 3.32 s earlier the same day, so the machine ran about a third faster in these passes. By Newton iterations, which do not depend on the machine, the bench takes 9 to 14% more than that deck, and at that earlier speed it would take about 2.9 to 3.6 s against the budget of 3 CPU seconds a run (architecture, section 9). It stays on the pending list as study:offset_cost for that reason. The passes ran the deck at the common mode of the record of 2026-12-24, 8.4 mV below the present one, and were not repeated after the record changed. The figures come from samples 1 to 8 at each corner, whose decks were built as signoff builds them (the corner's mismatch library, the sample's seed and the extracted amplifier behind the bench), checked against `signoff sim signoff/column.toml offset --samples 8`. ngspice ran each alone beside the kit's .spiceinit, with `set num_threads=1` after `.control` and `rusage traniter tranpoints` before `.endc`, once in each of three passes, and the table gives the least user time of the three.
 
 | Corner | Mean CPU s | Largest CPU s | Newton iterations, mean | Time points, mean | Counted strobes, mean | Deck of ab1e9a1 in the same passes, mean CPU s and iterations |
 |---|---|---|---|---|---|---|
@@ -300,7 +308,37 @@ The read bench is not written yet. Its stand-in, benches/read_standin.py with th
 
 Every read of every variant decided the right way, with DOUT and DOUTB at least 99.8% of VDD apart, and the first row's time points (8,858) follow from its step limit. At the 5 ps limit a run takes 24,000 to 26,000 Newton iterations. The read bench's budget is 8 s a run. Reads alone at 50 ps with "c" meet it at tt, and with "c" the figures stayed within 2% of "rc" at tt as the plan asks; writes at 50 ps with "c" were not run, and the read bench needs its writes where the recovery after a write is what it measures. The read bench step therefore starts from 50 ps, "c" and .ic wherever a write is not under test.
 
-The stand-in's swing lay from 177.4 to 187.3 mV at the five corners (reading a 1 and a 0 in both segments), 5 to 10% below the 197.7 mV that the record predicts and below the segment bench's 193.2 to 198.4 mV. A 1 read gives about 5 mV less than a 0, and GBLX carries about 1 fF more than GBL in make predict. Where the rest of the gap comes from, the amplifier's input gates as SAE rises or the sense instant itself, was not studied. The project row swing_vs_equation holds that ratio between 0.9 and 1.1, so the read bench starts close to its lower bound.
+The stand-in's swing on the record of 2026-12-24 lay from 177.4 to 187.3 mV at the five corners (reading a 1 and a 0 in both segments), 5 to 10% below the 197.7 mV that the record then predicted. A study on a copy split that gap at tt (design review, R22): the coupling between GBL and GBLX, which the GBL drop leaves out, took 23.5 to 24.5 mV, the column's own C_LBL and C_GBL gave back 3.5 to 8.9 mV, the line levels at GWL rise 5.1 mV, and reading at SAE's 50% point rather than as it starts to rise moved the swing by -1.7 to +0.9 mV. The stand-in now reads the swing as SAE starts to rise, with SAE's 50% point at the SAE delay after GWL's. Two faults of the stand-in were found on the way. The preset variants left WE and DIN undriven, since the deck drove only the controls that move, and a deck with SAE held low left SAE floating; every control is now driven, and held at 0 V where it does not move. The preset figures above were made with WE and DIN undriven.
+
+The table gives the stand-in on the record of 2026-12-25 (writes and reads, 5 ps, "rc", `signoff sim signoff/studies.toml read_standin --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -D standin=build/benches/read_standin_full.sp -j 5`), its least swing against dV_diff of the same corner from build/sizing.json, and the ratio that the read bench's row swing_vs_equation holds between 0.9 and 1.1. A 1 read gives about 2.6 mV less than a 0, since GBLX carries 1 fF more than GBL. Every read decided the right way, DOUT and DOUTB at least 99.8% of VDD apart.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Least swing, reading a 1 (mV) | 182.25 | 181.84 | 183.87 | 180.29 | 180.99 |
+| Least swing, reading a 0 (mV) | 184.90 | 184.28 | 186.49 | 182.90 | 183.57 |
+| dV_diff of the record (mV) | 180.99 | 180.68 | 180.54 | 181.44 | 179.06 |
+| Least swing over dV_diff | 1.007 | 1.006 | 1.018 | 0.994 | 1.011 |
+
+With SAE held low (`read_standin.py --preset --step 50p --hold-sae`), the swing as SAE would start to rise, 0.64 ns after GWL, lay 0.76 to 0.96 mV below the swing as GWL closes at ss_cold and within 0.09 mV of it at the other corners (within 0.01 mV at tt). With the former delay of 0.51 ns the study had found 3.6 to 4.3 mV still to come at ss_cold.
+
+### Shield between GBL and GBLX
+
+A variant of the column carries a VSS line on Metal4 between GBL and GBLX under the VSS strap, at x = 1.115 to 1.315 um, merged with the VSS stacks' Metal4 pads and tied up to the strap by via4 in every piece. It runs unbroken from the upper amplifier level to the top edge, and over the foot it stops 0.21 um each side of the amplifier's VDD stack, which crosses its track on Metal4 at each level; over the foot a mirrored line runs under the mirrored strap. A centred line does not fit between the VDD and VSS stacks, so the shield stands 0.315 um from GBL and 0.745 um from GBLX. The variant cells column_shield and column_upper_shield (Column(shield=True) in phabit/cells/column.py, drawn by `benches/shield_wiring.py build`) passed DRC, LVS (161 devices and 32 ports each) and extraction in `signoff run signoff/shield.toml --only drc,lvs,pex` on 2026-12-25.
+
+The table compares the two designs. C_GBL and C_c come from make predict's study of each design's lower placement (phabit/predict.measure with signoff/shield.toml for the variant), the swing from the stand-in with the reads set by .ic at 50 ps, "rc" (`signoff sim signoff/shield.toml read_standin` for the variant), and the read energy estimate from the charge that the precharges return after a read, which is C_LBL * VDD for the discharged local line whatever C_GBL is, since the shared line floats and keeps its charge. The offset-limited margin is, at the corner where it is least, the least swing less the mean plus 3 sigma of the offset rows of the clean-clone run at 1fa375c; the shield's takes the same amplifier's offset at the unshielded column's common mode.
+
+| Figure | Without the shield | With the shield |
+|---|---|---|
+| C_GBL, GBL (fF) | 38.01 | 51.92 |
+| C_GBL, GBLX (fF) | 38.99 | 41.72 |
+| C_c (fF) | 6.60 | 1.67 |
+| Wiring between GBL and GBLX in the extraction (fF) | 5.73 | 0.80 |
+| Least swing, tt, ss_cold, ss_hot, ff_cold, ff_hot (mV) | 182.16, 182.02, 183.90, 180.22, 180.84 | 161.84, 162.16, 163.32, 160.10, 160.44 |
+| Least swing over the least read's dV_diff at the measured capacitances, tt | 1.005 | 1.010 |
+| Offset-limited margin, least over the corners (mV) | 138.9 at ff_hot | 118.5 at ff_hot |
+| Read energy estimate of the bitlines, C_LBL * VDD^2 (fJ) | 9.08 | 9.08 |
+
+The shield takes 4.9 fF of wiring coupling off the pair but adds 20.3 fF of capacitance to VSS on GBL and 7.9 fF on GBLX, so reads that discharge GBL lose 23 mV and those that discharge GBLX gain 5 mV, and the least swing falls by 20 mV at every corner. A write drives a global line to VSS, so the shield would also cost about C_GBL * VDD^2, 11 fJ more, on each write of GBL. The column is kept without the shield. The variant stays as a study, and make test does not build it.
 
 | Study, outside CI | Runs in make resize | CPU seconds a run |
 |---|---|---|
@@ -312,4 +350,4 @@ The stand-in's swing lay from 177.4 to 187.3 mV at the five corners (reading a 1
 
 The referral runs were timed as the offset bench was, on the raised latch NMOS decks at tt, ss_cold and ff_hot of the record's run, least of three, on the bench in three resolutions.
 
-The whole signoff run (DRC, LVS and extraction of fourteen cells, seven benches, and the faults check, which runs the offset rows again on a clean copy and on the half-width copy) took 333 s of wall time and 1,708 s of user CPU time on 8 cores in .ci/run on a clean clone on 2026-12-25 (the faults check 218 s of it), with the column drawn and the committed offset bench. The run before the offset bench's three resolutions took 716 s and 3,707 s. CI prints both figures after each signoff run. In the same run make predict took 14.9 s of wall time (33.8 s of CPU in extraction and ngspice) and the cross-checks 37 s.
+The whole signoff run (DRC, LVS and extraction of fourteen cells, seven benches, and the faults check, which runs the offset rows again on a clean copy and on the half-width copy) took 259 s of wall time and 1,309 s of user CPU time on 8 cores in .ci/run on a clean clone at 1fa375c on 2026-12-25 (the faults check 176 s of it), and the whole .ci/run 435 s of wall time and 1,525 s of CPU time (1,482 s user, 43 s system), against the 5,700 CPU seconds of the budget. At 2874888, before the record change, the same took 261 s and 1,284 s for the signoff run and 421 s and 1,485 s for the whole run. The run before the offset bench's three resolutions took 716 s and 3,707 s for the signoff run. CI prints the signoff run's figures after it. In the run at 1fa375c make predict took 11.7 s of wall time (24.3 s of CPU in extraction and ngspice) and the cross-checks 51 s.
