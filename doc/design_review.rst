@@ -355,8 +355,9 @@ row of signoff/pending that stands for it meanwhile.
        four fail on the deck of ab1e9a1. tests/test_benchdecks.py holds the
        step limit, the breakpoints and the read instant, and
        tests/test_offset.py the rule for unresolved strobes in both ramps.
-       Fresh draws of 200 at each corner after the mend lost no run and
-       gave a hysteresis of at most 0.5 mV (README, section 5).
+       Fresh draws of 200 at each corner after the mend, and the review's
+       two draws again, lost no run and gave a hysteresis of at most
+       0.75 mV (README, section 5).
    * - R22
      - make predict held the opposite global line with a source and so
        counted the 6.61 fF between GBL and GBLX once, as capacitance to
@@ -614,5 +615,6 @@ and falling fine trips. The following was found on the way.
   by 0.5 to 0.75 mV with the strobes before it, and of a memory at ss_cold
   with 1 ns of reset, were made with that integration. With the mend the
   fine ramps start a step nearer (the rising one at the medium ramp's last
-  low strobe, the falling one a step above the rising trip), and no fresh
-  run of 1,400 needed a wide ramp.
+  low strobe, the falling one a step above the rising trip), and 6 fresh
+  runs of 1,400 needed a wide ramp, each with its rising trip at the
+  input where that ramp starts.

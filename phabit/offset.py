@@ -24,11 +24,12 @@ FALL_BELOW_MV  = 4.0
 # two. The plan's spare strobes were for decisions near balance that moved
 # by up to 0.75 mV with the strobes before them. That came from the
 # trapezoidal rule's ringing through the reset and from steps longer than
-# the latch's regeneration time constant, and with both mended a fresh
-# draw of 200 samples at ss_cold gave a hysteresis of at most 0.5 mV and
-# needed no wide ramp. A fine ramp that cannot place its trip is still run
-# once more, wider, which costs a run about 12 strobes where it happens.
-# Only a wide ramp that fails as well leaves the trip unplaced.
+# the latch's regeneration time constant. With both mended, fresh draws of
+# 1,400 runs over the corners gave a hysteresis of at most 0.75 mV, and 6
+# needed a wide ramp, each with its rising trip at the very input where the
+# rising fine ramp starts. A fine ramp that cannot place its trip is still
+# run once more, wider, which costs a run about 12 strobes where it
+# happens. Only a wide ramp that fails as well leaves the trip unplaced.
 WIDE_BELOW_MV = 4.0
 WIDE_ABOVE_MV = 4.0
 WIDE_FALL_MV  = 2.0

@@ -159,7 +159,7 @@ Each ramp is led by one uncounted strobe, one coarse step (16 mV) outside its fi
 
 The transient's largest step is 0.15 ns, and two breakpoints fall in each reset, 1.0 and 1.5 ns after SAE starts to fall. Near balance the latch leaves its metastable point with a time constant of about 0.16 ns at ff_hot, read from the growth of OUTP less OUTN in ff_hot sample 225010107. The trapezoidal rule grows such a mode by (1 + h/2T) / (1 - h/2T) a step of length h. At h = 2T the circuit matrix is singular, and past it the mode changes sign every step. With the former limit of 0.5 ns the solver took steps of 0.2 to 0.3 ns there, and in a fresh draw of 200 samples at ff_hot one run stopped on "timestep too small" at DOUT, 1.67 ns into the evaluation of a strobe at -20.5 mV, as OUTP and OUTN left 0.37 V together. DOUT and DOUTB printed 873 and 886 mV because the run stopped there, not because a strobe had ended unresolved. Single strobes of that sample with the former deck ended the same way at isolated inputs (at -20.1875 mV, one of 33 inputs tried from -20.30 to -20.15 mV). Each breakpoint starts the integration again with one backward-Euler step, which ends the trapezoidal rule's undamped ringing on the fastest nodes of the extracted wiring. With the former deck DOUTB rang by 4 mV and OUTN by 0.4 mV through the whole reset at ss_cold, and OUTP less OUTN entered the next evaluation 0.14 mV above zero after a high decision and 0.21 mV below it after a low one (ss_cold sample 225020026, input -2.75 mV, 20 ps before SAE rose). With the step limit and the breakpoints the two differ by 0.0003 mV. That carried difference, a product of the integration and not a node of the amplifier, gave the hysteresis of 1.25 mV that 2 of 200 samples showed at ss_cold. The tail node, which floats through the reset, still ends it 1.7 mV apart between the two histories, against 0.2 mV with the former step at trtol=7, and the fresh draws below show no hysteresis above 0.5 mV with it. No longer or stronger reset was needed, so the read timing in build/sizing.json carries none.
 
-A fine ramp that trips on its first strobe or never is run once more, wider: the rising one from 4 mV below to 4 mV above the middle of the medium step, the falling one from 2 mV above the rising trip down to 4 mV below it. The bench prints wide, the number of wide ramps a run needed. With the former integration 2 of 200 runs lost their falling trip on its first strobe, at ss_cold and ff_cold, and no run of the 1,400 fresh runs of section 5 on the mended deck needed a wide ramp. A stage that still cannot place its trip, that is a coarse ramp with no trip within plus and minus 128 mV, a medium ramp that trips on its first strobe or never, or a fine ramp whose wide ramp fails too, gives an offset and a hysteresis of 250 mV with the sign of the coarse trip, and the log names the stage and why. Such a run fails its rows rather than being lost. An amplifier that remembers its last decision by more than 1 mV fails sa_hysteresis, and by more than 4 mV it prints 250 mV. With 1 ns of reset the extracted amplifier kept its last decision for several millivolts at ss_cold, so the reset was lengthened to 2 ns. That was seen with the former integration and 1 ns was not tried again.
+A fine ramp that trips on its first strobe or never is run once more, wider: the rising one from 4 mV below to 4 mV above the middle of the medium step, the falling one from 2 mV above the rising trip down to 4 mV below it. The bench prints wide, the number of wide ramps a run needed. With the former integration 2 of 200 runs lost their falling trip on its first strobe, at ss_cold and ff_cold. Of the 1,400 fresh runs of section 5 on the committed deck, 6 needed a wide ramp for the rising fine trip, which then lay at the input where that ramp starts. A stage that still cannot place its trip, that is a coarse ramp with no trip within plus and minus 128 mV, a medium ramp that trips on its first strobe or never, or a fine ramp whose wide ramp fails too, gives an offset and a hysteresis of 250 mV with the sign of the coarse trip, and the log names the stage and why. Such a run fails its rows rather than being lost. An amplifier that remembers its last decision by more than 1 mV fails sa_hysteresis, and by more than 4 mV it prints 250 mV. With 1 ns of reset the extracted amplifier kept its last decision for several millivolts at ss_cold, so the reset was lengthened to 2 ns. That was seen with the former integration and 1 ns was not tried again.
 
 A probe, not a planted fault, tried the case of the design review's R18 on the schematic: `signoff sim signoff/studies.toml referral --schematic --corner tt,ff_hot --samples 8 -D netlists=DIR`, where DIR was a scratch copy of build/netlists with one reset PMOS taken out of sense_amp.spice (2026-12-24). Without the reset of OUTP, all 16 runs were kept and printed 250 mV: in 11 the coarse ramp never went high, and in 5 the medium ramp went high on its first strobe, at 110 mV. Without the reset of DP the amplifier forgot its decisions (hysteresis 0 to 0.25 mV) but its offset lay at -112 to -83 mV, which the offset rows fail.
 
@@ -257,21 +257,21 @@ Attempt 6 took 10,083 Newton iterations at tt against 8,242 for attempt 5. Attem
 
 ### Fresh draws
 
-Fresh draws of 200 samples at each corner, with seeds that CI does not use, were run with `signoff sim signoff/column.toml offset --corner C --samples 200 --seed S -j 7` on the committed deck (2026-12-25). The table gives them, with the review's draws before the mend and those same draws run again after it.
+Fresh draws of 200 samples at each corner, with seeds that CI does not use, were run with `signoff sim signoff/column.toml offset --corner C --samples 200 --seed S -j 7` on the committed deck and the present record (2026-12-25). The table gives them, with the review's draws on the deck of ab1e9a1 and those same draws run again on the committed deck.
 
 | Corner | Seed | Deck | Sigma (mV) | Mean plus or minus 3 sigma, the larger (mV) | Largest hysteresis (mV) | Lost runs | Wide ramps |
 |---|---|---|---|---|---|---|---|
-| tt | 122511 | mended | 8.08 | 24.9 | 0.25 | 0 | 0 |
-| ss_cold | 122512 | mended | 6.05 | 18.3 | 0.5 | 0 | 0 |
-| ss_hot | 122513 | mended | 9.20 | 28.3 | 0.5 | 0 | 0 |
-| ff_cold | 122514 | mended | 7.89 | 23.9 | 0.25 | 0 | 0 |
-| ff_hot | 122515 | mended | 11.22 | 34.2 | 0.25 | 0 | 0 |
+| tt | 122511 | committed | 8.47 | 26.1 | 0.25 | 0 | 0 |
+| ss_cold | 122512 | committed | 6.30 | 19.0 | 0.5 | 0 | 4 |
+| ss_hot | 122513 | committed | 9.61 | 29.6 | 0.5 | 0 | 1 |
+| ff_cold | 122514 | committed | 8.26 | 25.0 | 0.5 | 0 | 0 |
+| ff_hot | 122515 | committed | 11.67 | 35.5 | 0.25 | 0 | 0 |
 | ff_hot | 122501 | ab1e9a1 | 11.31 over 199 runs | 34.7 | 0.5 | 1, sample 225010107 | 0 |
-| ff_hot | 122501 | mended | 11.38 | 34.8 | 0.25 | 0 | 0 |
+| ff_hot | 122501 | committed | 11.85 | 36.2 | 0.25 | 0 | 0 |
 | ss_cold | 122502 | ab1e9a1 | 5.85 | 18.0 | 1.25, samples 225020026 and 225020086 | 0 | 4 |
-| ss_cold | 122502 | mended | 5.85 | 18.0 | 0.5 | 0 | 0 |
+| ss_cold | 122502 | committed | 6.05 | 18.6 | 0.75 | 0 | 1 |
 
-No survivor was found in the mended draws. The three survivors of the review's draws are cases in tests/crosscheck/test_offset_cases.py, each rebuilt from its seed as signoff builds it, which reproduced signoff's printed strobes exactly. On the deck of ab1e9a1 the ff_hot case stops on "timestep too small" and the ss_cold cases place their trips 1.25 mV apart; on the mended deck they give a hysteresis of 0.25 mV. The same file finds the trip of ff_hot sample 225010107 by 28 bisections of single strobes, split on the sign of DOUT less DOUTB, between the ramp's two trips, and runs three strobes at -20.2740072 mV, where the latch is still balanced (0.48 mV apart) as SAE falls. Every run ends without an ngspice error on the mended deck, and the ramps of that sample already stop on "timestep too small" on the deck of ab1e9a1.
+No survivor was found in the draws on the committed deck. Six of their 1,400 runs needed a wide ramp, all for the rising fine ramp: its first strobe, at the input of the medium ramp's last low strobe, went high, and the wide ramp then placed the rising trip at that very input, so the trip lay within a fraction of a fine step of the medium grid. The same draws on the mended deck at the record of 2026-12-24, whose common mode lay 8.4 mV lower, had needed none and given a hysteresis of at most 0.5 mV (sigma 8.08, 6.05, 9.20, 7.89 and 11.22 mV at the five corners). The three survivors of the review's draws are cases in tests/crosscheck/test_offset_cases.py, each rebuilt from its seed as signoff builds it, which reproduced signoff's printed strobes exactly. On the deck of ab1e9a1 the ff_hot case stops on "timestep too small" and the ss_cold cases place their trips 1.25 mV apart; on the mended deck they give a hysteresis of 0.25 mV, on both records. The same file finds the trip of ff_hot sample 225010107 by 28 bisections of single strobes, split on the sign of DOUT less DOUTB, between the ramp's two trips, and runs three strobes at it, where the latch is still balanced as SAE falls (0.48 mV apart at -20.2740072 mV on the record of 2026-12-24, and 0.20 mV apart at -21.2100355 mV on the present one, in the cross-checks of the clean-clone run at 1fa375c). Every run ends without an ngspice error on the mended deck, and the ramps of that sample already stop on "timestep too small" on the deck of ab1e9a1.
 
 ### The single ramp it replaced
 
