@@ -57,14 +57,15 @@ RECORD_KEYS      = ("command", "date", "status")
 CAPACITANCE_KEYS = ("c_lbl_ff", "c_gbl_segment_ff", "c_gbl_precharge_ff", "c_gbl_driver_ff",
                     "c_gbl_rest_ff")
 CAPACITANCE_TEXT = ("run", "rest")
+GAIN_KEYS        = ("input_pair_gain", "latch_n_gain", "latch_p_gain")
+BETA_KEYS        = ("input_vov_v", "latch_vov_v")
 
 # Coupling between GBL and GBLX and the local difference at GWL rise, which
 # make resize measures in the same run that reads the record's other tables
 COUPLING_KEYS = ("c_c_segment_ff", "c_c_precharge_ff", "c_c_driver_ff", "c_c_ff")
 COUPLING_TEXT = ("coupling",)
 SETTLE_DV_KEY = "dv_l0_mv"
-GAIN_KEYS        = ("input_pair_gain", "latch_n_gain", "latch_p_gain")
-BETA_KEYS        = ("input_vov_v", "latch_vov_v")
+
 STUDIES = {
     "discharge": (CORNERS, ("worst_ns",)),
     "settle":    (CORNERS, ("share_ns", "lbl_precharge_ns", "gbl_precharge_ns")),
@@ -420,9 +421,9 @@ def capacitance_rule(record):
     return rule
 
 
-def swing_rule(capacitance, dv_l0_mv, coupling="c_c_ff", c_gbl="c_gbl_ff"):
+def swing_rule(capacitance, dv_l0_mv, coupling="c_c_ff"):
     # differential swing at sense, in mV
-    return round(diff_swing(dv_l0_mv, capacitance["c_lbl_ff"], capacitance[c_gbl],
+    return round(diff_swing(dv_l0_mv, capacitance["c_lbl_ff"], capacitance["c_gbl_ff"],
                             capacitance[coupling]), 2)
 
 
