@@ -7,9 +7,9 @@
 * with every other line held at VDD, and C = Q / dV from the source's
 * charge, as the capacitance study does on the segment. A swept global
 * line's partner is held by a source of its own, whose charge gives the
-* coupling between the two. The local lines
-* are ports that the study added to its copy of the netlist, and the
-* bitcells hold the segment bench's data.
+* coupling between the two. The local lines are ports that the study added
+* to its copy of the netlist, and the bitcells hold the segment bench's
+* data.
 
 .lib {{ corner_lib }} mos_{{ process }}
 .temp {{ temp }}

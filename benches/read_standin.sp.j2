@@ -43,15 +43,15 @@ let pair   = v(gbl) - v(gblx)
 let output = v(dout) - v(doutb)
 {%- for seg, row, sign in reads %}
 meas tran swing{{ seg }}_{{ row }} find pair at={{ t('read%d_%d_swing' % (seg, row)) }}
-meas tran out{{ seg }}_{{ row }} find output at={{ t('read%d_%d_decide' % (seg, row)) }}
 let swing{{ seg }}_{{ row }}_mv = {{ sign }} * 1000 * swing{{ seg }}_{{ row }}
-let decision{{ seg }}_{{ row }} = {{ sign }} * out{{ seg }}_{{ row }} / supply
 echo "swing{{ seg }}_{{ row }}_mv = $&swing{{ seg }}_{{ row }}_mv"
 {%- if hold_sae %}
 meas tran settled{{ seg }}_{{ row }} find pair at={{ t('read%d_%d_share_end' % (seg, row)) }}
 let settled{{ seg }}_{{ row }}_mv = {{ sign }} * 1000 * settled{{ seg }}_{{ row }}
 echo "settled{{ seg }}_{{ row }}_mv = $&settled{{ seg }}_{{ row }}_mv"
 {%- else %}
+meas tran out{{ seg }}_{{ row }} find output at={{ t('read%d_%d_decide' % (seg, row)) }}
+let decision{{ seg }}_{{ row }} = {{ sign }} * out{{ seg }}_{{ row }} / supply
 echo "decision{{ seg }}_{{ row }} = $&decision{{ seg }}_{{ row }}"
 {%- endif %}
 {%- endfor %}

@@ -375,7 +375,9 @@ row of signoff/pending that stands for it meanwhile.
      - phabit/chargeshare.py diff_swing with tests/test_chargeshare.py
        (hand points, no coupling giving the GBL drop, a missing or negative
        term). make predict compares C_c with the record within 10% and the
-       placements within 2% (tests/test_predict.py). The stand-in on the
+       placements within 2% (tests/test_predict.py), and
+       tests/crosscheck/test_predict_crosscheck.py holds it between the
+       extracted wiring between the pair and 1.3 times that. The stand-in on the
        extracted column gave 0.994 to 1.018 of dV_diff at the five corners
        (README, section 5). tests/crosscheck/test_segment_crosscheck.py
        holds the segment bench to the same equation with its own coupling.

@@ -453,6 +453,13 @@ def reference(recorded, figure):
     return recorded["c_lbl_ff"]
 
 
+def against(value, wanted, limit):
+    """Per cent off the wanted value, and past the limit which way, else None."""
+    off = 100 * (value / wanted - 1)
+    way = None if abs(off) <= limit else "above" if off > 0 else "below"
+    return off, way
+
+
 def judge(recorded, measured):
     """Report lines and failures of the measured totals against the record.
 
@@ -464,12 +471,11 @@ def judge(recorded, measured):
     for cell, found in measured.items():
         for figure in figures:
             value, wanted = found[figure], reference(recorded, figure)
-            off = 100 * (value / wanted - 1)
+            off, way = against(value, wanted, limit)
             report.append(f"{cell:<13} {LABELS[figure]:<22} {value:7.3f} fF  record "
                           f"{wanted:7.3f} fF  {off:+6.1f}%  margin {limit - abs(off):5.1f}% "
                           f"of {limit:g}%")
-            if abs(off) > limit:
-                way = "above" if off > 0 else "below"
+            if way:
                 failures.append(f"{cell}: {LABELS[figure].split()[0]} on "
                                 f"{' '.join(LABELS[figure].split()[1:])} is {value:.3f} fF, "
                                 f"{abs(off):.1f}% {way} the record's {wanted:.3f} fF, "
@@ -478,13 +484,12 @@ def judge(recorded, measured):
         # differential swing of the least read at the record's local difference
         swing = min(diff_swing(recorded["dv_l0_mv"], found[local], found[shared], found[coupling])
                     for local, shared, coupling in READS)
-        off = 100 * (swing / recorded["swing_mv"] - 1)
         match = 100 * SWING_MATCH
+        off, way = against(swing, recorded["swing_mv"], match)
         report.append(f"{cell:<13} {'swing, least read':<22} {swing:7.1f} mV  record "
                       f"{recorded['swing_mv']:7.1f} mV  {off:+6.1f}%  margin "
                       f"{match - abs(off):5.1f}% of {match:g}%")
-        if abs(off) > match:
-            way = "above" if off > 0 else "below"
+        if way:
             failures.append(f"{cell}: the least read's swing is {swing:.1f} mV at the measured "
                             f"capacitances, {abs(off):.1f}% {way} the record's "
                             f"{recorded['swing_mv']:.1f} mV, more than {match:g}%")

@@ -545,3 +545,12 @@ def test_totals_at_the_record_pass_the_check(monkeypatch, capsys):
     monkeypatch.setattr(predict, "measure", lambda: measured(found, dict(found)))
     assert predict.main() == 0
     assert capsys.readouterr().out.rstrip().endswith("predict: PASS")
+
+
+@pytest.mark.parametrize("value, wanted, off, way", [
+    (10.999, 10.0, 9.99, None), (11.0011, 10.0, 10.011, "above"),
+    (9.001, 10.0, -9.99, None), (8.9989, 10.0, -10.011, "below"),
+])
+def test_against_names_the_way_only_past_the_limit(value, wanted, off, way):
+    found_off, found_way = predict.against(value, wanted, 10.0)
+    assert found_off == pytest.approx(off, abs=1e-6) and found_way == way

@@ -97,7 +97,7 @@ def test_held_sae_reads_the_settled_swing_as_gwl_closes():
         assert (f"meas tran settled{seg}_{row} find pair "
                 f"at={line.marks[f'read{seg}_{row}_share_end']:.4f}n") in deck
         assert f'echo "settled{seg}_{row}_mv = $&settled{seg}_{row}_mv"' in deck
-    assert 'echo "decision' not in deck
+    assert "decision" not in deck and "find output" not in deck
 
 
 @pytest.mark.parametrize("hold_sae", [False, True])

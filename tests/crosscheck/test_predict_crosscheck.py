@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_predict_crosscheck.py   extracted C_LBL against a hand count
+# test_predict_crosscheck.py   extracted C_LBL and C_c against a second count
 # ---------------------------------------------------------------------------
 # make predict measures C_LBL on the extracted column by charge integration
 # over the read swing from VDD to VSS. The count below takes the Metal2
@@ -9,10 +9,15 @@
 # third of the count: without them it comes to about half of the measured
 # figure. It leaves out the line's Metal1 contact columns and the Metal3
 # and Metal4 lines that cross or run beside it.
+import sys
+
 import pytest
 
 from phabit import predict
 from phabit.cells import bitcell, precharge, segment, transfer_gate
+
+sys.path.insert(0, str(predict.ROOT / "benches"))
+import shield_wiring  # noqa: E402
 
 TOLERANCE = 0.30
 VDD       = 0.9
@@ -119,3 +124,24 @@ def test_extracted_lbl_matches_the_hand_count():
     assert abs(measured / counted - 1) <= TOLERANCE, (
         f"make predict measured C_LBL {measured:.2f} fF on the extracted column, the hand count "
         f"gives {counted:.2f} fF: Metal2 {metal2_ff():.2f}, junction + overlap of {parts}")
+
+
+# ---------------------------------------------------------------------------
+# C_c against the extracted wiring
+# ---------------------------------------------------------------------------
+# make predict's C_c is the charge drawn from the held line as the other
+# falls, so it holds the wiring capacitors between GBL and GBLX in the
+# extracted netlist and, on top, the overlap of the devices that both lines
+# reach. On the extracted column of 2026-12-25 the wiring gave 5.73 fF and
+# make predict 6.60 fF.
+COUPLING_ABOVE_WIRING = 1.30
+
+
+def test_coupling_follows_the_extracted_wiring():
+    pair, _, _ = shield_wiring.sums(predict.EXTRACTED / "column.spice")
+    wiring = 1e15 * pair
+    for line in predict.LINES[4:]:
+        coupling = predict.read_log(predict.log_path("column", line), line)[line.coupling]
+        assert wiring <= coupling <= COUPLING_ABOVE_WIRING * wiring, (
+            f"make predict measured C_c {coupling:.3f} fF sweeping {line.port}, the extracted "
+            f"wiring between GBL and GBLX is {wiring:.3f} fF")

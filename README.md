@@ -102,7 +102,7 @@ Each sweep of a global line holds the other by a source of its own, and the char
 | C_c, GBLX swept | 6.602 | 6.602 | 6.602 |
 | dV_diff of the least read (mV) | 181.2 | 180.3 | 181.0 |
 
-The local lines lie within 0.9% of the record, and the placements 1.51% apart on GBL, 0.73% on GBLX and 0.01% on C_c. The first run of the study on the column, on the record of 2026-12-24, had found C_GBL 57 to 62% above the record, which then held an estimate of 5.1 fF for the amplifier and the foot, and `make resize` has taken that rest from the column since.
+The local lines lie within 0.9% of the record, and the placements 1.51% apart on GBL, 0.73% on GBLX and 0.01% on C_c. The cross-checks hold C_c of the lower placement between the wiring capacitors that the extraction puts between GBL and GBLX, 5.73 fF, and 1.3 times that; the rest of the 6.60 fF is the overlap of the devices that both lines reach. The first run of the study on the column, on the record of 2026-12-24, had found C_GBL 57 to 62% above the record, which then held an estimate of 5.1 fF for the amplifier and the foot, and `make resize` has taken that rest from the column since.
 
 The run took 16.7 s of wall time and 35 s of CPU time in extraction and ngspice, twelve ngspice runs on three cores, and 32 s with make's own steps. The step limit is 10 ps, against 2 ps in the capacitance study. On the extracted column the two gave every line tried (LBL of both segments, GBL and GBLX) within 0.01%, at 1.7 to 2.9 s a run against 5.8 to 7.1 s.
 
